@@ -25,11 +25,10 @@ xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora
 set wr_singlescale
 set wr_vecnames
 
-* sweep each code, with its own 27 C point for the guard
+* sweep each code, with an operating point at the corner for the guard
 foreach c 0 8 15
   alterparam code=$c
   reset
-  option temp=27
   op
   let iout0 = i(vo0)
   let iout1 = i(vo1)
