@@ -22,7 +22,9 @@ xcp2 cs pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcn en rep vss vss sg13_lv_nmos w=0.15u l=4u ng=1
 
 * GATE pull-down on its footer, on while REP is below the threshold
-xpdn gate en foot vss sg13_lv_nmos w=1u l=0.5u ng=1
+* Kept weak (a few uA) on purpose. A strong pull-down overshot to 25 uA, let go, and fired
+* again while the op-amp's Miller node was still recovering, so the loop cycled.
+xpdn gate en foot vss sg13_lv_nmos w=0.15u l=2u ng=1
 xpdf foot pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * power-down, start-up held off

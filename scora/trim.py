@@ -1,0 +1,274 @@
+"""SCORA trim search."""
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+from scora import measure
+from scora.wrdata import read_wrdata, require, scale_name
+
+OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
+CODES = range(16)
+MEASURE_CODE = 8
+RELEASE_S = 2e-6
+STOP_S = 20e-6
+STEP_S = 5e-9
+SIMULATION_TIMEOUT_S = 900
+
+# ngspice often exits 0 after an error inside .control, so its log is read as well
+LOG_PROBLEM = re.compile(r"error|timestep too small|aborted|interrupted", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"trim: {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# Code choice
+
+def untrimmed_current(value):
+    """Ratio-1 current in uA, refused unless it is a finite positive number."""
+    if isinstance(value, (bool, str, bytes)) or value is None:
+        raise ValueError(f"untrimmed current must be a number, got {value!r}")
+    try:
+        current = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"untrimmed current must be a number, got {value!r}") from None
+    if not math.isfinite(current) or current <= 0:
+        raise ValueError(f"untrimmed current must be finite and positive, got {value!r}")
+    return current
+
+
+def ideal_code(untrimmed_ua, target_ua=measure.TARGET_UA):
+    """Fractional code whose ratio brings the untrimmed current to the target."""
+    current = untrimmed_current(untrimmed_ua)
+    base = measure.ratio(0)
+    step = measure.ratio(1) - base
+    return (target_ua / current - base) / step
+
+
+def nearest_code(untrimmed_ua, target_ua=measure.TARGET_UA):
+    """Code nearest the target, clipped to 0 to 15.
+
+    Half-way values round up, so 10.0 uA untrimmed (ideal code 7.5) picks code 8.
+    """
+    ideal = ideal_code(untrimmed_ua, target_ua)
+
+    # Clip first so that a tiny current cannot overflow the rounding
+    ideal = min(max(ideal, CODES[0] - 1.0), CODES[-1] + 1.0)
+
+    # Round off float noise so that an exact half step still rounds up
+    ideal = round(ideal, 9)
+    return int(min(max(math.floor(ideal + 0.5), CODES[0]), CODES[-1]))
+
+
+def out_of_range(code):
+    """True for a code at either end of the trim range."""
+    measure.ratio(code)
+    return code in (CODES[0], CODES[-1])
+
+
+# Guard
+
+def guard_failures(samples_ua, code):
+    """Describe every output whose samples leave the guard band of the code."""
+    low, high = measure.guard_limits(code)
+    failures = []
+    for name, samples in samples_ua.items():
+        if not measure.guard(samples, code):
+            values = numpy.ravel(samples)
+            failures.append(f"{name} reads {values.min():.4g} to {values.max():.4g} uA, "
+                            f"outside {low:.2f} to {high:.2f} uA at code {code}")
+    return failures
+
+
+# Simulation
+
+@dataclasses.dataclass(frozen=True)
+class Setup:
+    folder: pathlib.Path
+    header: pathlib.Path
+    netlist: pathlib.Path
+    top: pathlib.Path
+
+
+def bench_setup():
+    """Run folder, header and cells that signoff hands to a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} not set, so this bench must run under signoff")
+    setup = Setup(folder=pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
+                  header=pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                  netlist=pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                  top=pathlib.Path.cwd() / "spice" / "scora.spice")
+    if not setup.folder.is_dir():
+        raise ValueError(f"run folder {setup.folder} does not exist")
+    for path in (setup.header, setup.netlist, setup.top):
+        if not path.is_file():
+            raise ValueError(f"{path} does not exist")
+    return setup
+
+
+def deck_start(title, setup, top=True):
+    lines = [title, f".include {setup.header}", f".include {setup.netlist}"]
+    if top:
+        lines.append(f".include {setup.top}")
+    return lines
+
+
+def log_problems(text):
+    return [line.strip() for line in text.splitlines() if LOG_PROBLEM.search(line)]
+
+
+def simulate(setup, name, deck, outputs):
+    """Run one deck with ngspice in the run folder and check that it wrote its outputs."""
+    folder = setup.folder
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+
+    # Run ngspice on one thread
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with log.open("w") as stream:
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, env=environment, timeout=SIMULATION_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}.sp ran longer than {SIMULATION_TIMEOUT_S} s") from None
+
+    # Check the exit code, the log and the outputs
+    problems = log_problems(log.read_text(errors="replace"))
+    if result.returncode or problems:
+        detail = "; ".join(problems[:3]) or "no message"
+        raise SimulationError(f"{name}.sp failed (exit {result.returncode}): {detail}, see {log.name}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise SimulationError(f"{name}.sp wrote no {', '.join(missing)}, see {log.name}")
+
+
+def code_bits(code):
+    measure.ratio(code)
+    return {bit: (code >> bit) & 1 for bit in range(4)}
+
+
+def release_deck(setup, code):
+    """Whole circuit released from power-down at a fixed trim code."""
+    lines = deck_start(f"SCORA trim search, release at code {code}", setup)
+    lines += ["",
+              "* supply and pins through 1 kOhm with 1 ns edges",
+              "vdd vdd 0 {vdd}",
+              f"vpd pdsrc 0 pwl(0 {{vdd}} {RELEASE_S:g} {{vdd}} {RELEASE_S + 1e-9:g} 0)",
+              "rpd pdsrc pd 1k"]
+    for bit, level in sorted(code_bits(code).items(), reverse=True):
+        lines += [f"vt{bit} t{bit}src 0 {{vdd*{level}}}", f"rt{bit} t{bit}src trim{bit} 1k"]
+    lines += ["",
+              "* outputs held at 0.6 V",
+              *[f"vo{index} o{index} 0 0.6" for index in range(4)],
+              "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora",
+              "",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save " + " ".join(f"i(vo{index})" for index in range(4)),
+              f"tran {STEP_S:g} {STOP_S:g}",
+              *[f"let {name} = i(vo{index})" for index, name in enumerate(OUTPUTS)],
+              f"wrdata {release_file(code)} " + " ".join(OUTPUTS),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def release_file(code):
+    return f"release_{code}.dat"
+
+
+def read_release(path):
+    """Transient of the four outputs, refused unless it reached the stop time."""
+    table = read_wrdata(path)
+    require(table, ["time"] + OUTPUTS, path)
+    if scale_name(table) != "time":
+        raise ValueError(f"{path}: scale is {scale_name(table)}, a transient is needed")
+    time = table["time"]
+    if time[-1] < STOP_S * (1 - 1e-6):
+        raise ValueError(f"{path}: transient stops at {time[-1] * 1e6:.4g} us, before {STOP_S * 1e6:.4g} us")
+    return table
+
+
+def settled_outputs(table, code):
+    """Mean of each output over the last 1 us in uA, or None when the guard fails."""
+    samples = {name: measure.last_samples(table["time"], table[name]) * 1e6 for name in OUTPUTS}
+    failures = guard_failures(samples, code)
+    for failure in failures:
+        say(failure)
+    if failures:
+        return None
+    return {name: measure.final_value(table["time"], table[name]) * 1e6 for name in OUTPUTS}
+
+
+def release_run(setup, code):
+    say(f"simulating release from power-down at code {code}")
+    simulate(setup, f"release_{code}", release_deck(setup, code), [release_file(code)])
+    currents = settled_outputs(read_release(setup.folder / release_file(code)), code)
+    if currents is not None:
+        say(f"code {code}: " + ", ".join(f"{name} {value:.4f} uA" for name, value in currents.items()))
+    return currents
+
+
+def search(setup):
+    """Measure, pick and confirm a code; None when a guard fails."""
+    measured = release_run(setup, MEASURE_CODE)
+    if measured is None:
+        say(f"guard failed at code {MEASURE_CODE}, no figure")
+        return None
+
+    # Pick the code from the mean ratio-1 current
+    untrimmed_ua = float(numpy.mean(list(measured.values()))) / measure.ratio(MEASURE_CODE)
+    code = nearest_code(untrimmed_ua)
+    say(f"untrimmed current {untrimmed_ua:.4f} uA, ideal code {ideal_code(untrimmed_ua):.2f}, picked code {code}")
+
+    # Confirm by simulation
+    confirmed = release_run(setup, code)
+    if confirmed is None:
+        say(f"guard failed at code {code}, no figure")
+        return None
+    return code, confirmed
+
+
+def main():
+    try:
+        setup = bench_setup()
+        say(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {os.environ.get('SIGNOFF_TEMP', 'header')} C")
+        result = search(setup)
+    except (OSError, ValueError, SimulationError) as error:
+        say(f"error: {error}")
+        return 1
+    if result is None:
+        return 0
+
+    code, currents = result
+    figure("code", code)
+    for name in OUTPUTS:
+        figure("iout_ua", currents[name])
+    if out_of_range(code):
+        say(f"code {code} is at the end of the trim range, so the untrimmed current is out of range")
+    figure("out_of_range", int(out_of_range(code)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
