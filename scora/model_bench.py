@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from scora import measure, model
-from scora.trim import OUTPUTS, bench_setup, code_bits, deck_start, guard_failures, simulate
+from scora.trim import OUTPUTS, bench_setup, deck_start, guard_failures, pins_and_outputs, simulate
 from scora.wrdata import read_wrdata, require, scale_name
 
 CODE = 8
@@ -75,24 +75,13 @@ def read_core(path, temp_c):
 
 def drift_deck(setup, code=CODE):
     """Whole circuit at one code, a 27 C operating point for the guard and then the temperature sweep."""
-    bits = code_bits(code)
     lines = deck_start(f"SCORA drift for the model, code {code}", setup)
     lines += ["",
               "* supply and pins through 1 kOhm",
               "vdd vdd 0 {vdd}",
               "rpd pd 0 1k"]
-    for bit in sorted(bits, reverse=True):
-        lines += [f"vt{bit} t{bit}src 0 {{vdd*{bits[bit]}}}", f"rt{bit} t{bit}src trim{bit} 1k"]
-    lines += ["",
-              "* outputs held at 0.6 V",
-              *[f"vo{index} o{index} 0 0.6" for index in range(4)],
-              "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora",
-              "",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "save " + " ".join(f"i(vo{index})" for index in range(4)),
-              "option temp=27",
+    lines += pins_and_outputs(code)
+    lines += ["option temp=27",
               "op",
               *[f"let {name} = i(vo{index})" for index, name in enumerate(OUTPUTS)],
               "wrdata drift_point.dat " + " ".join(OUTPUTS),

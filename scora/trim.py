@@ -166,6 +166,22 @@ def code_bits(code):
     return {bit: (code >> bit) & 1 for bit in range(4)}
 
 
+def pins_and_outputs(code):
+    """Trim pins at the code, outputs held at 0.6 V, the top cell, and the start of the control block."""
+    lines = []
+    for bit, level in sorted(code_bits(code).items(), reverse=True):
+        lines += [f"vt{bit} t{bit}src 0 {{vdd*{level}}}", f"rt{bit} t{bit}src trim{bit} 1k"]
+    return lines + ["",
+                    "* outputs held at 0.6 V",
+                    *[f"vo{index} o{index} 0 0.6" for index in range(4)],
+                    "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora",
+                    "",
+                    ".control",
+                    "set wr_singlescale",
+                    "set wr_vecnames",
+                    "save " + " ".join(f"i(vo{index})" for index in range(4))]
+
+
 def release_deck(setup, code):
     """Whole circuit released from power-down at a fixed trim code."""
     lines = deck_start(f"SCORA trim search, release at code {code}", setup)
@@ -174,18 +190,8 @@ def release_deck(setup, code):
               "vdd vdd 0 {vdd}",
               f"vpd pdsrc 0 pwl(0 {{vdd}} {RELEASE_S:g} {{vdd}} {RELEASE_S + 1e-9:g} 0)",
               "rpd pdsrc pd 1k"]
-    for bit, level in sorted(code_bits(code).items(), reverse=True):
-        lines += [f"vt{bit} t{bit}src 0 {{vdd*{level}}}", f"rt{bit} t{bit}src trim{bit} 1k"]
-    lines += ["",
-              "* outputs held at 0.6 V",
-              *[f"vo{index} o{index} 0 0.6" for index in range(4)],
-              "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora",
-              "",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "save " + " ".join(f"i(vo{index})" for index in range(4)),
-              f"tran {STEP_S:g} {STOP_S:g}",
+    lines += pins_and_outputs(code)
+    lines += [f"tran {STEP_S:g} {STOP_S:g}",
               *[f"let {name} = i(vo{index})" for index, name in enumerate(OUTPUTS)],
               f"wrdata {release_file(code)} " + " ".join(OUTPUTS),
               ".endc",

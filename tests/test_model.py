@@ -1,10 +1,8 @@
 """Behavioural model and model bench tests."""
 
 import math
-import os
 import pathlib
 import re
-import sys
 
 import numpy
 import pytest
@@ -318,23 +316,6 @@ def test_core_deck_sweeps_every_temperature(tmp_path):
 
 # Whole bench on a stand-in simulator
 
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    for name in ("header.spice", "cells.spice"):
-        (folder / name).write_text("* stand-in\n")
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    shim = tools / "ngspice"
-    shim.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
-    shim.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
-    monkeypatch.chdir(pathlib.Path(__file__).resolve().parent.parent)
-    return monkeypatch
 
 
 def run_main(capsys):

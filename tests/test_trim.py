@@ -1,10 +1,8 @@
 """Trim search tests."""
 
 import math
-import os
 import pathlib
 import re
-import sys
 
 import numpy
 import pytest
@@ -189,24 +187,6 @@ def test_log_problems_finds_errors():
 
 # Whole bench on a stand-in simulator
 
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
-    """Run folder and a stand-in ngspice on PATH."""
-    folder = tmp_path / "run"
-    folder.mkdir()
-    for name in ("header.spice", "cells.spice"):
-        (folder / name).write_text("* stand-in\n")
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    shim = tools / "ngspice"
-    shim.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
-    shim.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
-    monkeypatch.chdir(pathlib.Path(__file__).resolve().parent.parent)
-    return monkeypatch
 
 
 def run_main(capsys):
