@@ -15,8 +15,8 @@ The plan was reviewed before design work began, by reviewers who had only the re
    * - F1
      - ff, 85 C, VA at 0.1 V with a 1:24 ratio leaves DT2 about 2 mV, outside the exponential region of the DTMOST, so the drift reaches about 640 ppm/C.
      - high
-     - Ratio 1:8 and a DTMOST unit of 120 um / 0.5 um, so VA is 0.256 V at typical. The first cut keeps 3.5 kT/q on DT2 at fast_hot against the 4 kT/q aimed for, which is open and is listed in doc/notes.
-     - The drift row at every corner, the model row at every corner, and the core_block bench, which prints ``vdt2_over_vt``. Closing the 4 kT/q margin belongs to the corner work.
+     - Ratio 1:8 and a DTMOST unit of 70 um / 0.5 um, so VA is 0.27 V at typical, 0.194 V at fast_hot and 0.332 V at slow_cold, and DT2 keeps 4.0 kT/q at fast_hot.
+     - The drift row at every corner, the model row at every corner, and the core_block bench, which prints ``vdt2_over_vt``.
    * - F2
      - fast_hot at code 1111b with K = 2 and 5 uA branches gives 5.0 to 5.8 pA/rtHz, because a source at VB reaches the output with a gain of about 1.6.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
      - ss, -20 C, 1.08 V. A release at 30 % of the nominal current leaves VB - VA at -0.6 mV, which a 1 mV op-amp offset can overturn.
      - high
      - A replica of the branch current (a GATE copy at a fifth of the current) releases the pull-down at 59 to 80 % of nominal. VCAS is held at VSS in power-down so the cascodes conduct as soon as GATE falls.
-     - The core_block bench sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv`` (21.6 mV at slow_cold). Wake and ramp runs at slow_cold with mismatch samples belong to the corner work.
+     - The core_block bench sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv`` (20.6 mV at slow_cold, release at 59 %). Wake and ramp runs at slow_cold with mismatch samples belong to the corner work.
    * - F5
      - ff, 85 C, 1.32 V with PD high. Long NMOS devices with VDD across them leak 40 to 400 nA.
      - high
@@ -50,7 +50,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
    * - F8
      - The mismatch row with each source built of narrow 0.1 uA units repeated with m. The kit draws W and L once per instance, so the output sigma reaches 3.2 to 5.0 %.
      - medium
-     - Every matched source is one instance with ng fingers (the 10 uA sources are 22.8 um / 2 um with ng = 4, each DTMOST unit 120 um / 0.5 um with ng = 24). No m is used on a matched device or on a subcircuit of the project.
+     - Every matched source is one instance with ng fingers (the 10 uA sources are 22.8 um / 2 um with ng = 4, each DTMOST unit 70 um / 0.5 um with ng = 14). No m is used on a matched device or on a subcircuit of the project.
      - The mismatch row in CI (30 seeded samples). The 300-sample run belongs to the corner work.
    * - F9
      - ff, 85 C, VA at 0.1 V. The NMOS load of the op-amp sits within 30 mV of its threshold and the input noise rises from 16 to 27 nV/rtHz.
