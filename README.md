@@ -36,11 +36,26 @@ Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit.
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` on commit COMMIT (schematic netlists with estimated wire loads, no layout yet). Rows held at every corner give their worst corner.
+The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` made on the tree of commit 5910a09 on 2026-12-24 (schematic netlists with estimated wire loads, no layout yet). Rows held at every corner give their worst corner.
 
-RESULTS
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| function_typical | at most 5 | 2.5201 | % | typical | met |
+| function_corners | at most 15 | 5.5692 | % | fast_hot | met |
+| drift | at most 200 | 83.387 | ppm/C | fast_hot | met |
+| drift_stretch | at most 100 | 83.387 | ppm/C | fast_hot | met (stretch) |
+| trimmed_current | at least 9.8, at most 10.2 | 9.9192 | uA | slow_cold temp=27 | met |
+| mismatch | at most 0.03 | 0.012938 | (ratio) | typical, sigma/mean of 30 samples | met |
+| noise | at most 5 | 7.3691 | pA/rtHz | fast_hot | missed |
+| wake | at most 5 | 4.6789 | us | slow_cold | met |
+| startup | at most 5 | 2.1815 | us | slow_cold | met |
+| phase_margin | at least 55 | 65.453 | deg | fast_hot | met |
+| supply_current | at most 80 | 43.774 | uA | typical | met |
+| powerdown_current | at most 200 | 43.44 | nA | fast_hot | met |
+| rejection | at least 30 | -18.705 | dB | fast_hot | missed (stretch) |
+| model_drift | at most 30 | 27.05 | ppm/C | fast_hot | met |
 
-The noise row is missed at every corner and is listed in `signoff/pending` with its figure and reason. The drift and rejection rows marked stretch gate nothing; the drift stretch is met at typical and slow_cold and missed at fast_hot, and the rejection stretch is missed. No row is measured on an extracted layout yet, because no block is drawn.
+The noise row is missed at every corner and is listed in `signoff/pending` with its figure and reason. The rows marked stretch gate nothing. The drift stretch is met at every corner and the rejection stretch is missed, because the loop crosses over near 1 MHz. No row is measured on an extracted layout yet, because no block is drawn.
 
 ## Using it
 
