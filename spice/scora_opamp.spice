@@ -28,9 +28,10 @@ xm7 out out vdd vdd sg13_lv_pmos w=11.4u l=2u ng=2
 * at fast_hot and the GATE loop gain starts at -180 deg.
 xrd6 d6 s6 vss rppd w=2u l=12u
 
-* Miller capacitor, 15.6 pF in two plates under the 8 pF PCell limit
-xcc1 x zc cap_cmim w=72u l=72u
-xcc2 x zc cap_cmim w=72u l=72u
+* Miller capacitor, 12.3 pF in two plates under the 8 pF PCell limit
+* Cut from 15.6 pF to shorten the wake at slow_cold, which costs 5 degrees of margin at fast_hot.
+xcc1 x zc cap_cmim w=64u l=64u
+xcc2 x zc cap_cmim w=64u l=64u
 
 * nulling resistor, 18 kOhm in six units
 xrz1 zc rz1 vss rppd w=2u l=23.2u
