@@ -31,7 +31,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
      - ss, -20 C, 1.08 V. A release at 30 % of the nominal current leaves VB - VA at -0.6 mV, which a 1 mV op-amp offset can overturn.
      - high
      - A replica of the branch current (a GATE copy at a fifth of the current) releases the pull-down at 59 to 80 % of nominal. VCAS is held at VSS in power-down so the cascodes conduct as soon as GATE falls.
-     - The core_block bench sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv`` (20.6 mV at slow_cold, release at 59 %). Wake and ramp runs at slow_cold with mismatch samples belong to the corner work.
+     - The core_block bench sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv`` (20.6 mV at slow_cold, release at 59 %). The recorded run of records/slow_cold_mismatch.toml on commit 45a0d44 held wake (3.45 to 4.07 us) and supply-ramp start-up (at most 2.05 us) in every one of 30 mismatch samples at slow_cold, with no sample stuck at a low current.
    * - F5
      - ff, 85 C, 1.32 V with PD high. Long NMOS devices with VDD across them leak 40 to 400 nA.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
      - The mismatch row with each source built of narrow 0.1 uA units repeated with m. The kit draws W and L once per instance, so the output sigma reaches 3.2 to 5.0 %.
      - medium
      - Every matched source is one instance with ng fingers (the 10 uA sources are 22.8 um / 2 um with ng = 4, each DTMOST unit 70 um / 0.5 um with ng = 14). No m is used on a matched device or on a subcircuit of the project.
-     - The mismatch row in CI (30 seeded samples). The 300-sample run belongs to the corner work.
+     - The mismatch row in CI (30 seeded samples). A 300-sample run on commit 45a0d44 (records/README.md) read a sigma of 0.98 % of the mean, with every sample inside the guard.
    * - F9
      - ff, 85 C, VA at 0.1 V. The NMOS load of the op-amp sits within 30 mV of its threshold and the input noise rises from 16 to 27 nV/rtHz.
      - medium
