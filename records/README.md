@@ -4,6 +4,19 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 
 | Configuration | Command | What it records |
 |---|---|---|
+| crossings.toml | `signoff sim records/crossings.toml function trim wake core_block opamp_block --corner fast_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 8 --out build/rec-crossings` | fast and hot at 1.08 V, and ss transistors against bcs passives and ff against wcs at 27 C and 1.08 and 1.32 V |
 | slow_cold_mismatch.toml | `signoff sim records/slow_cold_mismatch.toml wake ramp -j 8 --out build/rec-slowcold` | wake and supply-ramp settling at slow_cold over 30 mismatch samples, every sample held to 5 us |
 
 The 300-sample mismatch run is `signoff sim signoff/scora.toml mismatch --samples 300 -j 8 --out build/rec-mismatch300`.
+
+## Crossings, on commit 45a0d44
+
+| Corner | function | trim | wake | core_block: output at code 1000b, release fraction | opamp_block: pair margin |
+|---|---|---|---|---|---|
+| fast_hot_low (ff, 1.08 V, 85 C, bcs) | 5.37 % | code 5, 10.03 uA | 2.41 us | 10.54 uA, 0.63 | 35 mV |
+| ss_bcs_low (ss, 1.08 V, 27 C, bcs) | no figure | no figure | no figure | 12.31 uA, 0.57 | 213 mV |
+| ss_bcs_high (ss, 1.32 V, 27 C, bcs) | no figure | no figure | no figure | 12.31 uA, 0.71 | 218 mV |
+| ff_wcs_low (ff, 1.08 V, 27 C, wcs) | no figure | no figure | no figure | 8.55 uA, 0.64 | 121 mV |
+| ff_wcs_high (ff, 1.32 V, 27 C, wcs) | no figure | no figure | no figure | 8.55 uA, 0.80 | 123 mV |
+
+At the crossings of transistors against passives the untrimmed output lands at +22 % and -15 % of the 10.1 uA that code 1000b asks for, as the design review expected. The guard refuses those runs, so the function, trim and wake benches print no figure there. Note that the trim search also prints no code there, because it takes the untrimmed current at code 1000b under the same guard, so it cannot report these cases as out of range.
