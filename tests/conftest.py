@@ -2,11 +2,25 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import pytest
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
+
+
+def split_figures(lines, prefix):
+    """Figures printed as 'name = number'; every other line must be a progress line with the prefix."""
+    figures = {}
+    for line in lines:
+        match = FIGURE.fullmatch(line)
+        if match:
+            figures[match[1]] = float(match[2])
+        else:
+            assert line.startswith(prefix) and "=" not in line, line
+    return figures
 
 
 @pytest.fixture

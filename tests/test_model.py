@@ -2,16 +2,15 @@
 
 import math
 import pathlib
-import re
 
 import numpy
 import pytest
 import scipy.optimize
 
+from conftest import split_figures
 from scora import measure, model, model_bench, trim
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 BOLTZMANN_V = 8.617333262e-5
 LAW = model.Dtmost(is0=5e-10, xti=6.5, eg=0.3, n=1.06)
 CORE = model.Core(dtmost=LAW, r1=model.Resistor(12e3, 160e-6, 0.4e-6), r2=model.Resistor(48e3, 160e-6, 0.4e-6))
@@ -321,13 +320,7 @@ def test_core_deck_sweeps_every_temperature(tmp_path):
 def run_main(capsys):
     status = model_bench.main()
     lines = capsys.readouterr().out.splitlines()
-    figures = {}
-    for line in lines:
-        match = FIGURE.fullmatch(line)
-        if match:
-            figures[match[1]] = float(match[2])
-        else:
-            assert line.startswith("model: ") and " = " not in line, line
+    figures = split_figures(lines, "model: ")
     print(f"model bench: exit {status}, {figures}")
     return status, figures, lines
 

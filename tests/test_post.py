@@ -3,18 +3,17 @@
 import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
 import numpy
 import pytest
 
+from conftest import FIGURE, split_figures
 from scora import post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 
 
@@ -70,13 +69,7 @@ def run(argv, folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     code = post.main(argv)
     lines = capsys.readouterr().out.splitlines()
-    figures = {}
-    for line in lines:
-        match = FIGURE.fullmatch(line)
-        if match:
-            figures[match[1]] = float(match[2])
-        else:
-            assert line.startswith("post: ") and "=" not in line, line
+    figures = split_figures(lines, "post: ")
     print(f"{argv[0]} {argv[1]}: exit {code}, {figures}", file=sys.stderr)
     return code, figures, lines
 

@@ -55,7 +55,7 @@ The table below is spec/table.md of the whole run `signoff run signoff/scora.tom
 | rejection | at least 30 | -18.705 | dB | fast_hot | missed (stretch) |
 | model_drift | at most 30 | 27.05 | ppm/C | fast_hot | met |
 
-The noise row is missed at every corner and is listed in `signoff/pending` with its figure and reason. The rows marked stretch gate nothing. The drift stretch is met at every corner and the rejection stretch is missed, because the loop crosses over near 1 MHz. No row is measured on an extracted layout yet, because no block is drawn.
+The noise row is missed at every corner and is listed in `signoff/pending` with its figure and reason. Three further attempts on it, recorded in records/noise, reach 5.83 pA/rtHz at best. The rows marked stretch gate nothing. The drift stretch is met at every corner and the rejection stretch is missed, because the loop crosses over near 1 MHz. No row is measured on an extracted layout yet, because no block is drawn.
 
 ## Using it
 
@@ -102,3 +102,4 @@ The block benches `core_block` (start-up release point and DT2 headroom with the
 | tests/ | unit tests, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | doc/ | the design review table and a note for each design failure met |
+| records/ | configurations and patches of runs made by hand outside CI, with their figures |
