@@ -36,7 +36,7 @@ Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit.
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` made on the tree of commit 5910a09 on 2026-12-24 (schematic netlists with estimated wire loads, no layout yet). Rows held at every corner give their worst corner.
+The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` made by .ci/run in a fresh clone of commit cd96ab2 on 2026-12-24 (schematic netlists with estimated wire loads, no layout yet). Rows held at every corner give their worst corner.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -46,13 +46,13 @@ The table below is spec/table.md of the whole run `signoff run signoff/scora.tom
 | drift_stretch | at most 100 | 83.387 | ppm/C | fast_hot | met (stretch) |
 | trimmed_current | at least 9.8, at most 10.2 | 9.9192 | uA | slow_cold temp=27 | met |
 | mismatch | at most 0.03 | 0.012938 | (ratio) | typical, sigma/mean of 30 samples | met |
-| noise | at most 5 | 7.3691 | pA/rtHz | fast_hot | missed |
-| wake | at most 5 | 4.6789 | us | slow_cold | met |
-| startup | at most 5 | 2.1815 | us | slow_cold | met |
-| phase_margin | at least 55 | 65.453 | deg | fast_hot | met |
+| noise | at most 5 | 7.3794 | pA/rtHz | fast_hot | missed |
+| wake | at most 5 | 3.7203 | us | slow_cold | met |
+| startup | at most 5 | 1.8389 | us | slow_cold | met |
+| phase_margin | at least 55 | 60.157 | deg | fast_hot | met |
 | supply_current | at most 80 | 43.774 | uA | typical | met |
 | powerdown_current | at most 200 | 43.44 | nA | fast_hot | met |
-| rejection | at least 30 | -18.705 | dB | fast_hot | missed (stretch) |
+| rejection | at least 30 | -18.311 | dB | fast_hot | missed (stretch) |
 | model_drift | at most 30 | 27.05 | ppm/C | fast_hot | met |
 
 The noise row is missed at every corner and is listed in `signoff/pending` with its figure and reason. Three further attempts on it, recorded in records/noise, reach 5.83 pA/rtHz at best. The rows marked stretch gate nothing. The drift stretch is met at every corner and the rejection stretch is missed, because the loop crosses over near 1 MHz. No row is measured on an extracted layout yet, because no block is drawn.
