@@ -12,3 +12,5 @@ With a start-up stand-in that pulls 20 uA from GATE until branch A passes 7 uA, 
 | start-up pull-down weakened to 0.15 um / 4 um | no cycling, 4 us |
 
 The fix went into the start-up, whose pull-down is now 0.15 um / 2 um (see the note on the start-up cycling), and the wake row then reads 3.2 to 4.6 us over the three corners. The remaining time is set by the climb of the first-stage output. Any further gain needs that node to start near its working level, which the power-down state at VSS prevents.
+
+The figures come from the opamp_loop and wake benches during the op-amp's design, on the tree that became commit 9d0ee49, and the figures after the start-up fix from the whole run on that commit's tree.
