@@ -15,7 +15,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
    * - F1
      - ff, 85 C, VA at 0.1 V with a 1:24 ratio leaves DT2 about 2 mV, outside the exponential region of the DTMOST, so the drift reaches about 640 ppm/C.
      - high
-     - Ratio 1:8 and a DTMOST unit of 70 um / 0.5 um, so VA is 0.27 V at typical, 0.194 V at fast_hot and 0.332 V at slow_cold, and DT2 keeps 4.0 kT/q at fast_hot.
+     - Ratio 1:8 and a DTMOST unit of 70 um / 0.5 um, so VA is 0.27 V at typical, 0.194 V at fast_hot and 0.332 V at slow_cold, and DT2 keeps 4.0 kT/q at fast_hot (core_block and opamp_block benches on the tree of commit 5910a09).
      - The drift row at every corner, the model row at every corner, and the core_block bench, which prints ``vdt2_over_vt``.
    * - F2
      - fast_hot at code 1111b with K = 2 and 5 uA branches gives 5.0 to 5.8 pA/rtHz, because a source at VB reaches the output with a gain of about 1.6.
@@ -30,7 +30,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
    * - F4
      - ss, -20 C, 1.08 V. A release at 30 % of the nominal current leaves VB - VA at -0.6 mV, which a 1 mV op-amp offset can overturn.
      - high
-     - A replica of the branch current (a GATE copy at a fifth of the current) releases the pull-down at 59 to 80 % of nominal. VCAS is held at VSS in power-down so the cascodes conduct as soon as GATE falls.
+     - A replica of the branch current (a GATE copy at a fifth of the current) releases the pull-down at 59 to 79 % of nominal (core_block bench on the tree of commit 5910a09). VCAS is held at VSS in power-down so the cascodes conduct as soon as GATE falls.
      - The core_block bench sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv`` (20.6 mV at slow_cold, release at 59 %). The recorded run of records/slow_cold_mismatch.toml on commit 45a0d44 held wake (3.45 to 4.07 us) and supply-ramp start-up (at most 2.05 us) in every one of 30 mismatch samples at slow_cold, with no sample stuck at a low current.
    * - F5
      - ff, 85 C, 1.32 V with PD high. Long NMOS devices with VDD across them leak 40 to 400 nA.
