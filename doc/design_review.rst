@@ -46,7 +46,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
      - 27 C, ss transistors with bcs rppd and ff with wcs. The untrimmed current lands near +20 % and -17 %, beyond the +-15 % trim span.
      - medium
      - None inside the specified span, which stays as it is. The CI corners pair ss with wcs and ff with bcs.
-     - The function and trim benches at both crossings, at 1.08 and 1.32 V, recorded outside CI with records/crossings.toml on commit 45a0d44. The untrimmed output lands at 12.31 uA (ss with bcs) and 8.55 uA (ff with wcs) at code 1000b, so the guard refuses those runs and the trim search prints no code. The search should report these as out of range, which is listed in signoff/pending.
+     - The function and trim benches at both crossings, at 1.08 and 1.32 V, recorded outside CI with records/crossings.toml on commit 45a0d44. The untrimmed output lands at 12.31 uA (ss with bcs) and 8.55 uA (ff with wcs) at code 1000b, so the guard refuses those runs and the trim search prints no figure, and reports in its log that the codes needed (-1.41 and 16.58) are out of range.
    * - F8
      - The mismatch row with each source built of narrow 0.1 uA units repeated with m. The kit draws W and L once per instance, so the output sigma reaches 3.2 to 5.0 %.
      - medium

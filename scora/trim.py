@@ -235,10 +235,24 @@ def release_run(setup, code):
     return currents
 
 
+def report_beyond_span(path):
+    """Say whether a run that the guard refused lies beyond the reach of every code."""
+    table = read_release(path)
+    mean_ua = float(numpy.mean([measure.final_value(table["time"], table[name]) for name in OUTPUTS])) * 1e6
+    if not math.isfinite(mean_ua) or mean_ua <= 0:
+        say(f"no output current at code {MEASURE_CODE}")
+        return
+    untrimmed_ua = mean_ua / measure.ratio(MEASURE_CODE)
+    ideal = ideal_code(untrimmed_ua)
+    if not CODES[0] - 0.5 <= ideal <= CODES[-1] + 0.5:
+        say(f"untrimmed current {untrimmed_ua:.4f} uA needs code {ideal:.2f}, out of range")
+
+
 def search(setup):
     """Measure, pick and confirm a code; None when a guard fails."""
     measured = release_run(setup, MEASURE_CODE)
     if measured is None:
+        report_beyond_span(setup.folder / release_file(MEASURE_CODE))
         say(f"guard failed at code {MEASURE_CODE}, no figure")
         return None
 

@@ -236,3 +236,20 @@ def test_bench_outside_signoff_fails(bench, capsys):
     status, figures, _ = run_main(capsys)
     assert status != 0
     assert figures == []
+
+
+@pytest.mark.parametrize("untrimmed", ["13.0", "8.0"])
+def test_bench_says_out_of_range_when_the_guard_refuses(bench, capsys, untrimmed):
+    bench.setenv("FAKE_UNTRIMMED_UA", untrimmed)
+    status, figures, lines = run_main(capsys)
+    print(f"trim bench at {untrimmed} uA untrimmed: {[line for line in lines if 'range' in line]}")
+    assert (status, figures) == (0, [])
+    assert any("out of range" in line for line in lines)
+
+
+def test_bench_dead_circuit_is_not_called_out_of_range(bench, capsys):
+    bench.setenv("FAKE_NGSPICE", "dead")
+    status, figures, lines = run_main(capsys)
+    assert (status, figures) == (0, [])
+    assert any("no output current" in line for line in lines)
+    assert not any("out of range" in line for line in lines)
