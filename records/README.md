@@ -19,4 +19,4 @@ The 300-sample mismatch run is `signoff sim signoff/scora.toml mismatch --sample
 | ff_wcs_low (ff, 1.08 V, 27 C, wcs) | no figure | no figure | no figure | 8.55 uA, 0.64 | 121 mV |
 | ff_wcs_high (ff, 1.32 V, 27 C, wcs) | no figure | no figure | no figure | 8.55 uA, 0.80 | 123 mV |
 
-At the crossings of transistors against passives the untrimmed output lands at +22 % and -15 % of the 10.1 uA that code 1000b asks for, as the design review expected. The guard refuses those runs, so the function, trim and wake benches print no figure there. The trim search, run again on the tree of the commit after cd96ab2, says so in its log: 12.17 uA untrimmed needs code -1.41 (ss with bcs) and 8.46 uA needs code 16.58 (ff with wcs), both out of range. Note that the guard band of 15 % on the measuring run at code 1000b and on the confirming run lets the search trim untrimmed currents of 8.5 to 11.5 uA only, which is the span of the codes.
+At the crossings of transistors against passives the untrimmed output lands at +22 % and -15 % of the 10.1 uA that code 1000b asks for, as the design review expected. The guard refuses those runs, so the function, trim and wake benches print no figure there. The trim search, run again on commit 30fa8eb, says so in its log: 12.17 uA untrimmed needs code -1.41 (ss with bcs) and 8.46 uA needs code 16.58 (ff with wcs), both out of range. Note that the guard band of 15 % on the measuring run at code 1000b and on the confirming run lets the search trim untrimmed currents of 8.5 to 11.5 uA only, which is the span of the codes.
