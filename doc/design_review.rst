@@ -31,7 +31,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
      - ss, -20 C, 1.08 V. A release at 30 % of the nominal current leaves VB - VA at -0.6 mV, which a 1 mV op-amp offset can overturn.
      - high
      - A replica of the branch current (a GATE copy at a fifth of the current) releases the pull-down at 59 to 79 % of nominal (core_block bench on the tree of commit 5910a09). VCAS is held at VSS in power-down so the cascodes conduct as soon as GATE falls.
-     - The core_block bench sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv`` (20.6 mV at slow_cold, release at 59 %). The recorded run of records/slow_cold_mismatch.toml on commit 45a0d44 held wake (3.45 to 4.07 us) and supply-ramp start-up (at most 2.05 us) in every one of 30 mismatch samples at slow_cold, with no sample stuck at a low current.
+     - The core_block bench sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv`` (20.6 mV at slow_cold, release at 59 %, on the tree of commit 5910a09). The recorded run of records/slow_cold_mismatch.toml on commit 45a0d44 held wake (3.45 to 4.07 us) and supply-ramp start-up (at most 2.05 us) in every one of 30 mismatch samples at slow_cold, with no sample stuck at a low current.
    * - F5
      - ff, 85 C, 1.32 V with PD high. Long NMOS devices with VDD across them leak 40 to 400 nA.
      - high
