@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNERS = typical slow_cold fast_hot
 
-.PHONY: setup signoff test gmid block
+.PHONY: setup signoff test gmid block layout pictures
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -25,4 +25,16 @@ gmid: setup
 block:
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/scora.toml $(BENCH) --corner $$corner --out build/block-$(BENCH)-$$corner || exit 1; \
+	done
+
+# Draw each block's layout from the kit's PCells into build/gds
+LAYOUTS = scora_core
+
+layout: setup
+	for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py || exit 1; done
+
+# Draw a PNG picture of each layout for the documents
+pictures: layout
+	for cell in $(LAYOUTS); do \
+	  $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done

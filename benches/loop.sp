@@ -4,13 +4,11 @@ SCORA loop gain, broken at the mirror gate line
 * the top cell again, with the break between the op-amp output and GATE
 * This netlist must stay the same as spice/scora.spice apart from the break.
 xcore va vb 0 scora_core
-xopamp vdd 0 vb va go pd_int pdb scora_opamp
+xopamp vdd 0 vb va go vbp pd_int pdb scora_opamp
 xstartup vdd 0 gate pd pd_int pdb scora_startup
 xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 pd_int pdb scora_mirror
+xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
 xwgate gate 0 cparasitic c=120f
-xwva va 0 cparasitic c=40f
-xwvb vb 0 cparasitic c=40f
 xwg0 g0 0 cparasitic c=60f
 xwg1 g1 0 cparasitic c=60f
 xwg2 g2 0 cparasitic c=60f

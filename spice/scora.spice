@@ -2,16 +2,14 @@
 
 .subckt scora vdd vss pd trim0 trim1 trim2 trim3 iout0 iout1 iout2 iout3
 xcore va vb vss scora_core
-xopamp vdd vss vb va gate pd_int pdb scora_opamp
+xopamp vdd vss vb va gate vbp pd_int pdb scora_opamp
 xstartup vdd vss gate pd pd_int pdb scora_startup
 xtrim vdd vss gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 pd_int pdb scora_mirror
+xmirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb scora_mirror
 
 * estimated wire loads
 * GATE runs across the mirror bank and the op-amp, about 600 um of Metal2
 xwgate gate vss cparasitic c=120f
-xwva va vss cparasitic c=40f
-xwvb vb vss cparasitic c=40f
 xwg0 g0 vss cparasitic c=60f
 xwg1 g1 vss cparasitic c=60f
 xwg2 g2 vss cparasitic c=60f

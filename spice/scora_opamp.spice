@@ -1,53 +1,52 @@
 * SCORA op-amp
 
-.subckt scora_opamp vdd vss inp inn out pd pdb
+.subckt scora_opamp vdd vss inp inn out bias pd pdb
 
-* tail source on GATE
-* 28.5u/2u: five mirror-unit fingers, 12.5 uA at gm/ID 12 (pmos table, L 2)
-xm5 tail out vdd vdd sg13_lv_pmos w=28.5u l=2u ng=5
+* tail source on VBP, 18 copies of the bias diode
+* 37.3u/1u with 6.7 kOhm: 18 uA at gm/ID 15 (pmos table, L 1)
+xr5 vdd e5 vss rppd w=2u l=51.3u
+xm5 tail bias e5 vdd sg13_lv_pmos w=37.3u l=1u ng=8
 
 * input pair in its own n-well
-* 240u/1u: 0.026 uA/um, past the gm/ID 25 point (pmos table, L 1), sized for noise
+* 240u/1u: 0.033 uA/um, weak inversion, sized for noise
 xm1 n3 inn tail tail sg13_lv_pmos w=240u l=1u ng=30
 xm2 x inp tail tail sg13_lv_pmos w=240u l=1u ng=30
 
 * mirror load
-* 22u/8u: gm/ID 14 (nmos table, L 8, 0.28 uA/um), low Vgs for the pair at fast_hot
-xm3 n3 n3 vss vss sg13_lv_nmos w=22u l=8u ng=5
-xm4 x n3 vss vss sg13_lv_nmos w=22u l=8u ng=5
+* 41u/8u: 10 uA at gm/ID 15 (nmos table, L 8), Vgs 0.27 V
+* The low Vgs keeps the pair saturated at fast_hot, where VA is 0.19 V.
+xm3 n3 n3 vss vss sg13_lv_nmos w=41u l=8u ng=4
+xm4 x n3 vss vss sg13_lv_nmos w=41u l=8u ng=4
 
-* second stage
-* 17.6u/8u: four of the five load fingers, 5 uA at the load's gm/ID 14 (nmos table, L 8)
-xm6 out x d6 vss sg13_lv_nmos w=17.6u l=8u ng=4
-* 11.4u/2u: two mirror-unit fingers, 5 uA at gm/ID 12 (pmos table, L 2)
-xm7 out out vdd vdd sg13_lv_pmos w=11.4u l=2u ng=2
+* second stage, common source with a current-source load
+* 24.6u/8u: 6 uA at the load's density, so it mirrors M4
+xm6 out x s6 vss sg13_lv_nmos w=24.6u l=8u ng=4
+* 12.4u/1u with 20 kOhm: 6 uA, 6 copies of the bias diode
+* The tail and this load hang on one bias, so a change of VBP moves M6 and M7 alike.
+xr7 vdd e7 vss rppd w=1u l=76.9u
+xm7 out bias e7 vdd sg13_lv_pmos w=12.4u l=1u ng=2
 
-* second-stage degeneration
-* Keep this 1.6 kOhm. It lowers gm6 by about 10%, so the loop from GATE through the tail,
-* the load and M6 back to GATE stays below unity gain. Without it that loop is regenerative
-* at fast_hot and the GATE loop gain starts at -180 deg.
-xrd6 d6 s6 vss rppd w=2u l=12u
-
-* Miller capacitor, 12.3 pF in two plates under the 8 pF PCell limit
-* Cut from 15.6 pF to shorten the wake at slow_cold, which costs 5 degrees of margin at fast_hot.
-xcc1 x zc cap_cmim w=64u l=64u
-xcc2 x zc cap_cmim w=64u l=64u
-
-* nulling resistor, 18 kOhm in six units
+* Miller capacitor, 10 pF in two plates, and nulling resistor, 12 kOhm in four units
+xcc1 xc zc cap_cmim w=58u l=58u
+xcc2 xc zc cap_cmim w=58u l=58u
 xrz1 zc rz1 vss rppd w=2u l=23.2u
 xrz2 rz1 rz2 vss rppd w=2u l=23.2u
 xrz3 rz2 rz3 vss rppd w=2u l=23.2u
-xrz4 rz3 rz4 vss rppd w=2u l=23.2u
-xrz5 rz4 rz5 vss rppd w=2u l=23.2u
-xrz6 rz5 out vss rppd w=2u l=23.2u
+xrz4 rz3 out vss rppd w=2u l=23.2u
 
 * power-down switches
-* 2u/0.13u: lifts GATE and its 5 pF to VDD in well under 1 us
+* 2u/0.13u: lifts GATE to VDD in well under 1 us
 xmpd out pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * 1u/0.13u: holds the first-stage output at VSS, minimum length for low leakage
 xmnpd x pd vss vss sg13_lv_nmos w=1u l=0.13u
 
+* compensation switch, open in power-down
+* Cc is held empty in power-down, both plates at VDD, instead of charged to VDD. On release it
+* shares charge with x, which lifts x to its working level at once instead of dragging it below VSS.
+* Minimum length keeps the switch's leakage, with VDD across it in power-down, to a few nA.
+xmcs x pdb xc vss sg13_lv_nmos w=2u l=0.13u
+xmcu xc pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
 * footer under the second stage
-* 2u/0.13u: about 300 Ohm in series with the degeneration, 1 nA off at fast_hot
 xmf6 s6 pdb vss vss sg13_lv_nmos w=2u l=0.13u
 .ends scora_opamp

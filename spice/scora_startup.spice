@@ -9,9 +9,10 @@ xb1n pdb pd_pin vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xb2p pd pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xb2n pd pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* branch-A replica at a fifth of the branch current
-* 4.56u/2u: 20 units of the core source, 2 uA
-xmr rep gate vdd vdd sg13_lv_pmos w=4.56u l=2u ng=1
+* branch-A replica at a tenth of the branch current
+* 4.14u/1u with 60 kOhm, degenerated like the mirror: 20 units of the core source, 2 uA
+xrr1 vdd er vss rppd w=0.5u l=115.4u
+xmr rep gate er vdd sg13_lv_pmos w=4.14u l=1u ng=1
 * 350 kOhm alone, so REP is 0.70 V at 2 uA and flat over temperature
 * A DTMOST in series made the release point move from 60 % cold to past 100 % hot.
 xrr rep vss vss rppd w=0.5u l=673u
