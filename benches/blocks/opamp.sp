@@ -1,148 +1,117 @@
-SCORA op-amp block bench, loop closed through the core and a mirror stand-in
+SCORA op-amp in the core loop: gains, margins and the bias loop
+.param code=0
 
-* feed the op-amp from its own source
-vsup vdd 0 {vdd}
-vamp vdda 0 {vdd}
-vpd pd 0 0
-vpdb pdb 0 {vdd}
-vcas vcas 0 {vdd-0.7}
-
+* the top cell again, broken between the op-amp output and GATE and on the bias line
 xcore va vb 0 scora_core
+xopamp vdd 0 vb va go vba pd_int pdb scora_opamp
+xstartup vdd 0 gate pd pd_int pdb scora_startup
+xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
+xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+xwgate gate 0 cparasitic c=120f
+xwg0 g0 0 cparasitic c=60f
+xwg1 g1 0 cparasitic c=60f
+xwg2 g2 0 cparasitic c=60f
+xwg3 g3 0 cparasitic c=60f
+xwpd pd_int 0 cparasitic c=30f
+xwpdb pdb 0 cparasitic c=30f
 
-* stand in for MP1 and MP2 with their cascodes
-xmp1 c1 gate vdd vdd sg13_lv_pmos w=22.8u l=2u ng=4
-xmc1 da vcas c1 vdd sg13_lv_pmos w=20u l=1u ng=4
-vsa da va 0
-xmp2 c2 gate vdd vdd sg13_lv_pmos w=22.8u l=2u ng=4
-xmc2 db vcas c2 vdd sg13_lv_pmos w=20u l=1u ng=4
-vsb db vb 0
+* voltage and current injection at both breaks
+vbreak gate go dc 0 ac 0
+ibreak 0 gate dc 0 ac 0
+vbias vbp vba dc 0 ac 0
+ibias 0 vbp dc 0 ac 0
 
-* load GATE with seven more cascoded units into 0.6 V
-xmpx cx gate vdd vdd sg13_lv_pmos w=159.6u l=2u ng=28
-xmcx dx vcas cx vdd sg13_lv_pmos w=140u l=1u ng=28
-vload dx 0 0.6
+* supply and pins
+vdd vdd 0 {vdd}
+rpd pd 0 1k
+vt pins 0 {vdd*(code/15)}
+rt3 pins trim3 1k
+rt2 pins trim2 1k
+rt1 pins trim1 1k
+rt0 pins trim0 1k
 
-* place the op-amp, with a noise input in series with inp
-xamp vdda 0 inp va amp pd pdb scora_opamp
-vnin inp vb dc 0 ac 0
+* outputs held at 0.6 V
+vo0 o0 0 0.6
+vo1 o1 0 0.6
+vo2 o2 0 0.6
+vo3 o3 0 0.6
 
-* break the loop at GATE for voltage and current injection
-vt gate amp dc 0 ac 0
-it 0 gate dc 0 ac 0
-
-* read the temperature as a node voltage
-btemp tc 0 v=temper
-
-* start near the working point
-* Keep GATE below VDD - 0.5 V here. A higher start lets slow_cold samples settle on the
-* low crossing of VB and VA near 3 uA, which solves the equations but is not a resting state.
-.nodeset v(gate)={vdd-0.55} v(amp)={vdd-0.55} v(va)=0.3 v(vb)=0.3 v(xamp.x)=0.3
+* absolute temperature as a voltage
+bkelvin kelvin 0 v = temper + 273.15
 
 .control
-echo operating point
-op
+foreach c 0 15
+  alterparam code=$c
+  reset
+  op
 
-* print node voltages and currents
-let va_v = v(va)
-let vb_v = v(vb)
-let gate_v = v(gate)
-let ia_ua = i(vsa)*1e6
-let ib_ua = i(vsb)*1e6
-let idd_ua = -i(vamp)*1e6
-let vos_mv = (v(vb) - v(va))*1e3
-echo "va_v = $&va_v"
-echo "vb_v = $&vb_v"
-echo "gate_v = $&gate_v"
-echo "ia_ua = $&ia_ua"
-echo "ib_ua = $&ib_ua"
-echo "idd_ua = $&idd_ua"
-echo "vos_mv = $&vos_mv"
+  * check the operating point
+  let iout_ua = 1e6*i(vo0)
+  let nominal_ua = 10*(0.85 + 0.02*$c)
+  let error = abs(iout_ua/nominal_ua - 1)
+  if error > 0.15
+    echo "opamp: output reads $&iout_ua uA at code $c, no figures"
+    quit 1
+  end
 
-* print saturation margins, vds - vdsat
-let m1 = @n.xamp.xm1.nsg13_lv_pmos[vds] - @n.xamp.xm1.nsg13_lv_pmos[vdss]
-let m2 = @n.xamp.xm2.nsg13_lv_pmos[vds] - @n.xamp.xm2.nsg13_lv_pmos[vdss]
-let pair_margin_mv = 1e3*(m1 + m2 - abs(m1 - m2))/2
-let load_margin_mv = 1e3*(@n.xamp.xm4.nsg13_lv_nmos[vds] - @n.xamp.xm4.nsg13_lv_nmos[vdss])
-let tail_margin_mv = 1e3*(@n.xamp.xm5.nsg13_lv_pmos[vds] - @n.xamp.xm5.nsg13_lv_pmos[vdss])
-echo "pair_margin_mv = $&pair_margin_mv"
-echo "load_margin_mv = $&load_margin_mv"
-echo "tail_margin_mv = $&tail_margin_mv"
+  * print saturation margins, vds - vdsat
+  let pair = 1e3*(abs(@n.xopamp.xm2.nsg13_lv_pmos[vds]) - abs(@n.xopamp.xm2.nsg13_lv_pmos[vdss]))
+  let load = 1e3*(@n.xopamp.xm4.nsg13_lv_nmos[vds] - @n.xopamp.xm4.nsg13_lv_nmos[vdss])
+  let tail = 1e3*(abs(@n.xopamp.xm5.nsg13_lv_pmos[vds]) - abs(@n.xopamp.xm5.nsg13_lv_pmos[vdss]))
+  let second = 1e3*(@n.xopamp.xm6.nsg13_lv_nmos[vds] - @n.xopamp.xm6.nsg13_lv_nmos[vdss])
+  echo "pair_margin_{$c}_mv = $&pair"
+  echo "load_margin_{$c}_mv = $&load"
+  echo "tail_margin_{$c}_mv = $&tail"
+  echo "second_margin_{$c}_mv = $&second"
 
-* check the headroom rule, VA + Vsg,in - 4 kT/q - Vgs,load
-let vt4 = 4*1.380649e-23*(v(tc) + 273.15)/1.602177e-19
-let vsg_in = @n.xamp.xm1.nsg13_lv_pmos[vgs]
-let vgs_load = @n.xamp.xm3.nsg13_lv_nmos[vgs]
-let headroom_mv = 1e3*(v(va) + vsg_in - vt4 - vgs_load)
-echo "vsg_in_v = $&vsg_in"
-echo "vgs_load_v = $&vgs_load"
-echo "headroom_mv = $&headroom_mv"
+  * print the second stage's gain, gm6 over the conductance at GATE
+  let gm6 = @n.xopamp.xm6.nsg13_lv_nmos[gm]
+  let gds67 = @n.xopamp.xm6.nsg13_lv_nmos[gds] + @n.xopamp.xm7.nsg13_lv_pmos[gds]
+  let second_gain = 20*log10(gm6/gds67)
+  echo "second_stage_gain_{$c}_db = $&second_gain"
 
-* move the margins to the VA design limits, 0.19 V and 0.33 V
-* The pair and the rule lose VA one for one, the tail gains it, since the tail current is set by GATE.
-let pair_margin_019_mv = pair_margin_mv - 1e3*(v(va) - 0.19)
-let headroom_019_mv = headroom_mv - 1e3*(v(va) - 0.19)
-let tail_margin_033_mv = tail_margin_mv - 1e3*(0.33 - v(va))
-echo "pair_margin_019_mv = $&pair_margin_019_mv"
-echo "headroom_019_mv = $&headroom_019_mv"
-echo "tail_margin_033_mv = $&tail_margin_033_mv"
+  * inject at GATE, voltage then current
+  alter vbreak acmag = 1
+  ac dec 20 100 100meg
+  let tv = -v(go)/v(gate)
+  set voltage_plot = $curplot
+  alter vbreak acmag = 0
+  alter ibreak acmag = 1
+  ac dec 20 100 100meg
+  let ti = i(vbreak)/(1 - i(vbreak))
+  alter ibreak acmag = 0
 
-* estimate the offset sigma from delvto of the pair and the load
-let gm1 = @n.xamp.xm1.nsg13_lv_pmos[gm]
-let gm3 = @n.xamp.xm3.nsg13_lv_nmos[gm]
-let sigma_pair = 2.2/sqrt(240*1)
-let sigma_load = 3.9/sqrt(22*8)
-let offset_sigma_mv = sqrt(2*(sigma_pair^2 + (gm3/gm1*sigma_load)^2))
-let gm1_us = gm1*1e6
-echo "gm1_us = $&gm1_us"
-echo "offset_sigma_mv = $&offset_sigma_mv"
+  * combine both, Middlebrook
+  let tv = {$voltage_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac ugf_hz when loop_db=0
+  meas ac phase_deg find loop_deg when loop_db=0
+  let dc_gain = loop_db[0]
+  let ugf_mhz = ugf_hz/1e6
+  let pm = 180 + phase_deg
+  echo "loop_dc_gain_{$c}_db = $&dc_gain"
+  echo "ugf_{$c}_mhz = $&ugf_mhz"
+  echo "pm_{$c}_deg = $&pm"
 
-echo loop gain
-alter @vt[acmag] = 1
-ac dec 20 100 100meg
-set voltage_plot = $curplot
-alter @vt[acmag] = 0
-alter @it[acmag] = 1
-ac dec 20 100 100meg
+  * inject on the bias line, voltage then current
+  alter vbias acmag = 1
+  ac dec 20 100 100meg
+  let tv = -v(vba)/v(vbp)
+  set voltage_plot = $curplot
+  alter vbias acmag = 0
+  alter ibias acmag = 1
+  ac dec 20 100 100meg
+  let ti = i(vbias)/(1 - i(vbias))
+  alter ibias acmag = 0
 
-* combine both injections, Middlebrook
-let tv = -{$voltage_plot}.v(amp)/{$voltage_plot}.v(gate)
-let ti = i(vt)/(1 - i(vt))
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_hz when loop_db=0
-meas ac phase_at_ugf_deg find loop_deg when loop_db=0
-meas ac f180_hz when loop_deg=-180
-meas ac gain_at_f180_db find loop_db when loop_deg=-180
-let ugf_mhz = ugf_hz/1e6
-let pm_deg = 180 + phase_at_ugf_deg
-let gain_margin_db = -gain_at_f180_db
-let dc_gain_db = loop_db[0]
-let dc_phase_deg = loop_deg[0]
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm_deg"
-echo "gain_margin_db = $&gain_margin_db"
-echo "dc_gain_db = $&dc_gain_db"
-echo "dc_phase_deg = $&dc_phase_deg"
-
-echo noise
-noise v(amp) vnin dec 1 100k 1meg 1
-
-* The noise run leaves the integrated plot current, so the spectrum is the one before it.
-setplot previous
-let gain = onoise_spectrum[0]/inoise_spectrum[0]
-let pair = onoise_n.xamp.xm1.nsg13_lv_pmos[0]^2 + onoise_n.xamp.xm2.nsg13_lv_pmos[0]^2
-let load = onoise_n.xamp.xm3.nsg13_lv_nmos[0]^2 + onoise_n.xamp.xm4.nsg13_lv_nmos[0]^2
-let second = onoise_n.xamp.xm5.nsg13_lv_pmos[0]^2 + onoise_n.xamp.xm6.nsg13_lv_nmos[0]^2 + onoise_n.xamp.xm7.nsg13_lv_pmos[0]^2 + onoise_n.xamp.xrd6.nr1[0]^2
-let switches = onoise_n.xamp.xmpd.nsg13_lv_pmos[0]^2 + onoise_n.xamp.xmnpd.nsg13_lv_nmos[0]^2 + onoise_n.xamp.xmf6.nsg13_lv_nmos[0]^2
-let nulling = onoise_n.xamp.xrz1.nr1[0]^2 + onoise_n.xamp.xrz2.nr1[0]^2 + onoise_n.xamp.xrz3.nr1[0]^2 + onoise_n.xamp.xrz4.nr1[0]^2 + onoise_n.xamp.xrz5.nr1[0]^2 + onoise_n.xamp.xrz6.nr1[0]^2
-let noise_nv = 1e9*sqrt(pair + load + second + switches + nulling)/gain
-let noise_pair_nv = 1e9*sqrt(pair)/gain
-let noise_load_nv = 1e9*sqrt(load)/gain
-let noise_loop_nv = 1e9*inoise_spectrum[0]
-echo "noise_nv = $&noise_nv"
-echo "noise_pair_nv = $&noise_pair_nv"
-echo "noise_load_nv = $&noise_load_nv"
-echo "noise_loop_nv = $&noise_loop_nv"
+  * combine both and print the largest magnitude of the bias loop
+  let tv = {$voltage_plot}.tv
+  let bias_loop = mag((tv*ti - 1)/(tv + ti + 2))
+  let bias_loop_dc = bias_loop[0]
+  let bias_loop_peak = vecmax(bias_loop)
+  echo "bias_loop_gain_{$c} = $&bias_loop_dc"
+  echo "bias_loop_peak_{$c} = $&bias_loop_peak"
+end
 .endc
-.end
