@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNERS = typical slow_cold fast_hot
 
-.PHONY: setup signoff test gmid block layout pictures
+.PHONY: setup signoff test gmid block layout pictures record-mismatch record-slow-cold record-crossings
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -38,3 +38,13 @@ pictures: layout
 	for cell in $(LAYOUTS); do \
 	  $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
+
+# Recorded runs outside CI, written up in records/README.md
+record-mismatch: layout
+	signoff sim signoff/scora.toml mismatch --corner typical --samples 300 -j 4 --out build/rec-mismatch300
+
+record-slow-cold: layout
+	signoff sim records/slow_cold_mismatch.toml wake ramp --corner slow_cold --samples 300 -j 4 --out build/rec-slowcold300
+
+record-crossings: layout
+	signoff sim records/crossings.toml function trim wake core_block opamp_block --corner fast_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 4 --out build/rec-crossings
