@@ -28,7 +28,7 @@ block:
 	done
 
 # Draw each block's layout from the kit's PCells into build/gds
-LAYOUTS = scora_core
+LAYOUTS = scora_core scora_opamp
 
 layout: setup
 	for cell in $(LAYOUTS); do $(PYTHON) layout/$$cell.py || exit 1; done

@@ -18,6 +18,8 @@ LAYERS = [
     ("Metal1", (8, 0), "#3b6fb6"),
     ("Metal2", (10, 0), "#e0a526"),
     ("Metal3", (30, 0), "#2bb3a6"),
+    ("MIM", (36, 0), "#9aa5b1"),
+    ("TopMetal1", (126, 0), "#c9b37e"),
 ]
 
 
@@ -40,6 +42,8 @@ def main():
     for name, (layer, datatype), colour in LAYERS:
         shapes = [polygon.points for polygon in cell.polygons
                   if polygon.layer == layer and polygon.datatype == datatype]
+        if not shapes:
+            continue
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55, label=name))
 
     # Name the ports, lifting a name that would cover its neighbour

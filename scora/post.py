@@ -16,6 +16,10 @@ OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
+class Refused(ValueError):
+    """A case that gives no figure."""
+
+
 def say(text):
     print(f"post: {text}", flush=True)
 
@@ -41,8 +45,8 @@ def is_transient(table):
     return scale_name(table) == "time"
 
 
-def check_guard(table, code):
-    """Say whether every output is near the nominal current of the code."""
+def check_guard(table, code, name="guard"):
+    """Raise Refused unless every output is near the nominal current of the code."""
     if is_transient(table):
         samples = {name: measure.last_samples(table["time"], table[name]) for name in OUTPUTS}
     else:
@@ -50,16 +54,14 @@ def check_guard(table, code):
     currents = {name: values * 1e6 for name, values in samples.items()}
     low, high = measure.guard_limits(code)
 
-    failed = [name for name in OUTPUTS if not measure.guard(currents[name], code)]
-    for name in failed:
-        say(f"{name} reads {currents[name].min():.4g} to {currents[name].max():.4g} uA, "
+    failed = [output for output in OUTPUTS if not measure.guard(currents[output], code)]
+    for output in failed:
+        say(f"{name} {output} reads {currents[output].min():.4g} to {currents[output].max():.4g} uA, "
             f"outside {low:.2f} to {high:.2f} uA")
     if failed:
-        say(f"guard failed at code {code}, no figure")
-        return False
+        raise Refused(f"guard failed for {name} at code {code}")
     everything = numpy.concatenate(list(currents.values()))
-    say(f"guard passed, outputs {everything.min():.2f} to {everything.max():.2f} uA")
-    return True
+    say(f"guard passed for {name} at code {code}, outputs {everything.min():.2f} to {everything.max():.2f} uA")
 
 
 def trim_code(text):
@@ -100,70 +102,90 @@ def frequency_label(hertz):
     return f"{hertz / size:g}".replace(".", "p") + unit
 
 
-# Function
-
-def read_function(args):
-    return load(args.file, OUTPUTS)
-
-
-def measure_function(args, table):
-    if is_transient(table):
-        currents = [measure.final_value(table["time"], table[name]) * 1e6 for name in OUTPUTS]
-    else:
-        currents = [table[name][-1] * 1e6 for name in OUTPUTS]
-    figures = [("error_pct", measure.error_pct(currents))]
-    figures += [(f"{name}_ua", current) for name, current in zip(OUTPUTS, currents)]
+def worst(name, values, pick, per_case):
+    """The worst value under its name, and each case's under per_case(n) when there are several."""
+    figures = [(name, pick(values))]
+    if len(values) > 1:
+        figures += [(per_case(n), value) for n, value in enumerate(values)]
     return figures
 
 
-# Settling
+# Function, one case
 
-def read_settle(args):
-    return load(args.file, ["time"] + OUTPUTS)
+def read_function(args, case):
+    return load(case["file"], OUTPUTS)
 
 
-def measure_settle(args, table):
-    times = {name: measure.settle_time(table["time"], table[name], args.start) for name in OUTPUTS}
+def measure_function(args, case, table):
+    if is_transient(table):
+        return [measure.final_value(table["time"], table[name]) * 1e6 for name in OUTPUTS]
+    return [table[name][-1] * 1e6 for name in OUTPUTS]
+
+
+def report_function(args, values):
+    (currents,) = values
+    figures = [("error_pct", measure.error_pct(currents))]
+    return figures + [(f"{name}_ua", current) for name, current in zip(OUTPUTS, currents)]
+
+
+# Settling, the slowest case
+
+def read_settle(args, case):
+    return load(case["file"], ["time"] + OUTPUTS)
+
+
+def measure_settle(args, case, table):
+    times = {name: measure.settle_time(table["time"], table[name], case["start"]) for name in OUTPUTS}
     stuck = [name for name, value in times.items() if math.isinf(value)]
     if stuck:
-        say(f"{', '.join(stuck)} still outside the 1% band at the end of the run, no figure")
-        return []
-    say("settling " + ", ".join(f"{name} {value * 1e6:.3g} us" for name, value in times.items()))
-    return [("settle_us", max(times.values()) * 1e6)]
+        raise Refused(f"{', '.join(stuck)} still outside the 1% band at the end of the run")
+    say(f"{case['file']} settling " + ", ".join(f"{name} {value * 1e6:.3g} us" for name, value in times.items()))
+    return max(times.values()) * 1e6
 
 
-# Temperature drift
-
-def read_drift(args):
-    return [load(name, ["temp-sweep"] + OUTPUTS) for name in args.files]
+def report_settle(args, values):
+    return worst("settle_us", values, max, lambda n: f"settle_{n}_us")
 
 
-def measure_drift(args, tables):
-    drifts = []
-    for name, table in zip(args.files, tables):
-        values = [measure.box_drift_ppm(table["temp-sweep"], table[output]) for output in OUTPUTS]
-        say(f"{name} drift " + ", ".join(f"{value:.4g}" for value in values) + " ppm/C")
-        drifts.append(max(values))
-    return [("ppm_per_c", max(drifts))] + [(f"drift_{n}_ppm_per_c", value) for n, value in enumerate(drifts)]
+# Temperature drift, the largest case
+
+def read_drift(args, case):
+    return load(case["file"], ["temp-sweep"] + OUTPUTS)
 
 
-# Loop stability
-
-def read_loop(args):
-    return [load(name, ["frequency", "loop_re", "loop_im"]) for name in args.files]
-
-
-def measure_loop(args, tables):
-    margins = [measure.phase_margin(table["frequency"], table["loop_re"], table["loop_im"]) for table in tables]
-    return [("pm_deg", min(margins))] + [(f"pm_{n}_deg", value) for n, value in enumerate(margins)]
+def measure_drift(args, case, table):
+    values = [measure.box_drift_ppm(table["temp-sweep"], table[output]) for output in OUTPUTS]
+    say(f"{case['file']} drift " + ", ".join(f"{value:.4g}" for value in values) + " ppm/C")
+    return max(values)
 
 
-# Output noise
+def report_drift(args, values):
+    return worst("ppm_per_c", values, max, lambda n: f"drift_{n}_ppm_per_c")
 
-def read_noise(args):
-    for name in args.shares:
-        report_shares(name)
-    return [load(name, ["frequency", "onoise"]) for name in args.files]
+
+# Loop stability, the smallest margin
+
+def read_loop(args, case):
+    return load(case["file"], ["frequency", "loop_re", "loop_im"])
+
+
+def measure_loop(args, case, table):
+    margin = measure.phase_margin(table["frequency"], table["loop_re"], table["loop_im"])
+    say(f"{case['file']} phase margin {margin:.4g} deg")
+    return margin
+
+
+def report_loop(args, values):
+    return worst("pm_deg", values, min, lambda n: f"pm_{n}_deg")
+
+
+# Output noise, the largest case
+
+def read_noise(args, case):
+    table = load(case["file"], ["frequency", "onoise"])
+    if "shares" in case:
+        report_shares(case["shares"])
+    return table
 
 
 def report_shares(name):
@@ -185,89 +207,176 @@ def report_shares(name):
         say(f"  {device:48s} {value * 1e12:7.3g} pA/rtHz {100 * (value / total) ** 2:5.1f} %")
 
 
-def measure_noise(args, tables):
-    densities = [measure.value_at(table["frequency"], table["onoise"], args.at) * 1e12 for table in tables]
-    return [("pa_rthz", max(densities))] + [(f"pa_rthz_{n}", value) for n, value in enumerate(densities)]
+def measure_noise(args, case, table):
+    density = measure.value_at(table["frequency"], table["onoise"], args.at) * 1e12
+    say(f"{case['file']} noise {density:.4g} pA/rtHz at {args.at:.4g} Hz")
+    return density
 
 
-# Window mean
-
-def read_mean(args):
-    return load(args.file, ["time", args.column.lower()])
+def report_noise(args, values):
+    return worst("pa_rthz", values, max, lambda n: f"pa_rthz_{n}")
 
 
-def measure_mean(args, table):
-    value = measure.final_value(table["time"], table[args.column.lower()], args.window)
-    return [(args.name, value * args.scale)]
+# Window mean, the largest case
+
+def read_mean(args, case):
+    return load(case["file"], ["time", args.column.lower()])
 
 
-# Supply rejection
+def measure_mean(args, case, table):
+    value = measure.final_value(table["time"], table[args.column.lower()], args.window) * args.scale
+    say(f"{case['file']} mean {value:.6g}")
+    return value
 
-def read_psrr(args):
-    return load(args.file, ["frequency", "psrr_db"])
+
+def report_mean(args, values):
+    return worst(args.name, values, max, lambda n: f"{args.name}_{n}")
 
 
-def measure_psrr(args, table):
-    return [(f"db_{frequency_label(args.at)}", measure.db_at(table["frequency"], table["psrr_db"], args.at))]
+# Supply rejection, one case
+
+def read_psrr(args, case):
+    return load(case["file"], ["frequency", "psrr_db"])
+
+
+def measure_psrr(args, case, table):
+    return measure.db_at(table["frequency"], table["psrr_db"], args.at)
+
+
+def report_psrr(args, values):
+    (level,) = values
+    return [(f"db_{frequency_label(args.at)}", level)]
+
+
+# Cases
+
+# Options given once for each case; a shared one may also be given once for all
+PER_CASE = [("code", True), ("guard", False), ("start", True), ("shares", False)]
+
+
+def cases_of(args):
+    """One dict for each trace, holding the options that belong to it, or a reason to refuse."""
+    files = args.files
+    if len(set(files)) != len(files):
+        return None, f"a trace is named twice in {' '.join(files)}"
+    cases = [{"number": n, "file": name} for n, name in enumerate(files)]
+    for option, shared in PER_CASE:
+        values = getattr(args, option, None)
+        if not values:
+            continue
+        if shared and len(values) == 1:
+            values = values * len(files)
+        if len(values) != len(files):
+            each = "one value, or one for each trace" if shared else "one value for each trace"
+            return None, f"--{option} takes {each}: got {len(values)} for {len(files)} traces"
+        for case, value in zip(cases, values):
+            case[option] = value
+    return cases, None
+
+
+def judge(args, cases):
+    """Read and guard every case, then measure each; return the values, or None after saying why."""
+    guards, inputs, failures, said = {}, {}, {}, set()
+
+    def attempt(case, step):
+        try:
+            return step()
+        except Refused as error:
+            failures.setdefault(case["number"], str(error))
+        except (OSError, ValueError) as error:
+            # A trace that is its own guard is read twice, and refused once
+            if str(error) not in said:
+                say(f"error: {error}")
+                said.add(str(error))
+            failures.setdefault(case["number"], str(error))
+        return None
+
+    # Read every input before judging the circuit
+    for case in cases:
+        guards[case["number"]] = attempt(case, lambda: load(case["guard"], OUTPUTS, "guard"))
+        inputs[case["number"]] = attempt(case, lambda: args.read(args, case))
+
+    # Guard every case that could be read
+    for case in cases:
+        if case["number"] not in failures:
+            attempt(case, lambda: check_guard(guards[case["number"]], case["code"], case["guard"]))
+
+    # Measure the cases that passed
+    values = {}
+    for case in cases:
+        if case["number"] not in failures:
+            values[case["number"]] = attempt(case, lambda: args.measure(args, case, inputs[case["number"]]))
+
+    if failures:
+        failed = [case for case in cases if case["number"] in failures]
+        say(f"no figure, {len(failed)} of {len(cases)} cases failed: "
+            + "; ".join(f"{case['file']}: {failures[case['number']]}" for case in failed))
+        return None
+    return [values[case["number"]] for case in cases]
 
 
 def parser():
     common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--code", type=trim_code, required=True, help="trim code the bench ran at")
-    common.add_argument("--guard", required=True, help="trace with iout0 to iout3 in A that the guard reads")
+    common.add_argument("--code", type=trim_code, nargs="+", required=True,
+                        help="trim code each trace ran at, or one code for all")
+    common.add_argument("--guard", nargs="+", required=True,
+                        help="for each trace, the trace with iout0 to iout3 in A that its guard reads")
 
     top = argparse.ArgumentParser(prog="python3 -m scora.post", description="Figures of a SCORA bench run.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    def command(name, read, compute, summary):
+    def command(name, read, measure_case, report, summary, several=True):
         sub = commands.add_parser(name, parents=[common], help=summary)
-        sub.set_defaults(read=read, compute=compute)
+        sub.set_defaults(read=read, measure=measure_case, report=report)
+        if several:
+            sub.add_argument("files", nargs="+", metavar="file", help="trace of each case")
+        else:
+            sub.add_argument("files", nargs=1, metavar="file", help="trace")
         return sub
 
-    sub = command("function", read_function, measure_function, "error of the four outputs from 10 uA")
-    sub.add_argument("file")
+    command("function", read_function, measure_function, report_function,
+            "error of the four outputs from 10 uA", several=False)
 
-    sub = command("settle", read_settle, measure_settle, "worst 1%% settling time of the outputs")
-    sub.add_argument("file")
-    sub.add_argument("--start", type=finite, required=True, help="time the settling is measured from, in s")
+    sub = command("settle", read_settle, measure_settle, report_settle,
+                  "worst 1%% settling time of the outputs over the traces")
+    sub.add_argument("--start", type=finite, nargs="+", required=True,
+                     help="time each trace's settling is measured from, in s, or one time for all")
 
-    sub = command("drift", read_drift, measure_drift, "worst box-method drift over temperature sweeps")
-    sub.add_argument("files", nargs="+")
+    command("drift", read_drift, measure_drift, report_drift, "worst box-method drift over temperature sweeps")
 
-    sub = command("loop", read_loop, measure_loop, "smallest phase margin over loop-gain sweeps")
-    sub.add_argument("files", nargs="+")
+    command("loop", read_loop, measure_loop, report_loop, "smallest phase margin over loop-gain sweeps")
 
-    sub = command("noise", read_noise, measure_noise, "largest output noise density at one frequency")
-    sub.add_argument("files", nargs="+")
+    sub = command("noise", read_noise, measure_noise, report_noise, "largest output noise density at one frequency")
     sub.add_argument("--at", type=positive, required=True, help="frequency in Hz")
-    sub.add_argument("--shares", action="append", default=[], help="'print all' file of a one-point noise run to log")
+    sub.add_argument("--shares", nargs="+", help="for each trace, 'print all' file of a one-point noise run to log")
 
-    sub = command("mean", read_mean, measure_mean, "mean of a column over the end of a transient")
-    sub.add_argument("file")
+    sub = command("mean", read_mean, measure_mean, report_mean,
+                  "largest mean of a column over the end of transients")
     sub.add_argument("--column", required=True)
     sub.add_argument("--scale", type=finite, required=True, help="factor applied to the mean")
     sub.add_argument("--name", type=figure_name, required=True, help="figure name")
     sub.add_argument("--window", type=positive, default=1e-6, help="window in s (default %(default)g)")
 
-    sub = command("psrr", read_psrr, measure_psrr, "supply rejection at one frequency")
-    sub.add_argument("file")
+    sub = command("psrr", read_psrr, measure_psrr, report_psrr, "supply rejection at one frequency", several=False)
     sub.add_argument("--at", type=positive, required=True, help="frequency in Hz")
     return top
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
-    try:
-        # Read every input before judging the circuit
-        guard_table = load(args.guard, OUTPUTS, "guard")
-        inputs = args.read(args)
-        if not check_guard(guard_table, args.code):
-            return 0
-        figures = args.compute(args, inputs)
-    except (OSError, ValueError) as error:
-        say(f"error: {error}")
-        return 1
+    top = parser()
+    args = top.parse_args(argv)
+    cases, problem = cases_of(args)
+    if problem:
+        top.error(problem)
 
+    values = judge(args, cases)
+    if values is None:
+        return 1
+    try:
+        figures = args.report(args, values)
+    except ValueError as error:
+        say(f"error: {error}, no figure")
+        return 1
     for name, value in figures:
         figure(name, value)
     return 0

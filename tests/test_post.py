@@ -99,7 +99,7 @@ def test_function_on_operating_point(tmp_path, monkeypatch, capsys):
 def test_guard_refusal_prints_no_figure(tmp_path, monkeypatch, capsys, currents):
     name = transient(tmp_path / "dead.txt", currents)
     code, figures, lines = run(["function", name, "--code", "8", "--guard", name], tmp_path, monkeypatch, capsys)
-    assert code == 0
+    assert code != 0
     assert figures == {}
     assert any("guard failed" in line for line in lines)
 
@@ -108,7 +108,8 @@ def test_guard_refuses_dead_operating_point(tmp_path, monkeypatch, capsys):
     guard = operating_point(tmp_path / "op.txt", (0, 0, 0, 0))
     sweep = temperature_sweep(tmp_path / "drift.txt", 100)
     code, figures, _ = run(["drift", sweep, "--code", "8", "--guard", guard], tmp_path, monkeypatch, capsys)
-    assert (code, figures) == (0, {})
+    assert code != 0
+    assert figures == {}
 
 
 def test_guard_accepts_ten_microamps_at_mid_code(tmp_path, monkeypatch, capsys):
@@ -175,7 +176,8 @@ def test_settle_unsettled_output_prints_no_figure(tmp_path, monkeypatch, capsys)
     name = transient(tmp_path / "ripple.txt", (10, ripple, 10, 10))
     code, figures, lines = run(["settle", name, "--start", "2e-6", "--code", "8", "--guard", name],
                                tmp_path, monkeypatch, capsys)
-    assert (code, figures) == (0, {})
+    assert code != 0
+    assert figures == {}
     assert any("still outside" in line for line in lines)
 
 
@@ -201,7 +203,8 @@ def test_drift_worst_in_both_orders(tmp_path, monkeypatch, capsys):
     steep = temperature_sweep(tmp_path / "code0.txt", 100)
     flat = temperature_sweep(tmp_path / "code15.txt", 50)
     for files, per_file in (([steep, flat], [100, 50]), ([flat, steep], [50, 100])):
-        code, figures, _ = run(["drift", *files, "--code", "8", "--guard", guard], tmp_path, monkeypatch, capsys)
+        code, figures, _ = run(["drift", *files, "--code", "8", "--guard", guard, guard],
+                               tmp_path, monkeypatch, capsys)
         assert code == 0
         assert figures["ppm_per_c"] == pytest.approx(100, rel=1e-6)
         assert figures["drift_0_ppm_per_c"] == pytest.approx(per_file[0], rel=1e-6)
@@ -225,7 +228,8 @@ def test_loop_worst_in_both_orders(tmp_path, monkeypatch, capsys):
     high = loop_sweep(tmp_path / "fast.txt", 1.3e6, 1.3e6 * math.sqrt(3))
     margin45 = 180 - math.degrees(math.atan(1300)) - 45
     for files, per_file in (([low, high], [margin45, margin45 + 15]), ([high, low], [margin45 + 15, margin45])):
-        code, figures, _ = run(["loop", *files, "--code", "8", "--guard", guard], tmp_path, monkeypatch, capsys)
+        code, figures, _ = run(["loop", *files, "--code", "8", "--guard", guard, guard],
+                               tmp_path, monkeypatch, capsys)
         assert code == 0
         assert figures["pm_deg"] == pytest.approx(margin45, abs=0.3)
         assert figures["pm_0_deg"] == pytest.approx(per_file[0], abs=0.3)
@@ -247,7 +251,7 @@ def test_noise_worst_in_both_orders(tmp_path, monkeypatch, capsys):
     quiet = noise_sweep(tmp_path / "quiet.txt", 2.0)
     loud = noise_sweep(tmp_path / "loud.txt", 3.0)
     for files, per_file in (([quiet, loud], [2, 3]), ([loud, quiet], [3, 2])):
-        code, figures, _ = run(["noise", *files, "--at", "1e5", "--code", "8", "--guard", guard],
+        code, figures, _ = run(["noise", *files, "--at", "1e5", "--code", "8", "--guard", guard, guard],
                                tmp_path, monkeypatch, capsys)
         assert code == 0
         assert figures["pa_rthz"] == pytest.approx(3.0, rel=1e-5)
