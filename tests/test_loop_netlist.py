@@ -4,9 +4,18 @@ import math
 import pathlib
 import re
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "scora.spice"
 BENCH = ROOT / "benches" / "loop.sp"
+
+# Benches that copy the top, and the op-amp ports that each one breaks out to a net of its own
+COPIES = {
+    "benches/loop.sp": {"out": "go"},
+    "benches/opamp.sp": {"out": "go"},
+    "benches/blocks/opamp.sp": {"out": "go", "bias": "vba"},
+}
 OPAMP = ROOT / "spice" / "scora_opamp.spice"
 
 # Nodes of primitive elements by their first letter; a subcircuit (x) has its own before its name
@@ -88,17 +97,18 @@ def bench_net(net):
     return re.sub(r"^iout(\d+)$", r"o\1", net)
 
 
-def differences(top_text, bench_text, opamp_text):
-    """Every way in which the bench's copy of the top differs from it, apart from the break."""
+def differences(top_text, bench_text, opamp_text, breaks=None):
+    """Every way in which the bench's copy of the top differs from it, apart from the breaks."""
     _, top = subckt(top_text, "scora")
     bench = {item[0]: item for item in deck_elements(bench_text)}
     opamp_ports, _ = subckt(opamp_text, "scora_opamp")
-    output = opamp_ports.index("out")
+    breaks = {"out": "go"} if breaks is None else breaks
     found = []
     for name, nodes, kind, params in top:
         expected = [bench_net(node) for node in nodes]
         if kind == ["scora_opamp"]:
-            expected[output] = "go"
+            for port, net in breaks.items():
+                expected[opamp_ports.index(port)] = net
         if name not in bench:
             found.append(f"{name} is missing from the bench")
             continue
@@ -114,10 +124,11 @@ def differences(top_text, bench_text, opamp_text):
     return found
 
 
-def test_loop_bench_copies_the_top():
-    top_text, bench_text, opamp_text = TOP.read_text(), BENCH.read_text(), OPAMP.read_text()
+@pytest.mark.parametrize("path", sorted(COPIES))
+def test_bench_copies_the_top(path):
+    top_text, bench_text, opamp_text = TOP.read_text(), (ROOT / path).read_text(), OPAMP.read_text()
     assert subckt(top_text, "scora")[1], "no elements read from the top"
-    assert differences(top_text, bench_text, opamp_text) == []
+    assert differences(top_text, bench_text, opamp_text, COPIES[path]) == []
 
 
 def test_comparison_sees_a_changed_instance():
