@@ -76,10 +76,11 @@ xmk3 iout3 vcas so3 vdd sg13_lv_pmos w=18.5u l=0.5u ng=4
 * 2.07u/1u with 120 kOhm: 10 units of the core source
 xrv vdd ev vss rppd w=0.5u l=230.8u
 xmv nv gate ev vdd sg13_lv_pmos w=2.07u l=1u ng=1
-* 2.1u/4u: 1 uA at gm/ID 15 (nmos table, L 4); L 4 keeps the copies within 3 % at any drain voltage
+* 2.1u/4u: 1 uA at gm/ID 15 (nmos table, L 4)
+* The copies sit 0.3 to 0.5 V higher than the diode, so they carry 3 % less to 17 % more.
 xnv1 nv nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
 xnv2 vcas nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
-xnv3 vbp nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
+xnv3 vbp nv fb vss sg13_lv_nmos w=2.1u l=4u ng=1
 
 * VCAS diode on its own 120 kOhm
 * 1.3u/4u at gm/ID 7 (pmos table, L 4), Vsg 0.61 V, so the sources keep about 0.16 V
@@ -95,4 +96,7 @@ xmb vbp vbp eb vdd sg13_lv_pmos w=2.07u l=1u ng=1
 xnpv nv pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnpc vcas pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmpb vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* footer under the VBP copy, which has VDD across it in power-down
+xnfb fb pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends scora_mirror

@@ -3,7 +3,8 @@
 .subckt scora_opamp vdd vss inp inn out bias pd pdb
 
 * tail source on VBP, 18 copies of the bias diode
-* 37.3u/1u with 6.7 kOhm: 18 uA at gm/ID 15 (pmos table, L 1)
+* 37.3u/1u with 6.7 kOhm: 18 uA at gm/ID 15 (pmos table, L 1) on an equal diode current
+* VBP's diode runs 10 to 17 % above the bias copy, so the tail carries 20 uA at typical.
 xr5 vdd e5 vss rppd w=2u l=51.3u
 xm5 tail bias e5 vdd sg13_lv_pmos w=37.3u l=1u ng=8
 
@@ -27,8 +28,11 @@ xr7 vdd e7 vss rppd w=1u l=76.9u
 xm7 out bias e7 vdd sg13_lv_pmos w=12.4u l=1u ng=2
 
 * Miller capacitor, 10 pF in two plates, and nulling resistor, 12 kOhm in four units
+* Plate 1 is switched and held empty in power-down, plate 2 holds VDD there. On release plate 1
+* shares its charge with x, and the two halves cancel to leave x near its working level.
+* Plate 1 alone lifted x to twice its working level, and the outputs overshot 4 times.
 xcc1 xc zc cap_cmim w=58u l=58u
-xcc2 xc zc cap_cmim w=58u l=58u
+xcc2 x zc cap_cmim w=58u l=58u
 xrz1 zc rz1 vss rppd w=2u l=23.2u
 xrz2 rz1 rz2 vss rppd w=2u l=23.2u
 xrz3 rz2 rz3 vss rppd w=2u l=23.2u
@@ -40,9 +44,7 @@ xmpd out pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * 1u/0.13u: holds the first-stage output at VSS, minimum length for low leakage
 xmnpd x pd vss vss sg13_lv_nmos w=1u l=0.13u
 
-* compensation switch, open in power-down
-* Cc is held empty in power-down, both plates at VDD, instead of charged to VDD. On release it
-* shares charge with x, which lifts x to its working level at once instead of dragging it below VSS.
+* switch of Cc's first plate, open in power-down
 * Minimum length keeps the switch's leakage, with VDD across it in power-down, to a few nA.
 xmcs x pdb xc vss sg13_lv_nmos w=2u l=0.13u
 xmcu xc pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -17,7 +17,7 @@ xmr rep gate er vdd sg13_lv_pmos w=4.14u l=1u ng=1
 * A DTMOST in series made the release point move from 60 % cold to past 100 % hot.
 xrr rep vss vss rppd w=0.5u l=673u
 
-* threshold inverter, trip 0.48 to 0.51 V over the corners, release at 65 to 75 %
+* threshold inverter, trip 0.42 to 0.56 V over the corners and supplies, release at 61 to 84 %
 xcp1 en rep cs vdd sg13_lv_pmos w=0.15u l=2u ng=1
 xcp2 cs pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xcn en rep vss vss sg13_lv_nmos w=0.15u l=4u ng=1
