@@ -10,7 +10,7 @@ The first cut reached 7.38 pA/rtHz, with the core source MP2 alone at 4.53 pA/rt
 
 - Every PMOS source on GATE or a G line has its own rppd to VDD, sized to drop 0.12 V at its nominal current. A degenerated source's noise current tends to that of its resistor, sqrt(4kT/Rs), and its flicker noise falls by (1 + gm Rs) squared.
 - The core branches run at 20 uA against 10 uA at the output (K = 0.5), so the core and mirror shares fall as 1/sqrt(Icore).
-- The op-amp is a Miller two-stage with an 18 uA tail and NMOS loads at low gm (gm/ID 15, L 8 um), so its input noise falls without more supply current than the 80 uA row allows.
+- The op-amp is a Miller two-stage with a tail of 20 to 22 uA and NMOS loads at low gm (gm/ID 15, L 8 um), so its input noise falls without more supply current than the 80 uA row allows.
 
 Noise gains
 -----------
@@ -31,7 +31,7 @@ Here Z_B = R2 || (R1 + r_d) = 6.4 kOhm and Z_A = R2 || r_d = 2.9 kOhm.
 Device shares
 -------------
 
-The white part of each share comes from the gm/ID tables (gmid/tables) at the device's density, with in^2 = 4kT gamma gm and gamma = 1.07. That gamma was measured on this kit's sg13_lv PMOS in weak inversion from the channel and gate-current terms of a .noise run of one device. A degenerated source contributes in^2 / (1 + gm Rs)^2 + (4kT / Rs) (gm Rs / (1 + gm Rs))^2. The flicker part at 100 kHz is the flicker term of each device in the .noise run, because the tables hold no flicker data. The last column is the whole share from the noise bench at fast_hot, code 1111b, on the schematic netlists of commit 87004e8 (signoff sim, noise bench), and the headroom column is vds - vdsat at slow_cold from an operating point of the function bench on the same tree.
+The white part of each share comes from the gm/ID tables (gmid/tables) at the device's density, with in^2 = 4kT gamma gm and gamma = 1.07. That gamma was measured on this kit's sg13_lv PMOS in weak inversion from the channel and gate-current terms of a .noise run of one device. A degenerated source contributes in^2 / (1 + gm Rs)^2 + (4kT / Rs) (gm Rs / (1 + gm Rs))^2. The flicker part at 100 kHz is the flicker term of each device in the .noise run, because the tables hold no flicker data. The last column is the whole share from the noise bench at fast_hot, code 1111b, on the schematic netlists of commit 87004e8 (signoff sim, noise bench), and the headroom column is vds - vdsat at slow_cold and code 1000b from an operating point of the function bench on the same tree.
 
 ==============================  =========  =========  ==========  ===========  ==================
 Device                          White      Flicker    Budget      .noise       Headroom slow_cold
@@ -51,7 +51,7 @@ cascodes, bias and switches                                       0.28         1
 **Total**                       **3.84**   **2.04**   **4.35**    **4.53**
 ==============================  =========  =========  ==========  ===========  ==================
 
-The budget adds up to 4.35 pA/rtHz and the noise bench reads 4.53 pA/rtHz, which is 9.4 % below the limit rather than the 10 % aimed at. The difference sits mostly in the op-amp pair and DT1, whose white noise the single gamma of 1.07 understates at 85 C. The mirror sources MP1, MP2 and MO0 keep only 11 to 13 mV above vdsat at slow_cold. Note that every mirror source sees the same drain voltage through the shared VCAS, so the ratio and the trim weights hold there, and the output cascode MK0 keeps 100 mV.
+The budget adds up to 4.35 pA/rtHz and the noise bench reads 4.53 pA/rtHz, which is 9.4 % below the limit rather than the 10 % aimed at. The difference sits mostly in the op-amp pair and DT1, whose white noise the single gamma of 1.07 understates at 85 C. The worst case found lies off the CI corners: ff, 85 C at 1.08 V reads 4.57 pA/rtHz at code 1111b in the architecture review's run, 8.6 % below the limit. The mirror sources MP1, MP2 and MO0 keep only 11 to 13 mV above vdsat at slow_cold, and MO0 keeps 7 mV at code 1111b. Note that every mirror source sees the same drain voltage through the shared VCAS, so the ratio and the trim weights hold there, and the output cascode MK0 keeps 100 mV.
 
 Levers not taken
 ----------------

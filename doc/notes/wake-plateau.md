@@ -12,6 +12,14 @@ Four fixes were tried in copies of the whole circuit, at the three corners:
 | the same switch at 16 um / 0.4 um | 1.28 us | power-down current 386 nA at fast_hot, 306 nA of it through the NMOS switch |
 | switch between x and Cc (2 um / 0.13 um NMOS), Cc's plate held at VDD | 1.31 us | power-down current 79 nA at fast_hot, phase margin at least 70 degrees |
 
-The last one is in the design. Cc is held empty in power-down with both plates at VDD. On release the switch closes and Cc shares its charge with x, which lifts x to its working level at once. The minimum-length switch has VDD across it in power-down and leaks a few nA.
+The last one left a fault of its own. With Cc wholly empty at release, x jumped to 0.45 V against a working level of 0.23 V, M6 pulled GATE far down, and the outputs overshot to about 4 times their final current at fast_hot and at ff, -20 C, 1.32 V. The design therefore splits the precharge between Cc's two plates. Plate 1 is switched and held empty in power-down, and plate 2 stays on x and holds VDD there. On release the two halves cancel and x starts near its working level.
 
-The figures come from `signoff sim` runs of the wake, loop and powerdown benches on the working tree before commit 87004e8.
+| Precharge | Wake at slow_cold | Largest overshoot over six corners |
+|---|---|---|
+| Cc charged to VDD (first cut) | 2.87 us | not measured over these corners |
+| Cc empty | 1.31 us | 306 % (ff, -20 C, 1.32 V) |
+| plate 1 empty, plate 2 charged to VDD | 1.97 us | 24 % (ff, -20 C, 1.32 V) |
+
+The minimum-length switch has VDD across it in power-down and leaks a few nA.
+
+The figures come from `signoff sim` runs of the wake, loop and powerdown benches on the working tree before commit 87004e8, and the last row from runs at typical, slow_cold, fast_hot, ff at -20 C and 1.32 V, ss at 85 C and 1.08 V, and tt at -20 C and 1.08 V on the netlists of commit 6158304.
