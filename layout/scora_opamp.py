@@ -30,8 +30,9 @@ MCS_W = 2.0
 MF6_W = 2.0
 SWITCH_L = 0.13
 
-# Miller capacitor plates
+# Miller capacitor plates, their top plates apart by TopMetal1's spacing (TM1.b)
 CAP_SIDE = 58.0
+TOP_SPACE = 1.64
 
 # Straight rppd units, two each for R5 and R7 and four for Rz
 # R5 and R7 are split so that they fit beside the capacitor. The kit's rppd model puts 35 Ohm um / w
@@ -235,6 +236,7 @@ def main():
     (px0, py0), (px1, _) = boxes(cap, METAL5)[0]
     (tx0, ty0), (tx1, ty1) = boxes(cap, TOPMETAL1)[0]
     plate = px1 - px0
+    pitch = snap(tx1 - tx0 + TOP_SPACE)
 
     # Set out the NMOS row along the lower ring
     nmos_y = TAP + 1.5
@@ -273,7 +275,7 @@ def main():
     # Put the capacitor on top and the resistor bank beside it
     cap_x = TAP + 1.5
     cap_y = snap(inp_rail + 1.0)
-    bank_x = cap_x + 2 * plate + DEVICE_GAP
+    bank_x = cap_x + pitch + plate + DEVICE_GAP
     bank_y = cap_y + 0.6
     units = [("rza", RZ_W), ("rzb", RZ_W), ("r5a", R5_W), ("r5b", R5_W), ("r7a", R7_W), ("r7b", R7_W)]
     column = {}
@@ -346,7 +348,6 @@ def main():
     vertical(top, METAL3, n3_x, mirror.gate_y, rails["n3"])
     via23(top, n3_x, rails["n3"])
     via23(top, x_x, x_rail)
-    vertical(top, METAL3, x_x, x_rail, rails["x"])
     via23(top, x_x, rails["x"])
 
     # Place the second stage and the switches beside it
@@ -417,19 +418,21 @@ def main():
     # Place the capacitor plates side by side
     print("layout: placing the capacitor and the resistor bank", flush=True)
     for k in range(2):
-        top.add(gdstk.Reference(cap, (cap_x - px0 + k * plate, cap_y - py0)))
+        top.add(gdstk.Reference(cap, (cap_x - px0 + k * pitch, cap_y - py0)))
 
-    # Fill the gap between the top plates with TopMetal1, since the gap is narrower than its spacing rule
-    rect(top, TOPMETAL1, cap_x - px0 + tx1, cap_y - py0 + ty0, cap_x - px0 + plate + tx0, cap_y - py0 + ty1)
+    # Join the bottom plates across the gap
+    rect(top, METAL5, cap_x + plate - 1.0, cap_y, cap_x + pitch + 1.0, cap_y + plate)
 
-    # Take xc off the top plate through a tab below the capacitor
+    # Take x off the left top plate and xc off the right one, each through a tab below the capacitor
     xc_x = pullup.centres[0]
-    xc_y = cap_y - 0.25 - 0.31
-    rect(top, METAL5, xc_x - 0.31, xc_y - 0.31, xc_x + 0.31, xc_y + 0.31)
-    via(top, TOPVIA1, xc_x, xc_y, TOP_VIA)
-    rect(top, TOPMETAL1, xc_x - 0.82, xc_y - 0.63, xc_x + 0.82, cap_y - py0 + ty0 + 1.0)
-    stack(top, xc_x, xc_y, METAL3, METAL5)
-    vertical(top, METAL3, xc_x, xc_low, xc_y)
+    tab_y = cap_y - 0.25 - 0.31
+    for tab_x in (x_x, xc_x):
+        rect(top, METAL5, tab_x - 0.31, tab_y - 0.31, tab_x + 0.31, tab_y + 0.31)
+        via(top, TOPVIA1, tab_x, tab_y, TOP_VIA)
+        rect(top, TOPMETAL1, tab_x - 0.82, tab_y - 0.63, tab_x + 0.82, cap_y - py0 + ty0 + 1.0)
+        stack(top, tab_x, tab_y, METAL3, METAL5)
+    vertical(top, METAL3, x_x, x_rail, tab_y)
+    vertical(top, METAL3, xc_x, xc_low, tab_y)
     via23(top, xc_x, pullup.gate_y - 0.40 - mcu.height / 2)
     horizontal(top, METAL2, xc_low, switch.centres[1], xc_x)
     via23(top, xc_x, xc_low)
@@ -454,12 +457,14 @@ def main():
     # Drop the lower heads onto their nets
     middle = {name: column[name] + width / 2 for name, width in units}
     stack(top, middle["rza"], foot, METAL1, METAL5)
-    rect(top, METAL5, cap_x + 2 * plate - 0.6, foot - 0.3, middle["rza"] + 0.3, foot + 0.3)
+    rect(top, METAL5, cap_x + pitch + plate - 0.6, foot - 0.3, middle["rza"] + 0.3, foot + 0.3)
     for name, target in [("rzb", high_out_rail), ("r5a", vdd_line), ("r5b", e5_rail), ("r7a", vdd_line),
                          ("r7b", e7_rail)]:
         stack(top, middle[name], foot, METAL1, METAL3)
         vertical(top, METAL3, middle[name], target, foot)
         via23(top, middle[name], target)
+        # Reach back along the rail, because the e5 and e7 rails end short of their drops
+        horizontal(top, METAL2, target, middle[name] - 1.0, middle[name])
 
     # Label the ground ring
     pin(top, METAL1, "vss", block_width / 2 - 0.5, 0.08, block_width / 2 + 0.5, TAP - 0.08)
