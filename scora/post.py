@@ -257,6 +257,8 @@ PER_CASE = [("code", True), ("guard", False), ("start", True), ("shares", False)
 def cases_of(args):
     """One dict for each trace, holding the options that belong to it, or a reason to refuse."""
     files = args.files
+    if args.guarded and not args.guard:
+        return None, f"{args.command} needs --guard"
     if len(set(files)) != len(files):
         return None, f"a trace is named twice in {' '.join(files)}"
     cases = [{"number": n, "file": name} for n, name in enumerate(files)]
@@ -293,12 +295,13 @@ def judge(args, cases):
 
     # Read every input before judging the circuit
     for case in cases:
-        guards[case["number"]] = attempt(case, lambda: load(case["guard"], OUTPUTS, "guard"))
+        if "guard" in case:
+            guards[case["number"]] = attempt(case, lambda: load(case["guard"], OUTPUTS, "guard"))
         inputs[case["number"]] = attempt(case, lambda: args.read(args, case))
 
     # Guard every case that could be read
     for case in cases:
-        if case["number"] not in failures:
+        if case["number"] not in failures and "guard" in case:
             attempt(case, lambda: check_guard(guards[case["number"]], case["code"], case["guard"]))
 
     # Measure the cases that passed
@@ -319,23 +322,26 @@ def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--code", type=trim_code, nargs="+", required=True,
                         help="trim code each trace ran at, or one code for all")
-    common.add_argument("--guard", nargs="+", required=True,
-                        help="for each trace, the trace with iout0 to iout3 in A that its guard reads")
+    common.add_argument("--guard", nargs="+",
+                        help="for each trace, the trace with iout0 to iout3 in A that its guard reads "
+                             "(needed by every command but function)")
 
     top = argparse.ArgumentParser(prog="python3 -m scora.post", description="Figures of a SCORA bench run.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    def command(name, read, measure_case, report, summary, several=True):
+    def command(name, read, measure_case, report, summary, several=True, guarded=True):
         sub = commands.add_parser(name, parents=[common], help=summary)
-        sub.set_defaults(read=read, measure=measure_case, report=report)
+        sub.set_defaults(read=read, measure=measure_case, report=report, guarded=guarded)
         if several:
             sub.add_argument("files", nargs="+", metavar="file", help="trace of each case")
         else:
             sub.add_argument("files", nargs=1, metavar="file", help="trace")
         return sub
 
+    # The function figure is itself each output's deviation from 10 uA, so a dead circuit
+    # reads 100 % and fails its row with a figure, which the fault check can count.
     command("function", read_function, measure_function, report_function,
-            "error of the four outputs from 10 uA", several=False)
+            "error of the four outputs from 10 uA", several=False, guarded=False)
 
     sub = command("settle", read_settle, measure_settle, report_settle,
                   "worst 1%% settling time of the outputs over the traces")

@@ -93,6 +93,24 @@ def test_function_on_operating_point(tmp_path, monkeypatch, capsys):
     assert figures["error_pct"] == pytest.approx(3.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("currents, error", [((10, 10, 0, 10), 100.0), ((10, 36.2, 10, 10), 262.0),
+                                             ((10, 3, 10, 10), 70.0)])
+def test_function_without_guard_fails_a_dead_circuit_by_its_figure(tmp_path, monkeypatch, capsys, currents, error):
+    name = transient(tmp_path / "dead.txt", currents)
+    code, figures, _ = run(["function", name, "--code", "8"], tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(error, rel=1e-6)
+
+
+@pytest.mark.parametrize("command", [["settle", "--start", "2e-6"], ["drift"], ["loop"],
+                                     ["mean", "--column", "iout0", "--scale", "1", "--name", "idd"]])
+def test_guarded_command_needs_a_guard(tmp_path, monkeypatch, capsys, command):
+    name = transient(tmp_path / "good.txt")
+    with pytest.raises(SystemExit) as exit_info:
+        run([command[0], name, *command[1:], "--code", "8"], tmp_path, monkeypatch, capsys)
+    assert exit_info.value.code != 0
+
+
 # Guard
 
 @pytest.mark.parametrize("currents", [(10, 10, 0, 10), (10, 3, 10, 10)])
@@ -149,7 +167,7 @@ def test_unreadable_input_fails_even_when_guard_refuses(tmp_path, monkeypatch, c
 
 @pytest.mark.parametrize("argv", [
     ["function", "x.txt", "--code", "16", "--guard", "x.txt"],
-    ["function", "x.txt", "--code", "8"],
+    ["settle", "x.txt", "--code", "8", "--start", "0"],
     ["mean", "x.txt", "--code", "8", "--guard", "x.txt", "--column", "idd", "--scale", "1e6", "--name", "idd ua"],
     ["noise", "x.txt", "--code", "8", "--guard", "x.txt", "--at", "-1"],
 ])

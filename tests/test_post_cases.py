@@ -319,7 +319,7 @@ def stand_in_files(folder, argv, dead=None):
             noise_sweep(trace, 3.0)
         else:
             write(trace, {"frequency": numpy.logspace(3, 7, 9), "psrr_db": numpy.full(9, 20.0)})
-        if case["guard"] != case["file"]:
+        if case.get("guard", case["file"]) != case["file"]:
             write(folder / case["guard"], {"time": time} | level)
         if "shares" in case:
             shares(folder / case["shares"])
@@ -356,6 +356,11 @@ def test_post_line_judges_every_case(tmp_path, bench):
     for dead in range(len(cases)):
         stand_in_files(tmp_path, argv, dead=dead)
         status, lines = run_post_line(line, tmp_path)
+        if bench == "function":
+            # The function figure is the deviation itself, so outputs stuck at 3 uA read 70 %
+            assert status == 0, lines
+            assert "error_pct = 70" in lines
+            continue
         assert status != 0
         assert figure_lines(lines) == []
         assert any("guard failed" in line for line in lines)

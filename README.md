@@ -1,28 +1,31 @@
 # SCORA
 
-SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit near 0.26 V. A Miller op-amp holds the two core nodes equal, a replica start-up brings the loop out of its zero-current state, a 4-bit pin trim sets the output ratio to 0.85 + 0.02 * code, and a PD pin powers the macro down.
+SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit at 0.19 to 0.33 V. Each core branch carries 20 uA and the outputs mirror it at half that (K = 0.5). Every PMOS source of the mirror has its own rppd degeneration resistor, which sets the ratios and keeps the output noise below 5 pA/rtHz. A Miller two-stage op-amp holds the two core nodes equal, a replica start-up brings the loop out of its zero-current state, a 4-bit pin trim sets the output ratio to 0.85 + 0.02 * code, and a PD pin powers the macro down.
 
-Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit. The circuit is hand-written SPICE under `spice/`, one block a file, sized from gm/ID tables generated in `gmid/`.
+Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit. The circuit is hand-written SPICE under `spice/`, one block a file, sized from gm/ID tables generated in `gmid/`. The core and the op-amp are drawn by one gdstk script each under `layout/`, and every whole-circuit row simulates both as extracted layouts.
 
 ## Block diagram
 
 ```
           VDD
            |
-   +-------+----------------------------------------------------+
-   |  scora_mirror: cascoded PMOS bank on GATE and VCAS         |
-   |   MP1 -> VA    MP2 -> VB    4 x (85 units + 2/4/8/16 on G) --+--> IOUT[3:0]
-   +---^----------------^-------^--------------------------------+
-       |GATE            |G[3:0] |
-   +---+-----------+  +-+-------+------+   +----------------------+
-   | scora_opamp   |  | scora_trim     |<--+ TRIM[3:0]            |
-   | VB(+) VA(-)   |  | transmission   |   +----------------------+
-   +---^-----^-----+  | gates from GATE|
-       |VB   |VA      +----------------+   +----------------------+
-   +---+-----+-----+                        | scora_startup        |
-   | scora_core    |   GATE <---------------+ replica, pull-down,  |<-- PD
-   | DT1 | R2a     |                        | PD buffer (pd, pdb)  |
-   | R1+8xDT2|R2b  |                        +----------------------+
+   +-------+---------------------------------------------------------+
+   |  scora_mirror: degenerated, cascoded PMOS bank on GATE and VCAS  |
+   |   MP1 -> VA    MP2 -> VB    4 x (85 units + 2/4/8/16 on G) -------+--> IOUT[3:0]
+   |   bias copy of GATE -> VCAS diode and VBP diode                   |
+   +---^---------+------^---------------^----------------------------+
+       |GATE     |VBP   |               |G[3:0]
+   +---+---------v-+    |        +------+---------+   +--------------+
+   | scora_opamp   |    +--------+ scora_trim     |<--+ TRIM[3:0]    |
+   | VB(+) VA(-)   |     GATE    | transmission   |   +--------------+
+   | tail and M7   |             | gates          |
+   | on VBP        |             +----------------+
+   +---^-----^-----+                               +----------------------+
+       |VB   |VA           GATE <------------------+ scora_startup        |
+   +---+-----+-----+                               | replica, pull-down,  |<-- PD
+   | scora_core    |                               | PD buffer (pd, pdb)  |
+   | DT1 | R2a     |                               +----------------------+
+   | R1+8xDT2|R2b  |
    +---------------+
           VSS
 ```
@@ -57,27 +60,42 @@ The table below is spec/table.md of the whole run `signoff run signoff/scora.tom
 
 The noise row is missed at every corner and is listed in `signoff/pending` with its figure and reason. Three further attempts on it, recorded in records/noise, reach 5.83 pA/rtHz at best. The rows marked stretch gate nothing. The drift stretch is met at every corner and the rejection stretch is missed, because the loop crosses over near 1 MHz. No row is measured on an extracted layout yet, because no block is drawn.
 
+## Layout
+
+The core and the op-amp are drawn by `layout/scora_core.py` and `layout/scora_opamp.py`, which place and wire the kit's PCells (made one at a time by `layout/pcell.py` under `$PYTHON_EXE`) and write build/gds. The core holds DT1 at the centre of a 5 x 5 array of DTMOST units, with DT2 around it and a ring of 16 dummies in one n-well tied to VSS, and its rppd units in one row with R2a and R2b on a common centroid and a dummy at each end. The op-amp has its input pair interleaved in its own n-well, its loads interleaved, and the Miller capacitor as two cap_cmim plates. Each block has its own configuration of kind analog (signoff/scora_core.toml, signoff/scora_opamp.toml), which requires zero DRC errors, an LVS match and its drawn row on the extracted netlist.
+
+| Core | Op-amp |
+|---|---|
+| ![scora_core](doc/layout_scora_core.png) | ![scora_opamp](doc/layout_scora_opamp.png) |
+
+The DRC that `signoff run` applies to every drawn block is the kit's full KLayout deck, which holds the latch-up rule LU.b and the wide-metal spacing rules, so the project keeps no second script for them.
+
 ## Using it
 
-You need the tools of this machine: ngspice 45, make, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, and the project's sign-off command `signoff`. `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine: ngspice 45, make, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with KLayout's module in `$PYTHON_EXE` (the kit's PCells need it), and the project's sign-off command `signoff`. `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine (each installs the Python packages in `requirements.txt` first):
+These commands do all the set-up on a fresh machine (each installs the Python packages in `requirements.txt` first):
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: `signoff run signoff/scora.toml`, every bench at the typical, slow_cold and fast_hot corners and the 30-sample mismatch run |
 | `make test` | the unit tests of the measurement, trim-search and model code (`python3 -m pytest -q tests`) |
+| `make layout` | draws both blocks into build/gds |
+| `make signoff` | the main job: `signoff run signoff/scora.toml`, every bench at the typical, slow_cold and fast_hot corners, the 30-sample mismatch run and the planted faults |
+| `make pictures` | draws doc/layout_*.png from the GDS |
+| `make record-mismatch` | the 300-sample mismatch run at typical, outside CI |
+| `make record-slow-cold` | wake and supply-ramp start-up over 300 mismatch samples at slow_cold, outside CI |
+| `make record-crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 
-While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs one bench at one corner, and `make block BENCH=core_block` runs one bench at all three corners. `make gmid` regenerates the gm/ID tables. CI runs `.ci/run`, which runs `make test`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs one bench at one corner, and `make block BENCH=core_block` runs one bench at all three corners. `make gmid` regenerates the gm/ID tables. CI runs `.ci/run`, which runs `make test`, then `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` except the trim search and the model, which are Python command benches (`scora/trim.py`, `scora/model.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it.
+Every bench is a plain ngspice deck under `benches/` except the trim search and the model, which are Python command benches (`scora/trim.py`, `scora/model.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
 
 | Bench | Analysis | Figure |
 |---|---|---|
 | function | transient from power-down release, code 1000b | error_pct |
-| wake | the same transient, PD falling through 1 kOhm with a 1 ns edge | settle_us, last exit from the 1 % band |
+| wake | the same transient, PD falling through 1 kOhm with a 1 ns edge | settle_us, last exit from the 1 % band; overshoot_pct, which no row reads |
 | supply | the same transient | idd_ua, outputs excluded |
 | ramp | VDD ramping in 1 us and in 100 us | settle_us after VDD reaches its final value, the worse ramp |
 | drift | .dc temp -20 to 85 C at codes 0000b, 1000b and 1111b | ppm_per_c, box method, the worst code |
@@ -88,18 +106,39 @@ Every bench is a plain ngspice deck under `benches/` except the trim search and 
 | powerdown | transient from a working circuit, then PD asserted, codes 0000b and 1111b | idd_na |
 | psrr | .ac on VDD | db_1mhz, 20 log10 of (dV/V) / (dI/I) |
 | model | fit of the DTMOST law and the rppd TC from a core sweep, against the drift of the whole circuit | drift_error_ppm_per_c |
+| core (scora_core.toml) | .dc temp -20 to 85 C with the core extracted | drift_ppm_per_c |
+| opamp (scora_opamp.toml) | the loop bench with the op-amp extracted | pm_deg |
 
-The block benches `core_block` (start-up release point and DT2 headroom with the loop broken), `opamp_block` and `opamp_loop` are listed in the configuration but no row reads them.
+The block benches are listed in signoff/scora.toml, and no row reads them:
+
+| Bench | What it prints |
+|---|---|
+| core_block | with GATE swept and the loop broken: the start-up release point, VA - VB there, and DT2's voltage in kT/q |
+| opamp_block | at codes 0000b and 1111b: saturation margins of the pair, load, tail and second stage, the second stage's gain, the core loop's DC gain, unity-gain frequency and phase margin, and the gain of the bias loop through VBP |
+| compliance | the output current with the outputs swept from 0.3 to 0.9 V, and the edges of the 1 % band around its value at 0.6 V |
+
+## Planted faults
+
+Each planted fault is a patch under tests/faults that `signoff run` applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| startup_enable_phase.patch | the start-up pull-down's footer on pd instead of pdb | not caught, listed in signoff/pending |
+| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_corners row (error 159 to 381 %) |
+| core_well_untied.patch | no ntap in the DTMOST n-well of the core layout | LVS of scora_core |
+
+A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. The start-up fault is not caught, because the circuit leaves its zero-current state without the start-up in the ramp and wake benches at every corner (doc/notes/startup-fault-transients.md).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | scora_core, scora_opamp, scora_startup, scora_trim, scora_mirror and the top cell scora |
+| layout/ | the gdstk scripts of the core and the op-amp, the PCell helper and the picture script |
 | gmid/ | the gm/ID sweep deck, its generator script and the generated tables |
 | benches/ | the testbenches, and benches/blocks/ for the block benches |
 | scora/ | the measurement, trim-search and model code |
-| tests/ | unit tests, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | the design review table and a note for each design failure met |
+| tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
+| doc/ | the design review table, the noise budget, the layout pictures and a note for each design failure met |
 | records/ | configurations and patches of runs made by hand outside CI, with their figures |
