@@ -1,11 +1,11 @@
 """SCORA bandgap core layout."""
 
-import os
-import pathlib
-import subprocess
 import sys
 
 import gdstk
+
+from draw import (ROOT, ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, PSD, NWELL, TRACK, CONTACT, snap, pcell,
+                  boxes, rect, via, via12, via23, vertical, horizontal, pin, write_block)
 
 # DTMOST unit, sg13_lv_pmos
 DTMOST_W = 140.0
@@ -19,77 +19,14 @@ R1_UNITS = 5
 R2A_UNITS = 18
 R2B_UNITS = 18
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-PCELLS = ROOT / "build" / "pcells"
 OUTPUT = ROOT / "build" / "gds" / "scora_core.gds"
 
-ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0)
-VIA1, VIA2, PSD, NWELL = (19, 0), (29, 0), (14, 0), (31, 0)
-PIN = 2
-
-GRID = 0.005
-TRACK = 0.3
 TRACK_PITCH = 0.6
-VIA = 0.19
-CONTACT = 0.16
 RES_PITCH = RES_W + 1.0
 TAP = 1.0
 RING_GAP = 0.5
 TIE_GAP = 1.0
 WELL_MARGIN = 1.0
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def pcell(kind, name, **params):
-    """Draw one kit PCell in its own KLayout process and return it without its texts."""
-    PCELLS.mkdir(parents=True, exist_ok=True)
-    path = PCELLS / f"{name}.gds"
-    python = os.environ.get("PYTHON_EXE", sys.executable)
-    arguments = [f"{key}={value}" for key, value in params.items()]
-    subprocess.run([python, str(ROOT / "layout" / "pcell.py"), kind, name, str(path)] + arguments, check=True)
-    cell = gdstk.read_gds(str(path)).cells[0]
-    cell.remove(*cell.labels)
-    return cell
-
-
-def boxes(cell, layer):
-    found = {tuple(map(tuple, polygon.bounding_box())) for polygon in cell.polygons
-             if (polygon.layer, polygon.datatype) == layer}
-    return sorted(found)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def via(cell, layer, x, y, size=VIA):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via12(cell, x, y):
-    via(cell, VIA1, x, y)
-
-
-def via23(cell, x, y):
-    via(cell, VIA2, x, y)
-
-
-def vertical(cell, layer, x, y0, y1):
-    low, high = sorted((y0, y1))
-    rect(cell, layer, x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
-
-
-def horizontal(cell, layer, y, x0, x1):
-    low, high = sorted((x0, x1))
-    rect(cell, layer, low - TRACK / 2, y - TRACK / 2, high + TRACK / 2, y + TRACK / 2)
-
-
-def pin(cell, layer, name, x0, y0, x1, y1):
-    rect(cell, (layer[0], PIN), x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=PIN))
 
 
 def arrange():
@@ -341,10 +278,7 @@ def main():
     pin(top, METAL1, "vss", block_width / 2 - 0.5, 0.08, block_width / 2 + 0.5, TAP - 0.08)
 
     # Write the block
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
-    print(f"layout: wrote {OUTPUT.relative_to(ROOT)}, {block_width:.2f} x {block_height:.2f} um, "
-          f"{block_width * block_height:.0f} um2", flush=True)
+    write_block(library, OUTPUT, block_width, block_height)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,12 @@
 """SCORA op-amp layout."""
 
-import os
-import pathlib
-import subprocess
 import sys
 
 import gdstk
+
+from draw import (ROOT, ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1, VIA2, VIA3,
+                  VIA4, TOPVIA1, PSD, NWELL, TRACK, CONTACT, snap, pcell, boxes, rect, via, via12, via23,
+                  vertical, horizontal, pin, write_block)
 
 # Input pair, M1 and M2 in one PCell with their drains interleaved
 PAIR_W = 480.0
@@ -42,20 +43,9 @@ R5_W, R5_L = 2.0, 25.515
 R7_W, R7_L = 1.0, 38.315
 RZ_W, RZ_L = 2.0, 23.2
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-PCELLS = ROOT / "build" / "pcells"
 OUTPUT = ROOT / "build" / "gds" / "scora_opamp.gds"
 
-ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0)
-METAL4, METAL5, TOPMETAL1 = (50, 0), (67, 0), (126, 0)
-VIA1, VIA2, VIA3, VIA4, TOPVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
-PSD, NWELL = (14, 0), (31, 0)
-PIN = 2
 
-GRID = 0.005
-TRACK = 0.3
-VIA = 0.19
-CONTACT = 0.16
 TOP_VIA = 0.42
 TAP = 1.0
 RING_GAP = 0.5
@@ -68,44 +58,6 @@ RES_GAP = 1.0
 STACK = [(METAL1, VIA1), (METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4), (METAL5, None)]
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def pcell(kind, name, **params):
-    """Draw one kit PCell in its own KLayout process and return it without its texts."""
-    PCELLS.mkdir(parents=True, exist_ok=True)
-    path = PCELLS / f"{name}.gds"
-    python = os.environ.get("PYTHON_EXE", sys.executable)
-    arguments = [f"{key}={value}" for key, value in params.items()]
-    subprocess.run([python, str(ROOT / "layout" / "pcell.py"), kind, name, str(path)] + arguments, check=True)
-    cell = gdstk.read_gds(str(path)).cells[0]
-    cell.remove(*cell.labels)
-    return cell
-
-
-def boxes(cell, layer):
-    found = {tuple(map(tuple, polygon.bounding_box())) for polygon in cell.polygons
-             if (polygon.layer, polygon.datatype) == layer}
-    return sorted(found)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def via(cell, layer, x, y, size=VIA):
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via12(cell, x, y):
-    via(cell, VIA1, x, y)
-
-
-def via23(cell, x, y):
-    via(cell, VIA2, x, y)
-
-
 def stack(cell, x, y, low, high):
     """Drop vias from one metal to another at a point, with pads on the metals between."""
     levels = [metal for metal, _ in STACK]
@@ -114,21 +66,6 @@ def stack(cell, x, y, low, high):
         via(cell, STACK[level][1], x, y)
         if level > first:
             rect(cell, STACK[level][0], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-
-def vertical(cell, layer, x, y0, y1):
-    low, high = sorted((y0, y1))
-    rect(cell, layer, x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
-
-
-def horizontal(cell, layer, y, x0, x1):
-    low, high = sorted((x0, x1))
-    rect(cell, layer, low - TRACK / 2, y - TRACK / 2, high + TRACK / 2, y + TRACK / 2)
-
-
-def pin(cell, layer, name, x0, y0, x1, y1):
-    rect(cell, (layer[0], PIN), x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=PIN))
 
 
 class Mos:
@@ -470,10 +407,7 @@ def main():
     pin(top, METAL1, "vss", block_width / 2 - 0.5, 0.08, block_width / 2 + 0.5, TAP - 0.08)
 
     # Write the block
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
-    print(f"layout: wrote {OUTPUT.relative_to(ROOT)}, {block_width:.2f} x {block_height:.2f} um, "
-          f"{block_width * block_height:.0f} um2", flush=True)
+    write_block(library, OUTPUT, block_width, block_height)
 
 
 if __name__ == "__main__":

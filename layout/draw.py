@@ -1,0 +1,82 @@
+"""Drawing helpers for the SCORA layout scripts."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PCELLS = ROOT / "build" / "pcells"
+
+ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0)
+METAL4, METAL5, TOPMETAL1 = (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3, VIA4, TOPVIA1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
+PSD, NWELL = (14, 0), (31, 0)
+PIN = 2
+
+GRID = 0.005
+TRACK = 0.3
+VIA = 0.19
+CONTACT = 0.16
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def pcell(kind, name, **params):
+    """Draw one kit PCell in its own KLayout process and return it without its texts."""
+    PCELLS.mkdir(parents=True, exist_ok=True)
+    path = PCELLS / f"{name}.gds"
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    arguments = [f"{key}={value}" for key, value in params.items()]
+    subprocess.run([python, str(ROOT / "layout" / "pcell.py"), kind, name, str(path)] + arguments, check=True)
+    cell = gdstk.read_gds(str(path)).cells[0]
+    cell.remove(*cell.labels)
+    return cell
+
+
+def boxes(cell, layer):
+    found = {tuple(map(tuple, polygon.bounding_box())) for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == layer}
+    return sorted(found)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, layer, x, y, size=VIA):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via12(cell, x, y):
+    via(cell, VIA1, x, y)
+
+
+def via23(cell, x, y):
+    via(cell, VIA2, x, y)
+
+
+def vertical(cell, layer, x, y0, y1):
+    low, high = sorted((y0, y1))
+    rect(cell, layer, x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
+
+
+def horizontal(cell, layer, y, x0, x1):
+    low, high = sorted((x0, x1))
+    rect(cell, layer, low - TRACK / 2, y - TRACK / 2, high + TRACK / 2, y + TRACK / 2)
+
+
+def pin(cell, layer, name, x0, y0, x1, y1):
+    rect(cell, (layer[0], PIN), x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=PIN))
+
+
+def write_block(library, output, width, height):
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    print(f"layout: wrote {output.relative_to(ROOT)}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2",
+          flush=True)

@@ -39,26 +39,28 @@ Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit.
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` made by .ci/run in a fresh clone of commit cd96ab2 on 2026-12-24 (schematic netlists with estimated wire loads, no layout yet). Rows held at every corner give their worst corner.
+The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit 4aa028f on 2026-12-25. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| function_typical | at most 5 | 2.5201 | % | typical | met |
-| function_corners | at most 15 | 5.5692 | % | fast_hot | met |
-| drift | at most 200 | 83.387 | ppm/C | fast_hot | met |
-| drift_stretch | at most 100 | 83.387 | ppm/C | fast_hot | met (stretch) |
-| trimmed_current | at least 9.8, at most 10.2 | 9.9192 | uA | slow_cold temp=27 | met |
-| mismatch | at most 0.03 | 0.012938 | (ratio) | typical, sigma/mean of 30 samples | met |
-| noise | at most 5 | 7.3794 | pA/rtHz | fast_hot | missed |
-| wake | at most 5 | 3.7203 | us | slow_cold | met |
-| startup | at most 5 | 1.8389 | us | slow_cold | met |
-| phase_margin | at least 55 | 60.157 | deg | fast_hot | met |
-| supply_current | at most 80 | 43.774 | uA | typical | met |
-| powerdown_current | at most 200 | 43.44 | nA | fast_hot | met |
-| rejection | at least 30 | -18.311 | dB | fast_hot | missed (stretch) |
-| model_drift | at most 30 | 27.05 | ppm/C | fast_hot | met |
+| Row | Limit | Worst | Unit | Where | Netlists | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at most 5 | 0.59537 | % | typical | core and op-amp extracted | met |
+| function_corners | at most 15 | 2.9936 | % | fast_hot | core and op-amp extracted | met |
+| drift | at most 200 | 97.848 | ppm/C | fast_hot | core and op-amp extracted | met |
+| drift_stretch | at most 100 | 97.848 | ppm/C | fast_hot | core and op-amp extracted | met (stretch) |
+| trimmed_current | at least 9.8, at most 10.2 | 10.059 | uA | typical temp=27 | core and op-amp extracted | met |
+| mismatch | at most 0.03 | 0.0045012 | (ratio) | typical, sigma/mean of 30 samples | core and op-amp extracted | met |
+| noise | at most 5 | 4.535 | pA/rtHz | fast_hot | core and op-amp extracted | met |
+| wake | at most 5 | 1.9792 | us | slow_cold | core and op-amp extracted | met |
+| startup | at most 5 | 1.2068 | us | slow_cold | core and op-amp extracted | met |
+| phase_margin | at least 55 | 68.233 | deg | fast_hot | core and op-amp extracted | met |
+| supply_current | at most 80 | 72.803 | uA | typical | core and op-amp extracted | met |
+| powerdown_current | at most 200 | 68.07 | nA | fast_hot | core and op-amp extracted | met |
+| rejection | at least 30 | -12.885 | dB | fast_hot | core and op-amp extracted | missed (stretch) |
+| model_drift | at most 30 | 24.121 | ppm/C | slow_cold | core and op-amp extracted | met |
+| core_drift (scora_core.toml) | at most 200 | 97.555 | ppm/C | fast_hot | core extracted, the rest schematic | met |
+| opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.561 | deg | fast_hot | op-amp extracted, the rest schematic | met |
 
-The noise row is missed at every corner and is listed in `signoff/pending` with its figure and reason. Three further attempts on it, recorded in records/noise, reach 5.83 pA/rtHz at best. The rows marked stretch gate nothing. The drift stretch is met at every corner and the rejection stretch is missed, because the loop crosses over near 1 MHz. No row is measured on an extracted layout yet, because no block is drawn.
+Both drawn blocks pass DRC and LVS, and their configurations end in SIGNOFF PASS. The whole-circuit configuration ends in SIGNOFF OPEN, because the planted start-up fault is not caught (signoff/pending). The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held by a ground-referred output stage above the loop's dominant pole. The noise budget behind the noise row is in doc/noise_budget.rst.
 
 ## Layout
 
