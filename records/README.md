@@ -4,10 +4,13 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 
 | Configuration | Command | What it records |
 |---|---|---|
-| crossings.toml | `signoff sim records/crossings.toml function trim wake core_block opamp_block --corner fast_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 8 --out build/rec-crossings` | fast and hot at 1.08 V, and ss transistors against bcs passives and ff against wcs at 27 C and 1.08 and 1.32 V |
-| slow_cold_mismatch.toml | `signoff sim records/slow_cold_mismatch.toml wake ramp -j 8 --out build/rec-slowcold` | wake and supply-ramp settling at slow_cold over 30 mismatch samples, every sample held to 5 us |
+| crossings.toml | `make record-crossings` | fast and hot at 1.08 V, and ss transistors against bcs passives and ff against wcs at 27 C and 1.08 and 1.32 V |
+| slow_cold_mismatch.toml | `make record-slow-cold` | wake and supply-ramp settling at slow_cold over 300 mismatch samples, every sample held to 5 us |
+| signoff/scora.toml | `make record-mismatch` | the mismatch row over 300 samples at typical |
 
-The 300-sample mismatch run is `signoff sim signoff/scora.toml mismatch --samples 300 -j 8 --out build/rec-mismatch300`.
+## Mismatch over 300 samples, on commit 1195475
+
+The run of `make record-mismatch` on commit 1195475 (core extracted, op-amp from its schematic, which holds the same DC operating point as the drawn one) read IOUT0 from 9.903 to 10.156 uA at typical, with a sigma of 0.0492 uA, 0.49 % of the mean, against the row's 3 %. Every sample passed the guard. The 30 samples of the CI run on commit 4aa028f read 0.45 %.
 
 ## Crossings, on commit 45a0d44
 
