@@ -58,4 +58,4 @@ Levers not taken
 
 - A longer input pair (L = 2 um) lowers its flicker noise but raises its gate-current noise by more, and read 4.57 pA/rtHz.
 - A larger degeneration drop lowers the resistor shares by about 10 %, and takes the last headroom of the output stack at slow_cold.
-- A larger tail current lowers the pair's white noise as 1/sqrt(I), and the supply row, at 72 uA at typical against 80 uA, leaves no room for it.
+- A larger tail current lowers the pair's white noise as 1/sqrt(I), and the supply row, at 72.8 uA at typical against 80 uA, leaves no room for it.
