@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vo0) i(vo1) i(vo2) i(vo3)
 
-* ramp in 1 us, then in 100 us
+* ramp in 1 us, 100 us and 2 ms
 tran 5n 20u
 let iout0 = i(vo0)
 let iout1 = i(vo1)
@@ -37,4 +37,14 @@ let iout1 = i(vo1)
 let iout2 = i(vo2)
 let iout3 = i(vo3)
 wrdata ramp_slow.dat iout0 iout1 iout2 iout3
+
+* At slow_cold only the start-up leaves the zero-current state on the 2 ms ramp.
+alterparam tramp=2m
+reset
+tran 200n 2.02m
+let iout0 = i(vo0)
+let iout1 = i(vo1)
+let iout2 = i(vo2)
+let iout3 = i(vo3)
+wrdata ramp_2ms.dat iout0 iout1 iout2 iout3
 .endc

@@ -26,7 +26,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
      - A dead or stuck circuit (start-up enable on the wrong phase, op-amp inputs swapped) settles inside a 1 % band around its own wrong current and passes the settling rows.
      - high
      - Every bench prints its figure only if every output ends within 10 uA r(code) +-15 %. The function bench starts from power-down release, the powerdown bench from a working circuit.
-     - The guard tests in tests/test_post.py (a dead output, a stuck one at 3 uA, a good one at code 1000b). The planted faults tests/faults/opamp_inputs_swapped.patch, caught by the function_corners row, and tests/faults/startup_enable_phase.patch, which no row catches (finding C1).
+     - The guard tests in tests/test_post.py (a dead output, a stuck one at 3 uA, a good one at code 1000b). The planted faults tests/faults/opamp_inputs_swapped.patch and tests/faults/startup_enable_phase.patch, both caught by the function_corners row (finding C1).
    * - F4
      - ss, -20 C, 1.08 V. A release at 30 % of the nominal current leaves VB - VA at -0.6 mV, which a 1 mV op-amp offset can overturn.
      - high
@@ -138,7 +138,7 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
      - Every bench runs with ``method=gear`` from the [spice] options of the configurations.
      - The wake and ramp rows.
    * - C1
-     - A dead circuit gives a refused guard, and the post step exits 1, so its row has no value. The fault check does not count a row without a value as a catch, so neither circuit fault was caught by the wake, startup or drift rows they were first aimed at. With the start-up's footer on pd, the circuit also leaves its zero-current state by itself in the wake and ramp transients (wake 1.45 us and ramp 1.35 us at slow_cold).
+     - A dead circuit gives a refused guard, and the post step exits 1, so its row has no value. The fault check does not count a row without a value as a catch, so neither circuit fault was caught by the wake, startup or drift rows they were first aimed at. With the start-up's footer on pd, the circuit also leaves its zero-current state by itself in the wake transient and the 1 us and 100 us ramps (wake 1.45 us and ramp 1.35 us at slow_cold), so none of the benches then showed the start-up at work.
      - medium
-     - The function bench prints its figure without the guard, because the figure is itself each output's deviation from 10 uA, and a dead or latched circuit reads 70 to 380 %. The op-amp fault is aimed at function_corners and is caught at every corner. The start-up fault is kept, is not caught, and stands in signoff/pending, since the design is not weakened to catch it.
-     - The faults check of signoff/scora.toml, and tests/test_post.py for the unguarded function figure.
+     - The ramp bench gains a 2 ms supply ramp, on which only the start-up leaves the zero-current state at slow_cold (0.47 uA at the end without it, 9.72 uA with it). The function bench runs the same ramp beside the power-down release and prints its figure without the guard, because the figure is itself each output's deviation from 10 uA, so a dead or latched circuit reads 70 to 380 %. Both circuit faults are aimed at function_corners.
+     - The faults check of signoff/scora.toml, the startup row at every corner, and tests/test_post.py for the unguarded function figure over several cases.

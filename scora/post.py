@@ -110,7 +110,7 @@ def worst(name, values, pick, per_case):
     return figures
 
 
-# Function, one case
+# Function, the largest error over the cases
 
 def read_function(args, case):
     return load(case["file"], OUTPUTS)
@@ -123,9 +123,9 @@ def measure_function(args, case, table):
 
 
 def report_function(args, values):
-    (currents,) = values
-    figures = [("error_pct", measure.error_pct(currents))]
-    return figures + [(f"{name}_ua", current) for name, current in zip(OUTPUTS, currents)]
+    errors = [measure.error_pct(currents) for currents in values]
+    figures = worst("error_pct", errors, max, lambda n: f"error_{n}_pct")
+    return figures + [(f"{name}_ua", current) for name, current in zip(OUTPUTS, values[0])]
 
 
 # Settling, the slowest case
@@ -341,7 +341,7 @@ def parser():
     # The function figure is itself each output's deviation from 10 uA, so a dead circuit
     # reads 100 % and fails its row with a figure, which the fault check can count.
     command("function", read_function, measure_function, report_function,
-            "error of the four outputs from 10 uA", several=False, guarded=False)
+            "largest error of the four outputs from 10 uA over the traces", guarded=False)
 
     sub = command("settle", read_settle, measure_settle, report_settle,
                   "worst 1%% settling time of the outputs over the traces")

@@ -102,6 +102,18 @@ def test_function_without_guard_fails_a_dead_circuit_by_its_figure(tmp_path, mon
     assert figures["error_pct"] == pytest.approx(error, rel=1e-6)
 
 
+@pytest.mark.parametrize("order", [False, True], ids=["forward", "reversed"])
+def test_function_takes_the_largest_error_over_cases(tmp_path, monkeypatch, capsys, order):
+    good = transient(tmp_path / "release.txt", (10.2, 10.0, 9.9, 10.1))
+    stuck = transient(tmp_path / "ramp.txt", (0.47, 0.47, 0.47, 0.47))
+    files = [stuck, good] if order else [good, stuck]
+    code, figures, _ = run(["function", *files, "--code", "8"], tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(95.3, rel=1e-6)
+    assert figures[f"error_{0 if order else 1}_pct"] == pytest.approx(95.3, rel=1e-6)
+    assert figures[f"error_{1 if order else 0}_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
 @pytest.mark.parametrize("command", [["settle", "--start", "2e-6"], ["drift"], ["loop"],
                                      ["mean", "--column", "iout0", "--scale", "1", "--name", "idd"]])
 def test_guarded_command_needs_a_guard(tmp_path, monkeypatch, capsys, command):

@@ -271,7 +271,7 @@ def test_unsettled_case_fails(tmp_path, monkeypatch, capsys):
     ["drift", "a.txt", "a.txt", "--code", "0", "--guard", "a0.txt", "b0.txt"],
     ["settle", "a.txt", "b.txt", "--start", "1e-6", "2e-6", "3e-6", "--code", "8", "--guard", "a.txt", "b.txt"],
     ["noise", "a.txt", "b.txt", "--at", "1e5", "--shares", "s.txt", "--code", "8", "--guard", "a.txt", "b.txt"],
-    ["function", "a.txt", "b.txt", "--code", "8", "--guard", "a.txt", "b.txt"],
+    ["function", "a.txt", "b.txt", "--code", "8", "15", "0"],
     ["psrr", "a.txt", "--at", "1e6", "--code", "8", "15", "--guard", "a.txt"],
 ])
 def test_unpaired_options_fail(argv):
@@ -283,7 +283,7 @@ def test_unpaired_options_fail(argv):
 # The post lines of the configuration, run as signoff runs them
 
 CONFIGURATION = ROOT / "signoff" / "scora.toml"
-MULTI_CASE = {"ramp": 2, "drift": 3, "powerdown": 2, "noise": 2, "loop": 2}
+MULTI_CASE = {"function": 2, "ramp": 3, "drift": 3, "powerdown": 2, "noise": 2, "loop": 2}
 
 
 def post_lines():
@@ -345,7 +345,7 @@ def test_post_lines_are_one_call_each():
         assert len(cases) == MULTI_CASE.get(name, 1), name
 
 
-@pytest.mark.parametrize("bench", ["function", "wake", "supply", "mismatch", "psrr", *MULTI_CASE])
+@pytest.mark.parametrize("bench", ["wake", "supply", "mismatch", "psrr", *MULTI_CASE])
 def test_post_line_judges_every_case(tmp_path, bench):
     line = post_lines()[bench]
     argv = shlex.split(line)[3:]
@@ -359,7 +359,7 @@ def test_post_line_judges_every_case(tmp_path, bench):
         if bench == "function":
             # The function figure is the deviation itself, so outputs stuck at 3 uA read 70 %
             assert status == 0, lines
-            assert "error_pct = 70" in lines
+            assert "error_pct = 70" in lines and f"error_{dead}_pct = 70" in lines
             continue
         assert status != 0
         assert figure_lines(lines) == []

@@ -60,7 +60,7 @@ The table below is spec/table.md of the whole run `signoff run signoff/scora.tom
 | core_drift (scora_core.toml) | at most 200 | 97.555 | ppm/C | fast_hot | core extracted, the rest schematic | met |
 | opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.561 | deg | fast_hot | op-amp extracted, the rest schematic | met |
 
-Both drawn blocks pass DRC and LVS, and their configurations end in SIGNOFF PASS. The whole-circuit configuration ends in SIGNOFF OPEN, because the planted start-up fault is not caught (signoff/pending). The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held by a ground-referred output stage above the loop's dominant pole. The noise budget behind the noise row is in doc/noise_budget.rst.
+Both drawn blocks pass DRC and LVS, and their configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held by a ground-referred output stage above the loop's dominant pole. The noise budget behind the noise row is in doc/noise_budget.rst.
 
 ## Layout
 
@@ -96,10 +96,10 @@ Every bench is a plain ngspice deck under `benches/` except the trim search and 
 
 | Bench | Analysis | Figure |
 |---|---|---|
-| function | transient from power-down release, code 1000b | error_pct |
-| wake | the same transient, PD falling through 1 kOhm with a 1 ns edge | settle_us, last exit from the 1 % band; overshoot_pct, which no row reads |
+| function | transients from power-down release and from a 2 ms supply ramp, code 1000b | error_pct, the worse transient |
+| wake | transient from power-down release, PD falling through 1 kOhm with a 1 ns edge | settle_us, last exit from the 1 % band; overshoot_pct, which no row reads |
 | supply | the same transient | idd_ua, outputs excluded |
-| ramp | VDD ramping in 1 us and in 100 us | settle_us after VDD reaches its final value, the worse ramp |
+| ramp | VDD ramping in 1 us, 100 us and 2 ms | settle_us after VDD reaches its final value, the worst ramp |
 | drift | .dc temp -20 to 85 C at codes 0000b, 1000b and 1111b | ppm_per_c, box method, the worst code |
 | trim | trim search at 27 C: untrimmed current, nearest code, confirming run | iout_ua, code |
 | mismatch | transient at code 1000b, 30 seeded samples at typical | iout_ua |
@@ -125,11 +125,11 @@ Each planted fault is a patch under tests/faults that `signoff run` applies to a
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| startup_enable_phase.patch | the start-up pull-down's footer on pd instead of pdb | not caught, listed in signoff/pending |
+| startup_enable_phase.patch | the start-up pull-down's footer on pd instead of pdb | the function_corners row, at slow_cold on the 2 ms supply ramp |
 | opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_corners row (error 159 to 381 %) |
 | core_well_untied.patch | no ntap in the DTMOST n-well of the core layout | LVS of scora_core |
 
-A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. The start-up fault is not caught, because the circuit leaves its zero-current state without the start-up in the ramp and wake benches at every corner (doc/notes/startup-fault-transients.md).
+A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. Note that the circuit leaves its zero-current state without the start-up on power-down release and on the faster supply ramps, so only the 2 ms ramp at slow_cold shows the start-up at work (doc/notes/startup-fault-transients.md).
 
 ## Files
 

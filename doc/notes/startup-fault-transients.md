@@ -1,5 +1,7 @@
-# Start-up fault not seen by the settling benches
+# Start-up fault and the slow supply ramp
 
-With the start-up pull-down's footer driven by pd instead of pdb, the start-up never acts in operation. The wake and ramp benches still settle at every corner (wake 1.45 us and ramp 1.35 us at slow_cold), because the circuit leaves its zero-current state without the start-up in those transients. On the schematic op-amp the drift bench, which starts from a bare operating point, rested in the zero-current state at typical with that fault. With both blocks extracted it found the working point, so the fault check reported no row moved. A refused guard gives no value either way, which the fault check does not count as a catch. The fault therefore stays planted and uncaught, and is listed in signoff/pending. The start-up itself stays in the design, because the zero-current state is an operating point of the circuit.
+With the start-up pull-down's footer driven by pd instead of pdb, the start-up never acts in operation. The wake bench and the 1 us and 100 us supply ramps still settle at every corner (wake 1.45 us and ramp 1.35 us at slow_cold), because the circuit leaves its zero-current state without the start-up in those transients. A supply ramp of 2 ms gives it no such kick. At slow_cold the outputs then end at 0.47 uA, while the design with its start-up reaches 9.72 uA. At typical the circuit still starts by itself.
 
-The figures come from `signoff sim` runs of the wake, ramp and drift benches on the working tree of commit 87004e8 with the fault applied, and from the faults check of a whole run on commit 206b814.
+Two changes follow. The ramp bench gains the 2 ms ramp, so the startup row shows the start-up doing its work at slow_cold. The function bench runs the same 2 ms ramp beside the power-down release, because its figure is each output's deviation from 10 uA and so fails with a figure, which the fault check counts. A refused guard on the ramp bench gives no value, which the fault check does not count as a catch. The planted start-up fault is therefore aimed at function_corners.
+
+The figures come from `signoff sim` runs of the wake, ramp and a 2 ms ramp deck at slow_cold and typical on the tree of commit 8000949, with and without the fault applied.
