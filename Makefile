@@ -47,4 +47,4 @@ record-slow-cold: layout
 	signoff sim records/slow_cold_mismatch.toml wake ramp --corner slow_cold --samples 300 -j 8 --out build/rec-slowcold300
 
 record-crossings: layout
-	signoff sim records/crossings.toml function trim wake noise core_block opamp_block --corner fast_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 4 --out build/rec-crossings
+	signoff sim records/crossings.toml function trim wake noise core_block opamp_block --corner fast_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 8 --out build/rec-crossings

@@ -95,7 +95,7 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
    * - R5
      - fast_hot at 1.08 V and the crossings of transistors against passives.
      - medium
-     - The crossings are run again on the changed architecture (make record-crossings) and listed with their figures in records/README.md.
+     - The crossings were run again on commit 91f84f4 (make record-crossings). Fast and hot at 1.08 V meets every row run there (noise 4.59 pA/rtHz, pair margin 70 mV, phase margin 67.2 deg). The passive crossings land at +20 % (ss with bcs) and -17 % (ff with wcs) untrimmed, beyond the trim span as F7 says, and stay listed with their figures in records/README.md.
      - records/crossings.toml.
    * - R6
      - A bench with several cases printed the figure of its good case when another case failed its guard or could not be read.

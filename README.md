@@ -39,7 +39,7 @@ Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit.
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit 4aa028f on 2026-12-25. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner.
+The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit 91f84f4 on 2026-12-25, which took 31 minutes on 8 cores while a recorded run shared them. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner.
 
 | Row | Limit | Worst | Unit | Where | Netlists | Status |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The table below is spec/table.md of the whole run `signoff run signoff/scora.tom
 | core_drift (scora_core.toml) | at most 200 | 97.555 | ppm/C | fast_hot | core extracted, the rest schematic | met |
 | opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.561 | deg | fast_hot | op-amp extracted, the rest schematic | met |
 
-Both drawn blocks pass DRC and LVS, and their configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held by a ground-referred output stage above the loop's dominant pole. The noise budget behind the noise row is in doc/noise_budget.rst.
+Both drawn blocks pass DRC and LVS, the three planted faults are caught, and all three configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held by a ground-referred output stage above the loop's dominant pole. The noise budget behind the noise row is in doc/noise_budget.rst.
 
 ## Layout
 
@@ -116,7 +116,7 @@ The block benches are listed in signoff/scora.toml, and no row reads them:
 | Bench | What it prints |
 |---|---|
 | core_block | with GATE swept and the loop broken: the start-up release point, VA - VB there, and DT2's voltage in kT/q |
-| opamp_block | at codes 0000b and 1111b: saturation margins of the pair, load, tail and second stage, the second stage's gain, the core loop's DC gain, unity-gain frequency and phase margin, and the gain of the bias loop through VBP |
+| opamp_block (run with `--schematic`, since it reads devices by name) | at codes 0000b and 1111b: saturation margins of the pair, load, tail and second stage, the second stage's gain, the core loop's DC gain, unity-gain frequency and phase margin, and the gain of the bias loop through VBP |
 | compliance | the output current with the outputs swept from 0.3 to 0.9 V, and the edges of the 1 % band around its value at 0.6 V |
 
 ## Planted faults

@@ -12,6 +12,31 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 
 The run of `make record-mismatch` on commit 1195475 (core extracted, op-amp from its schematic, which holds the same DC operating point as the drawn one) read IOUT0 from 9.903 to 10.156 uA at typical, with a sigma of 0.0492 uA, 0.49 % of the mean, against the row's 3 %. Every sample passed the guard. The 30 samples of the CI run on commit 4aa028f read 0.45 %.
 
+## Wake and start-up over 300 samples at slow_cold, on commit 4aa028f
+
+`make record-slow-cold` ran on commit 4aa028f, with the core and the op-amp extracted. It was stopped for time after the wake bench, so only part of the ramp bench ran.
+
+| Bench | Samples run | Settling | Failed |
+|---|---|---|---|
+| wake | 300 of 300 | 1.866 to 2.103 us | none |
+| ramp (1 us and 100 us ramps) | 88 of 300 | 1.108 to 1.316 us | none |
+
+The wake samples also print no overshoot above 0.01 %. The figures were read from the post.log of each sample, since the stopped run printed no summary, and 8 ramp samples that were still running when it stopped have no figure. The 2 ms ramp joined the ramp bench after this run began, so none of these samples holds it. The remaining 212 ramp samples and the 2 ms ramp over mismatch were not run.
+
+## Crossings, on commit 91f84f4
+
+`make record-crossings` ran on the tree of commit 91f84f4 with the core and the op-amp extracted, and the opamp_block bench once more with `--schematic`, because it reads devices by name and the extracted op-amp renumbers them.
+
+| Corner | function | trim | wake | noise (code 1111b) | core_block: output at code 1000b, release fraction, VB - VA at release, DT2 | opamp_block: pair and load margin, phase margin |
+|---|---|---|---|---|---|---|
+| fast_hot_low (ff, 1.08 V, 85 C, bcs) | 2.76 % | code 6, 9.990 uA | 0.79 us | 4.59 pA/rtHz | 10.32 uA, 0.64, 22.4 mV, 4.01 kT/q | 70 and 51 mV, 67.2 deg |
+| ss_bcs_low (ss, 1.08 V, 27 C, bcs) | 21.2 % | no figure | no figure | no figure | 12.17 uA, 0.58, 24.9 mV, 9.74 kT/q | refused, output outside the guard |
+| ss_bcs_high (ss, 1.32 V, 27 C, bcs) | 21.5 % | no figure | no figure | no figure | 12.18 uA, 0.72, 20.3 mV, 9.74 kT/q | refused, output outside the guard |
+| ff_wcs_low (ff, 1.08 V, 27 C, wcs) | 16.7 % | no figure | no figure | no figure | 8.36 uA, 0.66, 20.7 mV, 6.47 kT/q | refused, output outside the guard |
+| ff_wcs_high (ff, 1.32 V, 27 C, wcs) | 16.6 % | no figure | no figure | no figure | 8.36 uA, 0.82, 11.8 mV, 6.47 kT/q | refused, output outside the guard |
+
+Fast and hot at 1.08 V meets every row that was run, with the noise at 4.59 pA/rtHz, 8 % below the limit, and DT2 just at 4 kT/q. At the crossings of transistors against passives the untrimmed output lands at +20 % and -17 % of the 10.1 uA that code 1000b asks for, beyond the trim span, as the design review expected (finding F7). The guard refuses the wake and noise runs there, and the trim search prints no figure, so those rows have no value at these corners. The start-up releases at 58 to 82 % of nominal with VB - VA at 11.8 to 24.9 mV at every crossing.
+
 ## Crossings, on commit 45a0d44
 
 | Corner | function | trim | wake | core_block: output at code 1000b, release fraction | opamp_block: pair margin |
