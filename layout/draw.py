@@ -20,6 +20,8 @@ GRID = 0.005
 TRACK = 0.3
 VIA = 0.19
 CONTACT = 0.16
+TAP = 1.0
+RING_GAP = 0.5
 
 
 def snap(value):
@@ -80,3 +82,14 @@ def write_block(library, output, width, height):
     library.write_gds(str(output))
     print(f"layout: wrote {output.relative_to(ROOT)}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2",
           flush=True)
+
+
+def substrate_ring(top, ptap_end, ptap_side, width, height):
+    """Ring the block with substrate ties joined in Metal1."""
+    top.add(gdstk.Reference(ptap_end, (0, 0)))
+    top.add(gdstk.Reference(ptap_end, (0, height - TAP)))
+    top.add(gdstk.Reference(ptap_side, (0, TAP + RING_GAP)))
+    top.add(gdstk.Reference(ptap_side, (width - TAP, TAP + RING_GAP)))
+    for x0, y0, x1, y1 in [(0, 0, width, TAP), (0, height - TAP, width, height),
+                           (0, 0, TAP, height), (width - TAP, 0, width, height)]:
+        rect(top, METAL1, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)

@@ -5,7 +5,8 @@ import sys
 import gdstk
 
 from draw import (ROOT, ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, PSD, NWELL, TRACK, CONTACT, snap, pcell,
-                  boxes, rect, via, via12, via23, vertical, horizontal, pin, write_block)
+                  boxes, rect, via, via12, via23, vertical, horizontal, pin, write_block,
+                  TAP, RING_GAP, substrate_ring)
 
 # DTMOST unit, sg13_lv_pmos
 DTMOST_W = 140.0
@@ -23,8 +24,6 @@ OUTPUT = ROOT / "build" / "gds" / "scora_core.gds"
 
 TRACK_PITCH = 0.6
 RES_PITCH = RES_W + 1.0
-TAP = 1.0
-RING_GAP = 0.5
 TIE_GAP = 1.0
 WELL_MARGIN = 1.0
 
@@ -186,13 +185,7 @@ def main():
 
     # Ring the block with substrate ties joined in Metal1
     print("layout: placing the taps and the n-well", flush=True)
-    top.add(gdstk.Reference(ptap_end, (0, 0)))
-    top.add(gdstk.Reference(ptap_end, (0, block_height - TAP)))
-    top.add(gdstk.Reference(ptap_side, (0, TAP + RING_GAP)))
-    top.add(gdstk.Reference(ptap_side, (block_width - TAP, TAP + RING_GAP)))
-    for x0, y0, x1, y1 in [(0, 0, block_width, TAP), (0, block_height - TAP, block_width, block_height),
-                           (0, 0, TAP, block_height), (block_width - TAP, 0, block_width, block_height)]:
-        rect(top, METAL1, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
+    substrate_ring(top, ptap_end, ptap_side, block_width, block_height)
 
     # Cover the DTMOST array with one n-well, tied beside every column
     rect(top, NWELL, well_x0, well_y0, well_x0 + well_width, well_y1)

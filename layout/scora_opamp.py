@@ -6,7 +6,8 @@ import gdstk
 
 from draw import (ROOT, ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1, VIA2, VIA3,
                   VIA4, TOPVIA1, PSD, NWELL, TRACK, CONTACT, snap, pcell, boxes, rect, via, via12, via23,
-                  vertical, horizontal, pin, write_block)
+                  vertical, horizontal, pin, write_block,
+                  TAP, RING_GAP, substrate_ring)
 
 # Input pair, M1 and M2 in one PCell with their drains interleaved
 PAIR_W = 480.0
@@ -47,8 +48,6 @@ OUTPUT = ROOT / "build" / "gds" / "scora_opamp.gds"
 
 
 TOP_VIA = 0.42
-TAP = 1.0
-RING_GAP = 0.5
 TIE_GAP = 1.0
 WELL_MARGIN = 1.0
 DEVICE_GAP = 1.5
@@ -233,13 +232,7 @@ def main():
     ptap_side = pcell("ptap1", "opamp_ptap_side", w=f"{TAP}u", l=f"{block_height - 2 * (TAP + RING_GAP):.3f}u")
     ptap_end = pcell("ptap1", "opamp_ptap_end", w=f"{block_width:.3f}u", l=f"{TAP}u")
     library.add(ptap_side, ptap_end)
-    top.add(gdstk.Reference(ptap_end, (0, 0)))
-    top.add(gdstk.Reference(ptap_end, (0, block_height - TAP)))
-    top.add(gdstk.Reference(ptap_side, (0, TAP + RING_GAP)))
-    top.add(gdstk.Reference(ptap_side, (block_width - TAP, TAP + RING_GAP)))
-    for x0, y0, x1, y1 in [(0, 0, block_width, TAP), (0, block_height - TAP, block_width, block_height),
-                           (0, 0, TAP, block_height), (block_width - TAP, 0, block_width, block_height)]:
-        rect(top, METAL1, x0 + 0.08, y0 + 0.08, x1 - 0.08, y1 - 0.08)
+    substrate_ring(top, ptap_end, ptap_side, block_width, block_height)
     ring = TAP / 2
 
     # Draw the wells and tie them
