@@ -39,7 +39,7 @@ Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit.
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit 91f84f4 on 2026-12-25, which took 31 minutes on 8 cores while a recorded run shared them. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner.
+The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit e944fe3 on 2026-12-25, which took 15.5 minutes on 8 cores. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner.
 
 | Row | Limit | Worst | Unit | Where | Netlists | Status |
 |---|---|---|---|---|---|---|
