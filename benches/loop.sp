@@ -1,8 +1,15 @@
 SCORA loop gain, broken at the mirror gate line
 .param code=0
 
+* blocks around the op-amp, from their schematics
+* signoff supplies every listed cell and drops these copies of it, so this deck serves the whole
+* circuit and the op-amp's own configuration alike.
+.include spice/scora_core.spice
+.include spice/scora_startup.spice
+.include spice/scora_trim.spice
+.include spice/scora_mirror.spice
+
 * the top cell again, with the break between the op-amp output and GATE
-* This netlist must stay the same as spice/scora.spice apart from the break.
 xcore va vb 0 scora_core
 xopamp vdd 0 vb va go vbp pd_int pdb scora_opamp
 xstartup vdd 0 gate pd pd_int pdb scora_startup
@@ -36,27 +43,33 @@ vo2 o2 0 0.6
 vo3 o3 0 0.6
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach c 0 15
   alterparam code=$c
   reset
+
+  * find the operating point for the guard
+  echo "opamp: operating point at code $c"
   op
   let iout0 = i(vo0)
   let iout1 = i(vo1)
   let iout2 = i(vo2)
   let iout3 = i(vo3)
+  let gate_v = v(gate)
+  echo "opamp: outputs $&iout0 $&iout1 $&iout2 $&iout3 A, GATE $&gate_v V"
   wrdata point_{$c}.dat iout0 iout1 iout2 iout3
 
-  * voltage injection
+  * inject a voltage
+  echo "opamp: loop gain at code $c"
   alter vbreak acmag = 1
   alter ibreak acmag = 0
   ac dec 20 100 100meg
   let tv = -v(go)/v(gate)
-  let frequency_v = frequency
   set voltage_plot = $curplot
 
-  * current injection
+  * inject a current
   alter vbreak acmag = 0
   alter ibreak acmag = 1
   ac dec 20 100 100meg

@@ -90,7 +90,7 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
    * - R4
      - A change to spice/scora.spice that the loop bench's copy does not follow.
      - medium
-     - tests/test_loop_netlist.py compares every bench that copies the top (benches/loop.sp, benches/opamp.sp, benches/blocks/opamp.sp) with spice/scora.spice apart from its breaks, and checks that a changed node, subcircuit or parameter is seen.
+     - tests/test_loop_netlist.py compares every bench that copies the top (benches/loop.sp, which also serves as the opamp bench of signoff/scora_opamp.toml, and benches/blocks/opamp.sp) with spice/scora.spice apart from its breaks, and checks that a changed node, subcircuit or parameter is seen.
      - make test in CI.
    * - R5
      - fast_hot at 1.08 V and the crossings of transistors against passives.
@@ -140,5 +140,5 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
    * - C1
      - A dead circuit gives a refused guard, and the post step exits 1, so its row has no value. The fault check does not count a row without a value as a catch, so neither circuit fault was caught by the wake, startup or drift rows they were first aimed at. With the start-up's footer on pd, the circuit also leaves its zero-current state by itself in the wake transient and the 1 us and 100 us ramps (wake 1.45 us and ramp 1.35 us at slow_cold), so none of the benches then showed the start-up at work.
      - medium
-     - The ramp bench gains a 2 ms supply ramp, on which only the start-up leaves the zero-current state at slow_cold (0.47 uA at the end without it, 9.72 uA with it). The function bench runs the same ramp beside the power-down release and prints its figure without the guard, because the figure is itself each output's deviation from 10 uA, so a dead or latched circuit reads 70 to 380 %. Both circuit faults are aimed at function_corners.
+     - The ramp bench gains a 2 ms supply ramp, on which only the start-up leaves the zero-current state at slow_cold (0.47 uA at the end without it, 9.72 uA with it). The function bench runs the same ramp beside the power-down release and prints its figure without the guard, because the figure is itself each output's deviation from 10 uA, so a dead or latched circuit fails the row with a figure. Both circuit faults are aimed at function_corners.
      - The faults check of signoff/scora.toml, the startup row at every corner, and tests/test_post.py for the unguarded function figure over several cases.

@@ -13,7 +13,6 @@ BENCH = ROOT / "benches" / "loop.sp"
 # Benches that copy the top, and the op-amp ports that each one breaks out to a net of its own
 COPIES = {
     "benches/loop.sp": {"out": "go"},
-    "benches/opamp.sp": {"out": "go"},
     "benches/blocks/opamp.sp": {"out": "go", "bias": "vba"},
 }
 OPAMP = ROOT / "spice" / "scora_opamp.spice"

@@ -1,83 +1,0 @@
-SCORA loop gain with the drawn op-amp, broken at the mirror gate line
-.param code=0
-
-* blocks around the op-amp, from their schematics
-.include spice/scora_core.spice
-.include spice/scora_startup.spice
-.include spice/scora_trim.spice
-.include spice/scora_mirror.spice
-
-* the top cell, with the break between the op-amp output and GATE
-xcore va vb 0 scora_core
-xopamp vdd 0 vb va go vbp pd_int pdb scora_opamp
-xstartup vdd 0 gate pd pd_int pdb scora_startup
-xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
-xwgate gate 0 cparasitic c=120f
-xwg0 g0 0 cparasitic c=60f
-xwg1 g1 0 cparasitic c=60f
-xwg2 g2 0 cparasitic c=60f
-xwg3 g3 0 cparasitic c=60f
-xwpd pd_int 0 cparasitic c=30f
-xwpdb pdb 0 cparasitic c=30f
-
-* voltage and current injection at the break
-vbreak gate go dc 0 ac 0
-ibreak 0 gate dc 0 ac 0
-
-* supply and pins
-vdd vdd 0 {vdd}
-rpd pd 0 1k
-vt pins 0 {vdd*(code/15)}
-rt3 pins trim3 1k
-rt2 pins trim2 1k
-rt1 pins trim1 1k
-rt0 pins trim0 1k
-
-* outputs held at 0.6 V
-vo0 o0 0 0.6
-vo1 o1 0 0.6
-vo2 o2 0 0.6
-vo3 o3 0 0.6
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-foreach c 0 15
-  alterparam code=$c
-  reset
-
-  * find the operating point for the guard
-  echo "opamp: operating point at code $c"
-  op
-  let iout0 = i(vo0)
-  let iout1 = i(vo1)
-  let iout2 = i(vo2)
-  let iout3 = i(vo3)
-  let gate_v = v(gate)
-  echo "opamp: outputs $&iout0 $&iout1 $&iout2 $&iout3 A, GATE $&gate_v V"
-  wrdata point_{$c}.dat iout0 iout1 iout2 iout3
-
-  * inject a voltage
-  echo "opamp: loop gain at code $c"
-  alter vbreak acmag = 1
-  alter ibreak acmag = 0
-  ac dec 20 100 100meg
-  let tv = -v(go)/v(gate)
-  set voltage_plot = $curplot
-
-  * inject a current
-  alter vbreak acmag = 0
-  alter ibreak acmag = 1
-  ac dec 20 100 100meg
-  let ti = i(vbreak)/(1 - i(vbreak))
-
-  * combine both, Middlebrook
-  let tv = {$voltage_plot}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_re = real(loop)
-  let loop_im = imag(loop)
-  wrdata loop_{$c}.dat loop_re loop_im
-end
-.endc

@@ -126,7 +126,7 @@ Each planted fault is a patch under tests/faults that `signoff run` applies to a
 | Patch | Slip | Caught by |
 |---|---|---|
 | startup_enable_phase.patch | the start-up pull-down's footer on pd instead of pdb | the function_corners row, at slow_cold on the 2 ms supply ramp |
-| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_corners row (error 159 to 381 %) |
+| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_corners row |
 | core_well_untied.patch | no ntap in the DTMOST n-well of the core layout | LVS of scora_core |
 
 A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. Note that the circuit leaves its zero-current state without the start-up on power-down release and on the faster supply ramps, so only the 2 ms ramp at slow_cold shows the start-up at work (doc/notes/startup-fault-transients.md).

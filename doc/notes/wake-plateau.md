@@ -22,4 +22,4 @@ The last one left a fault of its own. With Cc wholly empty at release, x jumped 
 
 The minimum-length switch has VDD across it in power-down and leaks a few nA.
 
-The figures come from `signoff sim` runs of the wake, loop and powerdown benches on the working tree before commit 87004e8, and the last row from runs at typical, slow_cold, fast_hot, ff at -20 C and 1.32 V, ss at 85 C and 1.08 V, and tt at -20 C and 1.08 V on the netlists of commit 6158304.
+The figures come from `signoff sim` runs of the wake, loop and powerdown benches on the working tree before commit 87004e8, and the overshoot column from runs at typical, slow_cold, fast_hot, ff at -20 C and 1.32 V, ss at 85 C and 1.08 V, and tt at -20 C and 1.08 V, with the op-amp from its schematic: Cc empty on the netlists of commit 5fa8114, the split precharge on those of commit 6158304.
