@@ -67,6 +67,18 @@ def guard(currents_ua, code, band=0.15):
     return bool(numpy.all((currents >= low) & (currents <= high)))
 
 
+def guard_failures(samples_ua, code, band=0.15):
+    """Describe every output whose samples leave the guard band of the code."""
+    low, high = guard_limits(code, band)
+    failures = []
+    for name, samples in samples_ua.items():
+        if not guard(samples, code, band):
+            values = numpy.ravel(samples)
+            failures.append(f"{name} reads {values.min():.4g} to {values.max():.4g} uA, "
+                            f"outside {low:.2f} to {high:.2f} uA at code {code}")
+    return failures
+
+
 def last_samples(time, values, window=1e-6, minimum_run=15e-6):
     """Samples of a transient in its last window, for the guard."""
     time, values = trace(time, values)

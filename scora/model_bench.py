@@ -6,7 +6,8 @@ import sys
 import numpy
 
 from scora import measure, model
-from scora.trim import OUTPUTS, bench_setup, deck_start, guard_failures, pins_and_outputs, simulate
+from scora.harness import OUTPUTS, bench_setup, deck_start, pins_and_outputs, simulate
+from scora.measure import guard_failures
 from scora.wrdata import read_wrdata, require, scale_name
 
 CODE = 8

@@ -52,13 +52,10 @@ def check_guard(table, code, name="guard"):
     else:
         samples = {name: table[name][-1:] for name in OUTPUTS}
     currents = {name: values * 1e6 for name, values in samples.items()}
-    low, high = measure.guard_limits(code)
-
-    failed = [output for output in OUTPUTS if not measure.guard(currents[output], code)]
-    for output in failed:
-        say(f"{name} {output} reads {currents[output].min():.4g} to {currents[output].max():.4g} uA, "
-            f"outside {low:.2f} to {high:.2f} uA")
-    if failed:
+    failures = measure.guard_failures(currents, code)
+    for failure in failures:
+        say(f"{name} {failure}")
+    if failures:
         raise Refused(f"guard failed for {name} at code {code}")
     everything = numpy.concatenate(list(currents.values()))
     say(f"guard passed for {name} at code {code}, outputs {everything.min():.2f} to {everything.max():.2f} uA")

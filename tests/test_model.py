@@ -8,7 +8,7 @@ import pytest
 import scipy.optimize
 
 from conftest import split_figures
-from scora import measure, model, model_bench, trim
+from scora import harness, measure, model, model_bench, trim
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 BOLTZMANN_V = 8.617333262e-5
@@ -303,7 +303,7 @@ def test_drift_reader_refuses_another_sweep(tmp_path):
 
 def test_core_deck_sweeps_every_temperature(tmp_path):
     print("bench: the core deck sweeps each temperature into its own file")
-    setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "t.spice")
+    setup = harness.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "t.spice")
     deck = model_bench.core_deck(setup).splitlines()
     assert deck[0] == "SCORA core block sweep"
     assert f".include {setup.top}" not in deck

@@ -7,7 +7,7 @@ import re
 import numpy
 import pytest
 
-from scora import measure, trim
+from scora import harness, measure, trim
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
@@ -168,7 +168,7 @@ def test_read_release_refuses_missing_file(tmp_path):
                                           (14, {0: 0, 1: 1, 2: 1, 3: 1})])
 def test_release_deck_drives_trim_bits(tmp_path, code, levels):
     print(f"release deck: code {code} drives bits {levels}")
-    setup = trim.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "scora.spice")
+    setup = harness.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "scora.spice")
     deck = trim.release_deck(setup, code).splitlines()
     assert deck[0] == f"SCORA trim search, release at code {code}"
     assert f".include {setup.header}" in deck and f".include {setup.netlist}" in deck
@@ -181,8 +181,8 @@ def test_release_deck_drives_trim_bits(tmp_path, code, levels):
 def test_log_problems_finds_errors():
     print("log: errors and aborted runs are found, a clean log passes")
     log = "Circuit: x\nError: unknown subckt\ndoAnalyses: TRAN:  Timestep too small\nNo. of Data Rows : 5\n"
-    assert len(trim.log_problems(log)) == 2
-    assert trim.log_problems("Circuit: x\nNo. of Data Rows : 5\n") == []
+    assert len(harness.log_problems(log)) == 2
+    assert harness.log_problems("Circuit: x\nNo. of Data Rows : 5\n") == []
 
 
 # Whole bench on a stand-in simulator
