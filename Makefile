@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNERS = typical slow_cold fast_hot
 
-.PHONY: setup signoff test gmid block layout pictures record-mismatch record-slow-cold record-crossings
+.PHONY: setup signoff test gmid block layout pictures plots record-mismatch record-slow-cold record-crossings record-model
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -39,6 +39,17 @@ pictures: layout
 	  $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
+# Simulate the datasheet's benches at every corner, then plot them into doc/
+PLOTS = drift transfer noise wake ramp loop
+
+plots: setup
+	for bench in $(PLOTS); do \
+	  for corner in $(CORNERS); do \
+	    signoff sim signoff/scora.toml $$bench --corner $$corner --out build/plots/$$bench-$$corner || exit 1; \
+	  done; \
+	done
+	$(PYTHON) doc/plots.py --runs build/plots --out doc
+
 # Recorded runs outside CI, written up in records/README.md
 record-mismatch: layout
 	signoff sim signoff/scora.toml mismatch --corner typical --samples 300 -j 4 --out build/rec-mismatch300
@@ -48,3 +59,10 @@ record-slow-cold: layout
 
 record-crossings: layout
 	signoff sim records/crossings.toml function trim wake noise core_block opamp_block --corner fast_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 8 --out build/rec-crossings
+
+# Trim range against temperature and trimmed mismatch spread, from the model fitted at each corner
+record-model: layout
+	signoff sim signoff/scora.toml model --corner typical,slow_cold,fast_hot -j 3 --out build/rec-model
+	$(PYTHON) -m scora.model_records build/rec-model/spec/model/typical/model.json \
+	  build/rec-model/spec/model/slow_cold/model.json build/rec-model/spec/model/fast_hot/model.json \
+	  --out records/model.txt

@@ -32,7 +32,7 @@ foreach c 8 15
   let iout2 = i(vo2)
   let iout3 = i(vo3)
   wrdata point_{$c}.dat iout0 iout1 iout2 iout3
-  noise v(sense) vdd lin 3 90k 110k
+  noise v(sense) vdd dec 10 100 10meg
   setplot previous
   let onoise = onoise_spectrum
   wrdata noise_{$c}.dat onoise

@@ -1,111 +1,140 @@
 """SCORA behavioural model."""
 
 import dataclasses
-import sys
 
 import numpy
 import scipy.constants
 import scipy.linalg
 import scipy.optimize
+from numpy.polynomial import polynomial
 
 from scora import measure
 
 BOLTZMANN_V = scipy.constants.k / scipy.constants.e
 KELVIN = scipy.constants.zero_Celsius
 REFERENCE_C = 27.0
+
+# Unit counts of the drawn core
 DT2_UNITS = 8
-MIRROR_GAIN = 1.0
+R1_UNITS = 5
+R2_UNITS = 18
+TRIM_BITS = 4
+
+# Temperature polynomials: the law's coefficients, the resistor and the mirror and op-amp terms
+LAW_DEGREE = 3
+RESISTOR_DEGREE = 2
+BLOCK_DEGREE = 3
 
 # A law fit that leaves more than this rms error in ln I is refused
-LAW_TOLERANCE = 0.05
+LAW_TOLERANCE = 0.01
 
 
 def thermal_voltage(temp_c):
     return BOLTZMANN_V * (temp_c + KELVIN)
 
 
+def in_temperature(coefficients, temp_c):
+    """Polynomial in T - 27 C, lowest power first."""
+    return polynomial.polyval(numpy.asarray(temp_c, dtype=float) - REFERENCE_C, coefficients)
+
+
 # Resistors
 
 @dataclasses.dataclass(frozen=True)
 class Resistor:
+    """One rppd unit, R(T) = R0 (1 + tc1 dT + tc2 dT^2)."""
+
     r0: float
     tc1: float
     tc2: float
 
-    def __call__(self, temp_c):
+    def __call__(self, temp_c, units=1):
         delta = temp_c - REFERENCE_C
-        return self.r0 * (1 + self.tc1 * delta + self.tc2 * delta**2)
+        return units * self.r0 * (1 + self.tc1 * delta + self.tc2 * delta**2)
 
 
 # DTMOST law
 
 @dataclasses.dataclass(frozen=True)
 class Dtmost:
-    """I = Is(T) exp(V / (n kT/q)) (1 - exp(-V / (kT/q))) for one unit."""
+    """One unit, I = exp(a0 + a1 V + a2 V^2) (1 - exp(-V / (kT/q))).
 
-    is0: float
-    xti: float
-    eg: float
-    n: float
+    a0 is ln Is, and a1 + 2 a2 V is 1 / (n kT/q), because the slope factor n
+    of a DTMOST moves with its forward body bias V. Each coefficient is a
+    polynomial in T - 27 C.
+    """
 
-    def saturation(self, temp_c):
-        """Is(T) = Is0 (T/T0)^xti exp(-(Eg / (n k/q)) (1/T - 1/T0))."""
-        kelvin = temp_c + KELVIN
-        reference = REFERENCE_C + KELVIN
-        return (self.is0 * (kelvin / reference) ** self.xti
-                * numpy.exp(-self.eg / (self.n * BOLTZMANN_V) * (1 / kelvin - 1 / reference)))
+    a0: tuple
+    a1: tuple
+    a2: tuple
+
+    def coefficients(self, temp_c):
+        return tuple(float(in_temperature(part, temp_c)) for part in (self.a0, self.a1, self.a2))
 
     def current(self, voltage, temp_c, units=1):
-        vt = thermal_voltage(temp_c)
-        return units * self.saturation(temp_c) * numpy.exp(voltage / (self.n * vt)) * -numpy.expm1(-voltage / vt)
+        a0, a1, a2 = self.coefficients(temp_c)
+        voltage = numpy.asarray(voltage, dtype=float)
+        return units * numpy.exp(a0 + a1 * voltage + a2 * voltage**2) * -numpy.expm1(-voltage / thermal_voltage(temp_c))
 
     def conductance(self, voltage, temp_c, units=1):
+        a0, a1, a2 = self.coefficients(temp_c)
         vt = thermal_voltage(temp_c)
-        growth = numpy.exp(voltage / (self.n * vt))
-        return units * self.saturation(temp_c) * growth * (-numpy.expm1(-voltage / vt) / (self.n * vt)
-                                                           + numpy.exp(-voltage / vt) / vt)
+        growth = numpy.exp(a0 + a1 * voltage + a2 * voltage**2)
+        return units * growth * ((a1 + 2 * a2 * voltage) * -numpy.expm1(-voltage / vt) + numpy.exp(-voltage / vt) / vt)
 
-    def voltage(self, current, temp_c, units=1):
-        """Voltage at which the law carries the current."""
+    def slope_factor(self, voltage, temp_c):
+        _, a1, a2 = self.coefficients(temp_c)
+        return 1 / ((a1 + 2 * a2 * voltage) * thermal_voltage(temp_c))
+
+    def voltage(self, current, temp_c, units=1, highest=0.6):
+        """Voltage at which the law carries the current, searched up to highest."""
         if not numpy.isfinite(current) or current <= 0:
             raise ValueError(f"DTMOST current {current!r} must be finite and positive")
-
-        # Widen the bracket until the law passes the current
-        def excess(voltage):
-            return self.current(voltage, temp_c, units) - current
-
-        high = thermal_voltage(temp_c)
-        while excess(high) < 0:
-            high *= 2
-            if high > 10:
-                raise ValueError(f"DTMOST law never reaches {current:.4g} A below 10 V")
-        return scipy.optimize.brentq(excess, 0.0, high, xtol=1e-15, rtol=1e-13)
+        excess = lambda voltage: float(self.current(voltage, temp_c, units)) - current  # noqa: E731
+        if excess(highest) < 0:
+            raise ValueError(f"DTMOST law never reaches {current:.4g} A below {highest} V at {temp_c} C")
+        return scipy.optimize.brentq(excess, 0.0, highest, xtol=1e-15, rtol=1e-13)
 
 
-# Core and output current
+# Core
 
 @dataclasses.dataclass(frozen=True)
 class Core:
     dtmost: Dtmost
-    r1: Resistor
-    r2: Resistor
-    units: int = DT2_UNITS
+    unit: Resistor
+
+    def r1(self, temp_c):
+        return self.unit(temp_c, R1_UNITS)
+
+    def r2(self, temp_c):
+        return self.unit(temp_c, R2_UNITS)
 
 
 def ptat_current(core, temp_c):
-    """Current of each DTMOST, from V_DT1 - V_DT2 = I R1 with VA = VB."""
+    """Current of DT1 and of the DT2 array, from V_DT1 - V_DT2 = I R1."""
     r1 = core.r1(temp_c)
 
     def balance(current):
-        return (core.dtmost.voltage(current, temp_c) - core.dtmost.voltage(current, temp_c, core.units)
+        return (core.dtmost.voltage(current, temp_c) - core.dtmost.voltage(current, temp_c, DT2_UNITS)
                 - current * r1)
 
-    # Bracket the non-zero solution around the ideal n (kT/q) ln 8 / R1
-    ideal = core.dtmost.n * thermal_voltage(temp_c) * numpy.log(core.units) / r1
-    low, high = ideal * 1e-3, ideal * 10
+    # Bracket the non-zero solution around the ideal (kT/q) ln 8 / R1
+    ideal = thermal_voltage(temp_c) * numpy.log(DT2_UNITS) / r1
+    low, high = ideal * 0.1, ideal * 5
     if not balance(low) > 0 > balance(high):
         raise ValueError(f"no PTAT operating point between {low:.3g} and {high:.3g} A at {temp_c} C")
     return scipy.optimize.brentq(balance, low, high, xtol=1e-18, rtol=1e-13)
+
+
+def core_voltage(core, temp_c):
+    """VA = VB with the loop ideal."""
+    return core.dtmost.voltage(ptat_current(core, temp_c), temp_c)
+
+
+def core_current(core, temp_c):
+    """Branch current with VA = VB, (V_DT1 - V_DT2) / R1 + V_DT1 / R2."""
+    ptat = ptat_current(core, temp_c)
+    return ptat + core.dtmost.voltage(ptat, temp_c) / core.r2(temp_c)
 
 
 def impedances(core, temp_c):
@@ -113,49 +142,160 @@ def impedances(core, temp_c):
     current = ptat_current(core, temp_c)
     r1, r2 = core.r1(temp_c), core.r2(temp_c)
     r_dt1 = 1 / core.dtmost.conductance(core.dtmost.voltage(current, temp_c), temp_c)
-    r_dt2 = 1 / core.dtmost.conductance(core.dtmost.voltage(current, temp_c, core.units), temp_c, core.units)
+    r_dt2 = 1 / core.dtmost.conductance(core.dtmost.voltage(current, temp_c, DT2_UNITS), temp_c, DT2_UNITS)
     return 1 / (1 / r2 + 1 / r_dt1), 1 / (1 / r2 + 1 / (r1 + r_dt2))
 
 
-def branch_current(core, temp_c, offset_v=0.0):
-    """(V_DT1 - V_DT2) / R1 + V_DT1 / R2 + V_os / (Z_B - Z_A)."""
-    ptat = ptat_current(core, temp_c)
-    ctat = core.dtmost.voltage(ptat, temp_c) / core.r2(temp_c)
-    if offset_v == 0:
-        return ptat + ctat
+def offset_gain(core, temp_c):
+    """Branch current per volt of VA - VB, -1 / (Z_B - Z_A)."""
     z_a, z_b = impedances(core, temp_c)
-    return ptat + ctat + offset_v / (z_b - z_a)
+    return -1 / (z_b - z_a)
 
 
-def output_current(core, temp_c, code, gain=MIRROR_GAIN, offset_v=0.0):
-    """I(T, code) = r(code) K [branch current]."""
-    return measure.ratio(code) * gain * branch_current(core, temp_c, offset_v)
+# Mirror and op-amp
+
+@dataclasses.dataclass(frozen=True)
+class Mirror:
+    """Output over branch current, r(T, code) = r0(T) + sum of bit_k w_k(T), and the gate voltage."""
+
+    base: tuple
+    weights: tuple
+    gate: tuple
+
+    def ratio(self, temp_c, code):
+        measure.ratio(code)
+        value = in_temperature(self.base, temp_c)
+        for bit, weight in enumerate(self.weights):
+            if (code >> bit) & 1:
+                value = value + in_temperature(weight, temp_c)
+        return value
+
+    def gate_voltage(self, temp_c):
+        return in_temperature(self.gate, temp_c)
 
 
-def output_curve(core, temps_c, code, gain=MIRROR_GAIN, offset_v=0.0):
-    return numpy.array([output_current(core, temp, code, gain, offset_v) for temp in temps_c])
+@dataclasses.dataclass(frozen=True)
+class Opamp:
+    """VA - VB = Vos(T) + (V_GATE(T) - V_ref) / A(T), Vos taken with GATE at V_ref."""
+
+    offset: tuple
+    gain: tuple
+    reference_v: float
+
+    def error(self, temp_c, gate_v):
+        return in_temperature(self.offset, temp_c) + (gate_v - self.reference_v) / in_temperature(self.gain, temp_c)
 
 
-# Mismatch and noise
-
-def offset_share(core, temp_c):
-    """Relative output change for 1 V of op-amp offset, 1 / ((Z_B - Z_A) I_B)."""
-    z_a, z_b = impedances(core, temp_c)
-    return 1 / ((z_b - z_a) * branch_current(core, temp_c))
-
-
-def mismatch_sigma(core, temp_c, offset_sigma_v, mirror_sigma=0.0):
-    """Relative sigma of the output from the offset and the mirror, summed in power."""
-    return float(numpy.hypot(offset_sigma_v * offset_share(core, temp_c), mirror_sigma))
+@dataclasses.dataclass(frozen=True)
+class Model:
+    core: Core
+    mirror: Mirror
+    opamp: Opamp
 
 
-def noise_density(core, temp_c, code, input_noise_v, gain=MIRROR_GAIN):
-    """Output current noise in A/rtHz from the op-amp input noise, r(code) K vn / (Z_B - Z_A)."""
-    z_a, z_b = impedances(core, temp_c)
-    return measure.ratio(code) * gain * input_noise_v / (z_b - z_a)
+def branch_current(scora, temp_c):
+    """Core current moved by the op-amp's error, I_B = I_core - (VA - VB) / (Z_B - Z_A)."""
+    error = scora.opamp.error(temp_c, scora.mirror.gate_voltage(temp_c))
+    return core_current(scora.core, temp_c) + error * offset_gain(scora.core, temp_c)
 
 
-# Fit
+def output_current(scora, temp_c, code):
+    """I(T, code) = r(T, code) I_B(T)."""
+    return float(scora.mirror.ratio(temp_c, code) * branch_current(scora, temp_c))
+
+
+def sample_current(scora, temp_c, code, ratio=0.0, core=0.0, offset_v=0.0, branches=0.0):
+    """Output of one mismatch sample: relative errors of the ratio and the core, an extra op-amp offset, and I_A / I_B - 1."""
+    z_a, z_b = impedances(scora.core, temp_c)
+    ideal = core_current(scora.core, temp_c)
+    error = scora.opamp.error(temp_c, scora.mirror.gate_voltage(temp_c)) + offset_v
+    current = ideal * (1 + core) + error * offset_gain(scora.core, temp_c) + branches * ideal * z_a / (z_b - z_a)
+    return float(scora.mirror.ratio(temp_c, code) * (1 + ratio) * current)
+
+
+def output_curve(scora, temps_c, code):
+    return numpy.array([output_current(scora, temp, code) for temp in temps_c])
+
+
+def curve_error_ppm(temps_c, model_a, circuit_a):
+    """Box drift of the difference of two curves, (max - min of Imodel - Icircuit) / (mean I span)."""
+    temps_c = measure.vector(temps_c, "temperature", 3)
+    model_a = measure.vector(model_a, "model curve", 3)
+    circuit_a = measure.vector(circuit_a, "circuit curve", 3)
+    if not temps_c.size == model_a.size == circuit_a.size:
+        raise ValueError("temperature, model and circuit curves differ in length")
+    span = temps_c.max() - temps_c.min()
+    mean = circuit_a.mean()
+    if span <= 0 or mean <= 0:
+        raise ValueError(f"curve spans {span:g} C with mean {mean:.4g} A")
+    difference = model_a - circuit_a
+    return float((difference.max() - difference.min()) / (mean * span) * 1e6)
+
+
+# Mismatch
+
+@dataclasses.dataclass(frozen=True)
+class Spread:
+    """Relative sigmas of the output ratio, of I_A / I_B and of the core current, and the op-amp offset sigma."""
+
+    ratio: float
+    branches: float
+    core: float
+    offset_v: float
+
+
+def mismatch_shares(scora, temp_c, spread):
+    """Relative sigma of the output from each block.
+
+    A mirror error I_A = (1 + d) I_B acts on the core as an offset of -d I Z_A.
+    """
+    z_a, z_b = impedances(scora.core, temp_c)
+    current = branch_current(scora, temp_c)
+    return {"output ratio": spread.ratio,
+            "core": spread.core,
+            "op-amp offset": spread.offset_v / ((z_b - z_a) * current),
+            "MP1 against MP2": spread.branches * z_a / (z_b - z_a)}
+
+
+def mismatch_sigma(scora, temp_c, spread):
+    return float(numpy.sqrt(sum(share**2 for share in mismatch_shares(scora, temp_c, spread).values())))
+
+
+# Noise
+
+@dataclasses.dataclass(frozen=True)
+class NoiseSources:
+    """Densities at one frequency: op-amp input (V/rtHz), and currents (A/rtHz) into VA and VB and at the output."""
+
+    opamp_v: float
+    core_a: float
+    core_b: float
+    mirror_a: float
+    mirror_b: float
+    output: float
+
+
+def noise_shares(scora, temp_c, code, sources):
+    """Each group's share of the output noise.
+
+    A current into VB reaches the output with r Z_B / (Z_B - Z_A), one into VA
+    with r Z_A / (Z_B - Z_A), and the op-amp's input noise with r / (Z_B - Z_A).
+    """
+    z_a, z_b = impedances(scora.core, temp_c)
+    gain = scora.mirror.ratio(temp_c, code) / (z_b - z_a)
+    return {"op-amp input": gain * sources.opamp_v,
+            "core at VB (R1, DT2, R2b)": gain * z_b * sources.core_b,
+            "core at VA (DT1, R2a)": gain * z_a * sources.core_a,
+            "MP2": gain * z_b * sources.mirror_b,
+            "MP1": gain * z_a * sources.mirror_a,
+            "output stack": sources.output}
+
+
+def noise_density(scora, temp_c, code, sources):
+    return float(numpy.sqrt(sum(share**2 for share in noise_shares(scora, temp_c, code, sources).values())))
+
+
+# Fits
 
 def solve_linear(matrix, values, what):
     """Least squares that refuses a rank-deficient or non-finite problem."""
@@ -171,6 +311,19 @@ def solve_linear(matrix, values, what):
     return solution, values - matrix @ solution
 
 
+def fit_in_temperature(temps_c, values, degree, what):
+    """Polynomial in T - 27 C through values at several temperatures, lowest power first."""
+    temps_c = measure.vector(temps_c, f"{what} temperatures", degree + 1)
+    values = measure.vector(values, what, degree + 1)
+    if temps_c.size != values.size:
+        raise ValueError(f"{what}: {temps_c.size} temperatures for {values.size} values")
+    if numpy.unique(temps_c).size != temps_c.size:
+        raise ValueError(f"{what}: a temperature appears twice")
+    delta = temps_c - REFERENCE_C
+    solution, _ = solve_linear(numpy.column_stack([delta**power for power in range(degree + 1)]), values, what)
+    return tuple(float(value) for value in solution)
+
+
 def fit_branch_resistors(volts, vb1, current_b):
     """R1 and R2 at one temperature from I_B = (VB - V_B1) / R1 + VB / R2."""
     volts = measure.vector(volts, "VB", 3)
@@ -184,46 +337,40 @@ def fit_branch_resistors(volts, vb1, current_b):
     return 1 / g1, 1 / g2
 
 
-def fit_resistor(temps_c, ohms):
-    """R0, tc1 and tc2 of R(T) = R0 (1 + tc1 dT + tc2 dT^2)."""
+def fit_unit_resistor(temps_c, r1_ohms, r2_ohms):
+    """One rppd unit from R1 and R2 with the design's unit counts, R0, tc1 and tc2."""
     temps_c = measure.vector(temps_c, "temperature", 3)
-    ohms = measure.vector(ohms, "resistance", 3)
-    if temps_c.size != ohms.size:
-        raise ValueError(f"{temps_c.size} temperatures for {ohms.size} resistances")
-    delta = temps_c - REFERENCE_C
-    (r0, slope, bow), _ = solve_linear(numpy.column_stack([numpy.ones_like(delta), delta, delta**2]), ohms,
+    r1_ohms = measure.vector(r1_ohms, "R1", 3)
+    r2_ohms = measure.vector(r2_ohms, "R2", 3)
+    if not temps_c.size == r1_ohms.size == r2_ohms.size:
+        raise ValueError("temperatures, R1 and R2 differ in length")
+    temps = numpy.concatenate([temps_c, temps_c])
+    units = numpy.concatenate([r1_ohms / R1_UNITS, r2_ohms / R2_UNITS])
+    delta = temps - REFERENCE_C
+    (r0, slope, bow), _ = solve_linear(numpy.column_stack([numpy.ones_like(delta), delta, delta**2]), units,
                                        "resistor temperature fit")
     if r0 <= 0:
         raise ValueError(f"resistor fit gives R0 = {r0:.4g} Ohm")
-    return Resistor(r0, slope / r0, bow / r0)
+    return Resistor(float(r0), float(slope / r0), float(bow / r0))
 
 
-def fit_dtmost(volts, amps, temps_c):
-    """Law parameters of one unit and the rms error left in ln I.
-
-    With a = q / (n k) and b = a Eg, ln(I / (1 - exp(-V/Vt))) is linear in
-    ln Is0, xti, a and b, so one least-squares solve gives the fit.
-    """
+def fit_law(volts, amps, temp_c):
+    """a0, a1 and a2 of one unit at one temperature, and the rms error left in ln I."""
     volts = measure.vector(volts, "DTMOST voltage", 4)
     amps = measure.vector(amps, "DTMOST current", 4)
-    temps_c = measure.vector(temps_c, "DTMOST temperature", 4)
-    if not volts.size == amps.size == temps_c.size:
-        raise ValueError("DTMOST voltage, current and temperature differ in length")
+    if volts.size != amps.size:
+        raise ValueError("DTMOST voltage and current differ in length")
     if numpy.any(amps <= 0) or numpy.any(volts <= 0):
         raise ValueError("DTMOST points must have positive voltage and current")
-
-    # Solve the linear form
-    kelvin = temps_c + KELVIN
-    reference = REFERENCE_C + KELVIN
-    target = numpy.log(amps / -numpy.expm1(-volts / thermal_voltage(temps_c)))
-    columns = [numpy.ones_like(volts), numpy.log(kelvin / reference), volts / kelvin, -(1 / kelvin - 1 / reference)]
-    (log_is0, xti, a, b), residual = solve_linear(numpy.column_stack(columns), target, "DTMOST law fit")
-    if a <= 0:
-        raise ValueError("DTMOST law fit gives a negative slope")
+    target = numpy.log(amps / -numpy.expm1(-volts / thermal_voltage(temp_c)))
+    solution, residual = solve_linear(numpy.column_stack([numpy.ones_like(volts), volts, volts**2]), target,
+                                      f"DTMOST law fit at {temp_c:g} C")
     rms = float(numpy.sqrt(numpy.mean(residual**2)))
     if rms > LAW_TOLERANCE:
-        raise ValueError(f"DTMOST law leaves {rms:.3g} rms in ln I, more than {LAW_TOLERANCE}")
-    return Dtmost(is0=float(numpy.exp(log_is0)), xti=float(xti), eg=float(b / a), n=float(1 / (a * BOLTZMANN_V))), rms
+        raise ValueError(f"DTMOST law leaves {rms:.3g} rms in ln I at {temp_c:g} C, more than {LAW_TOLERANCE}")
+    if solution[1] <= 0:
+        raise ValueError(f"DTMOST law fit at {temp_c:g} C gives a negative slope")
+    return solution, rms
 
 
 def branch_crossing(volts, current_a, current_b):
@@ -259,61 +406,144 @@ class Sweep:
 
 
 @dataclasses.dataclass(frozen=True)
-class Fit:
+class CoreFit:
     core: Core
-    law_rms: float
-    law_points: int
+    law_rms: numpy.ndarray
     r1_ohms: numpy.ndarray
     r2_ohms: numpy.ndarray
     crossing_v: numpy.ndarray
-    ptat_a: numpy.ndarray
+    crossing_a: numpy.ndarray
 
 
 def fit_core(sweeps):
-    """Fit the law and both resistors from core sweeps at several temperatures.
+    """Fit the rppd unit and the DTMOST law from core sweeps at several temperatures.
 
-    The law is fitted only where the DTMOSTs work in the loop, from the DT2 unit
-    current I_P / 8 to the DT1 current I_P at each temperature. Far above that,
-    the devices leave weak inversion and the single slope n no longer holds.
+    The law is fitted on DT1 alone, from a twelfth of its loop current to 1.5
+    times it, which covers both DT1 and the DT2 units in the loop. DT2 enters
+    the model only through the design's unit count, as do R1 and R2.
     """
-    if len(sweeps) < 4:
-        raise ValueError(f"{len(sweeps)} temperatures, at least 4 are needed")
+    if len(sweeps) < LAW_DEGREE + 2:
+        raise ValueError(f"{len(sweeps)} temperatures, at least {LAW_DEGREE + 2} are needed")
     temps = numpy.array([sweep.temp_c for sweep in sweeps], dtype=float)
     if numpy.unique(temps).size != temps.size:
         raise ValueError("a temperature is swept twice")
 
-    # Fit both resistors at each temperature
+    # Fit the unit resistor from both resistors at each temperature
     pairs = [fit_branch_resistors(sweep.volts, sweep.vb1, sweep.current_b) for sweep in sweeps]
     r1_ohms = numpy.array([pair[0] for pair in pairs])
     r2_ohms = numpy.array([pair[1] for pair in pairs])
+    unit = fit_unit_resistor(temps, r1_ohms, r2_ohms)
 
-    # Split each branch into its DTMOST and keep the points near the loop's own
-    volts, amps, points_c, crossings, ptats = [], [], [], [], []
-    for sweep, r1, r2 in zip(sweeps, r1_ohms, r2_ohms):
-        dt1 = sweep.current_a - sweep.volts / r2
-        dt2_unit = (sweep.volts - sweep.vb1) / r1 / DT2_UNITS
+    # Fit DT1's law at each temperature near the loop's own currents
+    laws, rms, crossings, currents = [], [], [], []
+    for sweep in sweeps:
+        dt1 = sweep.current_a - sweep.volts / unit(sweep.temp_c, R2_UNITS)
         crossing = branch_crossing(sweep.volts, sweep.current_a, sweep.current_b)
         ptat = float(numpy.interp(crossing, sweep.volts, dt1))
         if ptat <= 0:
             raise ValueError(f"DT1 carries no current at the crossing at {sweep.temp_c} C")
-        for voltage, current in ((sweep.volts, dt1), (sweep.vb1, dt2_unit)):
-            keep = (current >= ptat / DT2_UNITS) & (current <= ptat)
-            volts.append(voltage[keep])
-            amps.append(current[keep])
-            points_c.append(numpy.full(keep.sum(), sweep.temp_c))
+        keep = (dt1 >= ptat / (1.5 * DT2_UNITS)) & (dt1 <= 1.5 * ptat)
+        solution, error = fit_law(sweep.volts[keep], dt1[keep], sweep.temp_c)
+        laws.append(solution)
+        rms.append(error)
         crossings.append(crossing)
-        ptats.append(ptat)
-    dtmost, rms = fit_dtmost(numpy.concatenate(volts), numpy.concatenate(amps), numpy.concatenate(points_c))
+        currents.append(float(numpy.interp(crossing, sweep.volts, sweep.current_a)))
 
-    core = Core(dtmost=dtmost, r1=fit_resistor(temps, r1_ohms), r2=fit_resistor(temps, r2_ohms))
-    return Fit(core=core, law_rms=rms, law_points=int(sum(part.size for part in amps)), r1_ohms=r1_ohms,
-               r2_ohms=r2_ohms, crossing_v=numpy.array(crossings), ptat_a=numpy.array(ptats))
-
-
-def drift_error_ppm(model_ppm, circuit_ppm):
-    return abs(model_ppm - circuit_ppm)
+    # Smooth each coefficient over temperature
+    laws = numpy.array(laws)
+    dtmost = Dtmost(*(fit_in_temperature(temps, laws[:, k], LAW_DEGREE, f"law coefficient a{k}") for k in range(3)))
+    return CoreFit(core=Core(dtmost=dtmost, unit=unit), law_rms=numpy.array(rms), r1_ohms=r1_ohms,
+                   r2_ohms=r2_ohms, crossing_v=numpy.array(crossings), crossing_a=numpy.array(currents))
 
 
-if __name__ == "__main__":
-    from scora import model_bench
-    sys.exit(model_bench.main())
+def at_current(current_b, values, target_a, what):
+    """Value of a swept quantity where the swept branch current reaches the target."""
+    current_b = measure.vector(current_b, f"{what} branch current", 2)
+    values = measure.vector(values, what, 2)
+    if current_b.size != values.size:
+        raise ValueError(f"{what}: branch current and values differ in length")
+    order = numpy.argsort(current_b)
+    current_b, values = current_b[order], values[order]
+    if numpy.any(numpy.diff(current_b) <= 0):
+        raise ValueError(f"{what}: branch current is not monotonic in the sweep")
+    if not current_b[0] <= target_a <= current_b[-1]:
+        raise ValueError(f"{what}: {target_a * 1e6:.4g} uA lies outside the sweep "
+                         f"({current_b[0] * 1e6:.4g} to {current_b[-1] * 1e6:.4g} uA)")
+    return float(numpy.interp(target_a, current_b, values))
+
+
+def fit_mirror(temps_c, ratios, gates_v):
+    """Mirror from its ratio at codes 0, 1, 2, 4 and 8 and its gate voltage at each temperature.
+
+    ratios maps each of those codes to one ratio a temperature.
+    """
+    codes = [0] + [1 << bit for bit in range(TRIM_BITS)]
+    missing = [code for code in codes if code not in ratios]
+    if missing:
+        raise ValueError(f"mirror fit needs codes {codes}, missing {missing}")
+    base = fit_in_temperature(temps_c, ratios[0], BLOCK_DEGREE, "mirror ratio at code 0")
+    weights = tuple(fit_in_temperature(temps_c, numpy.asarray(ratios[1 << bit]) - numpy.asarray(ratios[0]),
+                                       BLOCK_DEGREE, f"weight of trim bit {bit}") for bit in range(TRIM_BITS))
+    gate = fit_in_temperature(temps_c, gates_v, BLOCK_DEGREE, "gate voltage")
+    return Mirror(base=base, weights=weights, gate=gate)
+
+
+def crossing_of(inputs_v, outputs_v, level_v, what):
+    """Input at which a swept output passes a level, and the slope there."""
+    inputs_v = measure.vector(inputs_v, f"{what} input", 3)
+    outputs_v = measure.vector(outputs_v, f"{what} output", 3)
+    if inputs_v.size != outputs_v.size:
+        raise ValueError(f"{what}: input and output differ in length")
+    if numpy.any(numpy.diff(inputs_v) <= 0):
+        raise ValueError(f"{what}: input must rise")
+    above = outputs_v > level_v
+    changes = numpy.nonzero(above[1:] != above[:-1])[0]
+    if changes.size != 1:
+        raise ValueError(f"{what}: output passes {level_v:.4g} V {changes.size} times, once is needed")
+    k = changes[0]
+    slope = (outputs_v[k + 1] - outputs_v[k]) / (inputs_v[k + 1] - inputs_v[k])
+    return float(inputs_v[k] + (level_v - outputs_v[k]) / slope), float(slope)
+
+
+def fit_opamp(temps_c, offsets_v, gains, reference_v):
+    if not numpy.isfinite(reference_v):
+        raise ValueError("op-amp reference gate voltage is not finite")
+    gains = measure.vector(gains, "op-amp gain", 2)
+    if numpy.any(gains == 0):
+        raise ValueError("op-amp gain is zero at a temperature")
+    return Opamp(offset=fit_in_temperature(temps_c, offsets_v, BLOCK_DEGREE, "op-amp offset"),
+                 gain=fit_in_temperature(temps_c, gains, BLOCK_DEGREE, "op-amp gain"),
+                 reference_v=float(reference_v))
+
+
+def relative_sigma(values, what, minimum=5):
+    values = measure.vector(values, what, minimum)
+    mean = values.mean()
+    if mean == 0:
+        raise ValueError(f"{what}: mean is zero")
+    return float(values.std(ddof=1) / abs(mean))
+
+
+def sigma(values, what, minimum=5):
+    return float(measure.vector(values, what, minimum).std(ddof=1))
+
+
+# Storage
+
+def to_dict(scora):
+    return dataclasses.asdict(scora)
+
+
+def from_dict(record):
+    """Model from to_dict's output, refused when a part is missing or malformed."""
+    def tuples(values):
+        return {name: tuple(value) if isinstance(value, list) else value for name, value in values.items()}
+    try:
+        core = record["core"]
+        return Model(core=Core(dtmost=Dtmost(**tuples(core["dtmost"])), unit=Resistor(**core["unit"])),
+                     mirror=Mirror(base=tuple(record["mirror"]["base"]),
+                                   weights=tuple(tuple(weight) for weight in record["mirror"]["weights"]),
+                                   gate=tuple(record["mirror"]["gate"])),
+                     opamp=Opamp(**tuples(record["opamp"])))
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"model record is incomplete: {error}") from None

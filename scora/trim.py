@@ -1,59 +1,68 @@
-"""SCORA trim search."""
+"""SCORA trim code choice."""
 
+import argparse
+import collections.abc
+import dataclasses
 import math
-import os
+import numbers
+import operator
+import pathlib
 import sys
 
-import numpy
-
 from scora import measure
-from scora.harness import OUTPUTS, SimulationError, bench_setup, deck_start, pins_and_outputs, simulate
-from scora.wrdata import read_wrdata, require, scale_name
 
-guard_failures = measure.guard_failures
 CODES = range(16)
-MEASURE_CODE = 8
-RELEASE_S = 2e-6
-STOP_S = 20e-6
-STEP_S = 5e-9
+ENDS = (CODES[0], CODES[-1])
 
-def say(text):
-    print(f"trim: {text}", flush=True)
+# Count distances this close as a tie, because a table typed in by hand should tie where it looks tied
+TIE_UA = 1e-9
 
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+UNDECIDED = 3
 
 
-# Code choice
+def check_code(code):
+    """Trim code as an int, refused unless it is an integer from 0 to 15."""
+    measure.ratio(code)
+    return operator.index(code)
 
-def untrimmed_current(value):
-    """Ratio-1 current in uA, refused unless it is a finite positive number."""
-    if isinstance(value, (bool, str, bytes)) or value is None:
-        raise ValueError(f"untrimmed current must be a number, got {value!r}")
-    try:
-        current = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"untrimmed current must be a number, got {value!r}") from None
+
+def check_current(value):
+    """Current in uA as a float, refused unless it is a finite positive number."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"current must be a number, got {value!r}")
+    current = float(value)
     if not math.isfinite(current) or current <= 0:
-        raise ValueError(f"untrimmed current must be finite and positive, got {value!r}")
+        raise ValueError(f"current must be finite and positive, got {value!r}")
     return current
 
 
-def ideal_code(untrimmed_ua, target_ua=measure.TARGET_UA):
-    """Fractional code whose ratio brings the untrimmed current to the target."""
-    current = untrimmed_current(untrimmed_ua)
+def check_table(table):
+    """Measured currents by code, refused when empty or when any entry is refused."""
+    if not isinstance(table, collections.abc.Mapping):
+        raise ValueError(f"measured currents must map code to current, got {type(table).__name__}")
+    if not table:
+        raise ValueError("no measured currents")
+    checked = {}
+    for code, current in table.items():
+        checked[check_code(code)] = check_current(current)
+    return checked
+
+
+def ideal_code(code, current_ua, target_ua=measure.TARGET_UA):
+    """Fractional code that the nominal law gives from one measurement."""
+    untrimmed = check_current(current_ua) / measure.ratio(code)
     base = measure.ratio(0)
     step = measure.ratio(1) - base
-    return (target_ua / current - base) / step
+    return (target_ua / untrimmed - base) / step
 
 
-def nearest_code(untrimmed_ua, target_ua=measure.TARGET_UA):
-    """Code nearest the target, clipped to 0 to 15.
+def first_candidate(code, current_ua, target_ua=measure.TARGET_UA):
+    """Code nearest the target by the nominal law, clipped to 0 to 15.
 
-    Half-way values round up, so 10.0 uA untrimmed (ideal code 7.5) picks code 8.
+    Half-way values round up, so 10.1 uA measured at code 8 (ideal code 7.5)
+    gives code 8.
     """
-    ideal = ideal_code(untrimmed_ua, target_ua)
+    ideal = ideal_code(code, current_ua, target_ua)
 
     # Clip first so that a tiny current cannot overflow the rounding
     ideal = min(max(ideal, CODES[0] - 1.0), CODES[-1] + 1.0)
@@ -63,117 +72,111 @@ def nearest_code(untrimmed_ua, target_ua=measure.TARGET_UA):
     return int(min(max(math.floor(ideal + 0.5), CODES[0]), CODES[-1]))
 
 
+def neighbours(code):
+    code = check_code(code)
+    return tuple(other for other in (code - 1, code + 1) if other in CODES)
+
+
 def out_of_range(code):
     """True for a code at either end of the trim range."""
-    measure.ratio(code)
-    return code in (CODES[0], CODES[-1])
+    return check_code(code) in ENDS
 
 
-def release_deck(setup, code):
-    """Whole circuit released from power-down at a fixed trim code."""
-    lines = deck_start(f"SCORA trim search, release at code {code}", setup)
-    lines += ["",
-              "* supply and pins through 1 kOhm with 1 ns edges",
-              "vdd vdd 0 {vdd}",
-              f"vpd pdsrc 0 pwl(0 {{vdd}} {RELEASE_S:g} {{vdd}} {RELEASE_S + 1e-9:g} 0)",
-              "rpd pdsrc pd 1k"]
-    lines += pins_and_outputs(code)
-    lines += [f"tran {STEP_S:g} {STOP_S:g}",
-              *[f"let {name} = i(vo{index})" for index, name in enumerate(OUTPUTS)],
-              f"wrdata {release_file(code)} " + " ".join(OUTPUTS),
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
+@dataclasses.dataclass(frozen=True)
+class Choice:
+    code: int
+    current_ua: float
+    pending: tuple
+
+    @property
+    def stands(self):
+        return not self.pending
+
+    @property
+    def out_of_range(self):
+        return out_of_range(self.code)
 
 
-def release_file(code):
-    return f"release_{code}.dat"
+def choose(table, target_ua=measure.TARGET_UA):
+    """Code whose measured current is nearest the target.
+
+    The choice stands once both neighbours of the code (one at an end code)
+    are in the table. This assumes that the current moves one way with the
+    code, so that a code nearer than its neighbours is nearer than every
+    other code. Until then, pending names the neighbours still to be
+    measured. Ties go to the higher code, as in first_candidate.
+    """
+    table = check_table(table)
+    distances = {code: abs(current - target_ua) for code, current in table.items()}
+    nearest = min(distances.values())
+    code = max(code for code, distance in distances.items() if distance <= nearest + TIE_UA)
+    pending = tuple(other for other in neighbours(code) if other not in table)
+    return Choice(code, table[code], pending)
 
 
-def read_release(path):
-    """Transient of the four outputs, refused unless it reached the stop time."""
-    table = read_wrdata(path)
-    require(table, ["time"] + OUTPUTS, path)
-    if scale_name(table) != "time":
-        raise ValueError(f"{path}: scale is {scale_name(table)}, a transient is needed")
-    time = table["time"]
-    if time[-1] < STOP_S * (1 - 1e-6):
-        raise ValueError(f"{path}: transient stops at {time[-1] * 1e6:.4g} us, before {STOP_S * 1e6:.4g} us")
+def read_table(path):
+    """Table of "code current_uA" lines, with blank lines and # comments allowed."""
+    path = pathlib.Path(path)
+    table = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        where = f"{path}:{number}"
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{where}: {len(fields)} fields, a code and a current are needed")
+        try:
+            code = int(fields[0])
+        except ValueError:
+            raise ValueError(f"{where}: code {fields[0]!r} is not an integer") from None
+        try:
+            current = float(fields[1])
+        except ValueError:
+            raise ValueError(f"{where}: current {fields[1]!r} is not a number") from None
+        try:
+            check_code(code)
+            check_current(current)
+        except ValueError as error:
+            raise ValueError(f"{where}: {error}") from None
+        if code in table:
+            raise ValueError(f"{where}: code {code} appears twice")
+        table[code] = current
+    if not table:
+        raise ValueError(f"{path}: no measured currents")
     return table
 
 
-def settled_outputs(table, code):
-    """Mean of each output over the last 1 us in uA, or None when the guard fails."""
-    samples = {name: measure.last_samples(table["time"], table[name]) * 1e6 for name in OUTPUTS}
-    failures = guard_failures(samples, code)
-    for failure in failures:
-        say(failure)
-    if failures:
-        return None
-    return {name: measure.final_value(table["time"], table[name]) * 1e6 for name in OUTPUTS}
+def codes_text(codes):
+    names = [f"{code} ({code:04b}b)" for code in codes]
+    return " and ".join(names)
 
 
-def release_run(setup, code):
-    say(f"simulating release from power-down at code {code}")
-    simulate(setup, f"release_{code}", release_deck(setup, code), [release_file(code)])
-    currents = settled_outputs(read_release(setup.folder / release_file(code)), code)
-    if currents is not None:
-        say(f"code {code}: " + ", ".join(f"{name} {value:.4f} uA" for name, value in currents.items()))
-    return currents
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m scora.trim",
+        description="Pick the trim code whose measured output current is nearest 10 uA.",
+        epilog=f"Exit status: 0 when the choice stands, 1 for a missing or garbled file, "
+               f"{UNDECIDED} when more codes must be measured first.")
+    parser.add_argument("file", help='measured currents, one "code current_uA" line for each code')
+    arguments = parser.parse_args(argv)
 
-
-def report_beyond_span(path):
-    """Say whether a run that the guard refused lies beyond the reach of every code."""
-    table = read_release(path)
-    mean_ua = float(numpy.mean([measure.final_value(table["time"], table[name]) for name in OUTPUTS])) * 1e6
-    if not math.isfinite(mean_ua) or mean_ua <= 0:
-        say(f"no output current at code {MEASURE_CODE}")
-        return
-    untrimmed_ua = mean_ua / measure.ratio(MEASURE_CODE)
-    ideal = ideal_code(untrimmed_ua)
-    if not CODES[0] - 0.5 <= ideal <= CODES[-1] + 0.5:
-        say(f"untrimmed current {untrimmed_ua:.4f} uA needs code {ideal:.2f}, out of range")
-
-
-def search(setup):
-    """Measure, pick and confirm a code; None when a guard fails."""
-    measured = release_run(setup, MEASURE_CODE)
-    if measured is None:
-        report_beyond_span(setup.folder / release_file(MEASURE_CODE))
-        say(f"guard failed at code {MEASURE_CODE}, no figure")
-        return None
-
-    # Pick the code from the mean ratio-1 current
-    untrimmed_ua = float(numpy.mean(list(measured.values()))) / measure.ratio(MEASURE_CODE)
-    code = nearest_code(untrimmed_ua)
-    say(f"untrimmed current {untrimmed_ua:.4f} uA, ideal code {ideal_code(untrimmed_ua):.2f}, picked code {code}")
-
-    # Confirm by simulation
-    confirmed = release_run(setup, code)
-    if confirmed is None:
-        say(f"guard failed at code {code}, no figure")
-        return None
-    return code, confirmed
-
-
-def main():
+    # Read and choose
     try:
-        setup = bench_setup()
-        say(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {os.environ.get('SIGNOFF_TEMP', 'header')} C")
-        result = search(setup)
-    except (OSError, ValueError, SimulationError) as error:
-        say(f"error: {error}")
+        choice = choose(read_table(arguments.file))
+    except (OSError, ValueError) as error:
+        print(f"trim: error: {error}", file=sys.stderr)
         return 1
-    if result is None:
-        return 0
 
-    code, currents = result
-    figure("code", code)
-    for name in OUTPUTS:
-        figure("iout_ua", currents[name])
-    if out_of_range(code):
-        say(f"code {code} is at the end of the trim range, so the untrimmed current is out of range")
-    figure("out_of_range", int(out_of_range(code)))
+    # Report a choice that does not stand yet as provisional
+    code = choice.code
+    if not choice.stands:
+        print(f"trim: code {code} ({code:04b}b) is nearest so far, {choice.current_ua:.4f} uA")
+        print(f"trim: the table cannot decide yet, measure code {codes_text(choice.pending)} next")
+        return UNDECIDED
+    print(f"trim: code {code} ({code:04b}b), {choice.current_ua:.4f} uA")
+    if choice.out_of_range:
+        print(f"trim: code {code} is at the end of the trim range, so the part is out of range "
+              f"and reaches {choice.current_ua:.4f} uA at best")
     return 0
 
 

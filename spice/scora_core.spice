@@ -2,12 +2,12 @@
 
 .subckt scora_core va vb vss
 
-* DT1, centre of the 3 x 3 array
-* 70u/0.5u: 5.5 uA at 79 nA/um puts VA at 0.27 V at 27 C (dtmost table, L 0.5, 30 to 100 nA/um)
+* DT1, centre of the 5 x 5 array
+* 140u/0.5u: 9 uA at 64 nA/um puts VA at 0.27 V at 27 C (dtmost table, L 0.5, 30 to 100 nA/um)
 * It keeps DT2 at 4.0 kT/q at fast_hot and VA at 0.33 V at slow_cold, the two ends of the window.
 xdt1 vss vss va vss sg13_lv_pmos w=140u l=0.5u ng=28
 
-* DT2, the eight units around DT1, same current so 8x lower density
+* DT2, the eight units around DT1, same current at 8x lower density
 xdt2a vss vss vb1 vss sg13_lv_pmos w=140u l=0.5u ng=28
 xdt2b vss vss vb1 vss sg13_lv_pmos w=140u l=0.5u ng=28
 xdt2c vss vss vb1 vss sg13_lv_pmos w=140u l=0.5u ng=28

@@ -1,87 +1,109 @@
-"""Trim search tests."""
+"""Trim code choice tests."""
 
 import math
 import pathlib
-import re
+import subprocess
+import sys
 
 import numpy
 import pytest
 
-from scora import harness, measure, trim
+from scora import trim
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
-
-
-def untrimmed_for(code):
-    """Untrimmed current whose ideal code is exactly the given value."""
-    return 10.0 / (0.85 + 0.02 * code)
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def transient_table(currents_ua, stop=trim.STOP_S, step=10e-9):
-    time = numpy.arange(0, stop + step / 2, step)
-    table = {"time": time}
-    for name, current in zip(trim.OUTPUTS, currents_ua):
-        table[name] = numpy.where(time < 3e-6, 0.0, current * 1e-6)
-    return table
+def part(untrimmed_ua, falling=False, codes=range(16)):
+    """Currents of a part whose ratio follows the nominal law, or the law reversed."""
+    if falling:
+        return {code: untrimmed_ua * (1.15 - 0.02 * code) for code in codes}
+    return {code: untrimmed_ua * (0.85 + 0.02 * code) for code in codes}
 
 
-def write_table(path, table):
-    names = list(table)
-    lines = [" ".join(f"{name:<18}" for name in names)]
-    lines += [" ".join(f"{value: .10e}" for value in row) for row in numpy.column_stack([table[name] for name in names])]
-    path.write_text("\n".join(lines) + "\n")
+def write_file(path, text):
+    path.write_text(text)
     return path
 
 
-# Code choice
+# Known answers in both orders
 
-@pytest.mark.parametrize("untrimmed, code", [
-    (10.0, 8),
-    (untrimmed_for(7), 7),
-    (untrimmed_for(8), 8),
-    (untrimmed_for(4), 4),
-    (untrimmed_for(11), 11),
-    (untrimmed_for(7.49), 7),
-    (untrimmed_for(7.51), 8),
-    (10.5, 5),
-    (9.5, 10),
+@pytest.mark.parametrize("untrimmed, falling, code, current", [
+    (10.3, False, 6, 9.991),
+    (9.7, False, 9, 9.991),
+    (10.0, False, 8, 10.1),
+    (10.3, True, 9, 9.991),
+    (9.7, True, 6, 9.991),
+    (10.0, True, 8, 9.9),
 ])
-def test_nearest_code_known_answers(untrimmed, code):
-    print(f"nearest code: {untrimmed:.5f} uA untrimmed gives code {code}")
-    assert trim.nearest_code(untrimmed) == code
+def test_choose_known_answers(untrimmed, falling, code, current):
+    order = "falling" if falling else "rising"
+    print(f"choose: {untrimmed} uA untrimmed, current {order} with code, gives code {code}")
+    choice = trim.choose(part(untrimmed, falling))
+    assert choice.code == code
+    assert choice.current_ua == pytest.approx(current, rel=1e-12)
+    assert choice.stands
+    assert not choice.out_of_range
 
 
-def test_half_way_rounds_up():
-    print("nearest code: ideal 7.5 and 3.5 round up")
-    assert trim.ideal_code(10.0) == pytest.approx(7.5)
-    assert trim.nearest_code(10.0) == 8
-    assert trim.nearest_code(untrimmed_for(3.5)) == 4
+def test_choose_takes_the_nearest_not_the_largest_or_the_smallest():
+    print("choose: 5, 10 and 20 uA give the code of 10 uA")
+    table = {4: 5.0, 5: 10.0, 6: 20.0}
+    assert trim.choose(table).code == 5
+    assert trim.choose({4: 20.0, 5: 10.0, 6: 5.0}).code == 5
 
 
-def test_picked_code_lands_within_one_step():
-    print("nearest code: trimmed current within half a step over the trim span")
-    for untrimmed in numpy.linspace(untrimmed_for(14.4), untrimmed_for(0.6), 101):
-        code = trim.nearest_code(untrimmed)
-        assert abs(untrimmed * measure.ratio(code) - 10.0) <= 0.5 * 0.02 * untrimmed + 1e-9
-
-
-@pytest.mark.parametrize("untrimmed, code", [
-    (untrimmed_for(0), 0),
-    (untrimmed_for(-0.4), 0),
-    (13.0, 0),
-    (1e300, 0),
-    (untrimmed_for(15), 15),
-    (untrimmed_for(15.4), 15),
-    (7.0, 15),
-    (1e-300, 15),
-    (5e-324, 15),
+@pytest.mark.parametrize("table, code", [
+    ({8: 9.85, 9: 10.05, 10: 10.25}, 9),
+    ({8: 9.95, 9: 10.15, 10: 10.35}, 8),
+    ({8: 10.25, 9: 10.05, 10: 9.85}, 9),
+    ({8: 10.35, 9: 10.15, 10: 9.95}, 10),
 ])
-def test_nearest_code_clips_at_both_ends(untrimmed, code):
-    print(f"nearest code: {untrimmed:.4g} uA clips to code {code}")
-    picked = trim.nearest_code(untrimmed)
-    assert picked == code
-    assert trim.out_of_range(picked)
+def test_choose_is_not_off_by_one(table, code):
+    print(f"choose: {table} gives code {code}")
+    assert trim.choose(table).code == code
+
+
+# Ties
+
+@pytest.mark.parametrize("table, code", [
+    ({0: 9.75, 1: 10.25, 2: 10.75}, 1),
+    ({5: 10.25, 6: 9.75, 7: 9.25}, 6),
+    ({7: 9.9, 8: 10.1, 9: 10.3}, 8),
+    ({7: 10.1, 8: 9.9, 9: 9.7}, 8),
+    ({6: 9.7, 7: 9.9, 8: 10.1 + 5e-10, 9: 10.3}, 8),
+])
+def test_ties_go_to_the_higher_code(table, code):
+    print(f"choose: tie in {table} goes to code {code}")
+    choice = trim.choose(table)
+    assert choice.code == code
+    assert choice.stands
+
+
+def test_a_real_difference_is_not_a_tie():
+    print("choose: 1 pA nearer wins over the higher code")
+    assert trim.choose({6: 9.7, 7: 9.9, 8: 10.1 + 1e-6}).code == 7
+    assert trim.choose({6: 9.7, 7: 9.9 - 1e-6, 8: 10.1}).code == 8
+
+
+# End codes
+
+@pytest.mark.parametrize("untrimmed, falling, code, current", [
+    (12.2, False, 0, 10.37),
+    (8.4, False, 15, 9.66),
+    (12.2, True, 15, 10.37),
+    (8.4, True, 0, 9.66),
+])
+def test_end_code_is_out_of_range_with_its_current(untrimmed, falling, code, current):
+    print(f"choose: {untrimmed} uA untrimmed ends at code {code} with {current} uA")
+    choice = trim.choose(part(untrimmed, falling))
+    assert (choice.code, choice.out_of_range, choice.stands) == (code, True, True)
+    assert choice.current_ua == pytest.approx(current, rel=1e-12)
+
+
+def test_end_code_is_out_of_range_even_inside_the_row():
+    print("choose: code 0 at 10.1 uA is still out of range")
+    choice = trim.choose({0: 10.1, 1: 10.3})
+    assert (choice.code, choice.out_of_range, choice.stands) == (0, True, True)
 
 
 @pytest.mark.parametrize("code, expected", [(0, True), (1, False), (7, False), (8, False), (14, False), (15, True)])
@@ -90,166 +112,178 @@ def test_out_of_range(code, expected):
     assert trim.out_of_range(code) is expected
 
 
-@pytest.mark.parametrize("code", [-1, 16, 7.5, "7", None, True])
-def test_out_of_range_refuses_garbage(code):
-    print(f"out of range: refusing {code!r}")
+# Tables that cannot decide yet
+
+@pytest.mark.parametrize("table, code, pending", [
+    ({8: 10.403}, 8, (7, 9)),
+    ({8: 10.403, 6: 9.991}, 6, (5, 7)),
+    ({8: 10.403, 6: 9.991, 7: 10.197}, 6, (5,)),
+    ({8: 10.403, 7: 10.197}, 7, (6,)),
+    ({0: 10.37}, 0, (1,)),
+    ({15: 9.66}, 15, (14,)),
+    ({3: 9.0, 12: 11.0}, 12, (11, 13)),
+])
+def test_pending_neighbours(table, code, pending):
+    print(f"choose: {table} holds code {code} until {pending} are measured")
+    choice = trim.choose(table)
+    assert (choice.code, choice.pending, choice.stands) == (code, pending, False)
+
+
+@pytest.mark.parametrize("code, expected", [(0, (1,)), (1, (0, 2)), (8, (7, 9)), (14, (13, 15)), (15, (14,))])
+def test_neighbours_stay_within_the_range(code, expected):
+    print(f"neighbours: code {code} has {expected}")
+    assert trim.neighbours(code) == expected
+
+
+def test_choice_stands_once_the_neighbours_are_in():
+    print("choose: a gap elsewhere in the table does not hold the choice")
+    choice = trim.choose({2: 8.8, 5: 9.9, 6: 10.05, 7: 10.3})
+    assert (choice.code, choice.stands) == (6, True)
+
+
+# First candidate from one measurement
+
+@pytest.mark.parametrize("code, current, candidate", [
+    (8, 10.1, 8),
+    (8, 10.403, 6),
+    (8, 9.797, 9),
+    (4, 9.3, 8),
+    (0, 8.5, 8),
+    (15, 11.5, 8),
+    (8, 10.3 * 1.01, 6),
+    (8, 12.2 * 1.01, 0),
+    (8, 8.4 * 1.01, 15),
+    (8, 1e300, 0),
+    (8, 1e-300, 15),
+    (8, 5e-324, 15),
+])
+def test_first_candidate(code, current, candidate):
+    print(f"first candidate: {current:.5g} uA at code {code} gives code {candidate}")
+    assert trim.first_candidate(code, current) == candidate
+
+
+def test_first_candidate_rounds_half_up():
+    print("first candidate: ideal 7.5 and 3.5 round up")
+    assert trim.ideal_code(8, 10.1) == pytest.approx(7.5)
+    assert trim.first_candidate(8, 10.1) == 8
+    assert trim.first_candidate(8, 10.0 / (0.85 + 0.02 * 3.5) * 1.01) == 4
+
+
+# Refused inputs
+
+@pytest.mark.parametrize("code", [-1, 16, 7.5, 8.0, "7", None, True])
+def test_choose_refuses_bad_code(code):
+    print(f"choose: refusing code {code!r}")
+    with pytest.raises(ValueError):
+        trim.choose({code: 10.0, 9: 10.2})
     with pytest.raises(ValueError):
         trim.out_of_range(code)
 
 
-@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, 0.0, -10.0, "10", None, True, [10.0], b"10"])
-def test_nearest_code_refuses_garbage(value):
-    print(f"nearest code: refusing {value!r}")
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, 0.0, -10.0, "10", None, True, [10.0], b"10",
+                                   numpy.array([10.0])])
+def test_choose_refuses_bad_current(value):
+    print(f"choose: refusing current {value!r}")
     with pytest.raises(ValueError):
-        trim.nearest_code(value)
-
-
-# Guard
-
-@pytest.mark.parametrize("currents", [(10.1, 10.1, 10.1, 5.0), (5.0, 10.1, 10.1, 10.1)])
-def test_guard_names_the_failing_output_in_either_order(currents):
-    samples = dict(zip(trim.OUTPUTS, ([value] for value in currents)))
-    failures = trim.guard_failures(samples, 8)
-    print(f"guard: {currents} gives {failures}")
-    assert len(failures) == 1
-    assert failures[0].startswith(trim.OUTPUTS[currents.index(5.0)])
-
-
-def test_guard_band_follows_the_code():
-    print("guard: 11.5 uA passes at code 15 and fails at code 0")
-    samples = {name: [11.5] for name in trim.OUTPUTS}
-    assert trim.guard_failures(samples, 15) == []
-    assert len(trim.guard_failures(samples, 0)) == 4
-
-
-def test_settled_outputs_reads_each_output():
-    print("settled outputs: four different currents at code 8")
-    currents = (10.0, 10.1, 10.2, 10.3)
-    settled = trim.settled_outputs(transient_table(currents), 8)
-    assert list(settled.values()) == pytest.approx(currents, rel=1e-9)
-
-
-def test_settled_outputs_refuses_dead_output(capsys):
-    print("settled outputs: one dead output gives no currents")
-    assert trim.settled_outputs(transient_table((10.1, 10.1, 0.0, 10.1)), 8) is None
-    assert "iout2" in capsys.readouterr().out
-
-
-# Transient reading
-
-def test_read_release_accepts_full_run(tmp_path):
-    print("read release: a full transient is read")
-    table = trim.read_release(write_table(tmp_path / "release.dat", transient_table((10.1,) * 4)))
-    assert table["iout3"][-1] == pytest.approx(10.1e-6)
-
-
-def test_read_release_refuses_short_run(tmp_path):
-    print("read release: a transient that stops at 10 us is refused")
-    with pytest.raises(ValueError, match="stops at"):
-        trim.read_release(write_table(tmp_path / "short.dat", transient_table((10.1,) * 4, stop=10e-6)))
-
-
-@pytest.mark.parametrize("case", ["no_iout3.txt", "ragged.txt", "text_field.txt", "empty.txt", "nan_value.txt"])
-def test_read_release_refuses_garbled_file(case):
-    print(f"read release: refusing {case}")
+        trim.choose({7: 9.9, 8: value})
     with pytest.raises(ValueError):
-        trim.read_release(CASES / case)
+        trim.first_candidate(8, value)
 
 
-def test_read_release_refuses_missing_file(tmp_path):
-    print("read release: refusing a missing file")
-    with pytest.raises(OSError):
-        trim.read_release(tmp_path / "missing.dat")
+@pytest.mark.parametrize("table", [{}, [], [(8, 10.1)], None, 10.1])
+def test_choose_refuses_empty_or_unmapped_table(table):
+    print(f"choose: refusing table {table!r}")
+    with pytest.raises(ValueError):
+        trim.choose(table)
 
 
-# Deck
-
-@pytest.mark.parametrize("code, levels", [(5, {0: 1, 1: 0, 2: 1, 3: 0}), (8, {0: 0, 1: 0, 2: 0, 3: 1}),
-                                          (14, {0: 0, 1: 1, 2: 1, 3: 1})])
-def test_release_deck_drives_trim_bits(tmp_path, code, levels):
-    print(f"release deck: code {code} drives bits {levels}")
-    setup = harness.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "scora.spice")
-    deck = trim.release_deck(setup, code).splitlines()
-    assert deck[0] == f"SCORA trim search, release at code {code}"
-    assert f".include {setup.header}" in deck and f".include {setup.netlist}" in deck
-    for bit, level in levels.items():
-        assert f"vt{bit} t{bit}src 0 {{vdd*{level}}}" in deck
-        assert f"rt{bit} t{bit}src trim{bit} 1k" in deck
-    assert f"wrdata release_{code}.dat iout0 iout1 iout2 iout3" in deck
+def test_choose_takes_numpy_numbers():
+    print("choose: numpy codes and currents are taken")
+    choice = trim.choose({numpy.int64(7): numpy.float64(9.9), numpy.int64(8): numpy.float64(10.05)})
+    assert choice.code == 8 and type(choice.code) is int
+    assert choice.current_ua == pytest.approx(10.05)
 
 
-def test_log_problems_finds_errors():
-    print("log: errors and aborted runs are found, a clean log passes")
-    log = "Circuit: x\nError: unknown subckt\ndoAnalyses: TRAN:  Timestep too small\nNo. of Data Rows : 5\n"
-    assert len(harness.log_problems(log)) == 2
-    assert harness.log_problems("Circuit: x\nNo. of Data Rows : 5\n") == []
+# Command line
+
+def run_cli(capsys, path):
+    status = trim.main([str(path)])
+    captured = capsys.readouterr()
+    print(f"trim command: exit {status}, {captured.out.splitlines()} {captured.err.splitlines()}")
+    return status, captured.out, captured.err
 
 
-# Whole bench on a stand-in simulator
-
-
-
-def run_main(capsys):
-    status = trim.main()
-    lines = capsys.readouterr().out.splitlines()
-    figures = [FIGURE.fullmatch(line).groups() for line in lines if FIGURE.fullmatch(line)]
-    for line in lines:
-        assert FIGURE.fullmatch(line) or (line.startswith("trim: ") and " = " not in line), line
-    print(f"trim bench: exit {status}, {figures}")
-    return status, figures, lines
-
-
-@pytest.mark.parametrize("untrimmed, code, flag", [("10.0", 8, 0), ("10.5", 5, 0), ("11.4", 1, 0), ("8.6", 15, 1)])
-def test_bench_prints_code_and_four_currents(bench, capsys, untrimmed, code, flag):
-    bench.setenv("FAKE_UNTRIMMED_UA", untrimmed)
-    status, figures, lines = run_main(capsys)
+def test_cli_prints_code_and_current(tmp_path, capsys):
+    text = "# part 3, 27 C\n\n8 10.403\n6 9.991  # first candidate\n5 9.785\n7 10.197\n"
+    status, out, err = run_cli(capsys, write_file(tmp_path / "part.txt", text))
     assert status == 0
-    names = [name for name, _ in figures]
-    assert names == ["code", "iout_ua", "iout_ua", "iout_ua", "iout_ua", "out_of_range"]
-    assert int(figures[0][1]) == code
-    for _, value in figures[1:5]:
-        assert float(value) == pytest.approx(float(untrimmed) * measure.ratio(code), rel=1e-5)
-    assert int(figures[5][1]) == flag
-    assert any("out of range" in line for line in lines) == bool(flag)
+    assert "code 6 (0110b), 9.9910 uA" in out
+    assert "out of range" not in out and "measure" not in out
+    assert err == ""
 
 
-@pytest.mark.parametrize("mode", ["exit", "error", "short"])
-def test_bench_fails_when_simulation_fails(bench, capsys, mode):
-    bench.setenv("FAKE_NGSPICE", mode)
-    status, figures, lines = run_main(capsys)
-    assert status != 0
-    assert figures == []
-    assert any(line.startswith("trim: error:") for line in lines)
+@pytest.mark.parametrize("text, code, current", [("0 10.37\n1 10.614\n", 0, "10.3700"),
+                                                 ("15 9.66\n14 9.492\n", 15, "9.6600")])
+def test_cli_says_out_of_range(tmp_path, capsys, text, code, current):
+    status, out, _ = run_cli(capsys, write_file(tmp_path / "part.txt", text))
+    assert status == 0
+    assert f"code {code} ({code:04b}b), {current} uA" in out
+    assert "out of range" in out and current in out.splitlines()[-1]
 
 
-@pytest.mark.parametrize("mode, untrimmed", [("dead", "10.0"), ("ok", "13.0"), ("ok", "8.0")])
-def test_bench_guard_failure_prints_no_figure(bench, capsys, mode, untrimmed):
-    bench.setenv("FAKE_NGSPICE", mode)
-    bench.setenv("FAKE_UNTRIMMED_UA", untrimmed)
-    status, figures, lines = run_main(capsys)
-    assert (status, figures) == (0, [])
-    assert any("guard failed" in line for line in lines)
+def test_cli_names_the_codes_to_measure_next(tmp_path, capsys):
+    status, out, _ = run_cli(capsys, write_file(tmp_path / "part.txt", "8 10.403\n"))
+    assert status == trim.UNDECIDED
+    assert "cannot decide" in out
+    assert "measure code 7 (0111b) and 9 (1001b) next" in out
 
 
-def test_bench_outside_signoff_fails(bench, capsys):
-    bench.delenv("SIGNOFF_DIR")
-    status, figures, _ = run_main(capsys)
-    assert status != 0
-    assert figures == []
+def test_cli_does_not_call_an_undecided_end_code_out_of_range(tmp_path, capsys):
+    status, out, _ = run_cli(capsys, write_file(tmp_path / "part.txt", "0 10.37\n"))
+    assert status == trim.UNDECIDED
+    assert "measure code 1 (0001b) next" in out
+    assert "out of range" not in out
 
 
-@pytest.mark.parametrize("untrimmed", ["13.0", "8.0"])
-def test_bench_says_out_of_range_when_the_guard_refuses(bench, capsys, untrimmed):
-    bench.setenv("FAKE_UNTRIMMED_UA", untrimmed)
-    status, figures, lines = run_main(capsys)
-    print(f"trim bench at {untrimmed} uA untrimmed: {[line for line in lines if 'range' in line]}")
-    assert (status, figures) == (0, [])
-    assert any("out of range" in line for line in lines)
+def test_cli_fails_on_missing_file(tmp_path, capsys):
+    status, out, err = run_cli(capsys, tmp_path / "missing.txt")
+    assert status == 1
+    assert "error" in err and out == ""
 
 
-def test_bench_dead_circuit_is_not_called_out_of_range(bench, capsys):
-    bench.setenv("FAKE_NGSPICE", "dead")
-    status, figures, lines = run_main(capsys)
-    assert (status, figures) == (0, [])
-    assert any("no output current" in line for line in lines)
-    assert not any("out of range" in line for line in lines)
+@pytest.mark.parametrize("text", [
+    "",
+    "# no data\n\n",
+    "8\n",
+    "8 10.1 3\n",
+    "8 10.1 uA\n",
+    "8,10.1\n",
+    "eight 10.1\n",
+    "8 ten\n",
+    "8.5 10.1\n",
+    "16 10.1\n",
+    "-1 10.1\n",
+    "8 nan\n",
+    "8 inf\n",
+    "8 -10.1\n",
+    "8 0\n",
+    "8 10.1\n8 10.2\n",
+    "7 9.9\n8 10.1\n\x00\x01\n",
+])
+def test_cli_fails_on_garbled_file(tmp_path, capsys, text):
+    status, out, err = run_cli(capsys, write_file(tmp_path / "part.txt", text))
+    assert status == 1
+    assert "error" in err and out == ""
+
+
+def test_cli_as_a_module(tmp_path):
+    print("trim command: python3 -m scora.trim on a good, a missing and no file")
+    path = write_file(tmp_path / "part.txt", "7 9.9\n8 10.1\n9 10.3\n")
+    command = [sys.executable, "-m", "scora.trim"]
+    good = subprocess.run(command + [str(path)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert (good.returncode, good.stdout) == (0, "trim: code 8 (1000b), 10.1000 uA\n")
+    missing = subprocess.run(command + [str(tmp_path / "missing.txt")], cwd=ROOT, capture_output=True, text=True,
+                             timeout=60)
+    assert missing.returncode == 1 and "error" in missing.stderr
+    bare = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert bare.returncode != 0

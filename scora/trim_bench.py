@@ -1,0 +1,172 @@
+"""SCORA trim search bench."""
+
+import os
+import sys
+
+import numpy
+
+from scora import measure, trim
+from scora.harness import OUTPUTS, SimulationError, bench_setup, deck_start, pins_and_outputs, simulate
+from scora.wrdata import read_wrdata, require, scale_name
+
+START_CODE = 8
+MAX_RUNS = 16
+
+# Stop 9 us after release, because the slowest corner settles 1.98 us after it
+RELEASE_S = 1e-6
+STOP_S = 10e-6
+STEP_S = 5e-9
+WINDOW_S = 1e-6
+
+GUARD_BAND = 0.5
+DEAD_UA = 0.1
+
+# Each output must stay within 0.1 % of its mean for the whole window that the mean is taken over
+SETTLE_BAND = 1e-3
+
+
+class Refused(ValueError):
+    """A run whose outputs give no current to trim on."""
+
+
+def say(text):
+    print(f"trim: {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def release_file(code):
+    return f"release_{code}.dat"
+
+
+def release_deck(setup, code):
+    """Whole circuit released from power-down at a fixed trim code."""
+    lines = deck_start(f"SCORA trim search, release at code {code}", setup)
+    lines += ["",
+              "* supply and pins through 1 kOhm with 1 ns edges",
+              "vdd vdd 0 {vdd}",
+              f"vpd pdsrc 0 pwl(0 {{vdd}} {RELEASE_S:g} {{vdd}} {RELEASE_S + 1e-9:g} 0)",
+              "rpd pdsrc pd 1k"]
+    lines += pins_and_outputs(code)
+    lines += [f"tran {STEP_S:g} {STOP_S:g}",
+              *[f"let {name} = i(vo{index})" for index, name in enumerate(OUTPUTS)],
+              f"wrdata {release_file(code)} " + " ".join(OUTPUTS),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_release(path):
+    """Transient of the four outputs, refused unless it reached the stop time."""
+    table = read_wrdata(path)
+    require(table, ["time"] + OUTPUTS, path)
+    if scale_name(table) != "time":
+        raise ValueError(f"{path}: scale is {scale_name(table)}, a transient is needed")
+    time = table["time"]
+    if time[-1] < STOP_S * (1 - 1e-6):
+        raise ValueError(f"{path}: transient stops at {time[-1] * 1e6:.4g} us, before {STOP_S * 1e6:.4g} us")
+    return table
+
+
+def settled_outputs(table, code):
+    """Mean of each output over the last window in uA, refused for a dead, wild or unsettled output."""
+    time = table["time"]
+    currents = {name: measure.final_value(time, table[name], WINDOW_S) * 1e6 for name in OUTPUTS}
+
+    # Check for current first, so that a dead circuit is named as such
+    dead = [name for name, current in currents.items() if abs(current) < DEAD_UA]
+    if dead:
+        readings = ", ".join(f"{name} {currents[name]:.3g} uA" for name in dead)
+        raise Refused(f"no current at code {code} ({readings})")
+
+    # Check the band around the nominal current of the code
+    samples = {name: measure.last_samples(time, table[name], WINDOW_S, STOP_S) * 1e6 for name in OUTPUTS}
+    failures = measure.guard_failures(samples, code, GUARD_BAND)
+    if failures:
+        raise Refused("; ".join(failures))
+
+    # Check that every output settled before the window began
+    latest = STOP_S - WINDOW_S - RELEASE_S
+    for name in OUTPUTS:
+        settle = measure.settle_time(time, table[name], RELEASE_S, SETTLE_BAND, WINDOW_S)
+        if settle > latest:
+            raise Refused(f"{name} has not settled at code {code}: it leaves {SETTLE_BAND:.1%} of its mean "
+                          f"{settle * 1e6:.3g} us after release, later than {latest * 1e6:.3g} us")
+    return currents
+
+
+def mean_ua(currents):
+    return float(numpy.mean(list(currents.values())))
+
+
+class Search:
+    """Release runs by code, in the order that they were made."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.runs = {}
+
+    def measure(self, code):
+        if code in self.runs:
+            return self.runs[code]
+        if len(self.runs) >= MAX_RUNS:
+            raise Refused(f"no code stands after {MAX_RUNS} runs")
+        say(f"simulating release from power-down at code {code} ({code:04b}b)")
+        name = f"release_{code}"
+        simulate(self.setup, name, release_deck(self.setup, code), [release_file(code)])
+        currents = settled_outputs(read_release(self.setup.folder / release_file(code)), code)
+        self.runs[code] = currents
+        say(f"code {code}: " + ", ".join(f"{name} {value:.4f} uA" for name, value in currents.items())
+            + f", mean {mean_ua(currents):.4f} uA")
+        return currents
+
+    def table(self):
+        return {code: mean_ua(currents) for code, currents in self.runs.items()}
+
+    def walk(self):
+        """Measure from the nominal law's first candidate until the choice stands."""
+        start = self.measure(START_CODE)
+        candidate = trim.first_candidate(START_CODE, mean_ua(start))
+        say(f"nominal law gives code {trim.ideal_code(START_CODE, mean_ua(start)):.2f}, first candidate {candidate}")
+        self.measure(candidate)
+        choice = trim.choose(self.table())
+        while not choice.stands:
+            say(f"code {choice.code} is nearest so far, measuring code "
+                + " and ".join(str(code) for code in choice.pending))
+            for code in choice.pending:
+                self.measure(code)
+            choice = trim.choose(self.table())
+        return choice
+
+
+def main():
+    try:
+        setup = bench_setup()
+        say(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {os.environ.get('SIGNOFF_TEMP', 'header')} C")
+        search = Search(setup)
+        choice = search.walk()
+    except Refused as error:
+        say(f"refused: {error}")
+        say("no figure")
+        return 1
+    except (OSError, ValueError, SimulationError) as error:
+        say(f"error: {error}")
+        return 1
+
+    # Report the picked code
+    code = choice.code
+    say(f"picked code {code} ({code:04b}b) after {len(search.runs)} runs, mean {choice.current_ua:.4f} uA")
+    if choice.out_of_range:
+        say(f"code {code} is at the end of the trim range, so the part is out of range: "
+            f"it reaches {choice.current_ua:.4f} uA at best")
+    figure("code", code)
+    for name in OUTPUTS:
+        figure("iout_ua", search.runs[code][name])
+    figure("out_of_range", int(choice.out_of_range))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

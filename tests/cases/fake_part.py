@@ -1,0 +1,87 @@
+"""Stand-in for ngspice in the trim bench tests."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy
+
+MODE = os.environ.get("FAKE_PART_MODE", "ok")
+UNTRIMMED_UA = float(os.environ.get("FAKE_PART_UNTRIMMED_UA", "10"))
+BASE = float(os.environ.get("FAKE_PART_BASE", "0.85"))
+STEP = float(os.environ.get("FAKE_PART_STEP", "0.02"))
+FAIL_CODE = int(os.environ.get("FAKE_PART_FAIL_CODE", "-1"))
+LOG = os.environ.get("FAKE_PART_LOG")
+
+# Each output carries its own share, so that a swapped or repeated output shows
+SHARES = [0.997, 0.999, 1.001, 1.003]
+TAU_S = 0.3e-6
+SLOW_TAU_S = 4e-6
+
+
+def part_ua(code, output):
+    """Settled current of one output of the part at a code."""
+    return UNTRIMMED_UA * (BASE + STEP * code) * SHARES[output]
+
+
+def code_of(deck):
+    levels = re.findall(r"^vt(\d) \S+ 0 \{vdd\*(\d)\}$", deck, re.MULTILINE)
+    if len(levels) != 4:
+        raise ValueError(f"deck drives {len(levels)} trim pins, 4 are needed")
+    return sum(int(level) << int(bit) for bit, level in levels)
+
+
+def release_of(deck):
+    match = re.search(r"^vpd pdsrc 0 pwl\(0 \{vdd\} (\S+) \{vdd\} (\S+) 0\)$", deck, re.MULTILINE)
+    if not match:
+        raise ValueError("deck has no power-down release")
+    return float(match[1])
+
+
+def transient(code, release, step, stop):
+    time = numpy.arange(0, stop + step / 2, step)
+    tau = SLOW_TAU_S if MODE == "unsettled" else TAU_S
+    rise = numpy.where(time < release, 0.0, 1 - numpy.exp(-(time - release) / tau))
+    table = {"time": time}
+    for output in range(4):
+        current = 0.0 if MODE == "dead" else part_ua(code, output) * 1e-6
+        table[f"iout{output}"] = current * rise
+    return table
+
+
+def main():
+    deck = pathlib.Path(sys.argv[-1]).read_text()
+    code, release = code_of(deck), release_of(deck)
+    print("Circuit: fake part")
+
+    # Fail the whole run or the run at one code
+    if MODE == "exit" or code == FAIL_CODE:
+        print("doAnalyses: TRAN:  Timestep too small")
+        return 1
+    if MODE == "error":
+        print("Error: unknown subckt: xdut")
+        return 0
+
+    # Follow the control block line by line
+    table = None
+    for line in deck.splitlines():
+        words = line.split()
+        if line.startswith("tran "):
+            step, stop = float(words[1]), float(words[2])
+            if LOG:
+                with open(LOG, "a") as stream:
+                    stream.write(f"{code} {release:g} {stop:g}\n")
+            table = transient(code, release, step, stop / 2 if MODE == "short" else stop)
+        elif line.startswith("wrdata ") and MODE != "silent":
+            names = ["time"] + words[2:]
+            rows = numpy.column_stack([table[name] for name in names])
+            text = [" ".join(f"{name:<18}" for name in names)]
+            text += [" ".join(f"{value: .10e}" for value in row) for row in rows]
+            pathlib.Path(words[1]).write_text("\n".join(text) + "\n")
+    print(f"No. of Data Rows : {0 if table is None else len(table['time'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

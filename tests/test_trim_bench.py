@@ -1,0 +1,321 @@
+"""Trim search bench tests."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from scora import harness, trim_bench
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
+SHARES = [0.997, 0.999, 1.001, 1.003]
+
+
+@pytest.fixture
+def part(tmp_path, monkeypatch):
+    """Run folder and the stand-in part on PATH as ngspice."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* stand-in\n")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    shim = tools / "ngspice"
+    shim.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_part.py'} \"$@\"\n")
+    shim.chmod(0o755)
+    for name in [name for name in os.environ if name.startswith("FAKE_PART_")]:
+        monkeypatch.delenv(name)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("FAKE_PART_LOG", str(tmp_path / "runs.log"))
+    monkeypatch.chdir(ROOT)
+    return monkeypatch
+
+
+def set_part(part, untrimmed, base=0.85, step=0.02, mode="ok"):
+    part.setenv("FAKE_PART_UNTRIMMED_UA", str(untrimmed))
+    part.setenv("FAKE_PART_BASE", str(base))
+    part.setenv("FAKE_PART_STEP", str(step))
+    part.setenv("FAKE_PART_MODE", mode)
+
+
+def part_ua(untrimmed, base, step, code, output):
+    return untrimmed * (base + step * code) * SHARES[output]
+
+
+def simulated_runs():
+    """Code, release and stop time of every run of the stand-in."""
+    path = pathlib.Path(os.environ["FAKE_PART_LOG"])
+    if not path.exists():
+        return []
+    return [(int(code), float(release), float(stop)) for code, release, stop in
+            (line.split() for line in path.read_text().splitlines())]
+
+
+def run_main(capsys):
+    progress = capsys.readouterr().out
+    status = trim_bench.main()
+    lines = capsys.readouterr().out.splitlines()
+    print(progress, end="")
+    figures = [FIGURE.fullmatch(line).groups() for line in lines if FIGURE.fullmatch(line)]
+    for line in lines:
+        assert FIGURE.fullmatch(line) or (line.startswith("trim: ") and "=" not in line), line
+    print(f"trim bench: exit {status}, {figures}, runs {[code for code, _, _ in simulated_runs()]}")
+    return status, figures, lines
+
+
+def check_figures(figures, code, currents, flag):
+    assert [name for name, _ in figures] == ["code", "iout_ua", "iout_ua", "iout_ua", "iout_ua", "out_of_range"]
+    assert int(figures[0][1]) == code
+    for (_, value), current in zip(figures[1:5], currents):
+        assert float(value) == pytest.approx(current, rel=1e-5)
+    assert int(figures[5][1]) == flag
+
+
+def transient_table(currents_ua, release=trim_bench.RELEASE_S, tau=0.3e-6, stop=trim_bench.STOP_S, step=5e-9):
+    time = numpy.arange(0, stop + step / 2, step)
+    rise = numpy.where(time < release, 0.0, 1 - numpy.exp(-(time - release) / tau))
+    table = {"time": time}
+    for name, current in zip(harness.OUTPUTS, currents_ua):
+        table[name] = current * 1e-6 * rise
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    lines = [" ".join(f"{name:<18}" for name in names)]
+    lines += [" ".join(f"{value: .10e}" for value in row) for row in numpy.column_stack([table[name] for name in names])]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Good parts
+
+@pytest.mark.parametrize("untrimmed, base, step, code, most_runs", [
+    (10.3, 0.85, 0.02, 6, 4),
+    (10.0, 0.85, 0.02, 8, 3),
+    (9.7, 0.85, 0.02, 9, 4),
+    (11.4, 0.85, 0.02, 1, 4),
+    (10.3, 1.15, -0.02, 9, 4),
+    (9.0, 1.15, -0.02, 2, 10),
+    (10.6, 0.85, 0.03, 3, 6),
+])
+def test_bench_picks_the_nearest_code(part, capsys, untrimmed, base, step, code, most_runs):
+    print(f"trim bench: {untrimmed} uA untrimmed, ratio {base} + {step} * code, expecting code {code}")
+    set_part(part, untrimmed, base, step)
+    status, figures, lines = run_main(capsys)
+    assert status == 0
+    check_figures(figures, code, [part_ua(untrimmed, base, step, code, output) for output in range(4)], 0)
+    assert not any("out of range" in line for line in lines)
+
+    # Check the walk against every code of the part
+    means = {other: untrimmed * (base + step * other) for other in range(16)}
+    nearest = min(abs(mean - 10) for mean in means.values())
+    assert code == max(other for other, mean in means.items() if abs(mean - 10) <= nearest + 1e-9)
+    runs = simulated_runs()
+    codes = [run for run, _, _ in runs]
+    assert codes[0] == trim_bench.START_CODE
+    assert len(codes) == len(set(codes)) <= most_runs
+    assert {code - 1, code, code + 1} <= set(codes)
+    for measured in codes:
+        assert any(line.startswith(f"trim: code {measured}: iout0 ") for line in lines)
+
+
+def test_bench_keeps_each_transient_short(part, capsys):
+    print("trim bench: release at 1 us, stop at 10 us")
+    set_part(part, 10.3)
+    status, _, _ = run_main(capsys)
+    assert status == 0
+    for _, release, stop in simulated_runs():
+        assert release == pytest.approx(1e-6)
+        assert stop == pytest.approx(10e-6)
+
+
+# Parts beyond the trim span
+
+@pytest.mark.parametrize("untrimmed, base, step, code", [
+    (12.2, 0.85, 0.02, 0),
+    (8.4, 0.85, 0.02, 15),
+    pytest.param(12.2, 1.15, -0.02, 15, marks=pytest.mark.xfail(
+        strict=True, reason="the nominal law sends a falling part to code 0 first, where 14.03 uA is 65 % above "
+                            "the nominal 8.5 uA, so the 50 % band refuses the run before the walk reaches code 15")),
+    (8.4, 1.15, -0.02, 0),
+    (8.7, 0.85, 0.02, 15),
+])
+def test_bench_reports_an_end_code_as_out_of_range(part, capsys, untrimmed, base, step, code):
+    print(f"trim bench: {untrimmed} uA untrimmed, ratio {base} + {step} * code, ends at code {code}")
+    set_part(part, untrimmed, base, step)
+    status, figures, lines = run_main(capsys)
+    assert status == 0
+    check_figures(figures, code, [part_ua(untrimmed, base, step, code, output) for output in range(4)], 1)
+    reached = untrimmed * (base + step * code)
+    assert any("out of range" in line and f"{reached:.4f} uA" in line for line in lines)
+
+
+# Runs that give no current to trim on
+
+@pytest.mark.parametrize("mode, untrimmed, message", [
+    ("dead", 10.0, "no current at code 8"),
+    ("ok", 20.0, "outside"),
+    ("ok", 4.0, "outside"),
+    ("ok", -10.0, "outside"),
+    ("unsettled", 10.0, "has not settled"),
+])
+def test_bench_refuses_a_run_without_a_current_to_trim(part, capsys, mode, untrimmed, message):
+    print(f"trim bench: {mode} part at {untrimmed} uA is refused with {message!r}")
+    set_part(part, untrimmed, mode=mode)
+    status, figures, lines = run_main(capsys)
+    assert (status, figures) == (1, [])
+    assert any(line.startswith("trim: refused:") and message in line for line in lines)
+    assert not any("out of range" in line for line in lines)
+
+
+# Failed simulations
+
+@pytest.mark.parametrize("mode", ["exit", "error", "silent", "short"])
+def test_bench_fails_when_the_simulation_fails(part, capsys, mode):
+    print(f"trim bench: simulation fails ({mode})")
+    set_part(part, 10.3, mode=mode)
+    status, figures, lines = run_main(capsys)
+    assert (status, figures) == (1, [])
+    assert any(line.startswith("trim: error:") for line in lines)
+
+
+def test_bench_fails_when_a_neighbour_fails(part, capsys):
+    print("trim bench: the run at code 5 fails after codes 8 and 6 passed")
+    set_part(part, 10.3)
+    part.setenv("FAKE_PART_FAIL_CODE", "5")
+    status, figures, lines = run_main(capsys)
+    assert (status, figures) == (1, [])
+    assert any(line.startswith("trim: code 6: ") for line in lines)
+    assert any(line.startswith("trim: error:") and "release_5" in line for line in lines)
+
+
+def test_bench_stops_at_the_run_limit(part, capsys):
+    print("trim bench: a walk that needs 6 runs stops at a limit of 3")
+    set_part(part, 10.6, step=0.03)
+    part.setattr(trim_bench, "MAX_RUNS", 3)
+    status, figures, lines = run_main(capsys)
+    assert (status, figures) == (1, [])
+    assert len(simulated_runs()) == 3
+    assert any("no code stands after 3 runs" in line for line in lines)
+
+
+# Runs outside signoff
+
+def test_bench_outside_signoff_fails(part, capsys):
+    print("trim bench: no run folder")
+    part.delenv("SIGNOFF_DIR")
+    status, figures, lines = run_main(capsys)
+    assert (status, figures) == (1, [])
+    assert any("must run under signoff" in line for line in lines)
+    assert simulated_runs() == []
+
+
+def test_bench_as_a_module_outside_signoff(tmp_path):
+    print("trim bench: python3 -m scora.trim_bench with no signoff variables")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "scora.trim_bench"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "must run under signoff" in result.stdout
+    assert " = " not in result.stdout
+
+
+# Settled outputs
+
+def test_settled_outputs_reads_each_output():
+    print("settled outputs: four different currents at code 8")
+    currents = (10.0, 10.1, 10.2, 10.3)
+    settled = trim_bench.settled_outputs(transient_table(currents), 8)
+    assert list(settled) == harness.OUTPUTS
+    assert list(settled.values()) == pytest.approx(currents, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, passes", [
+    ((15.1,) * 4, True),
+    ((5.1,) * 4, True),
+    ((10.1, 10.1, 10.1, 15.2), False),
+    ((5.0, 10.1, 10.1, 10.1), False),
+])
+def test_settled_outputs_band_is_half_the_nominal(currents, passes):
+    print(f"settled outputs: {currents} at code 8 {'pass' if passes else 'fail'}")
+    table = transient_table(currents)
+    if passes:
+        assert trim_bench.settled_outputs(table, 8)
+    else:
+        with pytest.raises(trim_bench.Refused, match="outside 5.05 to 15.15 uA at code 8"):
+            trim_bench.settled_outputs(table, 8)
+
+
+def test_settled_outputs_names_a_dead_output():
+    print("settled outputs: iout2 dead")
+    with pytest.raises(trim_bench.Refused, match=r"^no current at code 8 \(iout2 0 uA\)$"):
+        trim_bench.settled_outputs(transient_table((10.1, 10.1, 0.0, 10.1)), 8)
+
+
+@pytest.mark.parametrize("release, tau, passes", [(1e-6, 0.5e-6, True), (1e-6, 1.5e-6, False), (8.5e-6, 0.1e-6, False)])
+def test_settled_outputs_refuses_an_unsettled_output(release, tau, passes):
+    print(f"settled outputs: release at {release * 1e6:g} us with tau {tau * 1e6:g} us")
+    table = transient_table((10.1,) * 4, release=release, tau=tau)
+    if passes:
+        assert trim_bench.settled_outputs(table, 8)
+    else:
+        with pytest.raises(trim_bench.Refused, match="has not settled"):
+            trim_bench.settled_outputs(table, 8)
+
+
+# Transient reading
+
+def test_read_release_accepts_a_full_run(tmp_path):
+    print("read release: a full transient is read")
+    table = trim_bench.read_release(write_table(tmp_path / "release.dat", transient_table((10.1,) * 4)))
+    assert table["iout3"][-1] == pytest.approx(10.1e-6, rel=1e-6)
+
+
+def test_read_release_refuses_a_short_run(tmp_path):
+    print("read release: a transient that stops at 5 us is refused")
+    with pytest.raises(ValueError, match="stops at"):
+        trim_bench.read_release(write_table(tmp_path / "short.dat", transient_table((10.1,) * 4, stop=5e-6)))
+
+
+@pytest.mark.parametrize("case", ["no_iout3.txt", "ragged.txt", "text_field.txt", "empty.txt", "nan_value.txt"])
+def test_read_release_refuses_a_garbled_file(case):
+    print(f"read release: refusing {case}")
+    with pytest.raises(ValueError):
+        trim_bench.read_release(CASES / case)
+
+
+def test_read_release_refuses_a_missing_file(tmp_path):
+    print("read release: refusing a missing file")
+    with pytest.raises(OSError):
+        trim_bench.read_release(tmp_path / "missing.dat")
+
+
+# Deck
+
+@pytest.mark.parametrize("code, levels", [(5, {0: 1, 1: 0, 2: 1, 3: 0}), (8, {0: 0, 1: 0, 2: 0, 3: 1}),
+                                          (14, {0: 0, 1: 1, 2: 1, 3: 1})])
+def test_release_deck(tmp_path, code, levels):
+    print(f"release deck: code {code} drives bits {levels}")
+    setup = harness.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "scora.spice")
+    deck = trim_bench.release_deck(setup, code).splitlines()
+    assert deck[0] == f"SCORA trim search, release at code {code}"
+    assert f".include {setup.header}" in deck and f".include {setup.netlist}" in deck
+    assert "vpd pdsrc 0 pwl(0 {vdd} 1e-06 {vdd} 1.001e-06 0)" in deck
+    assert "rpd pdsrc pd 1k" in deck
+    for bit, level in levels.items():
+        assert f"vt{bit} t{bit}src 0 {{vdd*{level}}}" in deck
+        assert f"rt{bit} t{bit}src trim{bit} 1k" in deck
+    for index in range(4):
+        assert f"vo{index} o{index} 0 0.6" in deck
+    assert "tran 5e-09 1e-05" in deck
+    assert f"wrdata release_{code}.dat iout0 iout1 iout2 iout3" in deck
