@@ -61,7 +61,7 @@ The plan was reviewed before design work began, by reviewers who had only the re
 Review of the first cut and of the changed architecture
 -------------------------------------------------------
 
-The first cut was reviewed by reading its netlists, benches and logs and by runs of its benches (findings R1 to R6). Its noise fix changed the architecture, so the changed blocks and the noise budget were then read by one fresh reviewer who had only the specification, the plan, the changed netlists, the budget and the gm/ID tables, and who ran simulations of its own (findings A1 to A7). Every figure in the Fix column comes from ``signoff sim`` runs on the working tree before the commit named, or on that commit.
+The first cut was reviewed by reading its netlists, benches and logs and by runs of its benches (findings R1 to R7). Its noise fix changed the architecture, so the changed blocks and the noise budget were then read by one fresh reviewer who had only the specification, the plan, the changed netlists, the budget and the gm/ID tables, and who ran simulations of its own (findings A1 to A7). Every figure in the Fix column comes from ``signoff sim`` runs on the working tree before the commit named, or on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,11 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
      - high
      - scora.post judges every case of a bench in one call and prints the worst figure only if every case passed, else it exits 1 with the reason. The for-loops are gone from the post lines.
      - tests/test_post_cases.py: one good and one dead case in both orders, garbled traces and guards, and the real post lines of signoff/scora.toml run with each case dead in turn.
+   * - R7
+     - Two curves with bows of equal size and opposite sign over -20 to 85 C have box drifts of 39.97 and 40.02 ppm/C, so a model row that compares box drifts reads 0.05 ppm/C while the curves differ by 0.42 % of the current. The first model also left out the mirror, whose ratio moves by 0.67 % over the range (doc/notes/model-against-curves.md).
+     - medium
+     - The model row's figure is the box drift of the difference of the model and circuit curves, at codes 0000b, 1000b and 1111b, the worst printed. The model holds the mirror ratio r(T, code), the op-amp's offset and finite gain, and a DTMOST law fitted on DT1 at each temperature. It reads 1.1 to 2.5 ppm/C over the three corners (commit 2eee567).
+     - The model row at every corner, and the planted fault tests/faults/dt2_unit_unconnected.patch, which the row catches at 109 ppm/C.
    * - A1
      - ff, -20 C, 1.32 V, code 1111b. With Cc wholly empty at release, x jumped to 0.45 V against 0.23 V and the outputs overshot to 4.06 times their final current (4.44 times with wcs passives). No row bounds it, but the outputs bias the TIA and the laser driver.
      - medium
@@ -110,7 +115,7 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
    * - A2
      - Rejection at 1 MHz is -8 to -13 dB against the 30 dB stretch goal, because GATE is held by a ground-referred output stage above the loop's dominant pole.
      - low
-     - None. A capacitor from GATE to VDD gains 1 to 4 dB and costs phase margin. The stretch row gates nothing.
+     - None. Three attempts, a 2.4 pF capacitor from VDD to GATE, a halved Miller capacitor and a low-pass to VDD on the mirror's gate line, read -13.8, -8.4 and -11.7 dB with phase margins of 58.8, 42.9 and 24.6 deg at fast_hot (doc/notes/rejection-at-1mhz.md). The goal needs a second stage referred to VDD. The stretch row gates nothing.
      - The psrr bench, and the stretch-rejection row of signoff/pending.
    * - A3
      - The NMOS bias copies carry 3 % less to 17 % more than their diode, so the tail runs at 20 to 22 uA and M7 at 6.7 to 7.2 uA, not the 18 and 6 uA written beside them.

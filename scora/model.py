@@ -536,14 +536,40 @@ def to_dict(scora):
 
 def from_dict(record):
     """Model from to_dict's output, refused when a part is missing or malformed."""
-    def tuples(values):
-        return {name: tuple(value) if isinstance(value, list) else value for name, value in values.items()}
+    def numbers(values, what):
+        if isinstance(values, (str, bytes)) or not isinstance(values, (list, tuple)) or not values:
+            raise ValueError(f"model record: {what} must be a list of numbers")
+        return tuple(number(value, what) for value in values)
+
+    def number(value, what):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not numpy.isfinite(value):
+            raise ValueError(f"model record: {what} holds {value!r}, a finite number is needed")
+        return float(value)
+
+    def part(values, names, what):
+        if not isinstance(values, dict) or set(values) != set(names):
+            found = sorted(values) if isinstance(values, dict) else type(values).__name__
+            raise ValueError(f"model record: {what} holds {found}, {sorted(names)} expected")
+        return values
+
     try:
-        core = record["core"]
-        return Model(core=Core(dtmost=Dtmost(**tuples(core["dtmost"])), unit=Resistor(**core["unit"])),
-                     mirror=Mirror(base=tuple(record["mirror"]["base"]),
-                                   weights=tuple(tuple(weight) for weight in record["mirror"]["weights"]),
-                                   gate=tuple(record["mirror"]["gate"])),
-                     opamp=Opamp(**tuples(record["opamp"])))
+        top = part(record, ("core", "mirror", "opamp"), "the model")
+        core = part(top["core"], ("dtmost", "unit"), "the core")
+        law = part(core["dtmost"], ("a0", "a1", "a2"), "the DTMOST law")
+        unit = part(core["unit"], ("r0", "tc1", "tc2"), "the rppd unit")
+        mirror = part(top["mirror"], ("base", "weights", "gate"), "the mirror")
+        opamp = part(top["opamp"], ("offset", "gain", "reference_v"), "the op-amp")
+        weights = mirror["weights"]
+        if not isinstance(weights, (list, tuple)) or len(weights) != TRIM_BITS:
+            raise ValueError(f"model record: {TRIM_BITS} trim bit weights are needed")
+        return Model(core=Core(dtmost=Dtmost(*(numbers(law[name], f"law {name}") for name in ("a0", "a1", "a2"))),
+                               unit=Resistor(*(number(unit[name], f"resistor {name}") for name in ("r0", "tc1", "tc2")))),
+                     mirror=Mirror(base=numbers(mirror["base"], "mirror base"),
+                                   weights=tuple(numbers(weight, f"weight of bit {bit}")
+                                                 for bit, weight in enumerate(weights)),
+                                   gate=numbers(mirror["gate"], "gate voltage")),
+                     opamp=Opamp(offset=numbers(opamp["offset"], "op-amp offset"),
+                                 gain=numbers(opamp["gain"], "op-amp gain"),
+                                 reference_v=number(opamp["reference_v"], "op-amp reference")))
     except (KeyError, TypeError) as error:
         raise ValueError(f"model record is incomplete: {error}") from None

@@ -286,12 +286,17 @@ def mismatch_header(text, seed):
     return SEED.sub(f"seed={seed}", swapped)
 
 
+def sample_sweep(core_v):
+    """Core window of a mismatch sample, rounded as the deck writes it."""
+    return round(core_v - MISMATCH_WINDOW_V, 6), round(core_v + MISMATCH_WINDOW_V, 6), 1e-3
+
+
 def mismatch_decks(setup, header, core_v, drop_v):
     """One mismatch sample: the core's crossing, and the mirror ratio with the op-amp's input at GATE.
 
     The extracted core is slow to solve, so it has a deck of its own.
     """
-    start, stop, step = core_v - MISMATCH_WINDOW_V, core_v + MISMATCH_WINDOW_V, 1e-3
+    start, stop, step = sample_sweep(core_v)
     opamp_start, opamp_stop, opamp_step = OPAMP_SWEEP_V
     title = ["SCORA block mismatch sample", f".include {header}", f".include {setup.netlist}", ""]
     core = title + [f"vsweep drive 0 {core_v:.6f}", "vva drive va 0", "vvb drive vb 0", "xcore va vb 0 scora_core"]
@@ -447,8 +452,7 @@ def compare_mismatch(setup, scora, temp_c):
         core_deck_text, blocks_deck_text = mismatch_decks(setup, header, core_v, drop)
         simulate(setup, f"sample_core_{seed}", core_deck_text, ["sample_core.dat"])
         simulate(setup, f"sample_blocks_{seed}", blocks_deck_text, ["sample_mirror.dat", "sample_opamp.dat"])
-        core = read_wrdata(setup.folder / "sample_core.dat")
-        require(core, ["v-sweep", "ia", "ib"], "sample_core.dat")
+        core = read_sweep(setup.folder / "sample_core.dat", ["ia", "ib"], "v-sweep", steps(sample_sweep(core_v)))
         crossing = model.branch_crossing(core["v-sweep"], core["ia"], core["ib"])
         crossings.append(float(numpy.interp(crossing, core["v-sweep"], core["ib"])))
         mirror = read_wrdata(setup.folder / "sample_mirror.dat")

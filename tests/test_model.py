@@ -1,5 +1,8 @@
-"""Behavioural model and model bench tests."""
+"""Behavioural model tests."""
 
+import functools
+import importlib.util
+import json
 import math
 import pathlib
 
@@ -7,346 +10,823 @@ import numpy
 import pytest
 import scipy.optimize
 
-from conftest import split_figures
-from scora import harness, measure, model, model_bench, trim
+from scora import model, model_bench
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-BOLTZMANN_V = 8.617333262e-5
-LAW = model.Dtmost(is0=5e-10, xti=6.5, eg=0.3, n=1.06)
-CORE = model.Core(dtmost=LAW, r1=model.Resistor(12e3, 160e-6, 0.4e-6), r2=model.Resistor(48e3, 160e-6, 0.4e-6))
+BOLTZMANN_V = 1.380649e-23 / 1.602176634e-19
+TEMPS_C = numpy.arange(-20, 86, 5, dtype=float)
+CORE_VOLTS = model_bench.steps(model_bench.CORE_SWEEP_V)
 
 
-def flat(core):
-    """The same core with temperature-free resistors."""
-    return model.Core(dtmost=core.dtmost, r1=model.Resistor(core.r1.r0, 0, 0), r2=model.Resistor(core.r2.r0, 0, 0))
+def load_fake():
+    spec = importlib.util.spec_from_file_location("fake_ngspice", CASES / "fake_ngspice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def synthetic_sweep(core, temp, volts=model_bench.core_volts()):
-    """Core sweep at one temperature made from the equations themselves."""
-    law, r1, r2 = core.dtmost, core.r1(temp), core.r2(temp)
-    vb1 = numpy.array([scipy.optimize.brentq(lambda node: law.current(node, temp, core.units) - (volt - node) / r1,
-                                             0.0, volt, xtol=1e-15) for volt in volts])
-    return model.Sweep(temp_c=float(temp), volts=volts, current_a=law.current(volts, temp) + volts / r2,
-                       current_b=(volts - vb1) / r1 + volts / r2, vb1=vb1)
+fake = load_fake()
+LAW = model.Dtmost(*fake.LAW)
+UNIT = model.Resistor(*fake.UNIT)
+CORE = model.Core(dtmost=LAW, unit=UNIT)
+MIRROR = model.Mirror(base=(0.4038, 1.2e-6, 2e-9, 0.0),
+                      weights=((0.00951, 5e-8, 0.0, 0.0), (0.01898, 1e-7, 0.0, 0.0), (0.03807, 2e-7, 1e-10, 0.0),
+                               (0.07594, 4e-7, 2e-10, 0.0)),
+                      gate=(0.6135, 7.5e-4, 1e-6, 0.0))
+OPAMP = model.Opamp(offset=(0.23e-3, 2e-6, 5e-9, 0.0), gain=(-1460.0, 2.92, 0.0, 0.0), reference_v=0.6135)
+SCORA = model.Model(core=CORE, mirror=MIRROR, opamp=OPAMP)
 
 
-def write_sweep(path, sweep):
-    columns = {"v-sweep": sweep.volts, "ia": sweep.current_a, "ib": sweep.current_b, "vb1": sweep.vb1}
-    rows = numpy.column_stack(list(columns.values()))
-    lines = [" ".join(f"{name:<18}" for name in columns)]
-    lines += [" ".join(f"{value: .12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def vt(temp):
+    return BOLTZMANN_V * (temp + 273.15)
+
+
+def exponential_law(saturation_a, slope_factor, temp):
+    """A law with a2 = 0 and a fixed n, valid at one temperature."""
+    return model.Dtmost(a0=(math.log(saturation_a),), a1=(1 / (slope_factor * vt(temp)),), a2=(0.0,))
+
+
+def with_error(error_v):
+    """The known SCORA with the op-amp holding VA - VB at error_v."""
+    gate = model.Mirror(base=MIRROR.base, weights=MIRROR.weights, gate=(0.6,))
+    return model.Model(core=CORE, mirror=gate, opamp=model.Opamp(offset=(error_v,), gain=(-1460.0,), reference_v=0.6))
+
+
+# Direct solves of the two branches, with no use of the model's own route
+
+def branch_a(volts, temp, core=CORE):
+    return core.dtmost.current(volts, temp) + volts / core.r2(temp)
+
+
+def node_b1(volts, temp, core=CORE, units=model.DT2_UNITS):
+    def excess(node):
+        return float(core.dtmost.current(node, temp, units)) - (volts - node) / core.r1(temp)
+    return scipy.optimize.brentq(excess, 0.0, volts, xtol=1e-16, rtol=1e-14)
+
+
+def branch_b(volts, temp, core=CORE):
+    return (volts - node_b1(volts, temp, core)) / core.r1(temp) + volts / core.r2(temp)
+
+
+def va_at(current, temp):
+    return scipy.optimize.brentq(lambda volts: float(branch_a(volts, temp)) - current, 0.05, 0.6,
+                                 xtol=1e-16, rtol=1e-14)
+
+
+def vb_at(current, temp):
+    return scipy.optimize.brentq(lambda volts: branch_b(volts, temp) - current, 0.05, 0.6, xtol=1e-16, rtol=1e-14)
+
+
+def solve_loop(temp, error_v=0.0, branches=0.0, into_a=0.0, into_b=0.0):
+    """I_B with VA - VB = error_v, I_A = (1 + branches) I_B, and extra currents into VA and VB."""
+    def excess(current):
+        return va_at((1 + branches) * current + into_a, temp) - vb_at(current + into_b, temp) - error_v
+    return scipy.optimize.brentq(excess, 12e-6, 30e-6, xtol=1e-20, rtol=1e-14)
+
+
+@functools.lru_cache(maxsize=None)
+def known_sweep(temp, units=model.DT2_UNITS):
+    """Core sweep of the stand-in's circuit at one temperature."""
+    circuit = fake.Circuit(units=units)
+    rows = [(circuit.branch_a(volts, temp), *circuit.branch_b(volts, temp)) for volts in CORE_VOLTS]
+    current_a, current_b, vb1 = (numpy.array(column) for column in zip(*rows))
+    return model.Sweep(temp_c=float(temp), volts=CORE_VOLTS, current_a=current_a, current_b=current_b, vb1=vb1)
+
+
+@functools.lru_cache(maxsize=None)
+def known_fit(units=model.DT2_UNITS):
+    return model.fit_core([known_sweep(temp, units) for temp in TEMPS_C])
 
 
 # DTMOST law
 
-def test_law_is_exponential_well_above_thermal_voltage():
-    print("law: slope of ln I is 1 / (n kT/q) at 0.3 V")
-    for temp in (-20.0, 27.0, 85.0):
-        vt = BOLTZMANN_V * (temp + 273.15)
-        slope = math.log(LAW.current(0.31, temp) / LAW.current(0.30, temp)) / 0.01
-        assert slope == pytest.approx(1 / (LAW.n * vt), rel=1e-4)
+def test_thermal_voltage():
+    print("law: kT/q is 25.865 mV at 27 C")
+    assert model.thermal_voltage(27.0) == pytest.approx(0.0258649, rel=1e-5)
+    assert model.thermal_voltage(-273.15) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_coefficients_are_polynomials_in_t_minus_27():
+    print("law: a0, a1 and a2 evaluated at 27 C and 77 C")
+    law = model.Dtmost(a0=(-20.0, 0.05, -1e-4, 2e-7), a1=(35.0, -0.12), a2=(-4.0,))
+    assert law.coefficients(27.0) == pytest.approx((-20.0, 35.0, -4.0), rel=1e-15)
+    assert law.coefficients(77.0) == pytest.approx((-20.0 + 2.5 - 0.25 + 0.025, 35.0 - 6.0, -4.0), rel=1e-12)
+    assert model.in_temperature((1.0, 2.0, 3.0), 29.0) == pytest.approx(17.0)
+
+
+@pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])
+def test_pure_exponential_law(temp):
+    print(f"law: a2 = 0 gives Is exp(V / (n kT/q)) (1 - exp(-V / (kT/q))) at {temp:g} C")
+    law = exponential_law(2e-10, 1.15, temp)
+    for volts in (0.005, 0.05, 0.27, 0.4):
+        expected = 2e-10 * math.exp(volts / (1.15 * vt(temp))) * (1 - math.exp(-volts / vt(temp)))
+        assert float(law.current(volts, temp)) == pytest.approx(expected, rel=1e-12, abs=0)
+        assert law.slope_factor(volts, temp) == pytest.approx(1.15, rel=1e-12)
+    assert float(law.current(0.0, temp)) == 0.0
 
 
 def test_law_is_linear_near_zero():
-    print("law: I = Is V / (kT/q) for V much smaller than kT/q")
-    vt = BOLTZMANN_V * 300.15
-    assert LAW.current(1e-6, 27.0) == pytest.approx(LAW.is0 * 1e-6 / vt, rel=1e-4)
-    assert LAW.current(0.0, 27.0) == 0.0
+    print("law: I = Is V / (kT/q) well below kT/q")
+    law = exponential_law(2e-10, 1.15, 27.0)
+    assert float(law.current(1e-7, 27.0)) == pytest.approx(2e-10 * 1e-7 / vt(27.0), rel=1e-5, abs=0)
 
 
-def test_law_scales_with_units():
-    print("law: eight units carry eight times the current")
-    assert LAW.current(0.2, 40.0, units=8) == pytest.approx(8 * LAW.current(0.2, 40.0), rel=1e-12)
+def test_slope_factor_moves_with_the_body_bias():
+    print("law: n = 1 / ((a1 + 2 a2 V) kT/q)")
+    for volts in (0.2, 0.3):
+        expected = 1 / ((35.78 - 8.0 * volts) * vt(27.0))
+        assert LAW.slope_factor(volts, 27.0) == pytest.approx(expected, rel=1e-12)
+    assert LAW.slope_factor(0.3, 27.0) > LAW.slope_factor(0.2, 27.0)
 
 
-def test_saturation_current_against_temperature():
-    print("law: Is(T) at 27 C and 77 C")
-    assert LAW.saturation(27.0) == pytest.approx(LAW.is0, rel=1e-12)
-    ratio = (350.15 / 300.15) ** 6.5 * math.exp(-0.3 / (1.06 * BOLTZMANN_V) * (1 / 350.15 - 1 / 300.15))
-    assert LAW.saturation(77.0) == pytest.approx(LAW.is0 * ratio, rel=1e-6)
+def test_units_scale_the_current():
+    print("law: eight units carry eight times one unit's current")
+    assert float(LAW.current(0.25, 40.0, units=8)) == pytest.approx(8 * float(LAW.current(0.25, 40.0)), rel=1e-14,
+                                                                    abs=0)
 
 
-@pytest.mark.parametrize("current", [1e-9, 1e-7, 5e-6, 1e-4])
-def test_voltage_inverts_the_law(current):
-    print(f"law: voltage at {current:.1e} A gives back the current")
+@pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])
+@pytest.mark.parametrize("current", [1e-9, 1e-7, 9.5e-6, 1e-4])
+def test_voltage_inverts_the_law(temp, current):
+    print(f"law: voltage at {current:.1e} A and {temp:g} C gives the current back")
     for units in (1, 8):
-        voltage = LAW.voltage(current, 27.0, units)
-        assert LAW.current(voltage, 27.0, units) == pytest.approx(current, rel=1e-9)
+        volts = LAW.voltage(current, temp, units)
+        assert float(LAW.current(volts, temp, units)) == pytest.approx(current, rel=1e-10, abs=0)
+    assert LAW.voltage(current, temp, 8) < LAW.voltage(current, temp)
 
 
-def test_conductance_is_the_slope():
-    print("law: conductance matches a finite difference")
+@pytest.mark.parametrize("volts", [0.002, 0.02, 0.1, 0.27, 0.4])
+def test_conductance_is_the_slope(volts):
+    print(f"law: conductance at {volts} V against a central difference")
     step = 1e-7
-    slope = (LAW.current(0.25 + step, 27.0) - LAW.current(0.25 - step, 27.0)) / (2 * step)
-    assert LAW.conductance(0.25, 27.0) == pytest.approx(slope, rel=1e-6)
+    for units in (1, 8):
+        rise = float(LAW.current(volts + step, 27.0, units)) - float(LAW.current(volts - step, 27.0, units))
+        slope = rise / (2 * step)
+        assert float(LAW.conductance(volts, 27.0, units)) == pytest.approx(slope, rel=1e-6)
 
 
-@pytest.mark.parametrize("current", [0.0, -1e-6, math.nan, math.inf])
-def test_voltage_refuses_garbage(current):
+@pytest.mark.parametrize("current", [0.0, -1e-6, math.nan, math.inf, 10.0])
+def test_voltage_refuses_a_current_it_cannot_reach(current):
     print(f"law: refusing current {current!r}")
     with pytest.raises(ValueError):
         LAW.voltage(current, 27.0)
 
 
-# Current equation
+# Resistors and the PTAT solve
 
 def test_resistor_temperature_law():
-    print("resistor: R(27 C) = R0 and R(77 C) = R0 (1 + 50 tc1 + 2500 tc2)")
-    assert CORE.r1(27.0) == pytest.approx(12e3, rel=1e-12)
-    assert CORE.r1(77.0) == pytest.approx(12e3 * (1 + 50 * 160e-6 + 2500 * 0.4e-6), rel=1e-12)
+    print("resistor: R(77 C) = R0 (1 + 50 tc1 + 2500 tc2), R1 = 5 units, R2 = 18 units")
+    assert UNIT(27.0) == pytest.approx(1300.0, rel=1e-15)
+    assert UNIT(77.0) == pytest.approx(1300.0 * (1 + 50 * 155e-6 + 2500 * 0.4e-6), rel=1e-14)
+    assert CORE.r1(77.0) == pytest.approx(5 * UNIT(77.0), rel=1e-15)
+    assert CORE.r2(-20.0) == pytest.approx(18 * UNIT(-20.0), rel=1e-15)
 
 
-def test_ptat_current_is_n_vt_ln8_over_r1():
-    print("equation: PTAT current n (kT/q) ln 8 / R1 with a small Is")
-    core = flat(model.Core(dtmost=model.Dtmost(is0=1e-15, xti=3.0, eg=1.1, n=1.2), r1=CORE.r1, r2=CORE.r2))
-    for temp in (-20.0, 27.0, 85.0):
-        vt = BOLTZMANN_V * (temp + 273.15)
-        assert model.ptat_current(core, temp) == pytest.approx(1.2 * vt * math.log(8) / 12e3, rel=1e-6)
+@pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])
+def test_ptat_current_of_a_pure_exponential(temp):
+    print(f"core: I_ptat = n (kT/q) ln 8 / R1 at {temp:g} C")
+    core = model.Core(dtmost=exponential_law(1e-11, 1.15, temp), unit=UNIT)
+    expected = 1.15 * vt(temp) * math.log(8) / (5 * UNIT(temp))
+    assert model.ptat_current(core, temp) == pytest.approx(expected, rel=1e-5)
 
 
-def test_ptat_current_at_realistic_saturation():
-    print("equation: PTAT current within 0.1% of n (kT/q) ln 8 / R1 at the working Is")
-    vt = BOLTZMANN_V * 300.15
-    assert model.ptat_current(flat(CORE), 27.0) == pytest.approx(1.06 * vt * math.log(8) / 12e3, rel=1e-3)
+@pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])
+def test_core_current_against_a_direct_solve(temp):
+    print(f"core: VA = VB where the two branches carry equal currents, at {temp:g} C")
+    volts = scipy.optimize.brentq(lambda v: float(branch_a(v, temp)) - branch_b(v, temp), 0.12, 0.45, xtol=1e-16)
+    assert model.core_voltage(CORE, temp) == pytest.approx(volts, abs=1e-10)
+    assert model.core_current(CORE, temp) == pytest.approx(float(branch_a(volts, temp)), rel=1e-9, abs=0)
+    ptat = model.ptat_current(CORE, temp)
+    assert model.core_current(CORE, temp) == pytest.approx(ptat + volts / CORE.r2(temp), rel=1e-12, abs=0)
+    assert ptat == pytest.approx((volts - node_b1(volts, temp)) / CORE.r1(temp), rel=1e-8, abs=0)
 
 
-def test_branch_current_sums_ptat_and_ctat():
-    print("equation: branch current is I_P + V_DT1 / R2")
-    ptat = model.ptat_current(CORE, 50.0)
-    expected = ptat + LAW.voltage(ptat, 50.0) / CORE.r2(50.0)
-    assert model.branch_current(CORE, 50.0) == pytest.approx(expected, rel=1e-12)
-    assert 8e-6 < expected < 12e-6
+@pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])
+def test_impedances_are_the_branch_slopes(temp):
+    print(f"core: Z_A and Z_B against the slopes of the two branches at {temp:g} C")
+    volts, step = model.core_voltage(CORE, temp), 1e-6
+    z_a = 2 * step / float(branch_a(volts + step, temp) - branch_a(volts - step, temp))
+    z_b = 2 * step / (branch_b(volts + step, temp) - branch_b(volts - step, temp))
+    assert model.impedances(CORE, temp) == pytest.approx((z_a, z_b), rel=1e-6)
+    assert model.offset_gain(CORE, temp) == pytest.approx(-1 / (z_b - z_a), rel=1e-6)
+    assert 0 < z_a < z_b < CORE.r2(temp)
 
 
-def test_output_current_follows_the_code():
-    print("equation: codes 0 and 15 scale the output by 0.85 and 1.15")
-    branch = model.branch_current(CORE, 27.0)
-    assert model.output_current(CORE, 27.0, 0) == pytest.approx(0.85 * branch, rel=1e-12)
-    assert model.output_current(CORE, 27.0, 15) == pytest.approx(1.15 * branch, rel=1e-12)
-    with pytest.raises(ValueError):
-        model.output_current(CORE, 27.0, 16)
-
-
-def test_offset_enters_through_the_impedance_difference():
-    print("equation: 1 mV of offset adds 1 mV / (Z_B - Z_A)")
-    z_a, z_b = model.impedances(CORE, 27.0)
-    assert z_b > z_a > 0
-    shift = model.branch_current(CORE, 27.0, offset_v=1e-3) - model.branch_current(CORE, 27.0)
-    assert shift == pytest.approx(1e-3 / (z_b - z_a), rel=1e-9)
-
-
-def test_mismatch_and_noise_hooks():
-    print("hooks: mismatch and noise scale with their sources")
-    z_a, z_b = model.impedances(CORE, 27.0)
-    branch = model.branch_current(CORE, 27.0)
-    assert model.mismatch_sigma(CORE, 27.0, 1e-3) == pytest.approx(1e-3 / ((z_b - z_a) * branch), rel=1e-9)
-    assert model.mismatch_sigma(CORE, 27.0, 0.0, 0.003) == pytest.approx(0.003)
-    assert model.noise_density(CORE, 27.0, 15, 20e-9) == pytest.approx(1.15 * 20e-9 / (z_b - z_a), rel=1e-9)
-
-
-def test_no_operating_point_fails():
-    print("equation: a resistor too large for any PTAT current is refused")
-    core = model.Core(dtmost=model.Dtmost(is0=1e-3, xti=0, eg=0.3, n=1.0), r1=model.Resistor(1e9, 0, 0),
-                      r2=CORE.r2)
-    with pytest.raises(ValueError):
+def test_no_ptat_operating_point_is_refused():
+    print("core: an R1 far too large for any PTAT point is refused")
+    core = model.Core(dtmost=LAW, unit=model.Resistor(1e9, 0.0, 0.0))
+    with pytest.raises(ValueError, match="PTAT"):
         model.ptat_current(core, 27.0)
 
 
-# Fit
+# Op-amp error and the branch current
 
-def test_fit_recovers_known_parameters():
-    print("fit: parameters of the synthetic core come back")
-    fit = model.fit_core([synthetic_sweep(CORE, temp) for temp in (-20, -5, 10, 25, 40, 55, 70, 85)])
-    law = fit.core.dtmost
-    assert law.n == pytest.approx(LAW.n, rel=1e-6)
-    assert law.is0 == pytest.approx(LAW.is0, rel=1e-5)
-    assert law.xti == pytest.approx(LAW.xti, rel=1e-3)
-    assert law.eg == pytest.approx(LAW.eg, rel=1e-3)
-    for fitted, known in ((fit.core.r1, CORE.r1), (fit.core.r2, CORE.r2)):
-        assert fitted.r0 == pytest.approx(known.r0, rel=1e-9)
-        assert fitted.tc1 == pytest.approx(known.tc1, rel=1e-6)
-        assert fitted.tc2 == pytest.approx(known.tc2, rel=1e-4)
-    assert fit.law_rms < 1e-6
-    assert fit.crossing_v[3] == pytest.approx(LAW.voltage(model.ptat_current(CORE, 25.0), 25.0), abs=1e-4)
+@pytest.mark.parametrize("error_v", [0.2e-3, -0.2e-3, 1e-3])
+def test_op_amp_error_moves_the_branch_current(error_v):
+    print(f"loop: VA - VB = {error_v * 1e3:+.1f} mV changes I_B by -(VA - VB) / (Z_B - Z_A)")
+    z_a, z_b = model.impedances(CORE, 27.0)
+    shift = model.branch_current(with_error(error_v), 27.0) - model.core_current(CORE, 27.0)
+    assert shift == pytest.approx(-error_v / (z_b - z_a), rel=1e-12, abs=0)
+    direct = solve_loop(27.0, error_v) - solve_loop(27.0)
+    assert shift == pytest.approx(direct, rel=3e-3 * max(1, abs(error_v) / 0.2e-3), abs=0)
+    assert (shift < 0) == (error_v > 0)
 
 
-def test_fit_recovers_parameters_from_files(tmp_path):
-    print("fit: synthetic sweeps written as wrdata files are read and fitted")
-    temps = numpy.arange(-20, 86, 15)
-    sweeps = [model_bench.read_core(write_sweep(tmp_path / f"core_{index:02d}.dat", synthetic_sweep(CORE, temp)), temp)
-              for index, temp in enumerate(temps)]
-    fit = model.fit_core(sweeps)
-    assert fit.core.dtmost.n == pytest.approx(LAW.n, rel=1e-6)
-    assert fit.core.r1.r0 == pytest.approx(12e3, rel=1e-6)
+def test_op_amp_error_formula():
+    print("op-amp: VA - VB = Vos(T) + (V_GATE - V_ref) / A(T)")
+    opamp = model.Opamp(offset=(0.25e-3, 2e-6), gain=(-1500.0, 3.0), reference_v=0.61)
+    assert opamp.error(27.0, 0.61) == pytest.approx(0.25e-3, rel=1e-12)
+    assert opamp.error(27.0, 0.64) == pytest.approx(0.25e-3 + 0.03 / -1500.0, rel=1e-12)
+    assert opamp.error(77.0, 0.58) == pytest.approx(0.25e-3 + 1e-4 + -0.03 / (-1500.0 + 150.0), rel=1e-12)
 
 
-def test_fit_keeps_only_the_working_range():
-    print("fit: a law that bends above the DT1 current does not move n")
-    sweeps = []
-    for temp in (-20, 10, 40, 70, 85):
-        sweep = synthetic_sweep(CORE, temp)
-        dt1 = sweep.current_a - sweep.volts / CORE.r2(temp)
-        knee = 3 * model.ptat_current(CORE, temp)
-        bent = numpy.where(dt1 > knee, knee * (1 + numpy.log(dt1 / knee)), dt1)
-        sweeps.append(model.Sweep(temp, sweep.volts, bent + sweep.volts / CORE.r2(temp), sweep.current_b, sweep.vb1))
-    assert model.fit_core(sweeps).core.dtmost.n == pytest.approx(LAW.n, rel=1e-6)
+@pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])
+def test_branch_current_uses_the_gate_voltage(temp):
+    print(f"loop: I_B at {temp:g} C is I_core moved by the op-amp's error at the mirror's GATE")
+    error = OPAMP.error(temp, float(MIRROR.gate_voltage(temp)))
+    z_a, z_b = model.impedances(CORE, temp)
+    expected = model.core_current(CORE, temp) - error / (z_b - z_a)
+    assert model.branch_current(SCORA, temp) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
-def test_resistor_fit_recovers_a_quadratic():
-    print("fit: R0, tc1 and tc2 of a known resistor")
-    temps = numpy.array([-20.0, 0.0, 27.0, 50.0, 85.0])
-    fitted = model.fit_resistor(temps, model.Resistor(3e3, -200e-6, 1.5e-6)(temps))
-    assert (fitted.r0, fitted.tc1, fitted.tc2) == pytest.approx((3e3, -200e-6, 1.5e-6), rel=1e-9)
+# Mirror ratio and output
+
+def test_mirror_ratio_adds_the_bit_weights():
+    print("mirror: r(T, code) = r0(T) + the weights of the set bits, every code at three temperatures")
+    for temp in (-20.0, 27.0, 85.0):
+        delta = temp - 27.0
+        base = 0.4038 + 1.2e-6 * delta + 2e-9 * delta**2
+        weights = [0.00951 + 5e-8 * delta, 0.01898 + 1e-7 * delta, 0.03807 + 2e-7 * delta + 1e-10 * delta**2,
+                   0.07594 + 4e-7 * delta + 2e-10 * delta**2]
+        for code in range(16):
+            expected = base + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+            assert float(MIRROR.ratio(temp, code)) == pytest.approx(expected, rel=1e-13), code
 
 
-@pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("crossing", [0.25, 0.2537])
-def test_branch_crossing_in_either_direction(order, crossing):
-    print(f"fit: branch crossing at {crossing} V with the branches in order {order}")
+def test_gate_voltage_polynomial():
+    print("mirror: GATE(T) is a polynomial in T - 27 C")
+    assert float(MIRROR.gate_voltage(27.0)) == pytest.approx(0.6135)
+    assert float(MIRROR.gate_voltage(-13.0)) == pytest.approx(0.6135 - 0.03 + 1.6e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("code", [16, -1, 2.5, True, "8"])
+def test_mirror_ratio_refuses_a_bad_code(code):
+    print(f"mirror: refusing code {code!r}")
+    with pytest.raises(ValueError):
+        MIRROR.ratio(27.0, code)
+
+
+@pytest.mark.parametrize("code", [0, 8, 15])
+def test_output_current_is_ratio_times_branch_current(code):
+    print(f"output: I(T, {code}) = r(T, {code}) I_B(T)")
+    for temp in (-20.0, 40.0):
+        expected = float(MIRROR.ratio(temp, code)) * model.branch_current(SCORA, temp)
+        assert model.output_current(SCORA, temp, code) == pytest.approx(expected, rel=1e-14, abs=0)
+    curve = model.output_curve(SCORA, [-20.0, 40.0], code)
+    expected = [model.output_current(SCORA, temp, code) for temp in (-20.0, 40.0)]
+    assert curve == pytest.approx(expected, rel=1e-14, abs=0)
+
+
+# Curve error
+
+def bowed(bow, temps=TEMPS_C):
+    """A 40 ppm/C slope with a bow of the given size over -20 to 85 C."""
+    middle = (temps.min() + temps.max()) / 2
+    return 10e-6 * (1 + 40e-6 * (temps - middle) + bow * ((temps - middle) ** 2 - 918.75))
+
+
+def test_curve_error_sees_opposite_bows():
+    print("curve error: bows of equal size and opposite sign, the case of review finding R7")
+    model_a, circuit_a = bowed(7.6e-7), bowed(-7.6e-7)
+    drifts = [measure_drift(curve) for curve in (model_a, circuit_a)]
+    print(f"curve error: box drifts {drifts[0]:.2f} and {drifts[1]:.2f} ppm/C")
+    assert abs(drifts[0] - drifts[1]) < 0.1
+    spread = (model_a / circuit_a - 1).max() - (model_a / circuit_a - 1).min()
+    assert spread > 0.004
+    error = model.curve_error_ppm(TEMPS_C, model_a, circuit_a)
+    assert error == pytest.approx(((model_a - circuit_a).max() - (model_a - circuit_a).min())
+                                  / (circuit_a.mean() * 105) * 1e6, rel=1e-12)
+    assert error > 30
+
+
+def measure_drift(curve):
+    return (curve.max() - curve.min()) / (curve.mean() * 105) * 1e6
+
+
+@pytest.mark.parametrize("ratio", [1.005, 0.995, 1.02])
+def test_curve_error_of_a_constant_ratio_in_both_orders(ratio):
+    print(f"curve error: curves in a constant ratio {ratio}, each order")
+    circuit_a = bowed(-7.6e-7)
+    drift = measure_drift(circuit_a)
+    assert model.curve_error_ppm(TEMPS_C, ratio * circuit_a, circuit_a) == pytest.approx(abs(ratio - 1) * drift,
+                                                                                         rel=1e-9)
+    assert model.curve_error_ppm(TEMPS_C, circuit_a, ratio * circuit_a) == pytest.approx(abs(1 / ratio - 1) * drift,
+                                                                                         rel=1e-9)
+
+
+def test_curve_error_ignores_a_constant_offset():
+    print("curve error: a constant difference has no drift")
+    circuit_a = bowed(3e-7)
+    assert model.curve_error_ppm(TEMPS_C, circuit_a + 20e-9, circuit_a) == pytest.approx(0.0, abs=1e-6)
+    assert model.curve_error_ppm(TEMPS_C, circuit_a, circuit_a) == 0.0
+
+
+@pytest.mark.parametrize("case", ["short", "mismatched", "nan", "flat", "negative", "two-dimensional"])
+def test_curve_error_refuses_bad_curves(case):
+    print(f"curve error: refusing {case} curves")
+    temps, model_a, circuit_a = TEMPS_C.copy(), bowed(1e-7), bowed(-1e-7)
+    if case == "short":
+        temps, model_a, circuit_a = temps[:2], model_a[:2], circuit_a[:2]
+    elif case == "mismatched":
+        model_a = model_a[:-1]
+    elif case == "nan":
+        circuit_a[4] = math.nan
+    elif case == "flat":
+        temps = numpy.full(temps.size, 27.0)
+    elif case == "negative":
+        circuit_a = -circuit_a
+    else:
+        model_a = numpy.vstack([model_a, model_a])
+    with pytest.raises(ValueError):
+        model.curve_error_ppm(temps, model_a, circuit_a)
+
+
+# Mismatch and noise shares
+
+def test_mismatch_shares_against_direct_solves():
+    print("mismatch: the op-amp offset and MP1 against MP2 shares against direct solves")
+    spread = model.Spread(ratio=2e-3, branches=1e-3, core=3e-3, offset_v=0.2e-3)
+    shares = model.mismatch_shares(SCORA, 27.0, spread)
+    current = model.branch_current(SCORA, 27.0)
+    base = solve_loop(27.0)
+    assert shares["output ratio"] == 2e-3
+    assert shares["core"] == 3e-3
+    assert shares["op-amp offset"] == pytest.approx(abs(solve_loop(27.0, 0.2e-3) / base - 1), rel=5e-3)
+    assert shares["MP1 against MP2"] == pytest.approx(abs(solve_loop(27.0, branches=1e-3) / base - 1), rel=5e-3)
+    z_a, z_b = model.impedances(CORE, 27.0)
+    assert shares["op-amp offset"] == pytest.approx(0.2e-3 / ((z_b - z_a) * current), rel=1e-12)
+    total = math.sqrt(sum(share**2 for share in shares.values()))
+    assert model.mismatch_sigma(SCORA, 27.0, spread) == pytest.approx(total, rel=1e-14)
+
+
+@pytest.mark.parametrize("deviation, size", [("ratio", 2e-3), ("core", -3e-3), ("offset_v", 0.2e-3),
+                                             ("offset_v", -0.2e-3), ("branches", 1e-3)])
+def test_sample_current_moves_with_each_deviation(deviation, size):
+    print(f"mismatch: one sample with {deviation} = {size:g} against a direct solve")
+    base = model.sample_current(SCORA, 27.0, 8)
+    assert base == model.output_current(SCORA, 27.0, 8)
+    shift = model.sample_current(SCORA, 27.0, 8, **{deviation: size}) / base - 1
+    error = OPAMP.error(27.0, float(MIRROR.gate_voltage(27.0)))
+    loop = solve_loop(27.0, error)
+    expected = {"ratio": size, "core": size * model.core_current(CORE, 27.0) / model.branch_current(SCORA, 27.0),
+                "offset_v": solve_loop(27.0, error + size) / loop - 1,
+                "branches": solve_loop(27.0, error, branches=size) / loop - 1}[deviation]
+    assert shift == pytest.approx(expected, rel=5e-3, abs=0)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_noise_shares_against_direct_solves(code):
+    print(f"noise: each source's transfer to the output against direct solves, code {code}")
+    ratio = float(MIRROR.ratio(27.0, code))
+    base = solve_loop(27.0)
+    step_a, step_v = 1e-9, 1e-6
+    per_amp_a = abs(solve_loop(27.0, into_a=step_a) - base) / step_a
+    per_amp_b = abs(solve_loop(27.0, into_b=step_a) - base) / step_a
+    per_volt = abs(solve_loop(27.0, step_v) - base) / step_v
+    expected = {"op-amp input": per_volt, "core at VB (R1, DT2, R2b)": per_amp_b, "core at VA (DT1, R2a)": per_amp_a,
+                "MP2": per_amp_b, "MP1": per_amp_a}
+    for source, name in enumerate(["opamp_v", "core_b", "core_a", "mirror_b", "mirror_a"]):
+        densities = dict.fromkeys(["opamp_v", "core_a", "core_b", "mirror_a", "mirror_b", "output"], 0.0)
+        densities[name] = 1.0
+        shares = model.noise_shares(SCORA, 27.0, code, model.NoiseSources(**densities))
+        label = list(expected)[source]
+        assert shares[label] == pytest.approx(ratio * expected[label], rel=5e-3), label
+        assert sum(1 for value in shares.values() if value) == 1
+    sources = model.NoiseSources(opamp_v=15e-9, core_a=3e-12, core_b=1.6e-12, mirror_a=1.2e-12, mirror_b=2.2e-12,
+                                 output=1.4e-12)
+    shares = model.noise_shares(SCORA, 27.0, code, sources)
+    assert shares["output stack"] == 1.4e-12
+    assert model.noise_density(SCORA, 27.0, code, sources) == pytest.approx(
+        math.sqrt(sum(share**2 for share in shares.values())), rel=1e-14, abs=0)
+
+
+# Fits in temperature and resistors
+
+def test_fit_in_temperature_recovers_a_cubic():
+    print("fit: a cubic in T - 27 C from 22 temperatures and from 4")
+    known = (0.4, -2e-4, 3e-6, -1e-8)
+    values = model.in_temperature(known, TEMPS_C)
+    assert model.fit_in_temperature(TEMPS_C, values, 3, "test") == pytest.approx(known, rel=1e-8)
+    four = numpy.array([-20.0, 10.0, 40.0, 85.0])
+    assert model.fit_in_temperature(four, model.in_temperature(known, four), 3, "test") == pytest.approx(known,
+                                                                                                          rel=1e-8)
+
+
+@pytest.mark.parametrize("case", ["short", "mismatched", "nan", "repeated", "missing"])
+def test_fit_in_temperature_refuses_bad_data(case):
+    print(f"fit: refusing {case} data for a cubic")
+    temps, values = TEMPS_C.copy(), model.in_temperature((0.4, -2e-4), TEMPS_C)
+    if case == "short":
+        temps, values = temps[:3], values[:3]
+    elif case == "mismatched":
+        values = values[1:]
+    elif case == "nan":
+        values[7] = math.nan
+    elif case == "repeated":
+        temps[3] = temps[2]
+    else:
+        values = None
+    with pytest.raises(ValueError):
+        model.fit_in_temperature(temps, values, 3, "test")
+
+
+def synthetic_branch_b(temp):
+    volts = numpy.linspace(0.2, 0.35, 31)
+    vb1 = 0.7 * volts - 0.02
+    return volts, vb1, (volts - vb1) / CORE.r1(temp) + volts / CORE.r2(temp)
+
+
+def test_fit_branch_resistors():
+    print("fit: R1 and R2 from I_B = (VB - V_B1) / R1 + VB / R2")
+    volts, vb1, current = synthetic_branch_b(60.0)
+    assert model.fit_branch_resistors(volts, vb1, current) == pytest.approx((CORE.r1(60.0), CORE.r2(60.0)), rel=1e-10)
+
+
+@pytest.mark.parametrize("case", ["short", "mismatched", "nan", "negative", "undetermined", "text"])
+def test_fit_branch_resistors_refuses_bad_data(case):
+    print(f"fit: refusing {case} branch B data")
+    volts, vb1, current = synthetic_branch_b(27.0)
+    if case == "short":
+        volts, vb1, current = volts[:2], vb1[:2], current[:2]
+    elif case == "mismatched":
+        vb1 = vb1[:-1]
+    elif case == "nan":
+        current[3] = math.inf
+    elif case == "negative":
+        current = -current
+    elif case == "undetermined":
+        vb1 = numpy.zeros(volts.size)
+    else:
+        vb1 = ["x"] * volts.size
+    with pytest.raises(ValueError):
+        model.fit_branch_resistors(volts, vb1, current)
+
+
+def test_fit_unit_resistor():
+    print("fit: one rppd unit from R1 of 5 units and R2 of 18 units")
+    unit = model.fit_unit_resistor(TEMPS_C, 5 * UNIT(TEMPS_C), 18 * UNIT(TEMPS_C))
+    assert (unit.r0, unit.tc1, unit.tc2) == pytest.approx((1300.0, 155e-6, 0.4e-6), rel=1e-9)
+
+
+def test_fit_unit_resistor_sees_a_wrong_unit_count():
+    print("fit: an R1 of 6 units leaves the unit more than 2% off")
+    unit = model.fit_unit_resistor(TEMPS_C, 6 * UNIT(TEMPS_C), 18 * UNIT(TEMPS_C))
+    assert abs(unit.r0 / 1300.0 - 1) > 0.02
+
+
+@pytest.mark.parametrize("case", ["short", "mismatched", "nan", "negative"])
+def test_fit_unit_resistor_refuses_bad_data(case):
+    print(f"fit: refusing {case} resistor data")
+    temps, r1, r2 = TEMPS_C.copy(), 5 * UNIT(TEMPS_C), 18 * UNIT(TEMPS_C)
+    if case == "short":
+        temps, r1, r2 = temps[:2], r1[:2], r2[:2]
+    elif case == "mismatched":
+        r2 = r2[:-2]
+    elif case == "nan":
+        r1[0] = math.nan
+    else:
+        r1, r2 = -r1, -r2
+    with pytest.raises(ValueError):
+        model.fit_unit_resistor(temps, r1, r2)
+
+
+# Law fit
+
+def law_points(temp=27.0):
+    volts = numpy.linspace(0.2, 0.3, 41)
+    return volts, LAW.current(volts, temp)
+
+
+@pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])
+def test_fit_law_recovers_the_coefficients(temp):
+    print(f"fit: a0, a1 and a2 of the known law at {temp:g} C")
+    volts, amps = law_points(temp)
+    solution, rms = model.fit_law(volts, amps, temp)
+    assert solution == pytest.approx(LAW.coefficients(temp), rel=1e-7)
+    assert rms < 1e-9
+
+
+@pytest.mark.parametrize("case", ["short", "mismatched", "nan", "negative current", "zero voltage", "noisy",
+                                  "falling"])
+def test_fit_law_refuses_bad_data(case):
+    print(f"fit: refusing {case} DTMOST data")
+    volts, amps = law_points()
+    if case == "short":
+        volts, amps = volts[:3], amps[:3]
+    elif case == "mismatched":
+        amps = amps[:-1]
+    elif case == "nan":
+        amps[5] = math.nan
+    elif case == "negative current":
+        amps[5] = -1e-9
+    elif case == "zero voltage":
+        volts = volts - 0.2
+    elif case == "noisy":
+        amps = amps * numpy.exp(numpy.random.default_rng(3).normal(0.0, 0.1, amps.size))
+    else:
+        amps = amps[::-1].copy()
+    with pytest.raises(ValueError):
+        model.fit_law(volts, amps, 27.0)
+
+
+# Branch crossing
+
+@pytest.mark.parametrize("crossing", [0.25, 0.2537, 0.3])
+def test_branch_crossing_in_either_order(crossing):
+    print(f"fit: branches crossing at {crossing} V, each order")
     volts = numpy.linspace(0.1, 0.4, 31)
-    a, b = 10e-6 * (volts - 0.1) / (crossing - 0.1), numpy.full(volts.size, 10e-6)
-    first, second = (a, b) if order > 0 else (b, a)
-    assert model.branch_crossing(volts, first, second) == pytest.approx(crossing, abs=1e-9)
+    rising = 10e-6 * (volts - 0.1) / (crossing - 0.1)
+    flat = numpy.full(volts.size, 10e-6)
+    assert model.branch_crossing(volts, rising, flat) == pytest.approx(crossing, abs=1e-12)
+    assert model.branch_crossing(volts, flat, rising) == pytest.approx(crossing, abs=1e-12)
 
 
-def test_branches_that_never_cross_fail():
-    print("fit: branches that never cross are refused")
-    sweeps = [synthetic_sweep(CORE, temp) for temp in (-20, 10, 40, 85)]
-    sweeps[2] = model.Sweep(40.0, sweeps[2].volts, sweeps[2].current_b * 2, sweeps[2].current_b, sweeps[2].vb1)
-    with pytest.raises(ValueError, match="cross"):
+@pytest.mark.parametrize("case", ["never", "twice", "falling", "mismatched", "nan"])
+def test_branch_crossing_refuses_bad_sweeps(case):
+    print(f"fit: refusing a sweep whose branches cross {case}")
+    volts = numpy.linspace(0.1, 0.4, 31)
+    current_a, current_b = 10e-6 * (volts - 0.1) / 0.15, numpy.full(volts.size, 10e-6)
+    if case == "never":
+        current_a = current_b * 2
+    elif case == "twice":
+        current_a = 10e-6 + 1e-4 * (volts - 0.25) ** 2 - 1e-7
+    elif case == "falling":
+        volts = volts[::-1].copy()
+    elif case == "mismatched":
+        current_b = current_b[:-1]
+    else:
+        current_a[10] = math.nan
+    with pytest.raises(ValueError):
+        model.branch_crossing(volts, current_a, current_b)
+
+
+# Core fit
+
+def test_fit_core_recovers_the_known_core():
+    print("fit: the stand-in's core swept at 22 temperatures comes back")
+    fit = known_fit()
+    unit = fit.core.unit
+    assert (unit.r0, unit.tc1, unit.tc2) == pytest.approx(fake.UNIT, rel=1e-8)
+    assert fit.r1_ohms == pytest.approx(5 * UNIT(TEMPS_C), rel=1e-9)
+    assert fit.r2_ohms == pytest.approx(18 * UNIT(TEMPS_C), rel=1e-9)
+    assert fit.law_rms.max() < 1e-8
+    for fitted, known in zip((fit.core.dtmost.a0, fit.core.dtmost.a1, fit.core.dtmost.a2), fake.LAW):
+        scale = abs(known[0])
+        assert model.in_temperature(fitted, TEMPS_C) == pytest.approx(model.in_temperature(known, TEMPS_C),
+                                                                      abs=1e-7 * scale)
+    for temp in (-20.0, 0.0, 27.0, 55.0, 85.0):
+        volts, current = fake.Circuit().crossing(temp)
+        worst = model.core_current(fit.core, temp) / current - 1
+        print(f"fit: {temp:4.0f} C core current {current * 1e6:.4f} uA, model {worst * 1e6:+.3f} ppm")
+        assert abs(worst) < 2e-4
+        assert model.core_current(fit.core, temp) == pytest.approx(model.core_current(CORE, temp), rel=1e-7, abs=0)
+        assert model.core_voltage(fit.core, temp) == pytest.approx(volts, abs=1e-8)
+    assert fit.crossing_v == pytest.approx([fake.Circuit().crossing(temp)[0] for temp in TEMPS_C], abs=2e-5)
+    assert fit.crossing_a == pytest.approx([fake.Circuit().crossing(temp)[1] for temp in TEMPS_C], rel=2e-4)
+
+
+def test_fit_core_from_five_temperatures():
+    print("fit: five temperatures, the fewest, still give the core")
+    fit = model.fit_core([known_sweep(temp) for temp in (-20.0, 5.0, 30.0, 60.0, 85.0)])
+    for temp in (-20.0, 27.0, 85.0):
+        assert model.core_current(fit.core, temp) == pytest.approx(model.core_current(CORE, temp), rel=2e-4)
+
+
+def test_fit_core_cannot_see_a_missing_dt2_unit():
+    print("fit: a core with seven DT2 units fits cleanly and predicts the current of eight, 2% too high")
+    fit = known_fit(7)
+    assert fit.law_rms.max() < 1e-8
+    for temp in (-20.0, 27.0, 85.0):
+        _, current = fake.Circuit(units=7).crossing(temp)
+        assert model.core_current(fit.core, temp) / current - 1 > 0.02
+
+
+def test_fit_core_reads_files_written_as_wrdata(tmp_path):
+    print("fit: core sweeps written and read back as wrdata files")
+    sweeps = []
+    for index, temp in enumerate(TEMPS_C[::4]):
+        sweep = known_sweep(temp)
+        path = tmp_path / model_bench.core_file(index)
+        rows = numpy.column_stack([sweep.volts, sweep.current_a, sweep.current_b, sweep.vb1])
+        path.write_text(" v-sweep ia ib vb1\n" + "\n".join(" ".join(f"{value: .10e}" for value in row) for row in rows))
+        sweeps.append(model_bench.read_core(path, temp))
+    fit = model.fit_core(sweeps)
+    assert model.core_current(fit.core, 27.0) == pytest.approx(model.core_current(CORE, 27.0), rel=2e-4)
+
+
+@pytest.mark.parametrize("case", ["four temperatures", "repeated temperature", "no crossing"])
+def test_fit_core_refuses_bad_sweeps(case):
+    print(f"fit: refusing core sweeps with {case}")
+    sweeps = [known_sweep(temp) for temp in TEMPS_C[::4]]
+    if case == "four temperatures":
+        sweeps = sweeps[:4]
+    elif case == "repeated temperature":
+        sweeps[2] = known_sweep(TEMPS_C[0])
+    else:
+        sweep = sweeps[3]
+        sweeps[3] = model.Sweep(sweep.temp_c, sweep.volts, sweep.current_b * 2, sweep.current_b, sweep.vb1)
+    with pytest.raises(ValueError):
         model.fit_core(sweeps)
 
 
-@pytest.mark.parametrize("garble", ["nan", "negative", "noise", "short", "ragged"])
-def test_law_fit_refuses_garbage(garble):
-    print(f"fit: refusing {garble} DTMOST data")
-    volts = numpy.linspace(0.15, 0.25, 20)
-    temps = numpy.repeat([0.0, 50.0], 10)
-    amps = LAW.current(volts, temps)
-    if garble == "nan":
-        amps[3] = math.nan
-    elif garble == "negative":
-        amps[3] = -1e-9
-    elif garble == "noise":
-        amps = amps * numpy.exp(numpy.random.default_rng(1).normal(0, 0.5, amps.size))
-    elif garble == "short":
-        volts, amps, temps = volts[:3], amps[:3], temps[:3]
+# Mirror and op-amp fits
+
+def test_at_current_interpolates_at_the_target():
+    print("fit: a swept value where the branch current reaches its target, in either sweep direction")
+    drops = numpy.linspace(0.3, 0.95, 326)
+    current = 1e-3 * (drops - 0.2) ** 2
+    values = 0.48 + 0.01 * drops
+    target = 1e-3 * (0.584 - 0.2) ** 2
+    assert model.at_current(current, values, target, "test") == pytest.approx(0.48 + 0.00584, abs=1e-7)
+    assert model.at_current(current[::-1], values[::-1], target, "test") == pytest.approx(0.48 + 0.00584, abs=1e-7)
+
+
+@pytest.mark.parametrize("case", ["outside", "flat", "mismatched", "nan", "short", "nan target"])
+def test_at_current_refuses_bad_sweeps(case):
+    print(f"fit: refusing a {case} mirror sweep")
+    current, values, target = numpy.linspace(1e-6, 50e-6, 20), numpy.linspace(0.4, 0.5, 20), 20e-6
+    if case == "outside":
+        target = 60e-6
+    elif case == "flat":
+        current[5] = current[4]
+    elif case == "mismatched":
+        values = values[:-1]
+    elif case == "nan":
+        values[2] = math.nan
+    elif case == "short":
+        current, values = current[:1], values[:1]
     else:
-        amps = amps[:-1]
+        target = math.nan
     with pytest.raises(ValueError):
-        model.fit_dtmost(volts, amps, temps)
+        model.at_current(current, values, target, "test")
 
 
-def test_law_fit_refuses_a_single_temperature():
-    print("fit: one temperature cannot separate xti from Eg")
-    volts = numpy.linspace(0.15, 0.25, 20)
-    with pytest.raises(ValueError, match="determine"):
-        model.fit_dtmost(volts, LAW.current(volts, 27.0), numpy.full(20, 27.0))
+def mirror_data():
+    ratios = {code: model.in_temperature(MIRROR.base, TEMPS_C) for code in model_bench.FIT_CODES}
+    for bit in range(4):
+        ratios[1 << bit] = ratios[0] + model.in_temperature(MIRROR.weights[bit], TEMPS_C)
+    return ratios, model.in_temperature(MIRROR.gate, TEMPS_C)
 
 
-# Bench files
+def test_fit_mirror_recovers_the_weights():
+    print("fit: r0, the four bit weights and GATE from codes 0, 1, 2, 4 and 8")
+    ratios, gates = mirror_data()
+    fitted = model.fit_mirror(TEMPS_C, ratios, gates)
+    assert numpy.array(fitted.base) == pytest.approx(MIRROR.base, abs=1e-12)
+    for weight, known in zip(fitted.weights, MIRROR.weights):
+        assert numpy.array(weight) == pytest.approx(known, abs=1e-12)
+    assert numpy.array(fitted.gate) == pytest.approx(MIRROR.gate, abs=1e-12)
+    for code in range(16):
+        assert float(fitted.ratio(60.0, code)) == pytest.approx(float(MIRROR.ratio(60.0, code)), rel=1e-10)
 
-@pytest.mark.parametrize("case", ["core_no_vb1.txt", "core_garbled.txt", "empty.txt", "header_only.txt"])
-def test_core_reader_refuses_garbled_file(case):
-    print(f"bench: refusing core sweep {case}")
+
+@pytest.mark.parametrize("case", ["missing code", "mismatched", "nan gate", "short"])
+def test_fit_mirror_refuses_bad_data(case):
+    print(f"fit: refusing mirror data with a {case}")
+    ratios, gates = mirror_data()
+    temps = TEMPS_C
+    if case == "missing code":
+        del ratios[4]
+    elif case == "mismatched":
+        ratios[2] = ratios[2][:-1]
+    elif case == "nan gate":
+        gates[0] = math.nan
+    else:
+        temps, gates = temps[:3], gates[:3]
+        ratios = {code: values[:3] for code, values in ratios.items()}
     with pytest.raises(ValueError):
-        model_bench.read_core(CASES / case, 27.0)
+        model.fit_mirror(temps, ratios, gates)
 
 
-def test_core_reader_refuses_a_cut_sweep(tmp_path):
-    print("bench: a core sweep that stops early is refused")
-    sweep = synthetic_sweep(CORE, 27.0, model_bench.core_volts()[:60])
-    with pytest.raises(ValueError, match="sweep is not"):
-        model_bench.read_core(write_sweep(tmp_path / "core_00.dat", sweep), 27.0)
+def test_crossing_of_a_falling_output():
+    print("fit: input where a falling output passes a level, and the slope there")
+    inputs = model_bench.steps(model_bench.OPAMP_SWEEP_V)
+    outputs = numpy.clip(0.6 - 1460.0 * (inputs - 0.24e-3), 0.0, 1.2)
+    crossing, slope = model.crossing_of(inputs, outputs, 0.62, "test")
+    assert crossing == pytest.approx(0.24e-3 - 0.02 / 1460.0, abs=1e-12)
+    assert slope == pytest.approx(-1460.0, rel=1e-9)
 
 
-def test_core_reader_refuses_missing_file(tmp_path):
-    print("bench: refusing a missing core sweep")
-    with pytest.raises(OSError):
-        model_bench.read_core(tmp_path / "core_00.dat", 27.0)
+@pytest.mark.parametrize("case", ["never", "twice", "falling input", "mismatched", "nan"])
+def test_crossing_of_refuses_bad_sweeps(case):
+    print(f"fit: refusing an op-amp sweep that {case}")
+    inputs = model_bench.steps(model_bench.OPAMP_SWEEP_V)
+    outputs = numpy.clip(0.6 - 1460.0 * (inputs - 0.24e-3), 0.0, 1.2)
+    level = 0.62
+    if case == "never":
+        level = 1.5
+    elif case == "twice":
+        outputs = 0.6 + 1e5 * inputs**2
+    elif case == "falling input":
+        inputs = inputs[::-1].copy()
+    elif case == "mismatched":
+        outputs = outputs[:-1]
+    else:
+        outputs[100] = math.nan
+    with pytest.raises(ValueError):
+        model.crossing_of(inputs, outputs, level, "test")
 
 
-def drift_table(tilts_ppm):
-    temps = model_bench.drift_temps()
-    table = {"temp-sweep": temps}
-    for name, tilt in zip(model_bench.OUTPUTS, tilts_ppm):
-        table[name] = 10e-6 * (1 + tilt * 1e-6 * (temps - 32.5))
-    return table
+def test_fit_opamp_recovers_offset_and_gain():
+    print("fit: op-amp offset and gain in temperature")
+    offsets = model.in_temperature(OPAMP.offset, TEMPS_C)
+    gains = model.in_temperature(OPAMP.gain, TEMPS_C)
+    fitted = model.fit_opamp(TEMPS_C, offsets, gains, 0.6135)
+    assert numpy.array(fitted.offset) == pytest.approx(OPAMP.offset, abs=1e-15)
+    assert numpy.array(fitted.gain) == pytest.approx(OPAMP.gain, abs=1e-9)
+    assert fitted.reference_v == 0.6135
 
 
-@pytest.mark.parametrize("tilts", [(50, 80, 50, 50), (50, 50, 50, 80)])
-def test_circuit_drift_picks_the_worst_output(tilts):
-    print(f"bench: worst box drift of outputs tilted {tilts} ppm/C")
-    worst, drifts = model_bench.circuit_drift(drift_table(tilts))
-    assert worst == pytest.approx(80, rel=1e-3)
-    assert max(drifts, key=drifts.get) == model_bench.OUTPUTS[tilts.index(80)]
+@pytest.mark.parametrize("case", ["zero gain", "nan reference", "mismatched", "nan offset", "short"])
+def test_fit_opamp_refuses_bad_data(case):
+    print(f"fit: refusing op-amp data with {case}")
+    temps, offsets, gains, reference = TEMPS_C, numpy.full(22, 0.24e-3), numpy.full(22, -1460.0), 0.6135
+    if case == "zero gain":
+        gains[4] = 0.0
+    elif case == "nan reference":
+        reference = math.nan
+    elif case == "mismatched":
+        offsets = offsets[:-1]
+    elif case == "nan offset":
+        offsets[1] = math.nan
+    else:
+        temps, offsets, gains = temps[:3], offsets[:3], gains[:3]
+    with pytest.raises(ValueError):
+        model.fit_opamp(temps, offsets, gains, reference)
 
 
-@pytest.mark.parametrize("model_ppm, circuit_ppm", [(70.0, 85.0), (85.0, 70.0)])
-def test_drift_error_is_the_distance_either_way(model_ppm, circuit_ppm):
-    print(f"bench: drift error of model {model_ppm} against circuit {circuit_ppm}")
-    assert model.drift_error_ppm(model_ppm, circuit_ppm) == pytest.approx(15.0)
+# Sigmas
+
+def test_relative_sigma_and_sigma():
+    print("mismatch: sample sigma with n - 1, relative to the mean")
+    values = [9.0, 10.0, 11.0, 10.0, 10.0]
+    assert model.sigma(values, "test") == pytest.approx(math.sqrt(0.5), rel=1e-14)
+    assert model.relative_sigma(values, "test") == pytest.approx(math.sqrt(0.5) / 10, rel=1e-14)
+    assert model.relative_sigma([-value for value in values], "test") == pytest.approx(math.sqrt(0.5) / 10)
 
 
-def test_drift_reader_refuses_another_sweep(tmp_path):
-    print("bench: a sweep on another temperature grid is refused")
-    table = drift_table((50, 50, 50, 50))
-    path = tmp_path / "drift.dat"
-    columns = ["temp-sweep"] + model_bench.OUTPUTS
-    rows = numpy.column_stack([table[name][::2] for name in columns])
-    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
-    with pytest.raises(ValueError, match="temperature sweep"):
-        model_bench.read_drift(path)
+@pytest.mark.parametrize("case", ["short", "nan", "zero mean", "text"])
+def test_sigmas_refuse_bad_samples(case):
+    print(f"mismatch: refusing {case} samples")
+    values = {"short": [1.0, 2.0, 3.0, 4.0], "nan": [1.0, 2.0, math.nan, 4.0, 5.0],
+              "zero mean": [-2.0, -1.0, 0.0, 1.0, 2.0], "text": ["a"] * 5}[case]
+    with pytest.raises(ValueError):
+        model.relative_sigma(values, "test")
+    if case != "zero mean":
+        with pytest.raises(ValueError):
+            model.sigma(values, "test")
 
 
-def test_core_deck_sweeps_every_temperature(tmp_path):
-    print("bench: the core deck sweeps each temperature into its own file")
-    setup = harness.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "t.spice")
-    deck = model_bench.core_deck(setup).splitlines()
-    assert deck[0] == "SCORA core block sweep"
-    assert f".include {setup.top}" not in deck
-    assert "xcore va vb 0 scora_core" in deck
-    for index, temp in enumerate(model_bench.CORE_TEMPS_C):
-        position = deck.index(f"option temp={temp:g}")
-        assert deck[position + 5] == f"wrdata {model_bench.core_file(index)} ia ib vb1"
+# Storage
+
+def test_record_round_trip():
+    print("storage: a model through to_dict, JSON and from_dict predicts the same currents")
+    record = json.loads(json.dumps(model.to_dict(SCORA)))
+    again = model.from_dict(record)
+    assert again == SCORA
+    for code in (0, 8, 15):
+        assert model.output_current(again, 40.0, code) == model.output_current(SCORA, 40.0, code)
 
 
-# Whole bench on a stand-in simulator
+def broken_record(case):
+    record = json.loads(json.dumps(model.to_dict(SCORA)))
+    if case == "missing op-amp":
+        del record["opamp"]
+    elif case == "missing tc2":
+        del record["core"]["unit"]["tc2"]
+    elif case == "core as text":
+        record["core"] = "core"
+    elif case == "unknown key":
+        record["mirror"]["extra"] = 1.0
+    elif case == "non-finite coefficient":
+        record["core"]["dtmost"]["a1"][0] = math.nan
+    elif case == "infinite reference":
+        record["opamp"]["reference_v"] = math.inf
+    elif case == "three bit weights":
+        record["mirror"]["weights"] = record["mirror"]["weights"][:3]
+    elif case == "text coefficient":
+        record["core"]["dtmost"]["a0"] = "abc"
+    elif case == "empty gain":
+        record["opamp"]["gain"] = []
+    elif case == "boolean resistor":
+        record["core"]["unit"]["r0"] = True
+    return record
 
 
-
-def run_main(capsys):
-    status = model_bench.main()
-    lines = capsys.readouterr().out.splitlines()
-    figures = split_figures(lines, "model: ")
-    print(f"model bench: exit {status}, {figures}")
-    return status, figures, lines
-
-
-def test_bench_agrees_with_its_own_equations(bench, capsys):
-    status, figures, lines = run_main(capsys)
-    assert status == 0
-    expected = measure.box_drift_ppm(model_bench.drift_temps(),
-                                     model.output_curve(CORE, model_bench.drift_temps(), model_bench.CODE))
-    assert figures["circuit_ppm_per_c"] == pytest.approx(expected, rel=1e-6)
-    assert figures["model_ppm_per_c"] == pytest.approx(expected, rel=1e-4)
-    assert figures["drift_error_ppm_per_c"] < 0.05
-    assert any("n 1.0600" in line for line in lines)
-
-
-@pytest.mark.parametrize("mode", ["exit", "error"])
-def test_bench_fails_when_simulation_fails(bench, capsys, mode):
-    bench.setenv("FAKE_NGSPICE", mode)
-    status, figures, lines = run_main(capsys)
-    assert status != 0
-    assert figures == {}
-    assert any(line.startswith("model: error:") for line in lines)
-
-
-def test_bench_guard_failure_prints_no_figure(bench, capsys):
-    bench.setenv("FAKE_NGSPICE", "dead")
-    status, figures, lines = run_main(capsys)
-    assert (status, figures) == (0, {})
-    assert any("guard failed" in line for line in lines)
+@pytest.mark.parametrize("case", ["missing op-amp", "missing tc2", "core as text", "unknown key",
+                                  "non-finite coefficient", "infinite reference", "three bit weights",
+                                  "text coefficient", "empty gain", "boolean resistor"])
+def test_from_dict_refuses_a_broken_record(case):
+    print(f"storage: refusing a record with {case}")
+    with pytest.raises(ValueError):
+        model.from_dict(broken_record(case))

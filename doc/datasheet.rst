@@ -1,0 +1,134 @@
+SCORA 10 uA current reference
+=============================
+
+SCORA is a bandgap current reference macro for IHP SG13G2. It sources four trimmed 10 uA currents from one supply of 1.08 to 1.32 V over -20 to 85 C, into nodes held at 0.6 V, and is meant to bias the receiver TIA and the laser driver of an optical-link transceiver. A PD pin powers it down, and it settles within 2 us of release.
+
+How it works
+------------
+
+The core is a Banba current-summing reference. Two dynamic-threshold PMOS devices (sg13_lv pmos with gate, drain and n-well tied together) stand in for the diodes, so the core nodes VA and VB sit at only 0.19 to 0.33 V. DT1 is one unit and DT2 is eight units in parallel. The difference of their voltages across R1 sets a PTAT current, and R2a and R2b from VA and VB to VSS add a CTAT current, so each branch carries about 20 uA that bows by 0.7 % over the temperature range. A Miller two-stage op-amp with a PMOS input pair holds VB equal to VA by driving GATE, the common gate of the PMOS mirror. The mirror copies the branch current to the four outputs at half its value, each output through its own degenerated, cascoded PMOS stack with four trim segments. A replica start-up pulls GATE down until the core carries current and then lets go.
+
+::
+
+              VDD
+               |
+     +---------+-----------------------------------------+
+     | scora_mirror: MP1 -> VA, MP2 -> VB, four outputs   |---> IOUT[3:0]
+     +----^--------------^---------------^---------------+
+          | GATE         | VBP           | G[3:0]
+     +----+--------+     |        +------+-------+
+     | scora_opamp |<----+        | scora_trim   |<--- TRIM[3:0]
+     +--^------^---+              +--------------+
+        |VB    |VA          GATE <--- scora_startup <--- PD
+     +--+------+---+
+     | scora_core  |  DT1 and R2a on VA, R1 + 8 x DT2 and R2b on VB
+     +-------------+
+              VSS
+
+Pins
+----
+
+=========  =========  ==================================================================
+Pin        Direction  Function
+=========  =========  ==================================================================
+VDD        supply     1.08 to 1.32 V
+VSS        supply     ground, also the substrate and the DTMOST n-well
+PD         input      power-down, active high, full-swing CMOS
+TRIM[3:0]  input      output ratio 0.85 + 0.02 x code, static CMOS levels, TRIM3 the MSB
+IOUT[3:0]  output     10 uA each, sourced into a node held at 0.6 V
+=========  =========  ==================================================================
+
+Operating conditions
+--------------------
+
+=====================================  ==========  ==========  ==========  ======
+Condition                              Minimum     Typical     Maximum     Unit
+=====================================  ==========  ==========  ==========  ======
+Supply VDD                             1.08        1.2         1.32        V
+Temperature                            -20         27          85          C
+Output node voltage, 1 % of current    0.3                     0.9         V
+=====================================  ==========  ==========  ==========  ======
+
+The output node range is the compliance bench's sweep at each corner (`signoff sim signoff/scora.toml compliance` on the tree of commit 2eee567). Every output stays within 1 % of its value at 0.6 V from 0.3 to 0.9 V at typical, slow_cold and fast_hot, and the sweep goes no wider.
+
+Electrical characteristics
+--------------------------
+
+Unless a row says otherwise, each figure comes from the whole run of RUNNAME, in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
+
+RESULTSTABLE
+
+Trim
+----
+
+The trim sets the output ratio to 0.85 + 0.02 x code of the 10 uA nominal, so code 1000b asks for 10.1 uA and one step is 0.2 uA (2 %). To trim a part, measure its output current at 27 C at code 1000b, run `python3 -m scora.trim FILE` on the measured currents, and measure each code it names until it prints the code nearest 10 uA. The search and its file format are described in the README. A code of 0000b or 1111b is reported as out of range with the current it reaches, because a part there may lie beyond the trim span.
+
+.. image:: plot_transfer.png
+
+The transfer shows that the MSB segment is about 1.5 % light against the three lower bits, so the step from 0111b to 1000b is 1.5 % at typical and the step from 1000b to 1001b is 2.1 %. The search picks from measured currents, so this does not move the trimmed current.
+
+Untrimmed, the output at code 1000b stays inside the trim span at the three corners, at 9.78 uA (slow_cold) to 10.37 uA (fast_hot). At the crossings of transistors against passives it does not. With ss transistors against bcs passives the untrimmed current is 20 % high and with ff transistors against wcs passives it is 17 % low, both at 27 C (the crossing run of commit 91f84f4 in records/README.md), beyond the span of plus or minus 15 %. Parts from such a corner can't be brought within 2 % of 10 uA by the trim.
+
+Output current against temperature
+----------------------------------
+
+.. image:: plot_drift.png
+
+The current bows by 0.7 to 1.0 % over -20 to 85 C with its peak near 30 C, and the trim does not change its shape.
+
+Noise
+-----
+
+.. image:: plot_noise.png
+
+The noise at 100 kHz is set by the op-amp's input pair, the core resistors and DTMOSTs, and the degenerated mirror sources. The budget is in doc/noise_budget.rst.
+
+Wake and start-up
+-----------------
+
+.. image:: plot_wake.png
+
+After PD falls, every output is within 1 % of its final current after at most 1.98 us (slow_cold).
+
+.. image:: plot_ramp_slow_cold.png
+
+.. image:: plot_ramp_100us.png
+
+With PD held low, the macro starts as VDD ramps up, for ramps of 1 us to 2 ms. While VDD is still near 0, an output held at 0.6 V forward-biases its output PMOS drain junction, and the outputs sink current back into the macro (about 47 uA each at typical in the plots' run). Hold the outputs' nodes near VSS while VDD is off, or limit that current in the load. At slow_cold the 1 us ramp overshoots to about 18 uA before settling.
+
+Loop stability
+--------------
+
+.. image:: plot_loop.png
+
+The loop is broken at GATE by double injection at codes 0000b and 1111b. Its DC gain is 51 to 63 dB and it crosses unity at 1.3 to 2.1 MHz.
+
+The plots were made by `make plots` (doc/plots.py) from PLOTSRUN, with the core and the op-amp extracted.
+
+Model
+-----
+
+scora/model.py gives the output current against temperature, code, mismatch and noise from the circuit's equations, fitted at each corner from block simulations with the core and the op-amp extracted (README, section The model). MODELTEXT
+
+Layout
+------
+
+=========  ==========================================================  ============
+Block      Contents                                                    Size
+=========  ==========================================================  ============
+Core       5 x 5 DTMOST array with DT1 at its centre, DT2 around it,     220 x 71 um
+           16 dummies, one n-well tied to VSS, and a row of rppd units
+Op-amp     interleaved input pair in its own n-well, interleaved         142 x 90 um
+           loads, Miller capacitor as two cap_cmim plates
+=========  ==========================================================  ============
+
+.. image:: layout_scora_core.png
+
+.. image:: layout_scora_opamp.png
+
+The start-up, trim gates and mirror are not drawn yet, so the macro's area and pin placement are not given here.
+
+Not met
+-------
+
+The rejection of supply noise at 1 MHz is -8.8 to -12.9 dB over the corners, against the specification's stretch goal of 30 dB. The loop crosses over at 1.3 to 2.1 MHz, so at 1 MHz GATE no longer follows VDD and a supply ripple reaches the outputs amplified. Filter VDD above a few hundred kHz if your block is sensitive to it.

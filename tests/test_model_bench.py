@@ -1,0 +1,817 @@
+"""Model bench tests."""
+
+import contextlib
+import dataclasses
+import importlib.util
+import io
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from scora import harness, measure, model, model_bench
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+TEMPS_C = model_bench.TEMPS_C
+VDD = 1.2
+SAMPLES = 5
+DEFAULT_SAMPLES = model_bench.MISMATCH_SAMPLES
+
+HEADER = """* typical
+.lib /pdk/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /pdk/ngspice/models/cornerMOShv.lib mos_tt
+.lib /pdk/ngspice/models/cornerRES.lib res_typ
+.lib /pdk/ngspice/models/cornerCAP.lib cap_typ
+.lib /pdk/ngspice/models/cornerHBT.lib hbt_typ
+.lib /pdk/ngspice/models/cornerDIO.lib dio_tt
+.include /pdk/ngspice/models/sg13g2_bondpad.lib
+.option seed=1 reltol=1e-4 method=gear
+.temp 27
+.param vdd=1.2
+"""
+
+CODE_LINE = r"model: code (\d+): drift model (\S+), circuit (\S+), of the difference (\S+) ppm/C"
+NOISE_LABELS = {"op-amp input": "opamp", "core at VB (R1, DT2, R2b)": "core_b", "core at VA (DT1, R2a)": "core_a",
+                "MP2": "mirror_b", "MP1": "mirror_a", "output stack": "output"}
+
+
+def load_fake():
+    spec = importlib.util.spec_from_file_location("fake_ngspice", CASES / "fake_ngspice.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+fake = load_fake()
+
+
+# Running the bench under the stand-in
+
+@dataclasses.dataclass
+class Run:
+    status: int
+    figures: list
+    lines: list
+    folder: pathlib.Path
+    decks: list
+
+
+def prepare(base, patch):
+    """Run folder with a corner header, and the stand-in on PATH as ngspice."""
+    folder = base / "run"
+    folder.mkdir()
+    (folder / "header.spice").write_text(HEADER)
+    (folder / "cells.spice").write_text("* cells\n")
+    tools = base / "bin"
+    tools.mkdir()
+    shim = tools / "ngspice"
+
+    # Start the stand-in without site packages, which it does not use, because a bench run starts it 20 times
+    shim.write_text(f"#!/bin/sh\nexec {sys.executable} -S {CASES / 'fake_ngspice.py'} \"$@\"\n")
+    shim.chmod(0o755)
+    for name in [name for name in os.environ if name.startswith(("FAKE_NGSPICE_", "SIGNOFF_"))]:
+        patch.delenv(name)
+    patch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    patch.setenv("SIGNOFF_DIR", str(folder))
+    patch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    patch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    patch.setenv("SIGNOFF_CORNER", "typical")
+    patch.setenv("SIGNOFF_VDD", str(VDD))
+    patch.setenv("SIGNOFF_TEMP", "27")
+    patch.setenv("FAKE_NGSPICE_LOG", str(base / "decks.log"))
+    patch.chdir(ROOT)
+
+    # Keep the bench runs short; the good run checks its samples against the same seeds
+    patch.setattr(model_bench, "MISMATCH_SAMPLES", SAMPLES)
+    return folder
+
+
+def run_main(folder):
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        status = model_bench.main()
+    lines = output.getvalue().splitlines()
+    log = folder.parent / "decks.log"
+    decks = log.read_text().split() if log.exists() else []
+    figures = [FIGURE.fullmatch(line).groups() for line in lines if FIGURE.fullmatch(line)]
+    print("\n".join(lines))
+    print(f"model bench: exit {status}, figures {figures}, {len(decks)} decks run")
+    for line in lines:
+        assert FIGURE.fullmatch(line) or line.startswith("model: "), line
+    return Run(status, figures, lines, folder, decks)
+
+
+@pytest.fixture
+def circuit(tmp_path, monkeypatch):
+    return prepare(tmp_path, monkeypatch)
+
+
+@pytest.fixture(scope="module")
+def good_run(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        folder = prepare(tmp_path_factory.mktemp("good"), patch)
+        yield run_main(folder)
+
+
+def matches(lines, pattern):
+    return [re.fullmatch(pattern, line) for line in lines if re.fullmatch(pattern, line)]
+
+
+def saved_model(run):
+    record = json.loads((run.folder / model_bench.MODEL_FILE).read_text())
+    return record, model.from_dict(record["model"])
+
+
+def relative_sigma(values):
+    values = numpy.asarray(values)
+    return values.std(ddof=1) / abs(values.mean())
+
+
+# A good circuit
+
+def test_good_circuit_agrees_with_its_model(good_run):
+    print("model bench: the model of a good circuit drifts from it by less than 1 ppm/C")
+    assert good_run.status == 0
+    assert [name for name, _ in good_run.figures] == ["drift_error_ppm_per_c"]
+    figure = float(good_run.figures[0][1])
+    assert 0 <= figure < 1
+    codes = matches(good_run.lines, CODE_LINE)
+    assert [int(match[1]) for match in codes] == [0, 8, 15]
+    assert figure == pytest.approx(max(float(match[4]) for match in codes), abs=0.006)
+    for match in codes:
+        assert 20 < float(match[3]) < 60
+        assert float(match[2]) == pytest.approx(float(match[3]), abs=1)
+    points = matches(good_run.lines, r"model: code +(\d+) +(-?\d+) C: model (\S+) uA, circuit (\S+) uA, "
+                                     r"difference ([-+]\S+)%")
+    assert [(int(match[1]), float(match[2])) for match in points] == [(code, temp) for code in (0, 8, 15)
+                                                                      for temp in TEMPS_C]
+    assert max(abs(float(match[5])) for match in points) < 0.5
+
+
+def test_good_run_takes_the_worst_output(good_run, good_curves):
+    print("model bench: each code's figure is that of its worst output, which the stand-in makes IOUT3")
+    _, scora = saved_model(good_run)
+    codes = matches(good_run.lines, CODE_LINE)
+    for code, match in zip(model_bench.CODES, codes):
+        table = model_bench.read_drift(good_run.folder / model_bench.drift_file(code))
+        predicted = prediction(scora, code, *good_curves)
+        errors = {name: model.curve_error_ppm(TEMPS_C, predicted, table[name]) for name in harness.OUTPUTS}
+        print(f"model bench: code {code}: " + ", ".join(f"{name} {error:.3f}" for name, error in errors.items()))
+        assert max(errors, key=errors.get) == "iout3"
+        assert errors["iout3"] - max(errors[name] for name in harness.OUTPUTS[:3]) > 0.02
+        assert float(match[4]) == pytest.approx(errors["iout3"], abs=0.006)
+
+
+def test_good_run_simulates_every_deck_once(good_run):
+    print(f"model bench: core, mirror, op-amp, three drift, four noise and {SAMPLES} pairs of sample decks")
+    expected = ["core.sp", "mirror.sp", "opamp.sp", "drift_0.sp", "drift_8.sp", "drift_15.sp", "noise_core.sp",
+                "noise_mirror.sp", "noise_opamp.sp", "noise_circuit.sp"]
+    for seed in range(1, SAMPLES + 1):
+        expected += [f"sample_core_{seed}.sp", f"sample_blocks_{seed}.sp"]
+    assert good_run.decks == expected
+    assert model_bench.MISMATCH_SAMPLES == SAMPLES
+    assert f"{SAMPLES} mismatch samples of the blocks at 27 C, seeds 1 to {SAMPLES}" in " ".join(good_run.lines)
+
+
+def test_default_sample_count():
+    print("model bench: 30 mismatch samples outside these tests")
+    assert DEFAULT_SAMPLES == 30
+
+
+def test_good_run_recovers_the_core(good_run):
+    print("model bench: the fitted core gives the stand-in's core current within 0.02%")
+    record, scora = saved_model(good_run)
+    assert (record["corner"], record["temp_c"]) == ("typical", 27.0)
+    unit = scora.core.unit
+    assert (unit.r0, unit.tc1, unit.tc2) == pytest.approx(fake.UNIT, rel=1e-6)
+    for temp in (-20.0, 0.0, 27.0, 50.0, 85.0):
+        volts, current = fake.Circuit().crossing(temp)
+        error = model.core_current(scora.core, temp) / current - 1
+        print(f"model bench: {temp:4.0f} C core current off by {error * 1e6:+.3f} ppm")
+        assert abs(error) < 2e-4
+        assert model.core_voltage(scora.core, temp) == pytest.approx(volts, abs=1e-6)
+
+
+def test_good_run_recovers_the_mirror(good_run):
+    print("model bench: ratio at every code and GATE where the branch carries the core current")
+    _, scora = saved_model(good_run)
+    circuit = fake.Circuit()
+    for temp in (-20.0, 27.0, 85.0):
+        _, current = circuit.crossing(temp)
+        for code in range(16):
+            assert float(scora.mirror.ratio(temp, code)) == pytest.approx(circuit.ratio(temp, code, current),
+                                                                          rel=2e-6), (temp, code)
+        gate = VDD - circuit.drop_at(current, temp)
+        assert float(scora.mirror.gate_voltage(temp)) == pytest.approx(gate, abs=0.3e-3)
+
+
+def test_good_run_recovers_the_op_amp(good_run):
+    print("model bench: the op-amp's VA - VB at the model's GATE, against the stand-in's")
+    _, scora = saved_model(good_run)
+    circuit = fake.Circuit()
+    assert scora.opamp.reference_v == pytest.approx(float(scora.mirror.gate_voltage(27.0)), abs=1e-12)
+    assert scora.opamp.gain[0] == pytest.approx(fake.GAIN[0], rel=1e-6)
+    for temp in (-20.0, 27.0, 85.0):
+        gate = float(scora.mirror.gate_voltage(temp))
+        truth = fake.poly(fake.OFFSET_V, temp) + (gate - fake.poly(fake.REST_V, temp)) / circuit.gain(temp)
+        assert scora.opamp.error(temp, gate) == pytest.approx(truth, abs=5e-9)
+    held = matches(good_run.lines, r"model: op-amp held at VA - VB = (\S+) mV puts GATE at (\S+) V against (\S+) V")
+    assert len(held) == 1
+    assert float(held[0][2]) == pytest.approx(float(held[0][3]), abs=0.2e-3)
+
+
+def test_good_run_noise_comparison(good_run):
+    print("model bench: each noise share and the total at 100 kHz against the stand-in's loop")
+    record, scora = saved_model(good_run)
+    densities = record["noise"]
+    for field, name in (("opamp_v", "opamp"), ("core_a", "core_a"), ("core_b", "core_b"), ("mirror_a", "mirror_a"),
+                        ("mirror_b", "mirror_b"), ("output", "output")):
+        assert densities[field] == pytest.approx(fake.NOISE[name], rel=1e-9, abs=0), field
+    terms = fake.Circuit().noise_terms(27.0, 15, VDD)
+    shares = {match[1]: float(match[2]) for match in matches(good_run.lines, r"model: noise share (.+): (\S+) pA/rtHz")}
+    assert list(shares) == list(NOISE_LABELS)
+    for label, name in NOISE_LABELS.items():
+        print(f"model bench: {label} {shares[label]:.3f} pA/rtHz, stand-in {terms[name] * 1e12:.3f} pA/rtHz")
+        assert shares[label] == pytest.approx(terms[name] * 1e12, rel=0.01, abs=1e-3)
+    total = matches(good_run.lines, r"model: noise at 100 kHz, code 15: model (\S+) pA/rtHz, "
+                                    r"\.noise of the whole circuit (\S+) pA/rtHz, model ([-+]\S+)%")
+    assert len(total) == 1
+    predicted, circuit = float(total[0][1]), float(total[0][2])
+    assert circuit == pytest.approx(fake.Circuit().output_noise(27.0, 15, VDD) * 1e12, abs=1e-3)
+    assert predicted == pytest.approx(circuit, rel=5e-3)
+    assert predicted == pytest.approx(math.sqrt(sum(share**2 for share in shares.values())), abs=2e-3)
+
+
+def expected_spread(drop_v, temp=27.0):
+    """Sigmas of the stand-in's own samples at the seeds that the bench uses."""
+    ratios, branches, currents, offsets = [], [], [], []
+    for seed in range(1, SAMPLES + 1):
+        deviations = fake.draws(seed)
+        sample = fake.Circuit(deviations=deviations)
+        current_a, current_b, outputs = sample.mirror(drop_v, temp, 8)
+        ratios.append(sum(outputs) / 4 / current_b)
+        branches.append(current_a / current_b)
+        currents.append(sample.crossing(temp)[1])
+        offsets.append(deviations["offset"])
+    return {"ratio": relative_sigma(ratios), "branches": relative_sigma(branches), "core": relative_sigma(currents),
+            "offset_v": numpy.std(offsets, ddof=1)}
+
+
+def test_good_run_mismatch_comparison(good_run):
+    print(f"model bench: mismatch sigmas of {SAMPLES} samples and each block's share")
+    record, scora = saved_model(good_run)
+    expected = expected_spread(VDD - float(scora.mirror.gate_voltage(27.0)))
+    spread = record["spread"]
+    for name in ("ratio", "branches", "offset_v"):
+        assert spread[name] == pytest.approx(expected[name], rel=1e-4), name
+    assert spread["core"] == pytest.approx(expected["core"], rel=0.02)
+
+    # Check each share against the stand-in's own impedances
+    circuit = fake.Circuit()
+    current, _, _, _ = circuit.loop(27.0, VDD)
+    z_a, z_b = circuit.impedances(27.0, current)
+    truth = {"output ratio": expected["ratio"], "core": expected["core"],
+             "op-amp offset": expected["offset_v"] / ((z_b - z_a) * current),
+             "MP1 against MP2": expected["branches"] * z_a / (z_b - z_a)}
+    found = matches(good_run.lines, r"model: mismatch share (.+): (\S+)%")
+    shares = {match[1]: float(match[2]) / 100 for match in found}
+    assert list(shares) == list(truth)
+    for name, value in truth.items():
+        print(f"model bench: mismatch share {name} {shares[name] * 100:.3f}%, stand-in {value * 100:.3f}%")
+        assert shares[name] == pytest.approx(value, rel=0.02, abs=1e-5), name
+    total = matches(good_run.lines, r"model: mismatch: model sigma/mean (\S+) of IOUT0 at code 8 .*")
+    assert float(total[0][1]) == pytest.approx(math.sqrt(sum(value**2 for value in truth.values())), rel=0.02)
+
+
+def test_noise_and_mismatch_at_a_hot_corner(good_run, circuit, monkeypatch):
+    print("model bench: the noise and mismatch steps at 85 C use the corner's temperature")
+    (circuit / "header.spice").write_text(HEADER.replace(".temp 27", ".temp 85"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    setup = harness.bench_setup()
+    _, scora = saved_model(good_run)
+    sources, predicted, measured = model_bench.compare_noise(setup, scora, 85.0)
+    assert measured == pytest.approx(fake.Circuit().output_noise(85.0, 15, VDD), rel=1e-6, abs=0)
+    assert measured != pytest.approx(fake.Circuit().output_noise(27.0, 15, VDD), rel=1e-4, abs=0)
+    assert predicted == pytest.approx(measured, rel=5e-3, abs=0)
+    assert sources.opamp_v == pytest.approx(fake.NOISE["opamp"], rel=1e-9, abs=0)
+    spread, _ = model_bench.compare_mismatch(setup, scora, 85.0)
+    expected = expected_spread(VDD - float(scora.mirror.gate_voltage(85.0)), 85.0)
+    assert spread.core == pytest.approx(expected["core"], rel=0.02)
+    assert spread.offset_v == pytest.approx(expected["offset_v"], rel=1e-4)
+    assert spread.ratio == pytest.approx(expected["ratio"], rel=1e-4)
+
+
+def test_good_run_sample_headers(good_run):
+    print("model bench: each sample header swaps the kit sections and carries its own seed")
+    for seed in range(1, SAMPLES + 1):
+        text = (good_run.folder / f"header_{seed}.spice").read_text()
+        assert len(re.findall(r"^\.lib \S+ (?:mos|res|cap|hbt)_[a-z]+_mismatch$", text, re.MULTILINE)) == 5
+        assert ".lib /pdk/ngspice/models/cornerDIO.lib dio_tt" in text
+        assert re.findall(r"seed=\d+", text) == [f"seed={seed}"]
+        for name in (f"sample_core_{seed}.sp", f"sample_blocks_{seed}.sp"):
+            deck = (good_run.folder / name).read_text().splitlines()
+            assert deck[1] == f".include {good_run.folder.resolve() / f'header_{seed}.spice'}"
+            assert f".include {good_run.folder.resolve() / 'header.spice'}" not in deck
+
+
+def curves(scora):
+    """Core current and offset gain of the model at each temperature."""
+    core = numpy.array([model.core_current(scora.core, temp) for temp in TEMPS_C])
+    gain = numpy.array([model.offset_gain(scora.core, temp) for temp in TEMPS_C])
+    return core, gain
+
+
+def prediction(scora, code, core, gain, opamp=None):
+    opamp = opamp or scora.opamp
+    error = numpy.array([opamp.error(temp, float(scora.mirror.gate_voltage(temp))) for temp in TEMPS_C])
+    return numpy.array([float(scora.mirror.ratio(temp, code)) for temp in TEMPS_C]) * (core + error * gain)
+
+
+def worst_against(good_run, predict):
+    """Worst figure and level difference over the three codes and four outputs."""
+    figure, level = 0.0, 0.0
+    for code in model_bench.CODES:
+        table = model_bench.read_drift(good_run.folder / model_bench.drift_file(code))
+        predicted = predict(code)
+        for name in harness.OUTPUTS:
+            figure = max(figure, model.curve_error_ppm(TEMPS_C, predicted, table[name]))
+            level = max(level, float(numpy.max(numpy.abs(predicted / table[name] - 1))))
+    return figure, level
+
+
+@pytest.fixture(scope="module")
+def good_curves(good_run):
+    return curves(saved_model(good_run)[1])
+
+
+def test_good_run_catches_a_wrong_model(good_run, good_curves, monkeypatch):
+    print("model bench: a slipped sign, factor, code or unit count in the model shows against the good circuit")
+    _, scora = saved_model(good_run)
+    core, gain = good_curves
+    assert prediction(scora, 8, core, gain) == pytest.approx(model.output_curve(scora, TEMPS_C, 8), rel=1e-12, abs=0)
+    offset, slope, reference = scora.opamp.offset, scora.opamp.gain, scora.opamp.reference_v
+    swapped = model.Opamp(tuple(-value for value in offset), tuple(-value for value in slope), reference)
+    doubled = model.Opamp(tuple(2 * value for value in offset), tuple(value / 2 for value in slope), reference)
+    variants = {"as fitted": lambda code: prediction(scora, code, core, gain),
+                "op-amp error with its sign swapped": lambda code: prediction(scora, code, core, gain, swapped),
+                "op-amp error doubled": lambda code: prediction(scora, code, core, gain, doubled),
+                "op-amp error left out": lambda code: prediction(scora, code, core, 0 * gain),
+                "code one above": lambda code: prediction(scora, code + 1 if code < 15 else 14, core, gain),
+                "code one below": lambda code: prediction(scora, code - 1 if code else 1, core, gain)}
+    for name, units in (("DT2 array of 7 units", "DT2_UNITS"), ("R1 of 6 units", "R1_UNITS"),
+                        ("R2 of 17 units", "R2_UNITS")):
+        with monkeypatch.context() as patch:
+            patch.setattr(model, units, {"DT2_UNITS": 7, "R1_UNITS": 6, "R2_UNITS": 17}[units])
+            other_core, other_gain = curves(scora)
+        variants[name] = lambda code, other_core=other_core, other_gain=other_gain: prediction(
+            scora, code, other_core, other_gain)
+    for name, predict in variants.items():
+        figure, level = worst_against(good_run, predict)
+        print(f"model bench: {name}: {figure:.2f} ppm/C, level {level * 100:.3f}%")
+        if name == "as fitted":
+            assert figure < 1 and level < 5e-3
+        else:
+            assert figure > 1 or level > 0.01, name
+
+
+# A circuit that differs from the model
+
+def test_missing_dt2_unit_is_far_off(circuit, monkeypatch):
+    print("model bench: a DT2 array of seven units against the model's eight")
+    monkeypatch.setenv("FAKE_NGSPICE_DT2_UNITS", "7")
+    run = run_main(circuit)
+    assert run.status == 0
+    assert [name for name, _ in run.figures] == ["drift_error_ppm_per_c"]
+    assert float(run.figures[0][1]) > 60
+    points = matches(run.lines, r"model: code +\d+ +-?\d+ C: model \S+ uA, circuit \S+ uA, difference ([-+]\S+)%")
+    assert min(float(match[1]) for match in points) > 2
+
+
+# Failed simulations, guards and runs outside signoff
+
+@pytest.mark.parametrize("mode, message", [
+    ("exit", "core.sp failed (exit 1): doAnalyses: TRAN:  Timestep too small, see core.log"),
+    ("error", "core.sp failed (exit 0): Error: unknown subckt: xdut, see core.log"),
+    ("silent", "core.sp wrote no core_00.dat, core_01.dat"),
+    ("cut", "core_00.dat: v-sweep runs 0.1 to 0.279 in 180 points, 0.1 to 0.4 in 301 expected"),
+])
+def test_failed_simulation_stops_the_bench(circuit, monkeypatch, mode, message):
+    print(f"model bench: the core sweep fails ({mode})")
+    monkeypatch.setenv("FAKE_NGSPICE_MODE", mode)
+    monkeypatch.setenv("FAKE_NGSPICE_DECKS", "core.sp")
+    run = run_main(circuit)
+    assert (run.status, run.figures) == (1, [])
+    errors = [line for line in run.lines if line.startswith("model: error: ")]
+    assert len(errors) == 1 and message in errors[0], errors
+    assert run.decks == ["core.sp"]
+    assert not (circuit / model_bench.MODEL_FILE).exists()
+
+
+def test_refused_guard_stops_the_bench(circuit, monkeypatch):
+    print("model bench: the whole circuit carries no current at code 0")
+    monkeypatch.setenv("FAKE_NGSPICE_MODE", "dead")
+    monkeypatch.setenv("FAKE_NGSPICE_DECKS", "drift_0.sp")
+    run = run_main(circuit)
+    assert (run.status, run.figures) == (1, [])
+    low, high = measure.guard_limits(0)
+    assert run.lines[-1].startswith(f"model: error: guard failed at code 0: iout0 reads 0 to 0 uA, "
+                                    f"outside {low:.2f} to {high:.2f} uA at code 0")
+    assert run.decks[-1] == "drift_0.sp"
+    assert not (circuit / model_bench.MODEL_FILE).exists()
+
+
+# Later steps alone, with the good run's model, so that each failure costs only its own decks
+
+def step_setup(monkeypatch, mode, deck):
+    monkeypatch.setenv("FAKE_NGSPICE_MODE", mode)
+    monkeypatch.setenv("FAKE_NGSPICE_DECKS", deck)
+    return harness.bench_setup()
+
+
+def decks_run(folder):
+    log = folder.parent / "decks.log"
+    return log.read_text().split() if log.exists() else []
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("exit", "mirror.sp failed (exit 1)"),
+    ("error", "mirror.sp failed (exit 0): Error: unknown subckt: xdut"),
+    ("silent", "mirror.sp wrote no mirror_00.dat"),
+])
+def test_fit_mirror_stops_at_a_failed_sweep(good_run, circuit, monkeypatch, mode, message):
+    print(f"model bench: the mirror sweep fails ({mode})")
+    setup = step_setup(monkeypatch, mode, "mirror.sp")
+    _, scora = saved_model(good_run)
+    with pytest.raises(harness.SimulationError, match=re.escape(message)):
+        model_bench.fit_mirror(setup, scora.core)
+
+
+@pytest.mark.parametrize("mode, error, message", [
+    ("error", harness.SimulationError, "opamp.sp failed (exit 0): Error: unknown subckt: xdut"),
+    ("silent", harness.SimulationError, "opamp.sp wrote no opamp_00.dat"),
+    ("cut", ValueError, "opamp_00.dat: v-sweep runs -0.0025 to 0.00048 in 150 points, -0.0025 to 0.0025 in 251"),
+])
+def test_fit_opamp_stops_at_a_failed_sweep(good_run, circuit, monkeypatch, mode, error, message):
+    print(f"model bench: the op-amp sweep fails ({mode})")
+    setup = step_setup(monkeypatch, mode, "opamp.sp")
+    _, scora = saved_model(good_run)
+    with pytest.raises(error, match=re.escape(message)):
+        model_bench.fit_opamp(setup, scora.core, scora.mirror)
+
+
+def test_compare_refuses_a_cut_drift_sweep(good_run, circuit, monkeypatch):
+    print("model bench: the drift sweep at code 8 stops early")
+    setup = step_setup(monkeypatch, "cut", "drift_8.sp")
+    _, scora = saved_model(good_run)
+    with pytest.raises(ValueError, match="drift_8.dat: temp-sweep runs -20 to 40 in 13 points, -20 to 85 in 22"):
+        model_bench.compare(setup, scora)
+    assert decks_run(circuit) == ["drift_0.sp", "drift_8.sp"]
+
+
+def test_compare_noise_refuses_a_dead_circuit(good_run, circuit, monkeypatch):
+    print("model bench: the whole circuit carries no current in the noise deck")
+    setup = step_setup(monkeypatch, "dead", "noise_circuit.sp")
+    _, scora = saved_model(good_run)
+    low, high = measure.guard_limits(15)
+    with pytest.raises(ValueError, match=rf"guard failed in the noise deck: iout0 reads 0 to 0 uA, "
+                                         rf"outside {low:.2f} to {high:.2f} uA at code 15"):
+        model_bench.compare_noise(setup, scora, 27.0)
+
+
+@pytest.mark.parametrize("mode, deck, message", [
+    ("exit", "sample_blocks_2.sp", "sample_blocks_2.sp failed (exit 1)"),
+    ("error", "sample_core_3.sp", "sample_core_3.sp failed (exit 0)"),
+    ("silent", "sample_blocks_1.sp", "sample_blocks_1.sp wrote no sample_mirror.dat, sample_opamp.dat"),
+])
+def test_compare_mismatch_stops_at_a_failed_sample(good_run, circuit, monkeypatch, mode, deck, message):
+    print(f"model bench: mismatch sample deck {deck} fails ({mode})")
+    setup = step_setup(monkeypatch, mode, deck)
+    _, scora = saved_model(good_run)
+    with pytest.raises(harness.SimulationError, match=re.escape(message)):
+        model_bench.compare_mismatch(setup, scora, 27.0)
+    assert decks_run(circuit)[-1] == deck
+
+
+def test_compare_mismatch_refuses_a_cut_sample_sweep(good_run, circuit, monkeypatch):
+    print("model bench: the core sweep of sample 2 stops early")
+    setup = step_setup(monkeypatch, "cut", "sample_core_2.sp")
+    _, scora = saved_model(good_run)
+    with pytest.raises(ValueError):
+        model_bench.compare_mismatch(setup, scora, 27.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("SIGNOFF_DIR", "must run under signoff"),
+    ("SIGNOFF_HEADER", "must run under signoff"),
+    ("SIGNOFF_TEMP", "SIGNOFF_TEMP is None, a temperature is needed"),
+    ("SIGNOFF_VDD", "SIGNOFF_VDD is not set"),
+])
+def test_bench_outside_signoff_fails(circuit, monkeypatch, name, message):
+    print(f"model bench: {name} not set")
+    monkeypatch.delenv(name)
+    run = run_main(circuit)
+    assert (run.status, run.figures, run.decks) == (1, [], [])
+    assert message in run.lines[-1] and run.lines[-1].startswith("model: error: ")
+
+
+def test_bench_as_a_module_outside_signoff():
+    print("model bench: python3 -m scora.model_bench with no signoff variables")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "scora.model_bench"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "must run under signoff" in result.stdout
+    assert " = " not in result.stdout
+
+
+def test_corner_temperature(monkeypatch):
+    print("model bench: SIGNOFF_TEMP read as a number")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert model_bench.corner_temperature() == -40.0
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(ValueError, match="a temperature is needed"):
+        model_bench.corner_temperature()
+
+
+# Deck builders
+
+@pytest.fixture
+def setup(tmp_path):
+    return harness.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "scora.spice")
+
+
+def core_volts():
+    return [0.3 - 6e-4 * (temp + 20) for temp in TEMPS_C]
+
+
+def follows(deck, first, lines):
+    """True when the lines come in order after the first, each within a few lines."""
+    position = deck.index(first)
+    for line in lines:
+        found = deck.index(line, position + 1)
+        if found - position > 16:
+            return False
+        position = found
+    return True
+
+
+def test_core_deck_sweeps_every_temperature(setup):
+    print("decks: the core deck sweeps each of 22 temperatures into its own file")
+    deck = model_bench.core_deck(setup).splitlines()
+    assert deck[:3] == ["SCORA core block sweep", f".include {setup.header}", f".include {setup.netlist}"]
+    assert f".include {setup.top}" not in deck
+    assert {"vsweep drive 0 0.1", "vva drive va 0", "vvb drive vb 0", "xcore va vb 0 scora_core"} <= set(deck)
+    assert {"set wr_singlescale", "set wr_vecnames", "save i(vva) i(vvb) v(xcore.vb1)"} <= set(deck)
+    temps = [float(line.split("=")[1]) for line in deck if line.startswith("option temp=")]
+    assert temps == list(numpy.arange(-20.0, 86.0, 5.0))
+    for index, temp in enumerate(temps):
+        steps = ["dc vsweep 0.1 0.4 0.001", "let ia = i(vva)", "let ib = i(vvb)", "let vb1 = v(xcore.vb1)",
+                 f"wrdata core_{index:02d}.dat ia ib vb1"]
+        assert follows(deck, f"option temp={temp:g}", steps)
+    assert deck[-2:] == [".endc", ".end"]
+
+
+def trim_levels(deck, name):
+    levels = {}
+    for line in deck:
+        match = re.fullmatch(rf"vt{name}(\d) t{name}\1 0 \{{vdd\*([01])\}}", line)
+        if match:
+            levels[int(match[1])] = int(match[2])
+    return sum(level << bit for bit, level in levels.items()) if len(levels) == 4 else None
+
+
+def test_mirror_deck_holds_every_code_and_temperature(setup):
+    print("decks: the mirror deck has copies at codes 0, 1, 2, 4 and 8 and sweeps each temperature")
+    volts = core_volts()
+    deck = model_bench.mirror_deck(setup, volts).splitlines()
+    assert deck[0] == "SCORA mirror block sweep"
+    assert "vgate vdd gate 0.3" in deck
+    for code in model_bench.FIT_CODES:
+        assert trim_levels(deck, f"m{code}") == code
+        assert f"vsam{code} core am{code} 0" in deck and f"vsbm{code} core bm{code} 0" in deck
+        assert (f"xmirrorm{code} vdd 0 gate gm{code}0 gm{code}1 gm{code}2 gm{code}3 am{code} bm{code} om{code} "
+                f"om{code} om{code} om{code} vbpm{code} pd pdb scora_mirror") in deck
+    columns = " ".join(f"ia{code} ib{code} io{code}" for code in model_bench.FIT_CODES)
+    for index, (temp, core_v) in enumerate(zip(TEMPS_C, volts)):
+        assert follows(deck, f"option temp={temp:g}", [f"alter vcore dc={core_v:.6f}", "dc vgate 0.3 0.95 0.002",
+                                                       "let ia8 = -i(vsam8)", "let io8 = i(vsom8) / 4",
+                                                       f"wrdata mirror_{index:02d}.dat {columns}"])
+
+
+def opamp_pins():
+    """Nodes of the op-amp's inputs in the top cell, against the core's VA and VB."""
+    line = next(line for line in (ROOT / "spice" / "scora.spice").read_text().splitlines()
+                if line.startswith("xopamp "))
+    nodes = dict(zip(fake.PORTS["scora_opamp"], line.split()[1:-1]))
+    return nodes["inp"], nodes["inn"]
+
+
+def test_cell_ports_match_the_netlists():
+    print("decks: the stand-in's pin order follows every .subckt line")
+    found = {}
+    for path in (ROOT / "spice").glob("scora*.spice"):
+        for line in path.read_text().splitlines():
+            if line.startswith(".subckt "):
+                words = line.split()
+                found[words[1]] = tuple(words[2:])
+    for cell, ports in fake.PORTS.items():
+        assert found[cell] == ports, cell
+    assert opamp_pins() == ("vb", "va")
+
+
+def test_opamp_deck_drives_va_above_vb(setup):
+    print("decks: the op-amp deck sweeps VA - VB with VA on the input the top cell gives it")
+    volts = core_volts()
+    deck = model_bench.opamp_deck(setup, volts).splitlines()
+    assert deck[0] == "SCORA op-amp block sweep"
+    amplifier = next(line.split() for line in deck if line.startswith("xopamp "))
+    pins = dict(zip(fake.PORTS["scora_opamp"], amplifier[1:-1]))
+    assert "vd corea core -0.0025" in deck and "vcoreb core 0 0.25" in deck
+    assert (pins["inn"], pins["inp"]) == ("corea", "core")
+    assert "vsam8 corea am8 0" in deck and "vsbm8 core bm8 0" in deck
+    assert trim_levels(deck, "m8") == 8
+    for index, (temp, core_v) in enumerate(zip(TEMPS_C, volts)):
+        assert follows(deck, f"option temp={temp:g}", [f"alter vcoreb dc={core_v:.6f}", "dc vd -0.0025 0.0025 2e-05",
+                                                       "let vgate = v(gate)", f"wrdata opamp_{index:02d}.dat vgate"])
+
+
+@pytest.mark.parametrize("code", model_bench.CODES)
+def test_drift_deck_at_each_code(setup, code):
+    print(f"decks: the whole circuit at code {code}, a 27 C point and the sweep from -20 to 85 C")
+    deck = model_bench.drift_deck(setup, code).splitlines()
+    assert deck[0] == f"SCORA drift for the model, code {code}"
+    assert f".include {setup.top}" in deck
+    levels = {int(match[1]): int(match[2]) for match in
+              (re.fullmatch(r"vt(\d) t\1src 0 \{vdd\*([01])\}", line) for line in deck) if match}
+    assert sum(level << bit for bit, level in levels.items()) == code and len(levels) == 4
+    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora" in deck
+    assert follows(deck, "option temp=27", ["op", "let iout0 = i(vo0)", "let iout3 = i(vo3)",
+                                            f"wrdata point_{code}.dat iout0 iout1 iout2 iout3", "dc temp -20 85 5",
+                                            "let iout3 = i(vo3)", f"wrdata drift_{code}.dat iout0 iout1 iout2 iout3"])
+
+
+def test_drift_deck_refuses_a_code_outside_the_trim():
+    print("decks: code 16 is refused")
+    with pytest.raises(ValueError):
+        model_bench.drift_deck(harness.Setup(*(pathlib.Path("x"),) * 4), 16)
+
+
+def test_noise_decks(setup):
+    print("decks: core, mirror at code 15, op-amp and whole-circuit noise at 100 kHz at the corner's temperature")
+    decks = model_bench.noise_decks(setup, 0.27, 0.584, 0.23e-3)
+    assert list(decks) == ["core", "mirror", "opamp", "circuit"]
+    lines = {part: text.splitlines() for part, (text, _) in decks.items()}
+    assert [names for _, names in decks.values()] == [["core_a", "core_b"], ["mirror_a", "mirror_b", "output"],
+                                                       ["opamp"], ["circuit"]]
+    assert "noise v(nca) vcorea lin 1 100000 100000" in lines["core"]
+    assert "noise v(ncb) vcoreb lin 1 100000 100000" in lines["core"]
+    assert "vcorea ca 0 0.270000 ac 1" in lines["core"] and "xcore ca cb 0 scora_core" in lines["core"]
+    assert trim_levels(lines["mirror"], "m15") == 15
+    assert "vgate vdd gate 0.584000" in lines["mirror"] and "hmo nmo 0 vsom150 1" in lines["mirror"]
+    assert "vd corea core 2.300000e-04 ac 1" in lines["opamp"]
+    assert "let opamp = inoise_spectrum" in lines["opamp"]
+    assert [line for line in lines["circuit"] if line.startswith("rt")] == [f"rt{bit} vdd trim{bit} 1k"
+                                                                            for bit in range(4)]
+    for part, deck in lines.items():
+        assert not any(line.startswith("option temp") for line in deck), part
+        assert deck[1] == f".include {setup.header}"
+        assert (f".include {setup.top}" in deck) == (part == "circuit")
+
+
+HEADER_SLOW = HEADER.replace("mos_tt", "mos_ss").replace("res_typ", "res_wcs").replace("cap_typ", "cap_wcs") \
+    .replace("hbt_typ", "hbt_wcs").replace("seed=1 ", "seed=12 ")
+
+
+@pytest.mark.parametrize("header", [HEADER, HEADER_SLOW])
+def test_mismatch_header_swaps_every_kit_section(header):
+    print("decks: MOS, resistor, capacitor and HBT sections become their mismatch variants at the sample's seed")
+    swapped = model_bench.mismatch_header(header, 17).splitlines()
+    for before, after in zip(header.splitlines(), swapped):
+        match = re.fullmatch(r"(\.lib \S+ )((?:mos|res|cap|hbt)_[a-z]+)", before)
+        if match:
+            assert after == f"{match[1]}{match[2]}_mismatch"
+        elif "seed=" in before:
+            assert after == re.sub(r"seed=\d+", "seed=17", before) and "seed=17 " in after
+        else:
+            assert after == before
+    assert sum(line.endswith("_mismatch") for line in swapped) == 5
+    assert len(swapped) == len(header.splitlines())
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no kit section", "no MOS or resistor library section"),
+    ("no seed", "sets no seed"),
+])
+def test_mismatch_header_refuses_a_bad_header(case, message):
+    print(f"decks: refusing a header with {case}")
+    if case == "no kit section":
+        header = "\n".join(line for line in HEADER.splitlines() if not re.match(r"\.lib \S+ (mos|res|cap|hbt)", line))
+    else:
+        header = HEADER.replace("seed=1 ", "")
+    with pytest.raises(ValueError, match=message):
+        model_bench.mismatch_header(header, 3)
+
+
+def test_mismatch_decks(setup, tmp_path):
+    print("decks: a sample's core window around the model's crossing, and its mirror and op-amp copies")
+    header = tmp_path / "header_4.spice"
+    core, blocks = (text.splitlines() for text in model_bench.mismatch_decks(setup, header, 0.27, 0.584))
+    for deck in (core, blocks):
+        assert deck[:3] == ["SCORA block mismatch sample", f".include {header}", f".include {setup.netlist}"]
+        assert f".include {setup.header}" not in deck
+    assert "dc vsweep 0.250000 0.290000 0.001" in core and "wrdata sample_core.dat ia ib" in core
+    assert trim_levels(blocks, "m8") == 8 and trim_levels(blocks, "pm") == 8
+    assert "vgate vdd gate 0.584000" in blocks
+    amplifier = next(line.split() for line in blocks if line.startswith("xopamp "))
+    pins = dict(zip(fake.PORTS["scora_opamp"], amplifier[1:-1]))
+    assert (pins["inn"], pins["inp"], pins["out"]) == ("corepa", "corep", "pgate")
+    assert "vsapm corepa apm 0" in blocks and "vsbpm corep bpm 0" in blocks
+    assert follows(blocks, "op", ["let ia = -i(vsam8)", "let ib = -i(vsbm8)", "let io = i(vsom8) / 4",
+                                  "wrdata sample_mirror.dat ia ib io", "dc vd -0.0025 0.0025 2e-05",
+                                  "let vgate = v(pgate)", "wrdata sample_opamp.dat vgate"])
+
+
+# Readers
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = numpy.column_stack([numpy.atleast_1d(columns[name]) for name in names])
+    path.write_text(" ".join(f"{name:<17}" for name in names) + "\n"
+                    + "\n".join(" ".join(f"{value: .10e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def core_table(volts=None):
+    volts = model_bench.steps(model_bench.CORE_SWEEP_V) if volts is None else volts
+    return {"v-sweep": volts, "ia": 1e-5 * volts, "ib": 1.1e-5 * volts, "vb1": 0.8 * volts}
+
+
+def test_read_core_reads_a_full_sweep(tmp_path):
+    print("readers: a full core sweep is read")
+    sweep = model_bench.read_core(write_table(tmp_path / "core_00.dat", core_table()), 40.0)
+    assert sweep.temp_c == 40.0 and sweep.volts.size == 301
+    assert sweep.vb1[-1] == pytest.approx(0.32)
+
+
+@pytest.mark.parametrize("case", ["cut", "shifted", "coarse"])
+def test_read_core_refuses_another_sweep(tmp_path, case):
+    print(f"readers: a {case} core sweep is refused")
+    volts = model_bench.steps(model_bench.CORE_SWEEP_V)
+    volts = {"cut": volts[:-1], "shifted": volts + 0.001, "coarse": volts[::2]}[case]
+    with pytest.raises(ValueError, match="v-sweep runs"):
+        model_bench.read_core(write_table(tmp_path / "core_00.dat", core_table(volts)), 27.0)
+
+
+@pytest.mark.parametrize("case", ["core_no_vb1.txt", "core_garbled.txt", "empty.txt", "header_only.txt",
+                                  "nan_value.txt", "ragged.txt", "text_field.txt", "no_header.txt"])
+def test_read_core_refuses_a_garbled_file(case):
+    print(f"readers: refusing core sweep {case}")
+    with pytest.raises(ValueError):
+        model_bench.read_core(CASES / case, 27.0)
+
+
+def drift_table(temps=TEMPS_C):
+    return {"temp-sweep": temps, **{name: 10e-6 * (1 + 1e-5 * temps) for name in harness.OUTPUTS}}
+
+
+def test_read_drift_refuses_another_grid(tmp_path):
+    print("readers: a drift sweep on another grid, or without iout3, is refused")
+    assert model_bench.read_drift(write_table(tmp_path / "drift_8.dat", drift_table()))["iout3"].size == 22
+    with pytest.raises(ValueError, match="temp-sweep runs"):
+        model_bench.read_drift(write_table(tmp_path / "drift_8.dat", drift_table(TEMPS_C[1:])))
+    table = drift_table()
+    del table["iout3"]
+    with pytest.raises(ValueError, match="missing column iout3"):
+        model_bench.read_drift(write_table(tmp_path / "drift_8.dat", table))
+
+
+def test_read_point_and_single_want_one_row(tmp_path):
+    print("readers: an operating point or a noise density has exactly one row")
+    point = {"vdd": 1.2, **{name: 10e-6 for name in harness.OUTPUTS}}
+    assert model_bench.read_point(write_table(tmp_path / "point_8.dat", point))["iout2"][0] == 10e-6
+    twice = {name: [value, value] for name, value in point.items()}
+    with pytest.raises(ValueError, match="one row"):
+        model_bench.read_point(write_table(tmp_path / "point_8.dat", twice))
+    noise = {"frequency": 1e5, "core_a": 3e-12}
+    assert model_bench.read_single(write_table(tmp_path / "noise_core_a.dat", noise), "core_a") == 3e-12
+    with pytest.raises(ValueError, match="one expected"):
+        model_bench.read_single(write_table(tmp_path / "noise_core_a.dat",
+                                            {"frequency": [1e5, 2e5], "core_a": [3e-12, 3e-12]}), "core_a")
+    with pytest.raises(ValueError, match="missing column core_b"):
+        model_bench.read_single(tmp_path / "noise_core_a.dat", "core_b")
+
+
+def test_readers_refuse_a_missing_file(tmp_path):
+    print("readers: a missing file raises an OSError, which main reports as an error")
+    for read in (lambda path: model_bench.read_core(path, 27.0), model_bench.read_drift, model_bench.read_point,
+                 lambda path: model_bench.read_single(path, "core_a")):
+        with pytest.raises(OSError):
+            read(tmp_path / "missing.dat")

@@ -87,12 +87,14 @@ These commands do all the set-up on a fresh machine (each installs the Python pa
 | `make record-mismatch` | the 300-sample mismatch run at typical, outside CI |
 | `make record-slow-cold` | wake and supply-ramp start-up over 300 mismatch samples at slow_cold, outside CI |
 | `make record-crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
+| `make record-model` | the model bench at the three corners, then the trim range against temperature and the trimmed current over 1000 mismatch samples of the model, written to records/model.txt |
+| `make plots` | the datasheet's benches at the three corners, then doc/plot_*.png by doc/plots.py |
 
 While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs one bench at one corner, and `make block BENCH=core_block` runs one bench at all three corners. `make gmid` regenerates the gm/ID tables. CI runs `.ci/run`, which runs `make test`, then `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` except the trim search and the model, which are Python command benches (`scora/trim.py`, `scora/model.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
+Every bench is a plain ngspice deck under `benches/` except the trim search and the model, which are Python command benches (`scora/trim_bench.py`, `scora/model_bench.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
 
 | Bench | Analysis | Figure |
 |---|---|---|
@@ -101,13 +103,13 @@ Every bench is a plain ngspice deck under `benches/` except the trim search and 
 | supply | the same transient | idd_ua, outputs excluded |
 | ramp | VDD ramping in 1 us, 100 us and 2 ms | settle_us after VDD reaches its final value, the worst ramp |
 | drift | .dc temp -20 to 85 C at codes 0000b, 1000b and 1111b | ppm_per_c, box method, the worst code |
-| trim | trim search at 27 C: untrimmed current, nearest code, confirming run | iout_ua, code |
+| trim | trim search at 27 C: power-down release at a candidate code and its neighbours until the code nearest 10 uA stands | iout_ua at the picked code, code, out_of_range |
 | mismatch | transient at code 1000b, 30 seeded samples at typical | iout_ua |
 | noise | .noise of IOUT0 at codes 1000b and 1111b, device shares in the log | pa_rthz at 100 kHz |
 | loop | .ac, loop broken at GATE by Middlebrook's double injection, codes 0000b and 1111b | pm_deg |
 | powerdown | transient from a working circuit, then PD asserted, codes 0000b and 1111b | idd_na |
 | psrr | .ac on VDD | db_1mhz, 20 log10 of (dV/V) / (dI/I) |
-| model | fit of the DTMOST law and the rppd TC from a core sweep, against the drift of the whole circuit | drift_error_ppm_per_c |
+| model | the model fitted from the core, mirror and op-amp blocks, against the whole circuit from -20 to 85 C at codes 0000b, 1000b and 1111b; its noise against .noise and its mismatch sigma in the log | drift_error_ppm_per_c, the box drift of the difference of the two curves |
 | core (scora_core.toml) | .dc temp -20 to 85 C with the core extracted | drift_ppm_per_c |
 | opamp (scora_opamp.toml) | the loop bench with the op-amp extracted | pm_deg |
 
@@ -118,6 +120,24 @@ The block benches are listed in signoff/scora.toml, and no row reads them:
 | core_block | with GATE swept and the loop broken: the start-up release point, VA - VB there, and DT2's voltage in kT/q |
 | opamp_block (run with `--schematic`, since it reads devices by name) | at codes 0000b and 1111b: saturation margins of the pair, load, tail and second stage, the second stage's gain, the core loop's DC gain, unity-gain frequency and phase margin, and the gain of the bias loop through VBP |
 | compliance | the output current with the outputs swept from 0.3 to 0.9 V, and the edges of the 1 % band around its value at 0.6 V |
+| transfer | the whole circuit at each of the 16 codes at 27 C, for the datasheet |
+
+## Trimming a part
+
+The trim code of a part is chosen from currents measured on it at 27 C. Write one line for each code you have measured, with the code and the mean output current in uA, and run `python3 -m scora.trim FILE`. Start with code 1000b and the code that the command names next. It prints the code whose measured current is nearest 10 uA once both neighbours of that code have been measured, and until then it names the codes still to be measured and exits with status 3. A tie goes to the higher code. A code at either end of the range (0000b or 1111b) is reported as out of range, with the current that it reaches. The trim bench runs the same search on the simulated part, with a power-down release for each measured code.
+
+```
+$ cat part.txt
+8 10.0595
+7 9.9050
+9 10.2733
+$ python3 -m scora.trim part.txt
+trim: code 8 (1000b), 10.0595 uA
+```
+
+## The model
+
+scora/model.py holds the output current as the circuit's equations: the PTAT current from V_DT1(I) - V_DT2(I) = I R1 with eight DT2 units, the CTAT current V_DT1 / R2, R1 and R2 as 5 and 18 rppd units with their temperature coefficients, the op-amp's error VA - VB = Vos(T) + (V_GATE(T) - V_ref) / A(T) entering through -1 / (Z_B - Z_A), and the mirror ratio r(T, code) as a base and one weight for each trim bit. Its mismatch term adds the sigmas of the output ratio, of MP1 against MP2, of the core current and of the op-amp offset, and its noise term adds each block's share at 100 kHz with the same gains. scora/model_bench.py fits every parameter at the corner it runs at, from block simulations with the core and the op-amp extracted: the core swept with VA = VB at 22 temperatures, five mirror copies at codes 0000b, 0001b, 0010b, 0100b and 1000b swept in GATE, the op-amp swept in VA - VB, block .noise at 100 kHz and 30 mismatch samples of the blocks. It then compares the model's curves with the whole circuit's at codes 0000b, 1000b and 1111b. The model's unit counts are the design's, so a drawn core that differs from them shows in the model row. `make record-model` uses the fitted models for the records that CI has no time for (records/model.txt).
 
 ## Planted faults
 
@@ -127,6 +147,7 @@ Each planted fault is a patch under tests/faults that `signoff run` applies to a
 |---|---|---|
 | startup_enable_phase.patch | the start-up pull-down's footer on pd instead of pdb | the function_corners row, at slow_cold on the 2 ms supply ramp |
 | opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_corners row |
+| dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row, because the model keeps the design's eight units |
 | core_well_untied.patch | no ntap in the DTMOST n-well of the core layout | LVS of scora_core |
 
 A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. Note that the circuit leaves its zero-current state without the start-up on power-down release and on the faster supply ramps, so only the 2 ms ramp at slow_cold shows the start-up at work (doc/notes/startup-fault-transients.md).
@@ -139,8 +160,8 @@ A circuit fault must move a row with a figure, because a refused guard leaves it
 | layout/ | the gdstk scripts of the core and the op-amp, the PCell helper and the picture script |
 | gmid/ | the gm/ID sweep deck, its generator script and the generated tables |
 | benches/ | the testbenches, and benches/blocks/ for the block benches |
-| scora/ | the measurement, trim-search and model code |
+| scora/ | the measurements, the trim search (trim.py) and its bench (trim_bench.py), the model (model.py), its bench (model_bench.py) and its records (model_records.py), and the command-bench harness |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| doc/ | the design review table, the noise budget, the layout pictures and a note for each design failure met |
+| doc/ | the datasheet, the design review table, the noise budget, the plots and their script, the layout pictures and a note for each design failure met |
 | records/ | configurations and patches of runs made by hand outside CI, with their figures |

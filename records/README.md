@@ -7,6 +7,7 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 | crossings.toml | `make record-crossings` | fast and hot at 1.08 V, and ss transistors against bcs passives and ff against wcs at 27 C and 1.08 and 1.32 V |
 | slow_cold_mismatch.toml | `make record-slow-cold` | wake and supply-ramp settling at slow_cold over 300 mismatch samples, every sample held to 5 us |
 | signoff/scora.toml | `make record-mismatch` | the mismatch row over 300 samples at typical |
+| signoff/scora.toml | `make record-model` | the model bench at the three corners, then from the fitted models the current of every code against temperature and the trim search over 1000 mismatch samples of the model (model.txt, written by `python3 -m scora.model_records`) |
 
 ## Mismatch over 300 samples, on commit 1195475
 
