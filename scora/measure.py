@@ -170,7 +170,6 @@ def phase_margin(freq, loop_re, loop_im):
 
     # Interpolate the crossing in log f
     k = below[0]
-    x = numpy.log(freq[k - 1:k + 1])
     y = numpy.log(magnitude[k - 1:k + 1])
     fraction = -y[0] / (y[1] - y[0])
     phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))

@@ -8,7 +8,7 @@ import sys
 import numpy
 
 from scora import measure, model
-from scora.harness import OUTPUTS, bench_setup, code_bits, deck_start, pins_and_outputs, simulate, trim_pins
+from scora.harness import OUTPUTS, bench_setup, code_bits, deck_start, pins_and_outputs, simulate
 from scora.wrdata import read_wrdata, require, scale_name
 
 CODES = (0, 8, 15)

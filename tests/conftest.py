@@ -1,11 +1,11 @@
 """Shared fixtures."""
 
+import importlib.util
 import os
 import pathlib
 import re
 import sys
 
-import pytest
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
@@ -23,21 +23,30 @@ def split_figures(lines, prefix):
     return figures
 
 
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
-    """Run folder and a stand-in ngspice on PATH."""
-    folder = tmp_path / "run"
+def load_case(name):
+    """Module of a stand-in under tests/cases, for its known answers."""
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def stand_in(base, patch, script, header="* stand-in\n", flags="", prefixes=("SIGNOFF_",)):
+    """Run folder with a header and cells, and the stand-in script on PATH as ngspice."""
+    folder = base / "run"
     folder.mkdir()
-    for name in ("header.spice", "cells.spice"):
-        (folder / name).write_text("* stand-in\n")
-    tools = tmp_path / "bin"
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text("* cells\n")
+    tools = base / "bin"
     tools.mkdir()
     shim = tools / "ngspice"
-    shim.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
+    shim.write_text(f"#!/bin/sh\nexec {sys.executable} {flags}{CASES / script} \"$@\"\n")
     shim.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
-    monkeypatch.chdir(pathlib.Path(__file__).resolve().parent.parent)
-    return monkeypatch
+    for name in [name for name in os.environ if name.startswith(tuple(prefixes))]:
+        patch.delenv(name)
+    patch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    patch.setenv("SIGNOFF_DIR", str(folder))
+    patch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    patch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    patch.chdir(pathlib.Path(__file__).resolve().parent.parent)
+    return folder

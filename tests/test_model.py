@@ -1,7 +1,6 @@
 """Behavioural model tests."""
 
 import functools
-import importlib.util
 import json
 import math
 import pathlib
@@ -12,20 +11,15 @@ import scipy.optimize
 
 from scora import model, model_bench
 
+from conftest import load_case
+
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 BOLTZMANN_V = 1.380649e-23 / 1.602176634e-19
 TEMPS_C = numpy.arange(-20, 86, 5, dtype=float)
 CORE_VOLTS = model_bench.steps(model_bench.CORE_SWEEP_V)
 
 
-def load_fake():
-    spec = importlib.util.spec_from_file_location("fake_ngspice", CASES / "fake_ngspice.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-fake = load_fake()
+fake = load_case("fake_ngspice")
 LAW = model.Dtmost(*fake.LAW)
 UNIT = model.Resistor(*fake.UNIT)
 CORE = model.Core(dtmost=LAW, unit=UNIT)

@@ -2,7 +2,6 @@
 
 import contextlib
 import dataclasses
-import importlib.util
 import io
 import json
 import math
@@ -16,6 +15,8 @@ import numpy
 import pytest
 
 from scora import harness, measure, model, model_bench
+
+from conftest import load_case, stand_in
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -43,14 +44,7 @@ NOISE_LABELS = {"op-amp input": "opamp", "core at VB (R1, DT2, R2b)": "core_b", 
                 "MP2": "mirror_b", "MP1": "mirror_a", "output stack": "output"}
 
 
-def load_fake():
-    spec = importlib.util.spec_from_file_location("fake_ngspice", CASES / "fake_ngspice.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-fake = load_fake()
+fake = load_case("fake_ngspice")
 
 
 # Running the bench under the stand-in
@@ -66,28 +60,13 @@ class Run:
 
 def prepare(base, patch):
     """Run folder with a corner header, and the stand-in on PATH as ngspice."""
-    folder = base / "run"
-    folder.mkdir()
-    (folder / "header.spice").write_text(HEADER)
-    (folder / "cells.spice").write_text("* cells\n")
-    tools = base / "bin"
-    tools.mkdir()
-    shim = tools / "ngspice"
-
     # Start the stand-in without site packages, which it does not use, because a bench run starts it 20 times
-    shim.write_text(f"#!/bin/sh\nexec {sys.executable} -S {CASES / 'fake_ngspice.py'} \"$@\"\n")
-    shim.chmod(0o755)
-    for name in [name for name in os.environ if name.startswith(("FAKE_NGSPICE_", "SIGNOFF_"))]:
-        patch.delenv(name)
-    patch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    patch.setenv("SIGNOFF_DIR", str(folder))
-    patch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    patch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    folder = stand_in(base, patch, "fake_ngspice.py", header=HEADER, flags="-S ",
+                      prefixes=("FAKE_NGSPICE_", "SIGNOFF_"))
     patch.setenv("SIGNOFF_CORNER", "typical")
     patch.setenv("SIGNOFF_VDD", str(VDD))
     patch.setenv("SIGNOFF_TEMP", "27")
     patch.setenv("FAKE_NGSPICE_LOG", str(base / "decks.log"))
-    patch.chdir(ROOT)
 
     # Keep the bench runs short; the good run checks its samples against the same seeds
     patch.setattr(model_bench, "MISMATCH_SAMPLES", SAMPLES)

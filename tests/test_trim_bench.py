@@ -11,6 +11,8 @@ import pytest
 
 from scora import harness, trim_bench
 
+from conftest import stand_in
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
@@ -20,23 +22,8 @@ SHARES = [0.997, 0.999, 1.001, 1.003]
 @pytest.fixture
 def part(tmp_path, monkeypatch):
     """Run folder and the stand-in part on PATH as ngspice."""
-    folder = tmp_path / "run"
-    folder.mkdir()
-    for name in ("header.spice", "cells.spice"):
-        (folder / name).write_text("* stand-in\n")
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    shim = tools / "ngspice"
-    shim.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_part.py'} \"$@\"\n")
-    shim.chmod(0o755)
-    for name in [name for name in os.environ if name.startswith("FAKE_PART_")]:
-        monkeypatch.delenv(name)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    stand_in(tmp_path, monkeypatch, "fake_part.py", prefixes=("FAKE_PART_",))
     monkeypatch.setenv("FAKE_PART_LOG", str(tmp_path / "runs.log"))
-    monkeypatch.chdir(ROOT)
     return monkeypatch
 
 
