@@ -40,6 +40,8 @@ RELEASE_S = 2e-6
 # The wake transient is flat long before the 20 us run ends, so the plot shows its start only.
 WAKE_SHOWN_S = 8e-6
 WINDOW_UA = (9.8, 10.2)
+NOISE_HZ = 1e5
+NOISE_LIMIT_PA = 5.0
 DPI = 150
 
 plt.rcParams.update({
@@ -284,11 +286,17 @@ def draw_transfer(data, path, commit):
 def draw_noise(data, path, commit):
     figure, axes = plt.subplots(figsize=(6.4, 2.8))
     for corner in CORNERS:
-        for code, style in ((8, "o-"), (15, "s--")):
+        for code, style in ((8, "-"), (15, "--")):
             table = data[corner, code]
-            axes.plot(table["frequency"] / 1e3, table["onoise"] * 1e12, style, color=COLOURS[corner],
-                      markersize=3, label=f"{LABELS[corner]}, code {code:04b}b")
-    axes.set_xlabel("frequency (kHz)")
+            axes.loglog(table["frequency"], table["onoise"] * 1e12, style, color=COLOURS[corner],
+                        label=f"{LABELS[corner]}, code {code:04b}b")
+
+    # Mark the specified point
+    axes.axvline(NOISE_HZ, color="0.5", linewidth=0.6)
+    axes.axhline(NOISE_LIMIT_PA, color="0.5", linewidth=0.6, linestyle=":")
+    axes.annotate("5 pA/rtHz at 100 kHz", (NOISE_HZ, NOISE_LIMIT_PA), xytext=(4, 4), textcoords="offset points",
+                  fontsize=6, color="0.35")
+    axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("IOUT0 noise (pA/rtHz)")
     axes.set_title("Output current noise")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)

@@ -9,6 +9,10 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 | signoff/scora.toml | `make record-mismatch` | the mismatch row over 300 samples at typical |
 | signoff/scora.toml | `make record-model` | the model bench at the three corners, then from the fitted models the current of every code against temperature and the trim search over 1000 mismatch samples of the model (model.txt, written by `python3 -m scora.model_records`) |
 
+## Mismatch over 300 samples, on commit 2eee567
+
+The run of `make record-mismatch` on the tree of commit 2eee567, with the core and the op-amp extracted, read IOUT0 from 9.906 to 10.226 uA at typical, with a sigma of 0.0529 uA, 0.53 % of the mean, against the row's 3 %. Every sample passed the guard. The 30 samples of the same seeds 1 to 30 in CI read 0.45 %, so the 30-sample figure sits 15 % below the 300-sample one, which is within the spread expected of 30 samples.
+
 ## Mismatch over 300 samples, on commit 1195475
 
 The run of `make record-mismatch` on commit 1195475 (core extracted, op-amp from its schematic, which holds the same DC operating point as the drawn one) read IOUT0 from 9.903 to 10.156 uA at typical, with a sigma of 0.0492 uA, 0.49 % of the mean, against the row's 3 %. Every sample passed the guard. The 30 samples of the CI run on commit 4aa028f read 0.45 %.
