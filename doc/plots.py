@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -296,6 +297,8 @@ def draw_noise(data, path, commit):
     axes.axhline(NOISE_LIMIT_PA, color="0.5", linewidth=0.6, linestyle=":")
     axes.annotate("5 pA/rtHz at 100 kHz", (NOISE_HZ, NOISE_LIMIT_PA), xytext=(4, 4), textcoords="offset points",
                   fontsize=6, color="0.35")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("IOUT0 noise (pA/rtHz)")
     axes.set_title("Output current noise")
