@@ -204,13 +204,34 @@ def output_current(scora, temp_c, code):
     return float(scora.mirror.ratio(temp_c, code) * branch_current(scora, temp_c))
 
 
-def sample_current(scora, temp_c, code, ratio=0.0, core=0.0, offset_v=0.0, branches=0.0):
-    """Output of one mismatch sample: relative errors of the ratio and the core, an extra op-amp offset, and I_A / I_B - 1."""
+@dataclasses.dataclass(frozen=True)
+class SampleTerms:
+    """Parts of the output at one temperature that a mismatch sample moves."""
+
+    ideal_a: float
+    error_v: float
+    gain_a_per_v: float
+    branch_a: float
+
+    def current(self, ratio, core=0.0, offset_v=0.0, branches=0.0):
+        """I_B (1 + ratio error) for relative ratio and core errors, an extra offset and I_A / I_B - 1."""
+        current = (self.ideal_a * (1 + core) + (self.error_v + offset_v) * self.gain_a_per_v
+                   + branches * self.branch_a)
+        return ratio * current
+
+
+def sample_terms(scora, temp_c):
+    """Terms of one temperature. A mirror error I_A = (1 + d) I_B adds d I Z_A / (Z_B - Z_A)."""
     z_a, z_b = impedances(scora.core, temp_c)
     ideal = core_current(scora.core, temp_c)
-    error = scora.opamp.error(temp_c, scora.mirror.gate_voltage(temp_c)) + offset_v
-    current = ideal * (1 + core) + error * offset_gain(scora.core, temp_c) + branches * ideal * z_a / (z_b - z_a)
-    return float(scora.mirror.ratio(temp_c, code) * (1 + ratio) * current)
+    return SampleTerms(ideal_a=ideal, error_v=float(scora.opamp.error(temp_c, scora.mirror.gate_voltage(temp_c))),
+                       gain_a_per_v=offset_gain(scora.core, temp_c), branch_a=ideal * z_a / (z_b - z_a))
+
+
+def sample_current(scora, temp_c, code, ratio=0.0, core=0.0, offset_v=0.0, branches=0.0):
+    """Output of one mismatch sample: relative errors of the ratio and the core, an extra op-amp offset, and I_A / I_B - 1."""
+    terms = sample_terms(scora, temp_c)
+    return float(terms.current(scora.mirror.ratio(temp_c, code) * (1 + ratio), core, offset_v, branches))
 
 
 def output_curve(scora, temps_c, code):

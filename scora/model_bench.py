@@ -19,7 +19,7 @@ TEMPS_C = numpy.arange(-20, 86, 5, dtype=float)
 CORE_SWEEP_V = (0.10, 0.40, 0.001)
 GATE_DROP_V = (0.30, 0.95, 0.002)
 OPAMP_SWEEP_V = (-2.5e-3, 2.5e-3, 2e-5)
-MISMATCH_SAMPLES = 30
+MISMATCH_SAMPLES = 100
 MISMATCH_WINDOW_V = 0.02
 MODEL_FILE = "model.json"
 

@@ -44,12 +44,19 @@ def trimmed_spread(corner, scora, spread, samples=SAMPLES, seed=SEED):
     """Trim search on each mismatch sample of the model at 27 C, and the trimmed current's spread."""
     rng = numpy.random.default_rng(seed)
     draws = rng.standard_normal((samples, 4)) * [spread.ratio, spread.core, spread.offset_v, spread.branches]
+
+    # Evaluate the model once a temperature, since a sample only moves terms that are linear in its errors
+    reference = model.sample_terms(scora, model.REFERENCE_C)
+    terms = [model.sample_terms(scora, temp) for temp in TEMPS_C]
+    ratios = {code: [scora.mirror.ratio(temp, code) for temp in TEMPS_C] for code in trim.CODES}
+    at_reference = {code: scora.mirror.ratio(model.REFERENCE_C, code) for code in trim.CODES}
     untrimmed, trimmed, drifts, codes, beyond = [], [], [], [], 0
     for ratio, core, offset, branches in draws:
-        table = {code: model.sample_current(scora, model.REFERENCE_C, code, ratio, core, offset, branches) * 1e6
+        table = {code: reference.current(at_reference[code] * (1 + ratio), core, offset, branches) * 1e6
                  for code in trim.CODES}
         choice = trim.choose(table)
-        curve = [model.sample_current(scora, temp, choice.code, ratio, core, offset, branches) for temp in TEMPS_C]
+        curve = [term.current(value * (1 + ratio), core, offset, branches)
+                 for term, value in zip(terms, ratios[choice.code])]
         untrimmed.append(table[8])
         trimmed.append(choice.current_ua)
         drifts.append(measure.box_drift_ppm(TEMPS_C, curve))

@@ -161,8 +161,8 @@ def test_good_run_simulates_every_deck_once(good_run):
 
 
 def test_default_sample_count():
-    print("model bench: 30 mismatch samples outside these tests")
-    assert DEFAULT_SAMPLES == 30
+    print("model bench: 100 mismatch samples outside these tests")
+    assert DEFAULT_SAMPLES == 100
 
 
 def test_good_run_recovers_the_core(good_run):

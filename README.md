@@ -137,7 +137,7 @@ trim: code 8 (1000b), 10.0595 uA
 
 ## The model
 
-scora/model.py holds the output current as the circuit's equations: the PTAT current from V_DT1(I) - V_DT2(I) = I R1 with eight DT2 units, the CTAT current V_DT1 / R2, R1 and R2 as 5 and 18 rppd units with their temperature coefficients, the op-amp's error VA - VB = Vos(T) + (V_GATE(T) - V_ref) / A(T) entering through -1 / (Z_B - Z_A), and the mirror ratio r(T, code) as a base and one weight for each trim bit. Its mismatch term adds the sigmas of the output ratio, of MP1 against MP2, of the core current and of the op-amp offset, and its noise term adds each block's share at 100 kHz with the same gains. scora/model_bench.py fits every parameter at the corner it runs at, from block simulations with the core and the op-amp extracted: the core swept with VA = VB at 22 temperatures, five mirror copies at codes 0000b, 0001b, 0010b, 0100b and 1000b swept in GATE, the op-amp swept in VA - VB, block .noise at 100 kHz and 30 mismatch samples of the blocks. It then compares the model's curves with the whole circuit's at codes 0000b, 1000b and 1111b. The model's unit counts are the design's, so a drawn core that differs from them shows in the model row. `make record-model` uses the fitted models for the records that CI has no time for (records/model.txt).
+scora/model.py holds the output current as the circuit's equations: the PTAT current from V_DT1(I) - V_DT2(I) = I R1 with eight DT2 units, the CTAT current V_DT1 / R2, R1 and R2 as 5 and 18 rppd units with their temperature coefficients, the op-amp's error VA - VB = Vos(T) + (V_GATE(T) - V_ref) / A(T) entering through -1 / (Z_B - Z_A), and the mirror ratio r(T, code) as a base and one weight for each trim bit. Its mismatch term adds the sigmas of the output ratio, of MP1 against MP2, of the core current and of the op-amp offset, and its noise term adds each block's share at 100 kHz with the same gains. scora/model_bench.py fits every parameter at the corner it runs at, from block simulations with the core and the op-amp extracted: the core swept with VA = VB at 22 temperatures, five mirror copies at codes 0000b, 0001b, 0010b, 0100b and 1000b swept in GATE, the op-amp swept in VA - VB, block .noise at 100 kHz and 100 mismatch samples of the blocks. It then compares the model's curves with the whole circuit's at codes 0000b, 1000b and 1111b. The model's unit counts are the design's, so a drawn core that differs from them shows in the model row. `make record-model` uses the fitted models for the records that CI has no time for (records/model.txt).
 
 ## Planted faults
 
