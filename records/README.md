@@ -9,6 +9,18 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 | signoff/scora.toml | `make record-mismatch` | the mismatch row over 300 samples at typical |
 | signoff/scora.toml | `make record-model` | the model bench at the three corners, then from the fitted models the current of every code against temperature and the trim search over 1000 mismatch samples of the model (model.txt, written by `python3 -m scora.model_records`) |
 
+## Model records, on commit 5f4d54a
+
+`make record-model` ran the model bench at the three corners on commit 5f4d54a, with the core and the op-amp extracted, and wrote records/model.txt from the three fitted models. The models agree with the whole circuit to 1.9 (typical), 2.5 (slow_cold) and 1.1 ppm/C (fast_hot) as the box drift of the difference of the curves. The file holds the current of every code from -20 to 85 C at each corner, and the trim search of scora.trim run on 1000 mismatch samples of each model at 27 C.
+
+| Corner | Untrimmed sigma/mean, code 1000b | Codes picked | Trimmed current | Outside 9.8 to 10.2 uA | Drift at the picked code |
+|---|---|---|---|---|---|
+| typical | 0.46 % | 7 and 8 | 9.906 to 10.077 uA | 0 of 1000 | 73.9 to 75.1 ppm/C |
+| slow_cold | 0.45 % | 8 to 10 | 9.900 to 10.102 uA | 0 of 1000 | 67.6 to 67.8 ppm/C |
+| fast_hot | 0.49 % | 5 to 7 | 9.894 to 10.114 uA | 0 of 1000 | 97.7 to 98.9 ppm/C |
+
+The model's mismatch term comes from 100 samples of the blocks at each corner, and its sigma at typical, 0.459 %, is 2 % above the 0.450 % of the 30-sample mismatch row and 13 % below the 0.527 % of the 300-sample run below. Its noise at 100 kHz and code 1111b is within 1.4 % of .noise of the whole circuit at every corner (3.769 against 3.822, 3.291 against 3.281 and 4.473 against 4.535 pA/rtHz). No model sample needs an end code, so the records show no part out of range at these corners, and the trimmed current keeps the drift of the untrimmed one.
+
 ## Mismatch over 300 samples, on commit 2eee567
 
 The run of `make record-mismatch` on the tree of commit 2eee567, with the core and the op-amp extracted, read IOUT0 from 9.906 to 10.226 uA at typical, with a sigma of 0.0529 uA, 0.53 % of the mean, against the row's 3 %. Every sample passed the guard. The 30 samples of the same seeds 1 to 30 in CI read 0.45 %, so the 30-sample figure sits 15 % below the 300-sample one, which is within the spread expected of 30 samples.
