@@ -106,7 +106,7 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
      - Two curves with bows of equal size and opposite sign over -20 to 85 C have box drifts of 39.97 and 40.02 ppm/C, so a model row that compares box drifts reads 0.05 ppm/C while the curves differ by 0.42 % of the current. The first model also left out the mirror, whose ratio moves by 0.67 % over the range (doc/notes/model-against-curves.md).
      - medium
      - The model row's figure is the box drift of the difference of the model and circuit curves, at codes 0000b, 1000b and 1111b, the worst printed. The model holds the mirror ratio r(T, code), the op-amp's offset and finite gain, and a DTMOST law fitted on DT1 at each temperature. It reads 1.1 to 2.5 ppm/C over the three corners (commit 2eee567).
-     - The model row at every corner, and the planted fault tests/faults/dt2_unit_unconnected.patch, which the row catches at 109 ppm/C.
+     - The model row at every corner, and the planted fault tests/faults/dt2_unit_unconnected.patch, which the row catches at 102 to 113 ppm/C over the three corners (the whole run of commit 404ba4a).
    * - A1
      - ff, -20 C, 1.32 V, code 1111b. With Cc wholly empty at release, x jumped to 0.45 V against 0.23 V and the outputs overshot to 4.06 times their final current (4.44 times with wcs passives). No row bounds it, but the outputs bias the TIA and the laser driver.
      - medium

@@ -2,7 +2,9 @@
 
 SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit at 0.19 to 0.33 V. Each core branch carries 20 uA and the outputs mirror it at half that (K = 0.5). Every PMOS source of the mirror has its own rppd degeneration resistor, which sets the ratios and keeps the output noise below 5 pA/rtHz. A Miller two-stage op-amp holds the two core nodes equal, a replica start-up brings the loop out of its zero-current state, a 4-bit pin trim sets the output ratio to 0.85 + 0.02 * code, and a PD pin powers the macro down.
 
-Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit. The circuit is hand-written SPICE under `spice/`, one block a file, sized from gm/ID tables generated in `gmid/`. The core and the op-amp are drawn by one gdstk script each under `layout/`, and every whole-circuit row simulates both as extracted layouts.
+Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit. The circuit is hand-written SPICE under `spice/`, one block a file, sized from gm/ID tables generated in `gmid/`. The core and the op-amp are drawn by one gdstk script each under `layout/`, and every whole-circuit row simulates both as extracted layouts. The datasheet for the integrator is doc/datasheet.rst.
+
+The project is signed off by `signoff`, a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 ## Block diagram
 
@@ -39,28 +41,38 @@ Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit.
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit e944fe3 on 2026-12-25, which took 15.5 minutes on 8 cores. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner.
+The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit 404ba4a on 2026-12-25, which took 35 minutes on 8 cores. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner, and the margin is the distance of the worst figure from its limit.
 
-| Row | Limit | Worst | Unit | Where | Netlists | Status |
-|---|---|---|---|---|---|---|
-| function_typical | at most 5 | 0.59537 | % | typical | core and op-amp extracted | met |
-| function_corners | at most 15 | 2.9936 | % | fast_hot | core and op-amp extracted | met |
-| drift | at most 200 | 97.848 | ppm/C | fast_hot | core and op-amp extracted | met |
-| drift_stretch | at most 100 | 97.848 | ppm/C | fast_hot | core and op-amp extracted | met (stretch) |
-| trimmed_current | at least 9.8, at most 10.2 | 10.059 | uA | typical temp=27 | core and op-amp extracted | met |
-| mismatch | at most 0.03 | 0.0045012 | (ratio) | typical, sigma/mean of 30 samples | core and op-amp extracted | met |
-| noise | at most 5 | 4.535 | pA/rtHz | fast_hot | core and op-amp extracted | met |
-| wake | at most 5 | 1.9792 | us | slow_cold | core and op-amp extracted | met |
-| startup | at most 5 | 1.2068 | us | slow_cold | core and op-amp extracted | met |
-| phase_margin | at least 55 | 68.233 | deg | fast_hot | core and op-amp extracted | met |
-| supply_current | at most 80 | 72.803 | uA | typical | core and op-amp extracted | met |
-| powerdown_current | at most 200 | 68.07 | nA | fast_hot | core and op-amp extracted | met |
-| rejection | at least 30 | -12.885 | dB | fast_hot | core and op-amp extracted | missed (stretch) |
-| model_drift | at most 30 | 24.121 | ppm/C | slow_cold | core and op-amp extracted | met |
-| core_drift (scora_core.toml) | at most 200 | 97.555 | ppm/C | fast_hot | core extracted, the rest schematic | met |
-| opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.561 | deg | fast_hot | op-amp extracted, the rest schematic | met |
+| Row | Limit | Worst | Margin | Unit | Where | Netlists | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | at most 5 | 0.59537 | 4.40 | % | typical | core and op-amp extracted | met |
+| function_corners | at most 15 | 2.9936 | 12.0 | % | fast_hot | core and op-amp extracted | met |
+| drift | at most 200 | 97.848 | 102 | ppm/C | fast_hot | core and op-amp extracted | met |
+| drift_stretch | at most 100 | 97.848 | 2.15 | ppm/C | fast_hot | core and op-amp extracted | met (stretch) |
+| trimmed_current | at least 9.8, at most 10.2 | 10.059 (9.9804 to 10.059) | 0.14 | uA | typical temp=27 | core and op-amp extracted | met |
+| mismatch | at most 0.03 | 0.0045012 | 0.0255 | (ratio) | typical, sigma/mean of 30 samples | core and op-amp extracted | met |
+| noise | at most 5 | 4.535 | 0.465 | pA/rtHz | fast_hot | core and op-amp extracted | met |
+| wake | at most 5 | 1.9792 | 3.02 | us | slow_cold | core and op-amp extracted | met |
+| startup | at most 5 | 1.2068 | 3.79 | us | slow_cold | core and op-amp extracted | met |
+| phase_margin | at least 55 | 68.233 | 13.2 | deg | fast_hot | core and op-amp extracted | met |
+| supply_current | at most 80 | 72.803 | 7.20 | uA | typical | core and op-amp extracted | met |
+| powerdown_current | at most 200 | 68.07 | 132 | nA | fast_hot | core and op-amp extracted | met |
+| rejection | at least 30 | -12.885 | -42.9 | dB | fast_hot | core and op-amp extracted | missed (stretch) |
+| model_drift | at most 30 | 2.4649 | 27.5 | ppm/C | slow_cold | core and op-amp extracted against the model | met |
+| core_drift (scora_core.toml) | at most 200 | 97.555 | 102 | ppm/C | fast_hot | core extracted, the rest schematic | met |
+| opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.561 | 13.6 | deg | fast_hot | op-amp extracted, the rest schematic | met |
 
-Both drawn blocks pass DRC and LVS, the three planted faults are caught, and all three configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held by a ground-referred output stage above the loop's dominant pole. The noise budget behind the noise row is in doc/noise_budget.rst.
+Both drawn blocks pass DRC and LVS, the four planted faults are caught, and all three configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held against VSS by the op-amp's NMOS second stage, where the loop gain at 1 MHz is only 1.3 to 2. Three attempts at it are recorded in doc/notes/rejection-at-1mhz.md, and it stays in signoff/pending with its best figure. The noise budget behind the noise row is in doc/noise_budget.rst.
+
+The trim search picked code 1000b at typical, 1001b at slow_cold and 0110b at fast_hot. The model row reads 1.88 ppm/C at typical, 2.46 at slow_cold and 1.09 at fast_hot. Beside it the model bench prints the model's noise and mismatch against the transistors:
+
+| Corner | Model noise, code 1111b, 100 kHz | .noise of the whole circuit | Model mismatch sigma/mean, code 1000b |
+|---|---|---|---|
+| typical | 3.769 pA/rtHz (-1.4 %) | 3.822 pA/rtHz | 0.459 % |
+| slow_cold | 3.291 pA/rtHz (+0.3 %) | 3.281 pA/rtHz | 0.449 % |
+| fast_hot | 4.473 pA/rtHz (-1.4 %) | 4.535 pA/rtHz | 0.488 % |
+
+The mismatch row reads 0.450 % over its 30 samples at typical, and the 300-sample run of records/README.md reads 0.527 %. The model's sigma at typical comes from 100 samples of the blocks.
 
 ## Layout
 
@@ -94,7 +106,7 @@ While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs on
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` except the trim search and the model, which are Python command benches (`scora/trim_bench.py`, `scora/model_bench.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
+Every bench is a plain ngspice deck under `benches/` except the trim search and the model, which are Python command benches (`scora/trim_bench.py`, `scora/model_bench.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. The trim search refuses only a run whose outputs carry no current, lie more than 50 % from the nominal of their code or have not settled, so that a part beyond the trim span is still measured and reported out of range. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
 
 | Bench | Analysis | Figure |
 |---|---|---|
@@ -147,7 +159,7 @@ Each planted fault is a patch under tests/faults that `signoff run` applies to a
 |---|---|---|
 | startup_enable_phase.patch | the start-up pull-down's footer on pd instead of pdb | the function_corners row, at slow_cold on the 2 ms supply ramp |
 | opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_corners row |
-| dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row, because the model keeps the design's eight units |
+| dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row at 102 to 113 ppm/C, because the model keeps the design's eight units |
 | core_well_untied.patch | no ntap in the DTMOST n-well of the core layout | LVS of scora_core |
 
 A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. Note that the circuit leaves its zero-current state without the start-up on power-down release and on the faster supply ramps, so only the 2 ms ramp at slow_cold shows the start-up at work (doc/notes/startup-fault-transients.md).
