@@ -62,7 +62,7 @@ The table below is spec/table.md of the whole run `signoff run signoff/scora.tom
 | core_drift (scora_core.toml) | at most 200 | 97.555 | 102 | ppm/C | fast_hot | core extracted, the rest schematic | met |
 | opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.561 | 13.6 | deg | fast_hot | op-amp extracted, the rest schematic | met |
 
-Both drawn blocks pass DRC and LVS, the four planted faults are caught, and all three configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held against VSS by the op-amp's NMOS second stage, where the loop gain at 1 MHz is only 1.3 to 2. Three attempts at it are recorded in doc/notes/rejection-at-1mhz.md, and it stays in signoff/pending with its best figure. The noise budget behind the noise row is in doc/noise_budget.rst.
+Both drawn blocks pass DRC and LVS, the four planted faults are caught, and all three configurations end in SIGNOFF PASS. `signoff run signoff/scora.toml --release`, run once on the same clone, also ended in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held against VSS by the op-amp's NMOS second stage, where the loop gain at 1 MHz is only 1.3 to 2. Three attempts at it are recorded in doc/notes/rejection-at-1mhz.md, and it stays in signoff/pending with its best figure. The noise budget behind the noise row is in doc/noise_budget.rst.
 
 The trim search picked code 1000b at typical, 1001b at slow_cold and 0110b at fast_hot. The model row reads 1.88 ppm/C at typical, 2.46 at slow_cold and 1.09 at fast_hot. Beside it the model bench prints the model's noise and mismatch against the transistors:
 
