@@ -1,12 +1,12 @@
 SCORA 10 uA current reference
 =============================
 
-SCORA is a bandgap current reference macro for IHP SG13G2. It sources four trimmed 10 uA currents from one supply of 1.08 to 1.32 V over -20 to 85 C, into nodes held at 0.6 V, and is meant to bias the receiver TIA and the laser driver of an optical-link transceiver. A PD pin powers it down, and it settles within 2 us of release.
+SCORA is a bandgap current reference macro for IHP SG13G2. It sources four trimmed 10 uA currents from one supply of 1.08 to 1.32 V over -20 to 85 C, into nodes held at 0.6 V, and is meant to bias the receiver TIA and the laser driver of an optical-link transceiver. A PD pin powers it down, and it settles within 2 us of release (the wake row of the whole run below).
 
 How it works
 ------------
 
-The core is a Banba current-summing reference. Two dynamic-threshold PMOS devices (sg13_lv pmos with gate, drain and n-well tied together) stand in for the diodes, so the core nodes VA and VB sit at only 0.19 to 0.33 V. DT1 is one unit and DT2 is eight units in parallel. The difference of their voltages across R1 sets a PTAT current, and R2a and R2b from VA and VB to VSS add a CTAT current, so each branch carries about 20 uA that bows by 0.7 % over the temperature range. A Miller two-stage op-amp with a PMOS input pair holds VB equal to VA by driving GATE, the common gate of the PMOS mirror. The mirror copies the branch current to the four outputs at half its value, each output through its own degenerated, cascoded PMOS stack with four trim segments. A replica start-up pulls GATE down until the core carries current and then lets go.
+The core is a Banba current-summing reference. Two dynamic-threshold PMOS devices (sg13_lv pmos with gate, drain and n-well tied together) stand in for the diodes, so the core nodes VA and VB sit at only 0.19 to 0.33 V over the corners (the core_block bench, design review finding F1). DT1 is one unit and DT2 is eight units in parallel. The difference of their voltages across R1 sets a PTAT current, and R2a and R2b from VA and VB to VSS add a CTAT current, so each branch carries about 20.4 uA that bows by about 1 % over the temperature range at typical (the core sweep of the model bench in the whole run below). A Miller two-stage op-amp with a PMOS input pair holds VB equal to VA by driving GATE, the common gate of the PMOS mirror. The mirror copies the branch current to the four outputs at half its value, each output through its own degenerated, cascoded PMOS stack with four trim segments. A replica start-up pulls GATE down until the core carries current and then lets go.
 
 ::
 
@@ -189,7 +189,7 @@ The trim sets the output ratio to 0.85 + 0.02 x code of the 10 uA nominal, so co
 
 .. image:: plot_transfer.png
 
-The transfer shows that the MSB segment is about 1.5 % light against the three lower bits, so the step from 0111b to 1000b is 1.5 % at typical and the step from 1000b to 1001b is 2.1 %. The search picks from measured currents, so this does not move the trimmed current.
+The MSB segment is about 1.5 % light against the three lower bits (7.88 LSB in the mirror ratios that the model bench fits at typical), so the step from 0111b to 1000b is 1.6 % at typical and the step from 1000b to 1001b is 2.1 % (9.905, 10.060 and 10.273 uA, measured by the trim bench in the whole run). The search picks from measured currents, so this does not move the trimmed current.
 
 Untrimmed, the output at code 1000b stays inside the trim span at the three corners, at 9.78 uA (slow_cold) to 10.37 uA (fast_hot). At the crossings of transistors against passives it does not. With ss transistors against bcs passives the untrimmed current is 20 % high and with ff transistors against wcs passives it is 17 % low, both at 27 C (the crossing run of commit 91f84f4 in records/README.md), beyond the span of plus or minus 15 %. By the nominal trim law, code 0000b would bring the first to about 10.24 uA and code 1111b the second to about 9.5 uA, both outside 2 % of 10 uA, and the trim search reports either as out of range. The current trim search has not been run at the crossings.
 
@@ -198,7 +198,7 @@ Output current against temperature
 
 .. image:: plot_drift.png
 
-The current bows by 0.7 to 1.0 % over -20 to 85 C with its peak near 30 C, and the trim does not change its shape.
+The current bows by 0.7 to 1.0 % over -20 to 85 C with its peak near 30 C, and the trim does not change its shape (the drift row of the whole run, 69 to 98 ppm/C).
 
 Noise
 -----
@@ -248,10 +248,10 @@ Layout
      - Size
    * - Core
      - 5 x 5 DTMOST array with DT1 at its centre, DT2 around it and 16 dummies, in one n-well tied to VSS, and a row of rppd units with R2a and R2b on a common centroid
-     - 220 x 71 um
+     - 220 x 71 um (make layout)
    * - Op-amp
      - interleaved input pair in its own n-well, interleaved loads, and the Miller capacitor as two cap_cmim plates
-     - 142 x 90 um
+     - 142 x 90 um (make layout)
 
 .. image:: layout_scora_core.png
 

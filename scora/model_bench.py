@@ -1,5 +1,6 @@
 """SCORA model against transistors."""
 
+import dataclasses
 import json
 import os
 import re
@@ -68,16 +69,16 @@ def block_pins(code, name):
     return [f"vt{name}{bit} t{name}{bit} 0 {{vdd*{level}}}" for bit, level in code_bits(code).items()]
 
 
-def mirror_copy(name, code, gate, first_apart=False):
-    """Trim gates and mirror at a code, VA and VB from the core node, outputs into 0.6 V.
+def mirror_copy(name, code, gate, first_apart=False, va="core", vb="core"):
+    """Trim gates and mirror at a code, VA and VB sensed from held nodes, outputs into 0.6 V.
 
     The four outputs share one sensing source, or IOUT0 has its own when first_apart is set.
     """
     trim = " ".join(f"t{name}{bit}" for bit in range(4))
     first = f"o{name}0" if first_apart else f"o{name}"
     lines = block_pins(code, name)
-    lines += [f"vsa{name} core a{name} 0",
-              f"vsb{name} core b{name} 0",
+    lines += [f"vsa{name} {va} a{name} 0",
+              f"vsb{name} {vb} b{name} 0",
               f"vso{name} o{name} 0 0.6",
               f"xtrim{name} vdd 0 {gate} {trim} g{name}0 g{name}1 g{name}2 g{name}3 scora_trim",
               f"xmirror{name} vdd 0 {gate} g{name}0 g{name}1 g{name}2 g{name}3 a{name} b{name} "
@@ -85,6 +86,11 @@ def mirror_copy(name, code, gate, first_apart=False):
     if first_apart:
         lines.append(f"vso{name}0 o{name}0 0 0.6")
     return lines
+
+
+def opamp_copy(name, vb, va, gate):
+    """Op-amp on held VB and VA, driving GATE of a mirror copy at code 8 whose VBP biases it."""
+    return [f"xopamp vdd 0 {vb} {va} {gate} vbp{name} pd pdb scora_opamp"] + mirror_copy(name, 8, gate, va=va, vb=vb)
 
 
 def power_pins():
@@ -163,10 +169,8 @@ def opamp_deck(setup, core_v):
     lines = deck_start("SCORA op-amp block sweep", setup, top=False)
     lines += ["", *power_pins(), "vcoreb core 0 0.25",
               "* VA - VB swept",
-              f"vd corea core {start:g}",
-              "xopamp vdd 0 core corea gate vbpm8 pd pdb scora_opamp"]
-    lines += mirror_copy("m8", 8, "gate")
-    lines[lines.index("vsam8 core am8 0")] = "vsam8 corea am8 0"
+              f"vd corea core {start:g}"]
+    lines += opamp_copy("m8", "core", "corea", "gate")
     lines += control(["v(gate)"])
     for index, (temp, volts) in enumerate(zip(TEMPS_C, core_v)):
         lines += [f"option temp={temp:g}", f"alter vcoreb dc={volts:.6f}",
@@ -243,10 +247,8 @@ def noise_decks(setup, core_v, drop_v, error_v):
 
     # Op-amp at its operating point, referred to its input
     lines = deck_start("SCORA op-amp noise for the model", setup, top=False)
-    lines += [*power_pins(), f"vcoreb core 0 {core_v:.6f}", f"vd corea core {error_v:.6e} ac 1",
-              "xopamp vdd 0 core corea gate vbpm8 pd pdb scora_opamp"]
-    lines += mirror_copy("m8", 8, "gate")
-    lines[lines.index("vsam8 core am8 0")] = "vsam8 corea am8 0"
+    lines += [*power_pins(), f"vcoreb core 0 {core_v:.6f}", f"vd corea core {error_v:.6e} ac 1"]
+    lines += opamp_copy("m8", "core", "corea", "gate")
     lines += control() + ["op", "let opamp_gate = v(gate)", "wrdata noise_gate.dat opamp_gate"]
     lines += noise_run("gate", "vd", "opamp")
     decks["opamp"] = (finish(lines), ["opamp"])
@@ -304,11 +306,8 @@ def mismatch_decks(setup, header, core_v, drop_v):
                          "wrdata sample_core.dat ia ib"]
     blocks = title + [*power_pins(), f"vcore core 0 {core_v:.6f}", f"vgate vdd gate {drop_v:.6f}"]
     blocks += mirror_copy("m8", 8, "gate")
-    blocks += [f"vcorep corep 0 {core_v:.6f}", f"vd corepa corep {opamp_start:g}",
-               "xopamp vdd 0 corep corepa pgate vbppm pd pdb scora_opamp"]
-    blocks += mirror_copy("pm", 8, "pgate")
-    blocks[blocks.index("vsapm core apm 0")] = "vsapm corepa apm 0"
-    blocks[blocks.index("vsbpm core bpm 0")] = "vsbpm corep bpm 0"
+    blocks += [f"vcorep corep 0 {core_v:.6f}", f"vd corepa corep {opamp_start:g}"]
+    blocks += opamp_copy("pm", "corep", "corepa", "pgate")
     blocks += control() + ["op", "let ia = -i(vsam8)", "let ib = -i(vsbm8)", "let io = i(vsom8) / 4",
                            "wrdata sample_mirror.dat ia ib io",
                            f"dc vd {opamp_start:g} {opamp_stop:g} {opamp_step:g}", "let vgate = v(pgate)",
@@ -475,13 +474,9 @@ def compare_mismatch(setup, scora, temp_c):
 
 def save(setup, scora, spread, sources, temp_c):
     record = {"corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "temp_c": temp_c,
-              "model": model.to_dict(scora), "spread": dataclasses_dict(spread), "noise": dataclasses_dict(sources)}
+              "model": model.to_dict(scora), "spread": dataclasses.asdict(spread), "noise": dataclasses.asdict(sources)}
     (setup.folder / MODEL_FILE).write_text(json.dumps(record, indent=1) + "\n")
     say(f"wrote the fitted model to {MODEL_FILE}")
-
-
-def dataclasses_dict(value):
-    return {name: float(number) for name, number in vars(value).items()}
 
 
 def corner_temperature():

@@ -1,6 +1,6 @@
 # SCORA
 
-SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit at 0.19 to 0.33 V. Each core branch carries 20 uA and the outputs mirror it at half that (K = 0.5). Every PMOS source of the mirror has its own rppd degeneration resistor, which sets the ratios and keeps the output noise below 5 pA/rtHz. A Miller two-stage op-amp holds the two core nodes equal, a replica start-up brings the loop out of its zero-current state, a 4-bit pin trim sets the output ratio to 0.85 + 0.02 * code, and a PD pin powers the macro down.
+SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit at 0.19 to 0.33 V (the core_block bench over the corners, design review finding F1). Each core branch carries 20 uA and the outputs mirror it at half that (K = 0.5). Every PMOS source of the mirror has its own rppd degeneration resistor, which sets the ratios and keeps the output noise below 5 pA/rtHz. A Miller two-stage op-amp holds the two core nodes equal, a replica start-up brings the loop out of its zero-current state, a 4-bit pin trim sets the output ratio to 0.85 + 0.02 * code, and a PD pin powers the macro down.
 
 Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit. The circuit is hand-written SPICE under `spice/`, one block a file, sized from gm/ID tables generated in `gmid/`. The core and the op-amp are drawn by one gdstk script each under `layout/`, and every whole-circuit row simulates both as extracted layouts. The datasheet for the integrator is doc/datasheet.rst.
 
@@ -146,6 +146,8 @@ $ cat part.txt
 $ python3 -m scora.trim part.txt
 trim: code 8 (1000b), 10.0595 uA
 ```
+
+The three currents are those that the trim bench measured at typical in the whole run of commit 404ba4a.
 
 ## The model
 

@@ -2,7 +2,7 @@
 
 The first model of the output current compared only its box drift with the circuit's, and read 6 to 24 ppm/C of difference over the three corners on commit 3dd2684. Compared as curves, it was far off. It left out the mirror, so its curve sat at the core's 20.4 uA against the circuit's 10.0 uA, and the ratio of the two moved by 0.4 % from -20 to 85 C. The row could not see this, because two curves of very different shape can share a box drift (finding R7 of the design review).
 
-Three causes were found by comparing the closed-loop branch currents, VA - VB and the output of the whole circuit at typical, sensed through 0 V sources between the mirror and the core:
+Three causes were found by comparing the closed-loop branch currents, VA - VB and the output of the whole circuit at typical, sensed through 0 V sources between the mirror and the core in an ngspice deck of its own on the netlists of the whole run of commit 3dd2684:
 
 | Cause | Size over -20 to 85 C | Fix |
 |---|---|---|
