@@ -11,8 +11,8 @@ SCORA loop gain, broken at the mirror gate line
 
 * the top cell again, with the break between the op-amp output and GATE
 xcore va vb 0 scora_core
-xopamp vdd 0 vb va go vbp pd_int pdb scora_opamp
-xstartup vdd 0 gate pd pd_int pdb scora_startup
+xopamp vdd 0 vb va go vbp pd_int pdb miller scora_opamp
+xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
 xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
 xwgate gate 0 cparasitic c=120f

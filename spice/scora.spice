@@ -2,8 +2,8 @@
 
 .subckt scora vdd vss pd trim0 trim1 trim2 trim3 iout0 iout1 iout2 iout3
 xcore va vb vss scora_core
-xopamp vdd vss vb va gate vbp pd_int pdb scora_opamp
-xstartup vdd vss gate pd pd_int pdb scora_startup
+xopamp vdd vss vb va gate vbp pd_int pdb miller scora_opamp
+xstartup vdd vss gate pd pd_int pdb miller scora_startup
 xtrim vdd vss gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
 xmirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb scora_mirror
 

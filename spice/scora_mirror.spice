@@ -8,74 +8,74 @@
 * core sources, 200 units of 0.1 uA each, K = 0.5
 * 82.8u/2u: 20 uA at gm/ID 15 (pmos table, L 2, 0.24 uA/um); 6 kOhm drops 0.12 V
 * L is twice the outputs' to cut the flicker noise of MP2, which counts 1.6 times at the output.
-xrp1 vdd ep1 vss rppd w=4u l=92.3u
+xrp1 vdd ep1 vss rppd w=4u l=53.8u
 xmp1 sa gate ep1 vdd sg13_lv_pmos w=82.8u l=2u ng=16
-xrp2 vdd ep2 vss rppd w=4u l=92.3u
+xrp2 vdd ep2 vss rppd w=4u l=53.8u
 xmp2 sb gate ep2 vdd sg13_lv_pmos w=82.8u l=2u ng=16
 
 * core cascodes
 * 37u/0.5u: 20 uA at gm/ID 18 (pmos table, L 0.5), Vsg 0.42 V
-xmc1 va vcas sa vdd sg13_lv_pmos w=37u l=0.5u ng=8
-xmc2 vb vcas sb vdd sg13_lv_pmos w=37u l=0.5u ng=8
+xmc1 va vcas sa vdd sg13_lv_pmos w=180u l=0.5u ng=36
+xmc2 vb vcas sb vdd sg13_lv_pmos w=180u l=0.5u ng=36
 
 * output 0: base of 85 units and trim segments of 2, 4, 8 and 16 units
 * 17.6u/1u at 8.5 uA with 14.1 kOhm; segments at the same density with 600 to 75 kOhm
-xro0 vdd eo0 vss rppd w=2u l=108.6u
-xmo0 so0 gate eo0 vdd sg13_lv_pmos w=17.6u l=1u ng=4
-xrs00 vdd es00 vss rppd w=0.5u l=1154u
-xms00 so0 g0 es00 vdd sg13_lv_pmos w=0.41u l=1u ng=1
-xrs01 vdd es01 vss rppd w=0.5u l=577u
-xms01 so0 g1 es01 vdd sg13_lv_pmos w=0.83u l=1u ng=1
-xrs02 vdd es02 vss rppd w=0.5u l=288.5u
-xms02 so0 g2 es02 vdd sg13_lv_pmos w=1.66u l=1u ng=1
-xrs03 vdd es03 vss rppd w=0.5u l=144.2u
-xms03 so0 g3 es03 vdd sg13_lv_pmos w=3.31u l=1u ng=1
+xro0 vdd eo0 vss rppd w=2u l=63.4u
+xmo0 so0 gate eo0 vdd sg13_lv_pmos w=35.2u l=2u ng=8
+xrs00 vdd es00 vss rppd w=0.5u l=673.1u
+xms00 so0 g0 es00 vdd sg13_lv_pmos w=0.83u l=2u ng=1
+xrs01 vdd es01 vss rppd w=0.5u l=336.6u
+xms01 so0 g1 es01 vdd sg13_lv_pmos w=1.66u l=2u ng=1
+xrs02 vdd es02 vss rppd w=0.5u l=168.3u
+xms02 so0 g2 es02 vdd sg13_lv_pmos w=3.31u l=2u ng=1
+xrs03 vdd es03 vss rppd w=0.5u l=84.1u
+xms03 so0 g3 es03 vdd sg13_lv_pmos w=6.62u l=2u ng=1
 * 18.5u/0.5u: 10 uA at gm/ID 18
-xmk0 iout0 vcas so0 vdd sg13_lv_pmos w=18.5u l=0.5u ng=4
+xmk0 iout0 vcas so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 1
-xro1 vdd eo1 vss rppd w=2u l=108.6u
-xmo1 so1 gate eo1 vdd sg13_lv_pmos w=17.6u l=1u ng=4
-xrs10 vdd es10 vss rppd w=0.5u l=1154u
-xms10 so1 g0 es10 vdd sg13_lv_pmos w=0.41u l=1u ng=1
-xrs11 vdd es11 vss rppd w=0.5u l=577u
-xms11 so1 g1 es11 vdd sg13_lv_pmos w=0.83u l=1u ng=1
-xrs12 vdd es12 vss rppd w=0.5u l=288.5u
-xms12 so1 g2 es12 vdd sg13_lv_pmos w=1.66u l=1u ng=1
-xrs13 vdd es13 vss rppd w=0.5u l=144.2u
-xms13 so1 g3 es13 vdd sg13_lv_pmos w=3.31u l=1u ng=1
-xmk1 iout1 vcas so1 vdd sg13_lv_pmos w=18.5u l=0.5u ng=4
+xro1 vdd eo1 vss rppd w=2u l=63.4u
+xmo1 so1 gate eo1 vdd sg13_lv_pmos w=35.2u l=2u ng=8
+xrs10 vdd es10 vss rppd w=0.5u l=673.1u
+xms10 so1 g0 es10 vdd sg13_lv_pmos w=0.83u l=2u ng=1
+xrs11 vdd es11 vss rppd w=0.5u l=336.6u
+xms11 so1 g1 es11 vdd sg13_lv_pmos w=1.66u l=2u ng=1
+xrs12 vdd es12 vss rppd w=0.5u l=168.3u
+xms12 so1 g2 es12 vdd sg13_lv_pmos w=3.31u l=2u ng=1
+xrs13 vdd es13 vss rppd w=0.5u l=84.1u
+xms13 so1 g3 es13 vdd sg13_lv_pmos w=6.62u l=2u ng=1
+xmk1 iout1 vcas so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 2
-xro2 vdd eo2 vss rppd w=2u l=108.6u
-xmo2 so2 gate eo2 vdd sg13_lv_pmos w=17.6u l=1u ng=4
-xrs20 vdd es20 vss rppd w=0.5u l=1154u
-xms20 so2 g0 es20 vdd sg13_lv_pmos w=0.41u l=1u ng=1
-xrs21 vdd es21 vss rppd w=0.5u l=577u
-xms21 so2 g1 es21 vdd sg13_lv_pmos w=0.83u l=1u ng=1
-xrs22 vdd es22 vss rppd w=0.5u l=288.5u
-xms22 so2 g2 es22 vdd sg13_lv_pmos w=1.66u l=1u ng=1
-xrs23 vdd es23 vss rppd w=0.5u l=144.2u
-xms23 so2 g3 es23 vdd sg13_lv_pmos w=3.31u l=1u ng=1
-xmk2 iout2 vcas so2 vdd sg13_lv_pmos w=18.5u l=0.5u ng=4
+xro2 vdd eo2 vss rppd w=2u l=63.4u
+xmo2 so2 gate eo2 vdd sg13_lv_pmos w=35.2u l=2u ng=8
+xrs20 vdd es20 vss rppd w=0.5u l=673.1u
+xms20 so2 g0 es20 vdd sg13_lv_pmos w=0.83u l=2u ng=1
+xrs21 vdd es21 vss rppd w=0.5u l=336.6u
+xms21 so2 g1 es21 vdd sg13_lv_pmos w=1.66u l=2u ng=1
+xrs22 vdd es22 vss rppd w=0.5u l=168.3u
+xms22 so2 g2 es22 vdd sg13_lv_pmos w=3.31u l=2u ng=1
+xrs23 vdd es23 vss rppd w=0.5u l=84.1u
+xms23 so2 g3 es23 vdd sg13_lv_pmos w=6.62u l=2u ng=1
+xmk2 iout2 vcas so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 3
-xro3 vdd eo3 vss rppd w=2u l=108.6u
-xmo3 so3 gate eo3 vdd sg13_lv_pmos w=17.6u l=1u ng=4
-xrs30 vdd es30 vss rppd w=0.5u l=1154u
-xms30 so3 g0 es30 vdd sg13_lv_pmos w=0.41u l=1u ng=1
-xrs31 vdd es31 vss rppd w=0.5u l=577u
-xms31 so3 g1 es31 vdd sg13_lv_pmos w=0.83u l=1u ng=1
-xrs32 vdd es32 vss rppd w=0.5u l=288.5u
-xms32 so3 g2 es32 vdd sg13_lv_pmos w=1.66u l=1u ng=1
-xrs33 vdd es33 vss rppd w=0.5u l=144.2u
-xms33 so3 g3 es33 vdd sg13_lv_pmos w=3.31u l=1u ng=1
-xmk3 iout3 vcas so3 vdd sg13_lv_pmos w=18.5u l=0.5u ng=4
+xro3 vdd eo3 vss rppd w=2u l=63.4u
+xmo3 so3 gate eo3 vdd sg13_lv_pmos w=35.2u l=2u ng=8
+xrs30 vdd es30 vss rppd w=0.5u l=673.1u
+xms30 so3 g0 es30 vdd sg13_lv_pmos w=0.83u l=2u ng=1
+xrs31 vdd es31 vss rppd w=0.5u l=336.6u
+xms31 so3 g1 es31 vdd sg13_lv_pmos w=1.66u l=2u ng=1
+xrs32 vdd es32 vss rppd w=0.5u l=168.3u
+xms32 so3 g2 es32 vdd sg13_lv_pmos w=3.31u l=2u ng=1
+xrs33 vdd es33 vss rppd w=0.5u l=84.1u
+xms33 so3 g3 es33 vdd sg13_lv_pmos w=6.62u l=2u ng=1
+xmk3 iout3 vcas so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * bias copy, 1 uA of GATE into an NMOS mirror
 * 2.07u/1u with 120 kOhm: 10 units of the core source
-xrv vdd ev vss rppd w=0.5u l=230.8u
-xmv nv gate ev vdd sg13_lv_pmos w=2.07u l=1u ng=1
+xrv vdd ev vss rppd w=0.5u l=134.7u
+xmv nv gate ev vdd sg13_lv_pmos w=4.14u l=2u ng=1
 * 2.1u/4u: 1 uA at gm/ID 15 (nmos table, L 4)
 * The copies sit 0.3 to 0.5 V higher than the diode, so they carry 3 % less to 17 % more.
 xnv1 nv nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
@@ -84,8 +84,8 @@ xnv3 vbp nv fb vss sg13_lv_nmos w=2.1u l=4u ng=1
 
 * VCAS diode on its own 120 kOhm
 * 1.3u/4u at gm/ID 7 (pmos table, L 4), Vsg 0.61 V, so the sources keep about 0.16 V
-xrd vdsw ed vss rppd w=0.5u l=230.8u
-xmd vcas vcas ed vdd sg13_lv_pmos w=1.3u l=4u ng=1
+xrd vdsw ed vss rppd w=0.5u l=548u
+xmd vcas vcas ed vdd sg13_lv_pmos w=18u l=0.5u ng=1
 xmds vdsw pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * op-amp bias diode, a copy of the bias source, so VBP follows GATE at DC

@@ -1,6 +1,6 @@
 * SCORA op-amp
 
-.subckt scora_opamp vdd vss inp inn out bias pd pdb
+.subckt scora_opamp vdd vss inp inn out bias pd pdb x
 
 * tail source on VBP, 18 copies of the bias diode
 * 37.3u/1u with 6.7 kOhm: 18 uA at gm/ID 15 (pmos table, L 1) on an equal diode current
@@ -20,34 +20,28 @@ xm3 n3 n3 vss vss sg13_lv_nmos w=41u l=8u ng=4
 xm4 x n3 vss vss sg13_lv_nmos w=41u l=8u ng=4
 
 * second stage, common source with a current-source load
-* 24.6u/8u: 6 uA at the load's density, so it mirrors M4
-xm6 out x s6 vss sg13_lv_nmos w=24.6u l=8u ng=4
-* 12.4u/1u with 20 kOhm: 6 uA, 6 copies of the bias diode
+* 41u/8u: 10 uA at the load's density, so it mirrors M4
+* 10 uA rather than 6 keeps the GATE pole clear of the crossover now that the outputs sit at L 2 um.
+xm6 out x s6 vss sg13_lv_nmos w=41u l=8u ng=6
+* 20.7u/1u with 12 kOhm: 10 uA, 10 copies of the bias diode
 * The tail and this load hang on one bias, so a change of VBP moves M6 and M7 alike.
-xr7 vdd e7 vss rppd w=1u l=76.9u
-xm7 out bias e7 vdd sg13_lv_pmos w=12.4u l=1u ng=2
+xr7 vdd e7 vss rppd w=1u l=46.1u
+xm7 out bias e7 vdd sg13_lv_pmos w=20.7u l=1u ng=4
 
-* Miller capacitor, 10 pF in two plates, and nulling resistor, 12 kOhm in four units
-* Plate 1 is switched and held empty in power-down, plate 2 holds VDD there. On release plate 1
-* shares its charge with x, and the two halves cancel to leave x near its working level.
-* Plate 1 alone lifted x to twice its working level, and the outputs overshot 4 times.
-xcc1 xc zc cap_cmim w=58u l=58u
+* Miller capacitor, 10 pF in two plates, and nulling resistor, 9 kOhm in three units
+* Rz sits near 1.3/gm6. The 12 kOhm of a 6 uA second stage put a zero under the crossover at slow_cold.
+* Cc holds VDD in power-down. The start-up clamps x while it acts, so the charge never drags x below M6.
+xcc1 x zc cap_cmim w=58u l=58u
 xcc2 x zc cap_cmim w=58u l=58u
 xrz1 zc rz1 vss rppd w=2u l=23.2u
 xrz2 rz1 rz2 vss rppd w=2u l=23.2u
-xrz3 rz2 rz3 vss rppd w=2u l=23.2u
-xrz4 rz3 out vss rppd w=2u l=23.2u
+xrz3 rz2 out vss rppd w=2u l=23.2u
 
 * power-down switches
 * 2u/0.13u: lifts GATE to VDD in well under 1 us
 xmpd out pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * 1u/0.13u: holds the first-stage output at VSS, minimum length for low leakage
 xmnpd x pd vss vss sg13_lv_nmos w=1u l=0.13u
-
-* switch of Cc's first plate, open in power-down
-* Minimum length keeps the switch's leakage, with VDD across it in power-down, to a few nA.
-xmcs x pdb xc vss sg13_lv_nmos w=2u l=0.13u
-xmcu xc pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * footer under the second stage
 xmf6 s6 pdb vss vss sg13_lv_nmos w=2u l=0.13u

@@ -2,7 +2,7 @@ SCORA core headroom and start-up release, loop broken at GATE
 
 * core, mirror, trim and start-up, with GATE driven from a source
 xcore va vb 0 scora_core
-xstartup vdd 0 gate pd pd_int pdb scora_startup
+xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
 xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
 vgate gate 0 {vdd-0.6}
