@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNERS = typical slow_cold fast_hot
 
-.PHONY: setup signoff test gmid block layout pictures plots record-mismatch record-slow-cold record-crossings record-model
+.PHONY: setup signoff test gmid block layout pictures plots record-mismatch record-slow-cold record-startup record-crossings record-model
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -56,6 +56,28 @@ record-mismatch: layout
 
 record-slow-cold: layout
 	signoff sim records/slow_cold_mismatch.toml wake ramp --corner slow_cold --samples 300 -j 8 --out build/rec-slowcold300
+
+# Start-up from the 2 ms supply ramp over mismatch, run in the background with its log in STARTUP_RUN
+STARTUP_RUN ?= build/rec-startup
+STARTUP_SLOW_COLD ?= 300
+STARTUP_FAST_HOT ?= 100
+STARTUP_JOBS ?= 2
+STARTUP_RECORD ?= records/startup_ramp.txt
+STARTUP_SIM = signoff sim records/startup_ramp.toml ramp_2ms -j $(STARTUP_JOBS)
+
+record-startup: layout
+	mkdir -p $(STARTUP_RUN)
+	nohup sh -c 'echo "record-startup: commit $$(git describe --always --dirty), started $$(date -Is)"; \
+	  $(STARTUP_SIM) --corner slow_cold --samples $(STARTUP_SLOW_COLD) --out $(STARTUP_RUN)/slow_cold; \
+	  echo "record-startup: slow_cold ended $$(date -Is)"; \
+	  $(STARTUP_SIM) --corner fast_hot --samples $(STARTUP_FAST_HOT) --out $(STARTUP_RUN)/fast_hot; \
+	  echo "record-startup: fast_hot ended $$(date -Is)"; \
+	  $(PYTHON) -m scora.startup_records records/startup_ramp.toml \
+	    --corner slow_cold $(STARTUP_SLOW_COLD) $(STARTUP_RUN)/slow_cold \
+	    --corner fast_hot $(STARTUP_FAST_HOT) $(STARTUP_RUN)/fast_hot \
+	    --commit $$(git describe --always --dirty) --out $(STARTUP_RECORD)' \
+	  > $(STARTUP_RUN)/record.log 2>&1 < /dev/null &
+	@echo "record-startup: running in the background, log in $(STARTUP_RUN)/record.log"
 
 record-crossings: layout
 	signoff sim records/crossings.toml function trim wake noise core_block opamp_block --corner fast_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 8 --out build/rec-crossings

@@ -37,10 +37,11 @@ wrdata release.dat iout0 iout1 iout2 iout3
 
 * ramp the supply in 2 ms with PD released before the supply rises
 * At slow_cold only the start-up leaves the zero-current state on a ramp this slow.
+* A 1 us step follows the supply 0.5 mV at a time, since only the final current is read.
 alterparam tpd=1n
 alterparam tramp=2m
 reset
-tran 200n 2.02m
+tran 1u 2.02m
 let iout0 = i(vo0)
 let iout1 = i(vo1)
 let iout2 = i(vo2)

@@ -39,9 +39,12 @@ let iout3 = i(vo3)
 wrdata ramp_slow.dat iout0 iout1 iout2 iout3
 
 * At slow_cold only the start-up leaves the zero-current state on the 2 ms ramp.
+* A 1 us step follows the supply 0.5 mV at a time, and trtol=1 makes the truncation-error
+* control hold the settling after the ramp to steps near 50 ns.
 alterparam tramp=2m
 reset
-tran 200n 2.02m
+option trtol=1
+tran 1u 2.02m
 let iout0 = i(vo0)
 let iout1 = i(vo1)
 let iout2 = i(vo2)

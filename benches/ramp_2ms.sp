@@ -1,0 +1,33 @@
+SCORA start-up from a 2 ms supply ramp
+.include spice/scora.spice
+.param tramp=2m
+
+* supply ramps from 0 after 1 us, pins tied through 1 kOhm
+vdd vdd 0 pwl(0 0 1u 0 {1u+tramp} {vdd})
+rpd pd 0 1k
+rt3 vdd trim3 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* outputs held at 0.6 V
+vo0 o0 0 0.6
+vo1 o1 0 0.6
+vo2 o2 0 0.6
+vo3 o3 0 0.6
+xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vo0) i(vo1) i(vo2) i(vo3)
+
+* ramp in 2 ms, stepped as in the ramp bench
+option trtol=1
+tran 1u 2.02m
+let iout0 = i(vo0)
+let iout1 = i(vo1)
+let iout2 = i(vo2)
+let iout3 = i(vo3)
+wrdata ramp_2ms.dat iout0 iout1 iout2 iout3
+.endc
