@@ -6,8 +6,43 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 |---|---|---|
 | crossings.toml | `make record-crossings` | fast and hot at 1.08 V, and ss transistors against bcs passives and ff against wcs at 27 C and 1.08 and 1.32 V |
 | slow_cold_mismatch.toml | `make record-slow-cold` | wake and supply-ramp settling at slow_cold over 300 mismatch samples, every sample held to 5 us |
+| startup_ramp.toml | `make record-startup` | settling after the 2 ms supply ramp over 300 mismatch samples at slow_cold and 100 at fast_hot, every sample held to 5 us and written to startup_ramp.txt |
 | signoff/scora.toml | `make record-mismatch` | the mismatch row over 300 samples at typical |
 | signoff/scora.toml | `make record-model` | the model bench at the three corners, then from the fitted models the current of every code against temperature and the trim search over 1000 mismatch samples of the model (model.txt, written by `python3 -m scora.model_records`) |
+
+## Start-up from the 2 ms supply ramp over mismatch
+
+On the 2 ms supply ramp at slow_cold the core leaves its zero-current state only through the start-up, so this is the case that shows the start-up over mismatch. `make record-startup` runs the ramp_2ms bench of startup_ramp.toml (benches/ramp_2ms.sp, the 2 ms ramp of the ramp bench alone, with PD low and code 1000b) over seeds 1 to 300 at slow_cold and then over seeds 1 to 100 at fast_hot. The target returns at once and leaves the run in the background under nohup. You can follow it with `tail -f build/rec-startup/record.log`, which gives the commit, the start and the end of each corner, and the summary of the records.
+
+When both corners are done, `python3 -m scora.startup_records` writes startup_ramp.txt. It holds a line for every sample with its seed, its settle time from VDD reaching its final value to within 1 % of the final current, the range of its four final currents and its result. Each sample is held to the 5 us of its row in startup_ramp.toml. A sample that gives no figure is written as a failure with its reason, for example a refused guard (the outputs outside 10.1 uA +-15 % at the end), an ngspice failure or a run that did not finish. A sample is never left out. The generator exits non-zero when any sample failed, and it refuses to write a record from a missing run folder or one that holds more samples than were asked for.
+
+The target can be narrowed with make variables:
+
+| Variable | Default | Meaning |
+|---|---|---|
+| STARTUP_SLOW_COLD | 300 | samples at slow_cold |
+| STARTUP_FAST_HOT | 100 | samples at fast_hot |
+| STARTUP_JOBS | 2 | simulations run at once |
+| STARTUP_RUN | build/rec-startup | run folders of both corners and record.log |
+| STARTUP_RECORD | records/startup_ramp.txt | records file |
+
+A sample takes about 25 s on one core (see the trial below), so the whole record takes about 400 x 25 s / STARTUP_JOBS, under 1.5 hours at the default of 2.
+
+The 300 and 100 samples have not been run yet, and startup_ramp.txt does not exist yet.
+
+### Trial on 4 samples, on commit e703cca
+
+This was a trial of the target on 4 samples at each corner, not the record. It was run on commit e703cca with the core and the op-amp extracted:
+
+    make record-startup STARTUP_SLOW_COLD=4 STARTUP_FAST_HOT=4 STARTUP_JOBS=1 \
+      STARTUP_RUN=build/trial-startup STARTUP_RECORD=build/trial-startup/startup_ramp.txt
+
+| Corner | Samples | Settling | Final currents | Failed | Run time |
+|---|---|---|---|---|---|
+| slow_cold | 4 of 4 | 0 us in every sample | 9.689 to 9.788 uA | none | 104 s |
+| fast_hot | 4 of 4 | 0 us in every sample | 10.260 to 10.368 uA | none | 86 s |
+
+Every output of these samples was already within 1 % of its final current when VDD reached its final value, so each settle time is 0. The run times are from the dates in record.log and include the extraction of the drawn blocks at each corner, which gives 21 to 26 s a sample on one core.
 
 ## Model records, on commit 5f4d54a
 
