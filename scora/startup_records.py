@@ -110,8 +110,10 @@ def summary(corner, records, limit):
     failed = [record for record in records if record["failure"]]
     line = f"{corner}: {len(records) - len(failed)} of {len(records)} samples settle within {limit:g} us"
     if figures:
+        line += f", settling {min(figures):.4g} to {max(figures):.4g} us"
+    if figures and max(figures) > 0:
         slowest = max(records, key=lambda record: -1 if record["settle_us"] is None else record["settle_us"])
-        line += f", settling {min(figures):.4g} to {max(figures):.4g} us (slowest sample {slowest['sample']})"
+        line += f" (slowest sample {slowest['sample']})"
     if failed:
         line += ", failed samples " + ", ".join(str(record["sample"]) for record in failed)
     return line
