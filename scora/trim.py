@@ -19,6 +19,9 @@ TIE_UA = 1e-9
 
 UNDECIDED = 3
 
+# Measured steps between neighbouring codes, in nominal steps, that the search takes as following the law
+STEP_BAND = (0.5, 2.0)
+
 
 def check_code(code):
     """Trim code as an int, refused unless it is an integer from 0 to 15."""
@@ -82,11 +85,28 @@ def out_of_range(code):
     return check_code(code) in ENDS
 
 
+def nominal_steps(table):
+    """Each measured step between neighbouring codes, in nominal steps of the part.
+
+    The nominal step is 0.02 of the untrimmed current, which each code of the
+    pair gives by the nominal law, and the two are averaged.
+    """
+    step = measure.ratio(1) - measure.ratio(0)
+    steps = {}
+    for code in sorted(table):
+        if code + 1 in table:
+            untrimmed = (table[code] / measure.ratio(code) + table[code + 1] / measure.ratio(code + 1)) / 2
+            steps[code] = (table[code + 1] - table[code]) / (untrimmed * step)
+    return steps
+
+
 @dataclasses.dataclass(frozen=True)
 class Choice:
     code: int
     current_ua: float
     pending: tuple
+    irregular: tuple = ()
+    reason: str = ""
 
     @property
     def stands(self):
@@ -98,20 +118,39 @@ class Choice:
 
 
 def choose(table, target_ua=measure.TARGET_UA):
-    """Code whose measured current is nearest the target.
+    """Code whose measured current is nearest the target, and the codes to measure before it stands.
 
-    The choice stands once both neighbours of the code (one at an end code)
-    are in the table. This assumes that the current moves one way with the
-    code, so that a code nearer than its neighbours is nearer than every
-    other code. Until then, pending names the neighbours still to be
-    measured. Ties go to the higher code, as in first_candidate.
+    A single code leads to the nominal law's first candidate. After that the
+    nearest code stands once both its neighbours are in the table, which is
+    only safe while every measured step between neighbouring codes rises by
+    an amount within STEP_BAND. Any other step means that every code is
+    measured and the nearest of all stands. Ties go to the higher code.
     """
     table = check_table(table)
+    low, high = STEP_BAND
+    irregular = tuple((code, size) for code, size in nominal_steps(table).items() if not low <= size <= high)
+
+    # Nearest code so far
     distances = {code: abs(current - target_ua) for code, current in table.items()}
     nearest = min(distances.values())
     code = max(code for code, distance in distances.items() if distance <= nearest + TIE_UA)
-    pending = tuple(other for other in neighbours(code) if other not in table)
-    return Choice(code, table[code], pending)
+
+    # Codes still to measure
+    reason = ""
+    if irregular:
+        pending = tuple(other for other in CODES if other not in table)
+        sizes = [f"{size:.2f} (code {first} to {first + 1})" for first, size in irregular]
+        sizes = sizes[0] if len(sizes) == 1 else ", ".join(sizes[:-1]) + " and " + sizes[-1]
+        reason = (f"measured steps of {sizes} nominal steps lie outside {low:g} to {high:g}, so the current "
+                  f"does not follow the nominal law and only the nearest of all 16 codes can stand")
+    elif len(table) == 1:
+        candidate = first_candidate(code, table[code], target_ua)
+        pending = (candidate,) if candidate != code else neighbours(code)
+        reason = (f"the nominal law gives code {ideal_code(code, table[code], target_ua):.2f} from code {code}, "
+                  f"so the first candidate is code {candidate} ({candidate:04b}b)")
+    else:
+        pending = tuple(other for other in neighbours(code) if other not in table)
+    return Choice(code, table[code], pending, irregular, reason)
 
 
 def read_table(path):
@@ -148,7 +187,7 @@ def read_table(path):
 
 def codes_text(codes):
     names = [f"{code} ({code:04b}b)" for code in codes]
-    return " and ".join(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def main(argv=None):
@@ -169,6 +208,8 @@ def main(argv=None):
 
     # Report a choice that does not stand yet as provisional
     code = choice.code
+    if choice.reason:
+        print(f"trim: {choice.reason}")
     if not choice.stands:
         print(f"trim: code {code} ({code:04b}b) is nearest so far, {choice.current_ua:.4f} uA")
         print(f"trim: the table cannot decide yet, measure code {codes_text(choice.pending)} next")

@@ -126,15 +126,14 @@ class Search:
         return {code: mean_ua(currents) for code, currents in self.runs.items()}
 
     def walk(self):
-        """Measure from the nominal law's first candidate until the choice stands."""
-        start = self.measure(START_CODE)
-        candidate = trim.first_candidate(START_CODE, mean_ua(start))
-        say(f"nominal law gives code {trim.ideal_code(START_CODE, mean_ua(start)):.2f}, first candidate {candidate}")
-        self.measure(candidate)
+        """Measure from the start code, as trim.choose asks, until its choice stands."""
+        self.measure(START_CODE)
         choice = trim.choose(self.table())
         while not choice.stands:
+            if choice.reason:
+                say(choice.reason)
             say(f"code {choice.code} is nearest so far, measuring code "
-                + " and ".join(str(code) for code in choice.pending))
+                + ", ".join(str(code) for code in choice.pending))
             for code in choice.pending:
                 self.measure(code)
             choice = trim.choose(self.table())
@@ -157,6 +156,8 @@ def main():
 
     # Report the picked code
     code = choice.code
+    if choice.irregular:
+        say(choice.reason)
     say(f"picked code {code} ({code:04b}b) after {len(search.runs)} runs, mean {choice.current_ua:.4f} uA")
     if choice.out_of_range:
         say(f"code {code} is at the end of the trim range, so the part is out of range: "

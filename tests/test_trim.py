@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -66,10 +67,8 @@ def test_choose_is_not_off_by_one(table, code):
 # Ties
 
 @pytest.mark.parametrize("table, code", [
-    ({0: 9.75, 1: 10.25, 2: 10.75}, 1),
-    ({5: 10.25, 6: 9.75, 7: 9.25}, 6),
+    ({0: 9.9, 1: 10.1, 2: 10.3}, 1),
     ({7: 9.9, 8: 10.1, 9: 10.3}, 8),
-    ({7: 10.1, 8: 9.9, 9: 9.7}, 8),
     ({6: 9.7, 7: 9.9, 8: 10.1 + 5e-10, 9: 10.3}, 8),
 ])
 def test_ties_go_to_the_higher_code(table, code):
@@ -77,6 +76,16 @@ def test_ties_go_to_the_higher_code(table, code):
     choice = trim.choose(table)
     assert choice.code == code
     assert choice.stands
+
+
+@pytest.mark.parametrize("untrimmed, code", [(10.0, 8), (10.0 / 1.02, 7)])
+def test_ties_go_to_the_higher_code_of_a_falling_part(untrimmed, code):
+    print(f"choose: a falling part measured at every code, {untrimmed:.4f} uA untrimmed, ties at code {code}")
+    table = part(untrimmed, falling=True)
+    assert abs(table[code] - 10) == pytest.approx(abs(table[code - 1] - 10), abs=1e-12)
+    choice = trim.choose(table)
+    assert (choice.code, choice.stands) == (code, True)
+    assert len(choice.irregular) == 15
 
 
 def test_a_real_difference_is_not_a_tie():
@@ -115,7 +124,9 @@ def test_out_of_range(code, expected):
 # Tables that cannot decide yet
 
 @pytest.mark.parametrize("table, code, pending", [
-    ({8: 10.403}, 8, (7, 9)),
+    ({8: 10.403}, 8, (6,)),
+    ({8: 10.1}, 8, (7, 9)),
+    ({8: 9.207}, 8, (12,)),
     ({8: 10.403, 6: 9.991}, 6, (5, 7)),
     ({8: 10.403, 6: 9.991, 7: 10.197}, 6, (5,)),
     ({8: 10.403, 7: 10.197}, 7, (6,)),
@@ -139,6 +150,71 @@ def test_choice_stands_once_the_neighbours_are_in():
     print("choose: a gap elsewhere in the table does not hold the choice")
     choice = trim.choose({2: 8.8, 5: 9.9, 6: 10.05, 7: 10.3})
     assert (choice.code, choice.stands) == (6, True)
+
+
+# Measured steps against the nominal law
+
+@pytest.mark.parametrize("step, size", [(0.02, 1.0), (0.03, 1.5), (0.01, 0.5), (-0.02, -1.0)])
+def test_nominal_steps_known_answers(step, size):
+    print(f"steps: a part whose ratio moves {step} a code steps {size} nominal steps")
+    table = {code: 10.3 * (0.85 + 0.02 * 8 + step * (code - 8)) for code in (7, 8, 9, 12)}
+    assert trim.nominal_steps(table) == {7: pytest.approx(size, rel=0.02), 8: pytest.approx(size, rel=0.02)}
+
+
+@pytest.mark.parametrize("size, regular", [(0.45, False), (0.55, True), (1.0, True), (1.9, True), (2.1, False),
+                                           (-0.5, False)])
+def test_step_band(size, regular):
+    print(f"choose: a step of {size} nominal steps is {'within' if regular else 'outside'} the band")
+    table = {7: 9.9, 8: 9.9 + size * 0.02 * 9.9 / 1.0}
+    choice = trim.choose(table)
+    if regular:
+        assert choice.irregular == () and choice.reason == ""
+        assert len(choice.pending) <= 2
+    else:
+        assert [code for code, _ in choice.irregular] == [7]
+        assert choice.pending == tuple(code for code in range(16) if code not in (7, 8))
+        assert "do" in choice.reason and "(code 7 to 8)" in choice.reason
+
+
+def test_irregular_steps_are_listed_in_code_order():
+    print("choose: a small step low in the code and a large one high in it are both named")
+    table = {2: 8.9, 3: 8.95, 10: 9.6, 11: 10.2}
+    choice = trim.choose(table)
+    assert [code for code, _ in choice.irregular] == [2, 10]
+    small, large = (size for _, size in choice.irregular)
+    assert small < 0.5 < 2 < large
+    assert choice.reason.index("(code 2 to 3)") < choice.reason.index("(code 10 to 11)")
+
+
+def swapped_part(untrimmed=9.9):
+    """Currents of a part whose trim bits 2 and 3 are swapped."""
+    def law_code(code):
+        return code & 0b0011 | (code >> 3 & 1) << 2 | (code >> 2 & 1) << 3
+    return {code: untrimmed * (0.85 + 0.02 * law_code(code)) for code in range(16)}
+
+
+def test_swapped_part_known_currents():
+    print("swapped part: 9.207 uA at code 8, 9.801 uA at code 11 and 9.999 uA at code 4")
+    currents = swapped_part()
+    assert (currents[8], currents[11], currents[4]) == pytest.approx((9.207, 9.801, 9.999), rel=1e-12)
+    assert min(currents, key=lambda code: abs(currents[code] - 10)) == 4
+
+
+def test_search_on_a_part_with_bits_2_and_3_swapped():
+    print("choose: the swapped part is measured at 8, 12, 11 and 13, then at every code, and stands at code 4")
+    currents = swapped_part()
+    table, rounds = {8: currents[8]}, [[8]]
+    choice = trim.choose(table)
+    while not choice.stands:
+        rounds.append(list(choice.pending))
+        table.update({code: currents[code] for code in choice.pending})
+        choice = trim.choose(table)
+    assert rounds[:3] == [[8], [12], [11, 13]]
+    assert sorted(code for round in rounds for code in round) == list(range(16))
+    assert (choice.code, choice.current_ua) == (4, pytest.approx(9.999, rel=1e-12))
+    sizes = dict(choice.irregular)
+    assert sorted(sizes) == [3, 7, 11]
+    assert sizes[11] == pytest.approx(5.19, abs=0.01) and sizes[7] < 0
 
 
 # First candidate from one measurement
@@ -231,11 +307,46 @@ def test_cli_says_out_of_range(tmp_path, capsys, text, code, current):
     assert "out of range" in out and current in out.splitlines()[-1]
 
 
-def test_cli_names_the_codes_to_measure_next(tmp_path, capsys):
+def test_cli_names_the_first_candidate_after_one_code(tmp_path, capsys):
     status, out, _ = run_cli(capsys, write_file(tmp_path / "part.txt", "8 10.403\n"))
     assert status == trim.UNDECIDED
+    assert "the nominal law gives code 6.04 from code 8, so the first candidate is code 6 (0110b)" in out
     assert "cannot decide" in out
+    assert "measure code 6 (0110b) next" in out
+
+
+def test_cli_names_the_neighbours_when_the_first_candidate_is_measured(tmp_path, capsys):
+    status, out, _ = run_cli(capsys, write_file(tmp_path / "part.txt", "8 10.1\n"))
+    assert status == trim.UNDECIDED
+    assert "first candidate is code 8 (1000b)" in out
     assert "measure code 7 (0111b) and 9 (1001b) next" in out
+
+
+def test_cli_walk_on_a_part_with_bits_2_and_3_swapped(tmp_path, capsys):
+    print("trim command: the swapped part, measured as the command asks, stands at code 4")
+    currents = swapped_part()
+    path = tmp_path / "part.txt"
+    measured = [8]
+    for _ in range(5):
+        write_file(path, "".join(f"{code} {currents[code]:.4f}\n" for code in measured))
+        capsys.readouterr()
+        status, out, _ = run_cli(capsys, path)
+        if status != trim.UNDECIDED:
+            break
+        asked = re.search(r"measure code (.+) next", out)[1]
+        measured += [int(code) for code in re.findall(r"(\d+) \(\d{4}b\)", asked)]
+    assert status == 0
+    assert measured[:4] == [8, 12, 11, 13] and sorted(measured) == list(range(16))
+    lines = out.splitlines()
+    assert lines[-1] == "trim: code 4 (0100b), 9.9990 uA"
+    assert "nominal law" in lines[0] and "5.19 (code 11 to 12)" in lines[0]
+
+
+def test_cli_measures_every_code_after_a_falling_step(tmp_path, capsys):
+    status, out, _ = run_cli(capsys, write_file(tmp_path / "part.txt", "7 10.1\n8 9.9\n"))
+    assert status == trim.UNDECIDED
+    assert "-1.00 (code 7 to 8)" in out
+    assert "measure code 0 (0000b), 1 (0001b)" in out and "14 (1110b) and 15 (1111b) next" in out
 
 
 def test_cli_does_not_call_an_undecided_end_code_out_of_range(tmp_path, capsys):

@@ -91,8 +91,8 @@ def write_table(path, table):
     (10.0, 0.85, 0.02, 8, 3),
     (9.7, 0.85, 0.02, 9, 4),
     (11.4, 0.85, 0.02, 1, 4),
-    (10.3, 1.15, -0.02, 9, 4),
-    (9.0, 1.15, -0.02, 2, 10),
+    (10.3, 1.15, -0.02, 9, 16),
+    (9.0, 1.15, -0.02, 2, 16),
     (10.6, 0.85, 0.03, 3, 6),
 ])
 def test_bench_picks_the_nearest_code(part, capsys, untrimmed, base, step, code, most_runs):
@@ -124,6 +124,40 @@ def test_bench_keeps_each_transient_short(part, capsys):
     for _, release, stop in simulated_runs():
         assert release == pytest.approx(1e-6)
         assert stop == pytest.approx(10e-6)
+
+
+def test_bench_measures_every_code_of_a_part_with_bits_2_and_3_swapped(part, capsys):
+    print("trim bench: a part with trim bits 2 and 3 swapped, 9.9 uA untrimmed, stands at code 4")
+    set_part(part, 9.9)
+    part.setenv("FAKE_PART_SWAPPED_BITS", "2 3")
+    status, figures, lines = run_main(capsys)
+    assert status == 0
+    check_figures(figures, 4, [9.999 * share for share in SHARES], 0)
+    codes = [code for code, _, _ in simulated_runs()]
+    assert codes[:4] == [8, 12, 11, 13] and sorted(codes) == list(range(16))
+    assert any("first candidate is code 12 (1100b)" in line for line in lines)
+    assert any("5.19 (code 11 to 12)" in line and "nominal law" in line for line in lines)
+    assert "trim: picked code 4 (0100b) after 16 runs, mean 9.9990 uA" in lines
+
+
+def test_bench_walk_follows_the_command_line(part, capsys, tmp_path):
+    print("trim bench: the codes that the bench measures are those that python3 -m scora.trim asks for")
+    set_part(part, 10.3, 1.15, -0.02)
+    status, _, _ = run_main(capsys)
+    assert status == 0
+    runs = [code for code, _, _ in simulated_runs()]
+    table = tmp_path / "part.txt"
+    asked = [runs[0]]
+    while True:
+        table.write_text("".join(f"{code} {part_ua(10.3, 1.15, -0.02, code, 0) / SHARES[0]:.6f}\n" for code in asked))
+        result = subprocess.run([sys.executable, "-m", "scora.trim", str(table)], cwd=ROOT, capture_output=True,
+                                text=True, timeout=60)
+        if result.returncode != 3:
+            break
+        named = re.search(r"measure code (.+) next", result.stdout)[1]
+        asked += [int(code) for code in re.findall(r"(\d+) \(\d{4}b\)", named)]
+    assert result.returncode == 0
+    assert asked == runs
 
 
 # Parts beyond the trim span

@@ -12,6 +12,7 @@ UNTRIMMED_UA = float(os.environ.get("FAKE_PART_UNTRIMMED_UA", "10"))
 BASE = float(os.environ.get("FAKE_PART_BASE", "0.85"))
 STEP = float(os.environ.get("FAKE_PART_STEP", "0.02"))
 FAIL_CODE = int(os.environ.get("FAKE_PART_FAIL_CODE", "-1"))
+SWAPPED_BITS = [int(bit) for bit in os.environ.get("FAKE_PART_SWAPPED_BITS", "").split()]
 LOG = os.environ.get("FAKE_PART_LOG")
 
 # Each output carries its own share, so that a swapped or repeated output shows
@@ -20,9 +21,19 @@ TAU_S = 0.3e-6
 SLOW_TAU_S = 4e-6
 
 
+def law_code(code):
+    """Code that the part's ratio follows, with its trim bits swapped where asked."""
+    if not SWAPPED_BITS:
+        return code
+    first, second = SWAPPED_BITS
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    bits[first], bits[second] = bits[second], bits[first]
+    return sum(level << bit for bit, level in enumerate(bits))
+
+
 def part_ua(code, output):
     """Settled current of one output of the part at a code."""
-    return UNTRIMMED_UA * (BASE + STEP * code) * SHARES[output]
+    return UNTRIMMED_UA * (BASE + STEP * law_code(code)) * SHARES[output]
 
 
 def code_of(deck):
