@@ -253,6 +253,17 @@ def curve_error_ppm(temps_c, model_a, circuit_a):
     return float((difference.max() - difference.min()) / (mean * span) * 1e6)
 
 
+def level_error(model_a, circuit_a):
+    """Largest relative difference of two curves, max |Imodel / Icircuit - 1|."""
+    model_a = measure.vector(model_a, "model curve")
+    circuit_a = measure.vector(circuit_a, "circuit curve")
+    if model_a.size != circuit_a.size:
+        raise ValueError("model and circuit curves differ in length")
+    if numpy.any(circuit_a <= 0):
+        raise ValueError("circuit curve must be positive")
+    return float(numpy.max(numpy.abs(model_a / circuit_a - 1)))
+
+
 # Mismatch
 
 @dataclasses.dataclass(frozen=True)

@@ -8,6 +8,25 @@ import sys
 
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+MODEL_HEADER = """* typical
+.lib /pdk/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /pdk/ngspice/models/cornerMOShv.lib mos_tt
+.lib /pdk/ngspice/models/cornerRES.lib res_typ
+.lib /pdk/ngspice/models/cornerCAP.lib cap_typ
+.lib /pdk/ngspice/models/cornerHBT.lib hbt_typ
+.lib /pdk/ngspice/models/cornerDIO.lib dio_tt
+.include /pdk/ngspice/models/sg13g2_bondpad.lib
+.option seed=1 reltol=1e-4 method=gear
+.temp 27
+.param vdd=1.2
+"""
+
+# A low supply, so that a supply typed in as 1.2 shows
+MODEL_HEADER_SLOW = (MODEL_HEADER.replace("* typical", "* slow_cold").replace("mos_tt", "mos_ss")
+                     .replace("res_typ", "res_wcs").replace("cap_typ", "cap_wcs").replace("hbt_typ", "hbt_wcs")
+                     .replace(".temp 27", ".temp -20").replace("vdd=1.2", "vdd=1.08"))
+MODEL_CORNERS = {"typical": (MODEL_HEADER, 1.2, 27.0), "slow_cold": (MODEL_HEADER_SLOW, 1.08, -20.0)}
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
 
 
@@ -49,4 +68,18 @@ def stand_in(base, patch, script, header="* stand-in\n", flags="", prefixes=("SI
     patch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
     patch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     patch.chdir(pathlib.Path(__file__).resolve().parent.parent)
+    return folder
+
+
+def model_corner(base, patch, corner):
+    """Run folder with a corner header and signoff's variables, and the model stand-in on PATH as ngspice."""
+    header, vdd, temp = MODEL_CORNERS[corner]
+
+    # Start the stand-in without site packages, which it does not use, because a bench run starts it often
+    folder = stand_in(base, patch, "fake_ngspice.py", header=header, flags="-S ",
+                      prefixes=("FAKE_NGSPICE_", "SIGNOFF_"))
+    patch.setenv("SIGNOFF_CORNER", corner)
+    patch.setenv("SIGNOFF_VDD", f"{vdd:g}")
+    patch.setenv("SIGNOFF_TEMP", f"{temp:g}")
+    patch.setenv("FAKE_NGSPICE_LOG", str(base / "decks.log"))
     return folder

@@ -345,6 +345,47 @@ def test_curve_error_refuses_bad_curves(case):
         model.curve_error_ppm(temps, model_a, circuit_a)
 
 
+# Level error
+
+@pytest.mark.parametrize("ratio", [1.05, 0.95, 1.0011])
+def test_level_error_of_a_constant_ratio_in_both_orders(ratio):
+    print(f"level error: curves in a constant ratio {ratio}, each order")
+    circuit_a = bowed(-7.6e-7)
+    assert model.level_error(ratio * circuit_a, circuit_a) == pytest.approx(abs(ratio - 1), rel=1e-9)
+    assert model.level_error(circuit_a, ratio * circuit_a) == pytest.approx(abs(1 / ratio - 1), rel=1e-9)
+
+
+def test_level_error_takes_the_largest_point_of_either_sign():
+    print("level error: +0.2 % at one end and -0.3 % at the other give 0.3 %")
+    circuit_a = bowed(3e-7)
+    model_a = circuit_a.copy()
+    model_a[0] *= 1.002
+    model_a[-1] *= 0.997
+    assert model.level_error(model_a, circuit_a) == pytest.approx(0.003, rel=1e-9)
+    model_a[-1] = circuit_a[-1] * 1.001
+    assert model.level_error(model_a, circuit_a) == pytest.approx(0.002, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["mismatched", "nan", "zero", "negative", "two-dimensional", "empty"])
+def test_level_error_refuses_bad_curves(case):
+    print(f"level error: refusing {case} curves")
+    model_a, circuit_a = bowed(1e-7), bowed(-1e-7)
+    if case == "mismatched":
+        model_a = model_a[:-1]
+    elif case == "nan":
+        model_a[4] = math.nan
+    elif case == "zero":
+        circuit_a[3] = 0.0
+    elif case == "negative":
+        circuit_a = -circuit_a
+    elif case == "two-dimensional":
+        model_a = numpy.vstack([model_a, model_a])
+    else:
+        model_a, circuit_a = numpy.array([]), numpy.array([])
+    with pytest.raises(ValueError):
+        model.level_error(model_a, circuit_a)
+
+
 # Mismatch and noise shares
 
 def test_mismatch_shares_against_direct_solves():

@@ -4,7 +4,6 @@ import contextlib
 import dataclasses
 import io
 import json
-import math
 import os
 import pathlib
 import re
@@ -16,32 +15,17 @@ import pytest
 
 from scora import harness, measure, model, model_bench
 
-from conftest import load_case, stand_in
+from conftest import MODEL_CORNERS, MODEL_HEADER, load_case, model_corner
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 TEMPS_C = model_bench.TEMPS_C
-VDD = 1.2
-SAMPLES = 5
-DEFAULT_SAMPLES = model_bench.MISMATCH_SAMPLES
-
-HEADER = """* typical
-.lib /pdk/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /pdk/ngspice/models/cornerMOShv.lib mos_tt
-.lib /pdk/ngspice/models/cornerRES.lib res_typ
-.lib /pdk/ngspice/models/cornerCAP.lib cap_typ
-.lib /pdk/ngspice/models/cornerHBT.lib hbt_typ
-.lib /pdk/ngspice/models/cornerDIO.lib dio_tt
-.include /pdk/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 reltol=1e-4 method=gear
-.temp 27
-.param vdd=1.2
-"""
+HEADER = MODEL_HEADER
 
 CODE_LINE = r"model: code (\d+): drift model (\S+), circuit (\S+), of the difference (\S+) ppm/C"
-NOISE_LABELS = {"op-amp input": "opamp", "core at VB (R1, DT2, R2b)": "core_b", "core at VA (DT1, R2a)": "core_a",
-                "MP2": "mirror_b", "MP1": "mirror_a", "output stack": "output"}
+LEVEL_LINE = r"model: code (\d+): largest level difference (\S+)% on (iout\d)"
+POINT_LINE = r"model: code +(\d+) +(-?\d+) C: model (\S+) uA, circuit (\S+) uA, difference ([-+]\S+)%"
 
 
 fake = load_case("fake_ngspice")
@@ -56,24 +40,14 @@ class Run:
     lines: list
     folder: pathlib.Path
     decks: list
+    corner: str = "typical"
+
+    @property
+    def vdd(self):
+        return MODEL_CORNERS[self.corner][1]
 
 
-def prepare(base, patch):
-    """Run folder with a corner header, and the stand-in on PATH as ngspice."""
-    # Start the stand-in without site packages, which it does not use, because a bench run starts it 20 times
-    folder = stand_in(base, patch, "fake_ngspice.py", header=HEADER, flags="-S ",
-                      prefixes=("FAKE_NGSPICE_", "SIGNOFF_"))
-    patch.setenv("SIGNOFF_CORNER", "typical")
-    patch.setenv("SIGNOFF_VDD", str(VDD))
-    patch.setenv("SIGNOFF_TEMP", "27")
-    patch.setenv("FAKE_NGSPICE_LOG", str(base / "decks.log"))
-
-    # Keep the bench runs short; the good run checks its samples against the same seeds
-    patch.setattr(model_bench, "MISMATCH_SAMPLES", SAMPLES)
-    return folder
-
-
-def run_main(folder):
+def run_main(folder, corner="typical"):
     output = io.StringIO()
     with contextlib.redirect_stdout(output):
         status = model_bench.main()
@@ -85,19 +59,19 @@ def run_main(folder):
     print(f"model bench: exit {status}, figures {figures}, {len(decks)} decks run")
     for line in lines:
         assert FIGURE.fullmatch(line) or line.startswith("model: "), line
-    return Run(status, figures, lines, folder, decks)
+    return Run(status, figures, lines, folder, decks, corner)
 
 
 @pytest.fixture
 def circuit(tmp_path, monkeypatch):
-    return prepare(tmp_path, monkeypatch)
+    return model_corner(tmp_path, monkeypatch, "typical")
 
 
-@pytest.fixture(scope="module")
-def good_run(tmp_path_factory):
+@pytest.fixture(scope="module", params=list(MODEL_CORNERS))
+def good_run(tmp_path_factory, request):
     with pytest.MonkeyPatch.context() as patch:
-        folder = prepare(tmp_path_factory.mktemp("good"), patch)
-        yield run_main(folder)
+        folder = model_corner(tmp_path_factory.mktemp("good"), patch, request.param)
+        yield run_main(folder, request.param)
 
 
 def matches(lines, pattern):
@@ -109,17 +83,12 @@ def saved_model(run):
     return record, model.from_dict(record["model"])
 
 
-def relative_sigma(values):
-    values = numpy.asarray(values)
-    return values.std(ddof=1) / abs(values.mean())
-
-
 # A good circuit
 
 def test_good_circuit_agrees_with_its_model(good_run):
-    print("model bench: the model of a good circuit drifts from it by less than 1 ppm/C")
+    print(f"model bench: at {good_run.corner} the model of a good circuit drifts from it by less than 1 ppm/C")
     assert good_run.status == 0
-    assert [name for name, _ in good_run.figures] == ["drift_error_ppm_per_c"]
+    assert [name for name, _ in good_run.figures] == ["drift_error_ppm_per_c", "level_error_pct"]
     figure = float(good_run.figures[0][1])
     assert 0 <= figure < 1
     codes = matches(good_run.lines, CODE_LINE)
@@ -128,8 +97,7 @@ def test_good_circuit_agrees_with_its_model(good_run):
     for match in codes:
         assert 20 < float(match[3]) < 60
         assert float(match[2]) == pytest.approx(float(match[3]), abs=1)
-    points = matches(good_run.lines, r"model: code +(\d+) +(-?\d+) C: model (\S+) uA, circuit (\S+) uA, "
-                                     r"difference ([-+]\S+)%")
+    points = matches(good_run.lines, POINT_LINE)
     assert [(int(match[1]), float(match[2])) for match in points] == [(code, temp) for code in (0, 8, 15)
                                                                       for temp in TEMPS_C]
     assert max(abs(float(match[5])) for match in points) < 0.5
@@ -145,30 +113,39 @@ def test_good_run_takes_the_worst_output(good_run, good_curves):
         errors = {name: model.curve_error_ppm(TEMPS_C, predicted, table[name]) for name in harness.OUTPUTS}
         print(f"model bench: code {code}: " + ", ".join(f"{name} {error:.3f}" for name, error in errors.items()))
         assert max(errors, key=errors.get) == "iout3"
-        assert errors["iout3"] - max(errors[name] for name in harness.OUTPUTS[:3]) > 0.02
+        assert errors["iout3"] - max(errors[name] for name in harness.OUTPUTS[:3]) > 0.01
         assert float(match[4]) == pytest.approx(errors["iout3"], abs=0.006)
 
 
+def test_good_run_level_figure_is_the_largest_difference(good_run):
+    print("model bench: the level figure is the largest |model / circuit - 1| over codes, outputs and temperatures")
+    _, scora = saved_model(good_run)
+    level = float(good_run.figures[1][1])
+    largest = 0.0
+    for code, match in zip(model_bench.CODES, matches(good_run.lines, LEVEL_LINE)):
+        table = model_bench.read_drift(good_run.folder / model_bench.drift_file(code))
+        predicted = model.output_curve(scora, TEMPS_C, code)
+        levels = {name: numpy.max(numpy.abs(predicted / table[name] - 1)) for name in harness.OUTPUTS}
+        assert int(match[1]) == code and match[3] == max(levels, key=levels.get)
+        assert float(match[2]) == pytest.approx(max(levels.values()) * 100, abs=6e-4)
+        largest = max(largest, max(levels.values()))
+    assert level == pytest.approx(largest * 100, rel=1e-5)
+    assert 0 < level < 0.5
+    shown = max(abs(float(match[5])) for match in matches(good_run.lines, POINT_LINE))
+    assert level >= shown - 6e-4
+
+
 def test_good_run_simulates_every_deck_once(good_run):
-    print(f"model bench: core, mirror, op-amp, three drift, four noise and {SAMPLES} pairs of sample decks")
-    expected = ["core.sp", "mirror.sp", "opamp.sp", "drift_0.sp", "drift_8.sp", "drift_15.sp", "noise_core.sp",
-                "noise_mirror.sp", "noise_opamp.sp", "noise_circuit.sp"]
-    for seed in range(1, SAMPLES + 1):
-        expected += [f"sample_core_{seed}.sp", f"sample_blocks_{seed}.sp"]
-    assert good_run.decks == expected
-    assert model_bench.MISMATCH_SAMPLES == SAMPLES
-    assert f"{SAMPLES} mismatch samples of the blocks at 27 C, seeds 1 to {SAMPLES}" in " ".join(good_run.lines)
-
-
-def test_default_sample_count():
-    print("model bench: 100 mismatch samples outside these tests")
-    assert DEFAULT_SAMPLES == 100
+    print("model bench: core, mirror, op-amp and three drift decks, and no noise or mismatch deck")
+    assert good_run.decks == ["core.sp", "mirror.sp", "opamp.sp", "drift_0.sp", "drift_8.sp", "drift_15.sp"]
+    record, _ = saved_model(good_run)
+    assert sorted(record) == ["corner", "model", "temp_c"]
 
 
 def test_good_run_recovers_the_core(good_run):
     print("model bench: the fitted core gives the stand-in's core current within 0.02%")
     record, scora = saved_model(good_run)
-    assert (record["corner"], record["temp_c"]) == ("typical", 27.0)
+    assert (record["corner"], record["temp_c"]) == (good_run.corner, MODEL_CORNERS[good_run.corner][2])
     unit = scora.core.unit
     assert (unit.r0, unit.tc1, unit.tc2) == pytest.approx(fake.UNIT, rel=1e-6)
     for temp in (-20.0, 0.0, 27.0, 50.0, 85.0):
@@ -188,7 +165,7 @@ def test_good_run_recovers_the_mirror(good_run):
         for code in range(16):
             assert float(scora.mirror.ratio(temp, code)) == pytest.approx(circuit.ratio(temp, code, current),
                                                                           rel=2e-6), (temp, code)
-        gate = VDD - circuit.drop_at(current, temp)
+        gate = good_run.vdd - circuit.drop_at(current, temp)
         assert float(scora.mirror.gate_voltage(temp)) == pytest.approx(gate, abs=0.3e-3)
 
 
@@ -202,103 +179,6 @@ def test_good_run_recovers_the_op_amp(good_run):
         gate = float(scora.mirror.gate_voltage(temp))
         truth = fake.poly(fake.OFFSET_V, temp) + (gate - fake.poly(fake.REST_V, temp)) / circuit.gain(temp)
         assert scora.opamp.error(temp, gate) == pytest.approx(truth, abs=5e-9)
-    held = matches(good_run.lines, r"model: op-amp held at VA - VB = (\S+) mV puts GATE at (\S+) V against (\S+) V")
-    assert len(held) == 1
-    assert float(held[0][2]) == pytest.approx(float(held[0][3]), abs=0.2e-3)
-
-
-def test_good_run_noise_comparison(good_run):
-    print("model bench: each noise share and the total at 100 kHz against the stand-in's loop")
-    record, scora = saved_model(good_run)
-    densities = record["noise"]
-    for field, name in (("opamp_v", "opamp"), ("core_a", "core_a"), ("core_b", "core_b"), ("mirror_a", "mirror_a"),
-                        ("mirror_b", "mirror_b"), ("output", "output")):
-        assert densities[field] == pytest.approx(fake.NOISE[name], rel=1e-9, abs=0), field
-    terms = fake.Circuit().noise_terms(27.0, 15, VDD)
-    shares = {match[1]: float(match[2]) for match in matches(good_run.lines, r"model: noise share (.+): (\S+) pA/rtHz")}
-    assert list(shares) == list(NOISE_LABELS)
-    for label, name in NOISE_LABELS.items():
-        print(f"model bench: {label} {shares[label]:.3f} pA/rtHz, stand-in {terms[name] * 1e12:.3f} pA/rtHz")
-        assert shares[label] == pytest.approx(terms[name] * 1e12, rel=0.01, abs=1e-3)
-    total = matches(good_run.lines, r"model: noise at 100 kHz, code 15: model (\S+) pA/rtHz, "
-                                    r"\.noise of the whole circuit (\S+) pA/rtHz, model ([-+]\S+)%")
-    assert len(total) == 1
-    predicted, circuit = float(total[0][1]), float(total[0][2])
-    assert circuit == pytest.approx(fake.Circuit().output_noise(27.0, 15, VDD) * 1e12, abs=1e-3)
-    assert predicted == pytest.approx(circuit, rel=5e-3)
-    assert predicted == pytest.approx(math.sqrt(sum(share**2 for share in shares.values())), abs=2e-3)
-
-
-def expected_spread(drop_v, temp=27.0):
-    """Sigmas of the stand-in's own samples at the seeds that the bench uses."""
-    ratios, branches, currents, offsets = [], [], [], []
-    for seed in range(1, SAMPLES + 1):
-        deviations = fake.draws(seed)
-        sample = fake.Circuit(deviations=deviations)
-        current_a, current_b, outputs = sample.mirror(drop_v, temp, 8)
-        ratios.append(sum(outputs) / 4 / current_b)
-        branches.append(current_a / current_b)
-        currents.append(sample.crossing(temp)[1])
-        offsets.append(deviations["offset"])
-    return {"ratio": relative_sigma(ratios), "branches": relative_sigma(branches), "core": relative_sigma(currents),
-            "offset_v": numpy.std(offsets, ddof=1)}
-
-
-def test_good_run_mismatch_comparison(good_run):
-    print(f"model bench: mismatch sigmas of {SAMPLES} samples and each block's share")
-    record, scora = saved_model(good_run)
-    expected = expected_spread(VDD - float(scora.mirror.gate_voltage(27.0)))
-    spread = record["spread"]
-    for name in ("ratio", "branches", "offset_v"):
-        assert spread[name] == pytest.approx(expected[name], rel=1e-4), name
-    assert spread["core"] == pytest.approx(expected["core"], rel=0.02)
-
-    # Check each share against the stand-in's own impedances
-    circuit = fake.Circuit()
-    current, _, _, _ = circuit.loop(27.0, VDD)
-    z_a, z_b = circuit.impedances(27.0, current)
-    truth = {"output ratio": expected["ratio"], "core": expected["core"],
-             "op-amp offset": expected["offset_v"] / ((z_b - z_a) * current),
-             "MP1 against MP2": expected["branches"] * z_a / (z_b - z_a)}
-    found = matches(good_run.lines, r"model: mismatch share (.+): (\S+)%")
-    shares = {match[1]: float(match[2]) / 100 for match in found}
-    assert list(shares) == list(truth)
-    for name, value in truth.items():
-        print(f"model bench: mismatch share {name} {shares[name] * 100:.3f}%, stand-in {value * 100:.3f}%")
-        assert shares[name] == pytest.approx(value, rel=0.02, abs=1e-5), name
-    total = matches(good_run.lines, r"model: mismatch: model sigma/mean (\S+) of IOUT0 at code 8 .*")
-    assert float(total[0][1]) == pytest.approx(math.sqrt(sum(value**2 for value in truth.values())), rel=0.02)
-
-
-def test_noise_and_mismatch_at_a_hot_corner(good_run, circuit, monkeypatch):
-    print("model bench: the noise and mismatch steps at 85 C use the corner's temperature")
-    (circuit / "header.spice").write_text(HEADER.replace(".temp 27", ".temp 85"))
-    monkeypatch.setenv("SIGNOFF_TEMP", "85")
-    setup = harness.bench_setup()
-    _, scora = saved_model(good_run)
-    sources, predicted, measured = model_bench.compare_noise(setup, scora, 85.0)
-    assert measured == pytest.approx(fake.Circuit().output_noise(85.0, 15, VDD), rel=1e-6, abs=0)
-    assert measured != pytest.approx(fake.Circuit().output_noise(27.0, 15, VDD), rel=1e-4, abs=0)
-    assert predicted == pytest.approx(measured, rel=5e-3, abs=0)
-    assert sources.opamp_v == pytest.approx(fake.NOISE["opamp"], rel=1e-9, abs=0)
-    spread, _ = model_bench.compare_mismatch(setup, scora, 85.0)
-    expected = expected_spread(VDD - float(scora.mirror.gate_voltage(85.0)), 85.0)
-    assert spread.core == pytest.approx(expected["core"], rel=0.02)
-    assert spread.offset_v == pytest.approx(expected["offset_v"], rel=1e-4)
-    assert spread.ratio == pytest.approx(expected["ratio"], rel=1e-4)
-
-
-def test_good_run_sample_headers(good_run):
-    print("model bench: each sample header swaps the kit sections and carries its own seed")
-    for seed in range(1, SAMPLES + 1):
-        text = (good_run.folder / f"header_{seed}.spice").read_text()
-        assert len(re.findall(r"^\.lib \S+ (?:mos|res|cap|hbt)_[a-z]+_mismatch$", text, re.MULTILINE)) == 5
-        assert ".lib /pdk/ngspice/models/cornerDIO.lib dio_tt" in text
-        assert re.findall(r"seed=\d+", text) == [f"seed={seed}"]
-        for name in (f"sample_core_{seed}.sp", f"sample_blocks_{seed}.sp"):
-            deck = (good_run.folder / name).read_text().splitlines()
-            assert deck[1] == f".include {good_run.folder.resolve() / f'header_{seed}.spice'}"
-            assert f".include {good_run.folder.resolve() / 'header.spice'}" not in deck
 
 
 def curves(scora):
@@ -368,10 +248,23 @@ def test_missing_dt2_unit_is_far_off(circuit, monkeypatch):
     monkeypatch.setenv("FAKE_NGSPICE_DT2_UNITS", "7")
     run = run_main(circuit)
     assert run.status == 0
-    assert [name for name, _ in run.figures] == ["drift_error_ppm_per_c"]
+    assert [name for name, _ in run.figures] == ["drift_error_ppm_per_c", "level_error_pct"]
     assert float(run.figures[0][1]) > 60
-    points = matches(run.lines, r"model: code +\d+ +-?\d+ C: model \S+ uA, circuit \S+ uA, difference ([-+]\S+)%")
-    assert min(float(match[1]) for match in points) > 2
+    points = matches(run.lines, POINT_LINE)
+    assert min(float(match[5]) for match in points) > 2
+    assert float(run.figures[1][1]) == pytest.approx(max(abs(float(match[5])) for match in points), abs=6e-4)
+
+
+@pytest.mark.parametrize("level", [1.05, 0.95])
+def test_level_error_of_five_percent_passes_the_level_row(circuit, monkeypatch, level):
+    print(f"model bench: the whole circuit's outputs scaled by {level}, the blocks left alone")
+    monkeypatch.setenv("FAKE_NGSPICE_LEVEL", str(level))
+    run = run_main(circuit)
+    assert run.status == 0
+    drift, error = (float(value) for _, value in run.figures)
+    print(f"model bench: level {level}: drift of the difference {drift:.2f} ppm/C, level error {error:.3f}%")
+    assert error == pytest.approx(abs(1 / level - 1) * 100, abs=0.5)
+    assert error > 1 and drift < 30
 
 
 # Failed simulations, guards and runs outside signoff
@@ -453,38 +346,6 @@ def test_compare_refuses_a_cut_drift_sweep(good_run, circuit, monkeypatch):
     with pytest.raises(ValueError, match="drift_8.dat: temp-sweep runs -20 to 40 in 13 points, -20 to 85 in 22"):
         model_bench.compare(setup, scora)
     assert decks_run(circuit) == ["drift_0.sp", "drift_8.sp"]
-
-
-def test_compare_noise_refuses_a_dead_circuit(good_run, circuit, monkeypatch):
-    print("model bench: the whole circuit carries no current in the noise deck")
-    setup = step_setup(monkeypatch, "dead", "noise_circuit.sp")
-    _, scora = saved_model(good_run)
-    low, high = measure.guard_limits(15)
-    with pytest.raises(ValueError, match=rf"guard failed in the noise deck: iout0 reads 0 to 0 uA, "
-                                         rf"outside {low:.2f} to {high:.2f} uA at code 15"):
-        model_bench.compare_noise(setup, scora, 27.0)
-
-
-@pytest.mark.parametrize("mode, deck, message", [
-    ("exit", "sample_blocks_2.sp", "sample_blocks_2.sp failed (exit 1)"),
-    ("error", "sample_core_3.sp", "sample_core_3.sp failed (exit 0)"),
-    ("silent", "sample_blocks_1.sp", "sample_blocks_1.sp wrote no sample_mirror.dat, sample_opamp.dat"),
-])
-def test_compare_mismatch_stops_at_a_failed_sample(good_run, circuit, monkeypatch, mode, deck, message):
-    print(f"model bench: mismatch sample deck {deck} fails ({mode})")
-    setup = step_setup(monkeypatch, mode, deck)
-    _, scora = saved_model(good_run)
-    with pytest.raises(harness.SimulationError, match=re.escape(message)):
-        model_bench.compare_mismatch(setup, scora, 27.0)
-    assert decks_run(circuit)[-1] == deck
-
-
-def test_compare_mismatch_refuses_a_cut_sample_sweep(good_run, circuit, monkeypatch):
-    print("model bench: the core sweep of sample 2 stops early")
-    setup = step_setup(monkeypatch, "cut", "sample_core_2.sp")
-    _, scora = saved_model(good_run)
-    with pytest.raises(ValueError):
-        model_bench.compare_mismatch(setup, scora, 27.0)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -643,81 +504,6 @@ def test_drift_deck_refuses_a_code_outside_the_trim():
         model_bench.drift_deck(harness.Setup(*(pathlib.Path("x"),) * 4), 16)
 
 
-def test_noise_decks(setup):
-    print("decks: core, mirror at code 15, op-amp and whole-circuit noise at 100 kHz at the corner's temperature")
-    decks = model_bench.noise_decks(setup, 0.27, 0.584, 0.23e-3)
-    assert list(decks) == ["core", "mirror", "opamp", "circuit"]
-    lines = {part: text.splitlines() for part, (text, _) in decks.items()}
-    assert [names for _, names in decks.values()] == [["core_a", "core_b"], ["mirror_a", "mirror_b", "output"],
-                                                       ["opamp"], ["circuit"]]
-    assert "noise v(nca) vcorea lin 1 100000 100000" in lines["core"]
-    assert "noise v(ncb) vcoreb lin 1 100000 100000" in lines["core"]
-    assert "vcorea ca 0 0.270000 ac 1" in lines["core"] and "xcore ca cb 0 scora_core" in lines["core"]
-    assert trim_levels(lines["mirror"], "m15") == 15
-    assert "vgate vdd gate 0.584000" in lines["mirror"] and "hmo nmo 0 vsom150 1" in lines["mirror"]
-    assert "vd corea core 2.300000e-04 ac 1" in lines["opamp"]
-    assert "let opamp = inoise_spectrum" in lines["opamp"]
-    assert [line for line in lines["circuit"] if line.startswith("rt")] == [f"rt{bit} vdd trim{bit} 1k"
-                                                                            for bit in range(4)]
-    for part, deck in lines.items():
-        assert not any(line.startswith("option temp") for line in deck), part
-        assert deck[1] == f".include {setup.header}"
-        assert (f".include {setup.top}" in deck) == (part == "circuit")
-
-
-HEADER_SLOW = HEADER.replace("mos_tt", "mos_ss").replace("res_typ", "res_wcs").replace("cap_typ", "cap_wcs") \
-    .replace("hbt_typ", "hbt_wcs").replace("seed=1 ", "seed=12 ")
-
-
-@pytest.mark.parametrize("header", [HEADER, HEADER_SLOW])
-def test_mismatch_header_swaps_every_kit_section(header):
-    print("decks: MOS, resistor, capacitor and HBT sections become their mismatch variants at the sample's seed")
-    swapped = model_bench.mismatch_header(header, 17).splitlines()
-    for before, after in zip(header.splitlines(), swapped):
-        match = re.fullmatch(r"(\.lib \S+ )((?:mos|res|cap|hbt)_[a-z]+)", before)
-        if match:
-            assert after == f"{match[1]}{match[2]}_mismatch"
-        elif "seed=" in before:
-            assert after == re.sub(r"seed=\d+", "seed=17", before) and "seed=17 " in after
-        else:
-            assert after == before
-    assert sum(line.endswith("_mismatch") for line in swapped) == 5
-    assert len(swapped) == len(header.splitlines())
-
-
-@pytest.mark.parametrize("case, message", [
-    ("no kit section", "no MOS or resistor library section"),
-    ("no seed", "sets no seed"),
-])
-def test_mismatch_header_refuses_a_bad_header(case, message):
-    print(f"decks: refusing a header with {case}")
-    if case == "no kit section":
-        header = "\n".join(line for line in HEADER.splitlines() if not re.match(r"\.lib \S+ (mos|res|cap|hbt)", line))
-    else:
-        header = HEADER.replace("seed=1 ", "")
-    with pytest.raises(ValueError, match=message):
-        model_bench.mismatch_header(header, 3)
-
-
-def test_mismatch_decks(setup, tmp_path):
-    print("decks: a sample's core window around the model's crossing, and its mirror and op-amp copies")
-    header = tmp_path / "header_4.spice"
-    core, blocks = (text.splitlines() for text in model_bench.mismatch_decks(setup, header, 0.27, 0.584))
-    for deck in (core, blocks):
-        assert deck[:3] == ["SCORA block mismatch sample", f".include {header}", f".include {setup.netlist}"]
-        assert f".include {setup.header}" not in deck
-    assert "dc vsweep 0.250000 0.290000 0.001" in core and "wrdata sample_core.dat ia ib" in core
-    assert trim_levels(blocks, "m8") == 8 and trim_levels(blocks, "pm") == 8
-    assert "vgate vdd gate 0.584000" in blocks
-    amplifier = next(line.split() for line in blocks if line.startswith("xopamp "))
-    pins = dict(zip(fake.PORTS["scora_opamp"], amplifier[1:-1]))
-    assert (pins["inn"], pins["inp"], pins["out"]) == ("corepa", "corep", "pgate")
-    assert "vsapm corepa apm 0" in blocks and "vsbpm corep bpm 0" in blocks
-    assert follows(blocks, "op", ["let ia = -i(vsam8)", "let ib = -i(vsbm8)", "let io = i(vsom8) / 4",
-                                  "wrdata sample_mirror.dat ia ib io", "dc vd -0.0025 0.0025 2e-05",
-                                  "let vgate = v(pgate)", "wrdata sample_opamp.dat vgate"])
-
-
 # Readers
 
 def write_table(path, columns):
@@ -772,25 +558,17 @@ def test_read_drift_refuses_another_grid(tmp_path):
         model_bench.read_drift(write_table(tmp_path / "drift_8.dat", table))
 
 
-def test_read_point_and_single_want_one_row(tmp_path):
-    print("readers: an operating point or a noise density has exactly one row")
+def test_read_point_wants_one_row(tmp_path):
+    print("readers: an operating point has exactly one row")
     point = {"vdd": 1.2, **{name: 10e-6 for name in harness.OUTPUTS}}
     assert model_bench.read_point(write_table(tmp_path / "point_8.dat", point))["iout2"][0] == 10e-6
     twice = {name: [value, value] for name, value in point.items()}
     with pytest.raises(ValueError, match="one row"):
         model_bench.read_point(write_table(tmp_path / "point_8.dat", twice))
-    noise = {"frequency": 1e5, "core_a": 3e-12}
-    assert model_bench.read_single(write_table(tmp_path / "noise_core_a.dat", noise), "core_a") == 3e-12
-    with pytest.raises(ValueError, match="one expected"):
-        model_bench.read_single(write_table(tmp_path / "noise_core_a.dat",
-                                            {"frequency": [1e5, 2e5], "core_a": [3e-12, 3e-12]}), "core_a")
-    with pytest.raises(ValueError, match="missing column core_b"):
-        model_bench.read_single(tmp_path / "noise_core_a.dat", "core_b")
 
 
 def test_readers_refuse_a_missing_file(tmp_path):
     print("readers: a missing file raises an OSError, which main reports as an error")
-    for read in (lambda path: model_bench.read_core(path, 27.0), model_bench.read_drift, model_bench.read_point,
-                 lambda path: model_bench.read_single(path, "core_a")):
+    for read in (lambda path: model_bench.read_core(path, 27.0), model_bench.read_drift, model_bench.read_point):
         with pytest.raises(OSError):
             read(tmp_path / "missing.dat")

@@ -39,9 +39,10 @@ REST_V = (0.60, 0.4e-3)
 NOISE = {"core_a": 3.0e-12, "core_b": 1.6e-12, "mirror_a": 1.2e-12, "mirror_b": 2.2e-12, "output": 1.4e-12,
          "opamp": 15e-9}
 
-# Mismatch sigmas: DT1's ln Is, R1, the mirror's level, I_A / I_B, the output ratio and the op-amp offset
-SIGMAS = {"dt1": 0.01, "r1": 0.002, "mirror": 0.01, "branches": 0.003, "ratio": 0.002, "offset": 0.6e-3}
-MOS_PARTS = ("dt1", "mirror", "branches", "ratio", "offset")
+# Mismatch sigmas: DT1's ln Is, R1, the mirror's level, I_A / I_B, each output's ratio and the op-amp offset
+SIGMAS = {"dt1": 0.01, "r1": 0.002, "mirror": 0.01, "branches": 0.003, "ratio0": 0.004, "ratio1": 0.004,
+          "ratio2": 0.004, "ratio3": 0.004, "offset": 0.6e-3}
+MOS_PARTS = ("dt1", "mirror", "branches", "ratio0", "ratio1", "ratio2", "ratio3", "offset")
 RESISTOR_PARTS = ("r1",)
 
 # Ports of the cells, in the order of their .subckt lines
@@ -56,6 +57,10 @@ GATES = ("g0", "g1", "g2", "g3")
 OUTPUTS = ("iout0", "iout1", "iout2", "iout3")
 
 CUT_SHARE = 0.6
+
+# Scale of the whole circuit's outputs and of its .noise, against the blocks
+LEVEL = float(os.environ.get("FAKE_NGSPICE_LEVEL", "1"))
+CIRCUIT_NOISE = float(os.environ.get("FAKE_NGSPICE_CIRCUIT_NOISE", "1"))
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -186,13 +191,15 @@ class Circuit:
             self.ratios[temp, code] = poly(BASE, temp) + sum(poly(weight, temp) for bit, weight in enumerate(WEIGHTS)
                                                              if code >> bit & 1)
         pull = 1 + RATIO_PULL * math.log(current_b / RATIO_CURRENT_A)
-        return self.ratios[temp, code] * pull * (1 + self.deviations["ratio"])
+        return self.ratios[temp, code] * pull
 
     def mirror(self, drop, temp, code):
-        """I_A, I_B and the current of each output."""
+        """I_A, I_B and the current of each output, each with its own ratio error."""
         current_b = self.mirror_b(drop, temp)
         ratio = self.ratio(temp, code, current_b)
-        return current_b * (1 + self.deviations["branches"]), current_b, [share * ratio * current_b for share in SHARES]
+        outputs = [share * ratio * current_b * (1 + self.deviations[f"ratio{index}"])
+                   for index, share in enumerate(SHARES)]
+        return current_b * (1 + self.deviations["branches"]), current_b, outputs
 
     def drop_at(self, current_b, temp):
         return root(lambda drop: self.mirror_b(drop, temp) - current_b, -1.0, 3.0, 1e-15)
@@ -233,7 +240,7 @@ class Circuit:
         drop = vdd - gate
         transconductance = (self.mirror_b(drop + step, temp) - self.mirror_b(drop - step, temp)) / (2 * step)
         loop_gain = transconductance * abs(self.gain(temp)) * (z_b - z_a)
-        scale = SHARES[0] * self.ratio(temp, code, current_b) * loop_gain / (1 + loop_gain) / (z_b - z_a)
+        scale = SHARES[0] * self.ratio(temp, code, current_b) * (1 + self.deviations["ratio0"]) * loop_gain / (1 + loop_gain) / (z_b - z_a)
         return {"opamp": scale * NOISE["opamp"], "core_a": scale * z_a * NOISE["core_a"],
                 "core_b": scale * z_b * NOISE["core_b"], "mirror_a": scale * z_a * NOISE["mirror_a"],
                 "mirror_b": scale * z_b * NOISE["mirror_b"], "output": NOISE["output"]}
@@ -456,7 +463,7 @@ class Simulator:
             code = self.trim_code([pins[name] for name in TRIMS], known)
             outputs = [0.0] * 4
             if pd < vdd / 2 and self.mode != "dead":
-                outputs = self.circuit.outputs(self.temp, code, vdd)
+                outputs = [LEVEL * current for current in self.circuit.outputs(self.temp, code, vdd)]
             for name, current in zip(OUTPUTS, outputs):
                 push(pins[name], current)
         return pushed, inner
@@ -556,7 +563,7 @@ class Simulator:
         for _, pins in self.deck.cells("scora"):
             if pins["iout0"] in (plus, minus):
                 code = self.trim_code([pins[name] for name in TRIMS], known)
-                return gain * self.circuit.output_noise(self.temp, code, known[pins["vdd"]]), None
+                return gain * CIRCUIT_NOISE * self.circuit.output_noise(self.temp, code, known[pins["vdd"]]), None
         raise Failure(f"{sensed} senses no cell")
 
     # Control block
