@@ -63,6 +63,12 @@ record-crossings: layout
 # Trim range against temperature and trimmed mismatch spread, from the model fitted at each corner
 record-model: layout
 	signoff sim signoff/scora.toml model --corner typical,slow_cold,fast_hot -j 3 --out build/rec-model
-	$(PYTHON) -m scora.model_records build/rec-model/spec/model/typical/model.json \
-	  build/rec-model/spec/model/slow_cold/model.json build/rec-model/spec/model/fast_hot/model.json \
+	signoff sim records/model.toml model_terms_every_corner --corner typical,slow_cold,fast_hot -j 3 \
+	  --out build/rec-model-terms
+	$(PYTHON) -m scora.model_records \
+	  --models build/rec-model/spec/model/typical/model.json build/rec-model/spec/model/slow_cold/model.json \
+	  build/rec-model/spec/model/fast_hot/model.json \
+	  --terms build/rec-model-terms/spec/model_terms_every_corner/typical/terms.json \
+	  build/rec-model-terms/spec/model_terms_every_corner/slow_cold/terms.json \
+	  build/rec-model-terms/spec/model_terms_every_corner/fast_hot/terms.json \
 	  --out records/model.txt

@@ -7,7 +7,7 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 | crossings.toml | `make record-crossings` | fast and hot at 1.08 V, and ss transistors against bcs passives and ff against wcs at 27 C and 1.08 and 1.32 V |
 | slow_cold_mismatch.toml | `make record-slow-cold` | wake and supply-ramp settling at slow_cold over 300 mismatch samples, every sample held to 5 us |
 | signoff/scora.toml | `make record-mismatch` | the mismatch row over 300 samples at typical |
-| signoff/scora.toml | `make record-model` | the model bench at the three corners, then from the fitted models the current of every code against temperature and the trim search over 1000 mismatch samples of the model (model.txt, written by `python3 -m scora.model_records`) |
+| signoff/scora.toml and model.toml | `make record-model` | the model bench and the model_terms bench (with `--every-corner`, which model.toml adds) at the three corners, then from the fitted models and mismatch terms the current of every code against temperature and the trim search over 1000 mismatch samples of the model (model.txt, written by `python3 -m scora.model_records`) |
 
 ## Model records, on commit 5f4d54a
 
@@ -19,7 +19,7 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 | slow_cold | 0.45 % | 8 to 10 | 9.900 to 10.102 uA | 0 of 1000 | 67.6 to 67.8 ppm/C |
 | fast_hot | 0.49 % | 5 to 7 | 9.894 to 10.114 uA | 0 of 1000 | 97.7 to 98.9 ppm/C |
 
-The model's mismatch term comes from 100 samples of the blocks at each corner, and its sigma at typical, 0.459 %, is 2 % above the 0.450 % of the 30-sample mismatch row and 13 % below the 0.527 % of the 300-sample run below. Its noise at 100 kHz and code 1111b is within 1.4 % of .noise of the whole circuit at every corner (3.769 against 3.822, 3.291 against 3.281 and 4.473 against 4.535 pA/rtHz). No model sample needs an end code, so the records show no part out of range at these corners, and the trimmed current keeps the drift of the untrimmed one.
+The model's mismatch term comes from 100 samples of the blocks at each corner, and its sigma at typical, 0.459 %, is 2 % above the 0.450 % of the 30-sample mismatch row and 13 % below the 0.527 % of the 300-sample run below. These sigmas sense the mean of the four outputs, not IOUT0 alone, so they read low (doc/notes/model-mismatch-mean-of-four.md), and the trimmed spreads of this record rest on them. The record has not been made again since the mismatch term senses IOUT0. Its noise at 100 kHz and code 1111b is within 1.4 % of .noise of the whole circuit at every corner (3.769 against 3.822, 3.291 against 3.281 and 4.473 against 4.535 pA/rtHz). No model sample needs an end code, so the records show no part out of range at these corners, and the trimmed current keeps the drift of the untrimmed one.
 
 ## Mismatch over 300 samples, on commit 2eee567
 
