@@ -3,7 +3,8 @@
 PYTHON ?= python3
 CORNERS = typical slow_cold fast_hot
 
-.PHONY: setup signoff test gmid block layout pictures plots record-mismatch record-slow-cold record-crossings record-model
+.PHONY: setup signoff test gmid block layout pictures plots record-mismatch record-slow-cold record-crossings record-model \
+	record-core-rc
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -66,3 +67,8 @@ record-model: layout
 	$(PYTHON) -m scora.model_records build/rec-model/spec/model/typical/model.json \
 	  build/rec-model/spec/model/slow_cold/model.json build/rec-model/spec/model/fast_hot/model.json \
 	  --out records/model.txt
+
+# Wiring resistance of the core's resistor strings, from an extraction with wire resistance
+record-core-rc: layout
+	signoff extract records/core_rc.toml scora_core --out build/rec-core-rc/log --to build/rec-core-rc
+	$(PYTHON) -m scora.wiring build/rec-core-rc/scora_core.spice

@@ -19,6 +19,7 @@ PIN = 2
 GRID = 0.005
 TRACK = 0.3
 VIA = 0.19
+VIA_PITCH = 0.48
 CONTACT = 0.16
 TAP = 1.0
 RING_GAP = 0.5
@@ -52,6 +53,20 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 def via(cell, layer, x, y, size=VIA):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via_array(cell, layer, x0, y0, x1, y1):
+    """Fill a box with cuts, at the array spacing that V1.b1 asks for in both directions."""
+    columns = int((x1 - x0 - VIA) / VIA_PITCH + 1e-6) + 1
+    rows = int((y1 - y0 - VIA) / VIA_PITCH + 1e-6) + 1
+    if columns < 1 or rows < 1:
+        sys.exit(f"layout: no via fits in {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    left = (x0 + x1) / 2 - (columns - 1) * VIA_PITCH / 2
+    bottom = (y0 + y1) / 2 - (rows - 1) * VIA_PITCH / 2
+    for column in range(columns):
+        for row in range(rows):
+            via(cell, layer, snap(left + column * VIA_PITCH), snap(bottom + row * VIA_PITCH))
+    return columns * rows
 
 
 def via12(cell, x, y):

@@ -4,77 +4,115 @@ import sys
 
 import gdstk
 
-from draw import (ROOT, ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, PSD, NWELL, TRACK, CONTACT, snap, pcell,
-                  boxes, rect, via, via12, via23, vertical, horizontal, pin, write_block,
-                  TAP, RING_GAP, substrate_ring)
+from draw import (ROOT, ACTIV, GATPOLY, CONT, METAL1, METAL2, METAL3, VIA1, VIA2, PSD, NWELL, CONTACT, snap,
+                  pcell, boxes, rect, via, via12, via_array, vertical, pin, write_block, TAP, RING_GAP, substrate_ring)
 
 # DTMOST unit, sg13_lv_pmos
 DTMOST_W = 140.0
 DTMOST_L = 0.5
 DTMOST_NG = 28
 
-# Resistor unit, straight rppd, and units per resistor
+# Resistor unit, straight rppd
 RES_W = 4.0
 RES_L = 19.84
-R1_UNITS = 5
-R2A_UNITS = 18
-R2B_UNITS = 18
 
 OUTPUT = ROOT / "build" / "gds" / "scora_core.gds"
 
-TRACK_PITCH = 0.6
 RES_PITCH = RES_W + 1.0
 TIE_GAP = 1.0
 WELL_MARGIN = 1.0
+RING_SPACE = 1.0
+PAD = 2.0
+BAND_GAP = 0.6
+DROP = 2.0
+VA_BAND = 3
+
+# Resistor row, left to right
+# R2a and R2b sit in pairs, mirrored about R1 in the middle, so that every string has its centroid
+# at the centre and every second link of an R2 string joins two neighbours.
+ORDER = ["dummy",
+         "r2a", "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a",
+         "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b",
+         "r1", "r1", "r1", "r1", "r1",
+         "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b", "r2b",
+         "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a",
+         "dummy"]
+
+# Nets of each string from its first unit, as in the schematic; every string enters at the bottom
+STRINGS = {
+    "r1": ["vb", "vr11", "vr12", "vr13", "vr14", "vb1"],
+    "r2a": ["va"] + [f"va{k}" for k in range(1, 18)] + ["vss"],
+    "r2b": ["vb"] + [f"vb{k}" for k in range(2, 19)] + ["vss"],
+}
+
+# Track of every link: end of the row, band counted out from the heads, and layer
+# Band 0 holds the head pads, so Metal1 there joins two neighbours and Metal2 passes over the heads
+# between. Band 1 carries the R2b link across R1, band 2 is vb1 and band 3 takes va to DT1.
+TRACKS = {
+    "vr11": ("top", 0, METAL1), "vr12": ("bottom", 0, METAL1), "vr13": ("top", 0, METAL1),
+    "vr14": ("bottom", 0, METAL1),
+    "va1": ("top", 0, METAL2), "va2": ("bottom", 0, METAL1), "va3": ("top", 0, METAL2),
+    "va4": ("bottom", 0, METAL1), "va5": ("top", 0, METAL2), "va6": ("bottom", 0, METAL1),
+    "va7": ("top", 0, METAL2), "va8": ("bottom", 0, METAL1), "va9": ("top", 0, METAL2),
+    "va10": ("bottom", 0, METAL1), "va11": ("top", 0, METAL2), "va12": ("bottom", 0, METAL1),
+    "va13": ("top", 0, METAL2), "va14": ("bottom", 0, METAL1), "va15": ("top", 0, METAL2),
+    "va16": ("bottom", 0, METAL1), "va17": ("top", 0, METAL2),
+    "vb2": ("top", 0, METAL1), "vb3": ("bottom", 0, METAL2), "vb4": ("top", 0, METAL1),
+    "vb5": ("bottom", 0, METAL2), "vb6": ("top", 0, METAL1), "vb7": ("bottom", 0, METAL2),
+    "vb8": ("top", 0, METAL1), "vb9": ("bottom", 0, METAL2), "vb10": ("top", 1, METAL3),
+    "vb11": ("bottom", 0, METAL2), "vb12": ("top", 0, METAL1), "vb13": ("bottom", 0, METAL2),
+    "vb14": ("top", 0, METAL1), "vb15": ("bottom", 0, METAL2), "vb16": ("top", 0, METAL1),
+    "vb17": ("bottom", 0, METAL2), "vb18": ("top", 0, METAL1),
+    "va": ("bottom", 0, METAL3), "vb": ("bottom", 0, METAL3), "vss": ("bottom", 0, METAL1),
+    "vb1": ("top", 2, METAL3),
+}
+
+# Height of each band above the top heads
+TOP_BANDS = [PAD, 2.0, 3.0, 2.0]
 
 
-def arrange():
-    """Order the resistor units so that R2a and R2b share a centroid."""
-    counts = {"r1": R1_UNITS, "r2a": R2A_UNITS, "r2b": R2B_UNITS}
-    names = list(counts)
-
-    # Spread every string evenly, alternating strings where they tie
-    slots = sorted(((index + 0.5) / count, (index + names.index(name)) % 2, name)
-                   for name, count in counts.items() for index in range(count))
-    order = [name for _, _, name in slots]
-    centre = (len(order) - 1) / 2
-
-    def cost(sequence):
-        sums = {name: sum(i for i, unit in enumerate(sequence) if unit == name) for name in names}
-        return (abs(sums["r2a"] * counts["r2b"] - sums["r2b"] * counts["r2a"]),
-                abs(sums["r1"] / counts["r1"] - centre))
-
-    # Swap neighbours until the R2 centroids meet, keeping R1 near the middle
-    while True:
-        best, swap = cost(order), None
-        for i in range(len(order) - 1):
-            trial = order[:i] + [order[i + 1], order[i]] + order[i + 2:]
-            if cost(trial) < best:
-                best, swap = cost(trial), trial
-        if swap is None:
-            return ["dummy"] + order + ["dummy"]
-        order = swap
+def links():
+    """List every net of the row with the units it joins and the end it joins them at."""
+    joined = {}
+    for name, nets in STRINGS.items():
+        units = [i for i, unit in enumerate(ORDER) if unit == name]
+        if len(units) != len(nets) - 1:
+            sys.exit(f"layout: {name} has {len(units)} units in the row and {len(nets) - 1} in its nets")
+        side = "bottom"
+        joined.setdefault(nets[0], []).append((side, units[0]))
+        for k, unit in enumerate(units):
+            side = "top" if side == "bottom" else "bottom"
+            joined.setdefault(nets[k + 1], []).append((side, unit))
+            if k < len(units) - 1:
+                joined[nets[k + 1]].append((side, units[k + 1]))
+    return joined
 
 
-def tracks(nets):
-    """Give every net of a channel a track, left-edge first; nets maps a name to its span."""
-    ends, assigned = [], {}
-    for name, (low, high) in sorted(nets.items(), key=lambda item: item[1][0]):
-        for index, end in enumerate(ends):
-            if low - end >= TRACK_PITCH:
-                ends[index] = high
-                break
-        else:
-            index = len(ends)
-            ends.append(high)
-        assigned[name] = index
-    return assigned, len(ends)
+def check_tracks(joined):
+    """Stop on a track that disagrees with the row or shares its band and layer with another net."""
+    taken = {}
+    for net, ends in joined.items():
+        if net not in TRACKS:
+            sys.exit(f"layout: net {net} has no track")
+        side, band, layer = TRACKS[net]
+        if any(end != side for end, _ in ends):
+            sys.exit(f"layout: net {net} is given the {side} end but meets the other")
+        units = sorted(unit for _, unit in ends)
+        if net in STRINGS["r1"][1:-1] + STRINGS["r2a"][1:-1] + STRINGS["r2b"][1:-1]:
+            if layer == METAL1 and units[1] - units[0] != 1:
+                sys.exit(f"layout: net {net} joins units {units} in Metal1, which are no neighbours")
+            for other, (low, high) in taken.get((side, band, layer), {}).items():
+                if units[0] <= high and low <= units[-1]:
+                    sys.exit(f"layout: nets {net} and {other} overlap on the {side} band {band}")
+            taken.setdefault((side, band, layer), {})[net] = (units[0], units[-1])
 
 
 def main():
     finger = DTMOST_W / DTMOST_NG
     if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
         sys.exit(f"layout: a DTMOST finger of {finger:.4f} um loses its contacts in the kit's PCell")
+    joined = links()
+    check_tracks(joined)
 
     # Draw the devices
     print("layout: drawing the PCells", flush=True)
@@ -92,86 +130,31 @@ def main():
     array_height = 4 * row_pitch + unit_height
     well_width = array_width + 2 * WELL_MARGIN
 
-    # Chain each string left to right, alternating top and bottom ends
-    order = arrange()
-    print("layout: resistor row " + " ".join(order), flush=True)
-    pins = {"top": {}, "bottom": {}}
-    ends = {"r1": ("vb", "vb1"), "r2a": ("va", "vss"), "r2b": ("vb", "vss")}
-    for name, (start, finish) in ends.items():
-        units = [i for i, unit in enumerate(order) if unit == name]
-        side = "top"
-        pins[side].setdefault(start, []).append(units[0])
-        for k, unit in enumerate(units):
-            side = "bottom" if side == "top" else "top"
-            net = finish if k == len(units) - 1 else f"{name}_{k + 1}"
-            pins[side].setdefault(net, []).append(unit)
-            if k < len(units) - 1:
-                pins[side][net].append(units[k + 1])
-    risers = [net for net in ("va", "vb", "vb1") if net in pins["bottom"]]
+    # Read the resistor heads
+    heads = boxes(runit, METAL1)
+    (_, low_head_outer), (_, low_head_inner) = heads[0]
+    (_, high_head_inner), (_, high_head_outer) = heads[-1]
 
     # Size the block around the resistor row and the n-well
-    row_width = (len(order) - 1) * RES_PITCH + RES_W
-    res_x0 = snap(TAP + 1.5 + TRACK_PITCH * len(risers))
-    block_width = snap(max(res_x0 + row_width + 1.5 + TAP, well_width + 2 * (TAP + 1.5)))
-    unit_x = [res_x0 + i * RES_PITCH for i in range(len(order))]
-    centre_x = [x + RES_W / 2 for x in unit_x]
-    gaps = [x + RES_W + (RES_PITCH - RES_W) / 2 for x in unit_x[:-1]]
-    riser_x = {net: TAP + 1.0 + TRACK_PITCH * k for k, net in enumerate(risers)}
+    print("layout: resistor row " + " ".join(ORDER), flush=True)
+    row_width = (len(ORDER) - 1) * RES_PITCH + RES_W
+    block_width = snap(max(row_width, well_width) + 2 * (TAP + 1.5))
+    res_x0 = snap((block_width - row_width) / 2)
+    unit_x = [res_x0 + i * RES_PITCH for i in range(len(ORDER))]
     well_x0 = snap((block_width - well_width) / 2)
     array_x0 = well_x0 + WELL_MARGIN
-    right = block_width - TAP / 2
 
-    # Drop the DTMOST anodes between resistor units, clear of their stubs
-    def drop(x):
-        if not unit_x[0] < x < unit_x[-1] + RES_W:
-            return snap(x)
-        return min(gaps, key=lambda gap: abs(gap - x))
-
-    roles = [["dummy"] * 5 for _ in range(5)]
-    for row in range(1, 4):
-        for column in range(1, 4):
-            roles[row][column] = "dt2"
-    roles[2][2] = "dt1"
-    ties = [array_x0 + column * column_pitch for column in range(6)]
-    columns = [x + TAP + TIE_GAP for x in ties[:5]]
-    vss_x = [snap(x + 0.25 * unit_width) for x in columns]
-    vb1_x = {column: drop(columns[column] + 0.5 * unit_width) for column in range(1, 4)}
-    va_x = drop(columns[2] + 0.75 * unit_width)
-    strip_x0, strip_x1 = strips[0][0][0], strips[-1][1][0]
-    for column, x in list(vb1_x.items()) + [(2, va_x)]:
-        if not columns[column] + strip_x0 - ax0 + 0.3 < x < columns[column] + strip_x1 - ax0 - 0.3:
-            sys.exit(f"layout: anode drop at {x:.2f} um misses its DTMOST unit")
-        if any(abs(x - other) < 1.0 for other in riser_x.values()):
-            sys.exit(f"layout: anode drop at {x:.2f} um meets a riser")
-
-    # Span every channel net over its pins, risers, drops and ports
-    spans = {}
-    for side in ("top", "bottom"):
-        reach = {net: [centre_x[i] for i in units] for net, units in pins[side].items()}
-        for net in risers:
-            reach.setdefault(net, []).append(riser_x[net])
-        if side == "top":
-            reach.setdefault("va", []).extend([va_x, right])
-            reach.setdefault("vb", []).append(right)
-            reach.setdefault("vb1", []).extend(vb1_x.values())
-        if "vss" in reach:
-            reach["vss"].append(TAP / 2)
-        spans[side] = {net: (min(xs), max(xs)) for net, xs in reach.items()}
-    top_track, top_count = tracks(spans["top"])
-    bottom_track, bottom_count = tracks(spans["bottom"])
-    print(f"layout: {top_count} top and {bottom_count} bottom channel tracks", flush=True)
-
-    # Stack the block from the lower ring upwards
-    bottom_channel = TAP + 1.5
-    res_y0 = snap(bottom_channel + bottom_count * TRACK_PITCH + 1.0)
-    top_channel = snap(res_y0 + RES_L + 1.5)
-    well_y0 = snap(top_channel + top_count * TRACK_PITCH + 1.5)
+    # Stack the bands, the row and the n-well from the lower ring upwards
+    res_y0 = snap(TAP + RING_SPACE + PAD - low_head_outer)
+    bands = {"bottom": [(res_y0 + low_head_outer - PAD, res_y0 + low_head_inner)]}
+    upper = [(res_y0 + high_head_inner, res_y0 + high_head_outer + PAD)]
+    for height in TOP_BANDS[1:]:
+        upper.append((snap(upper[-1][1] + BAND_GAP), snap(upper[-1][1] + BAND_GAP + height)))
+    bands["top"] = upper
+    well_y0 = snap(upper[-1][1] + 1.5)
     array_y0 = snap(well_y0 + WELL_MARGIN + TIE_GAP)
     well_y1 = snap(array_y0 + array_height + TIE_GAP + WELL_MARGIN)
     block_height = snap(well_y1 + 1.5 + TAP)
-    track_y = {"bottom": {net: bottom_channel + TRACK / 2 + (bottom_count - 1 - index) * TRACK_PITCH
-                          for net, index in bottom_track.items()},
-               "top": {net: top_channel + TRACK / 2 + index * TRACK_PITCH for net, index in top_track.items()}}
 
     # Draw the taps
     ntap = pcell("ntap1", "core_ntap", w=f"{TAP}u", l=f"{array_height + 2 * TIE_GAP:.3f}u")
@@ -180,12 +163,28 @@ def main():
 
     library = gdstk.Library("scora_core")
     top = library.new_cell("scora_core")
-    for cell in (dtmost, runit, ntap, ptap_side, ptap_end):
-        library.add(cell)
+    for device in (dtmost, runit, ntap, ptap_side, ptap_end):
+        library.add(device)
 
     # Ring the block with substrate ties joined in Metal1
     print("layout: placing the taps and the n-well", flush=True)
     substrate_ring(top, ptap_end, ptap_side, block_width, block_height)
+
+    # Give DT1 the centre, DT2 the eight units around it, and the ring to dummies
+    roles = [["dummy"] * 5 for _ in range(5)]
+    for row in range(1, 4):
+        for column in range(1, 4):
+            roles[row][column] = "dt2"
+    roles[2][2] = "dt1"
+    ties = [array_x0 + column * column_pitch for column in range(6)]
+    columns = [x + TAP + TIE_GAP for x in ties[:5]]
+    vss_x = [snap(x + 0.25 * unit_width) for x in columns]
+    vb1_x = {column: snap(columns[column] + 0.5 * unit_width) for column in range(1, 4)}
+    va_x = snap(columns[2] + 0.75 * unit_width)
+    strip_x0, strip_x1 = strips[0][0][0], strips[-1][1][0]
+    for column, x in list(vb1_x.items()) + [(2, va_x)]:
+        if not columns[column] + strip_x0 - ax0 + DROP / 2 < x < columns[column] + strip_x1 - ax0 - DROP / 2:
+            sys.exit(f"layout: anode drop at {x:.2f} um misses its DTMOST unit")
 
     # Cover the DTMOST array with one n-well, tied beside every column
     rect(top, NWELL, well_x0, well_y0, well_x0 + well_width, well_y1)
@@ -217,58 +216,102 @@ def main():
                 else:
                     rect(top, METAL1, x + sx0, y + bottom_bar[1] - 0.1, x + sx1, y + ay0 + 0.1)
 
-            # Drop vias onto the column tracks
+            # Drop vias onto the column tracks, a row of them for every anode that carries current
             via12(top, vss_x[column], y + sum(top_bar) / 2)
             anode = {"dummy": vss_x[column], "dt2": vb1_x.get(column), "dt1": va_x}[roles[row][column]]
-            via12(top, anode, anode_y[row])
+            if roles[row][column] == "dummy":
+                via12(top, anode, anode_y[row])
+            else:
+                via_array(top, VIA1, anode - DROP / 2 + 0.1, anode_y[row] - 0.1, anode + DROP / 2 - 0.1,
+                          anode_y[row] + 0.1)
 
-    # Run VSS up each column to the ring, the anodes down to the channel
+    # Run VSS up each column to the ring
     for x in vss_x:
         vertical(top, METAL2, x, anode_y[0], block_height - TAP / 2)
         via12(top, x, block_height - TAP / 2)
-    for x in vb1_x.values():
-        vertical(top, METAL2, x, track_y["top"]["vb1"], anode_y[3])
-        via23(top, x, track_y["top"]["vb1"])
-    vertical(top, METAL2, va_x, track_y["top"]["va"], anode_y[2])
-    via23(top, va_x, track_y["top"]["va"])
 
     # Place the resistor row
     print("layout: placing the resistor row", flush=True)
-    heads = boxes(runit, METAL1)
-    head = {side: res_y0 + (box[0][1] + box[1][1]) / 2 for side, box in (("bottom", heads[0]), ("top", heads[-1]))}
     for x in unit_x:
         top.add(gdstk.Reference(runit, (x, res_y0)))
 
-    # Tie the end dummies to the ring sides in Metal1
-    for i, ring_x in ((0, 0.08), (len(order) - 1, block_width - 0.08)):
+    def pad(unit, side, band):
+        """Reach from a head out to a band in Metal1."""
+        x = unit_x[unit]
+        reach = bands[side][band][1] if side == "top" else bands[side][band][0]
+        inner = res_y0 + (high_head_inner if side == "top" else low_head_inner)
+        rect(top, METAL1, x + 0.02, min(inner, reach), x + RES_W - 0.02, max(inner, reach))
+
+    def land(unit, side, band, layer):
+        """Bring a head up to a layer on its band with via arrays."""
+        pad(unit, side, band)
+        if layer == METAL1:
+            return
+        x = unit_x[unit]
+        low, high = bands[side][band]
+        if band == 0:
+            low, high = (low + 0.05, res_y0 + low_head_outer - 0.1) if side == "bottom" else \
+                        (res_y0 + high_head_outer + 0.1, high - 0.05)
+        via_array(top, VIA1, x + 0.2, low + 0.1, x + RES_W - 0.2, high - 0.1)
+        if layer == METAL3:
+            rect(top, METAL2, x + 0.02, low, x + RES_W - 0.02, high)
+            via_array(top, VIA2, x + 0.2, low + 0.1, x + RES_W - 0.2, high - 0.1)
+
+    def strap(layer, side, band, x0, x1):
+        low, high = bands[side][band]
+        rect(top, layer, x0, low, x1, high)
+
+    # Wire every link along its track
+    for net, ends in joined.items():
+        side, band, layer = TRACKS[net]
+        units = sorted(unit for _, unit in ends)
+        if net in ("vb1", "vss"):
+            continue
+        for unit in units:
+            land(unit, side, band, layer)
+        strap(layer, side, band, unit_x[units[0]] + 0.02, unit_x[units[-1]] + RES_W - 0.02)
+
+    # Tie the end dummies and the R2 ends to the ring sides in Metal1
+    right = len(ORDER) - 1
+    for unit, ring_x in ((0, 0.08), (right, block_width - 0.08)):
         for side in ("bottom", "top"):
-            rect(top, METAL1, ring_x, head[side] - 0.15, centre_x[i], head[side] + 0.15)
+            pad(unit, side, 0)
+            low, high = bands[side][0]
+            rect(top, METAL1, ring_x, low, unit_x[unit] + RES_W / 2, high)
+    ends = sorted(unit for side, unit in joined["vss"])
+    for unit in ends:
+        pad(unit, "bottom", 0)
+    strap(METAL1, "bottom", 0, unit_x[ends[0]] + 0.02, block_width - 0.08)
+    vss_low, vss_high = bands["bottom"][0]
+    pin(top, METAL1, "vss", unit_x[ends[0]] + 0.5, vss_low + 0.3, unit_x[ends[0]] + 1.5, vss_high - 0.3)
 
-    # Wire the strings through the two channels
-    for side in ("top", "bottom"):
-        for net, span in spans[side].items():
-            y = track_y[side][net]
-            horizontal(top, METAL3, y, *span)
-            for i in pins[side].get(net, []):
-                via12(top, centre_x[i], head[side])
-                vertical(top, METAL2, centre_x[i], head[side], y)
-                via23(top, centre_x[i], y)
-        if "vss" in pins[side]:
-            vertical(top, METAL2, TAP / 2, track_y[side]["vss"] - 0.15, track_y[side]["vss"] + 0.15)
-            via12(top, TAP / 2, track_y[side]["vss"])
-            via23(top, TAP / 2, track_y[side]["vss"])
+    # Take vb1 from the last R1 unit straight along its band to the DT2 drops
+    (_, last), = joined["vb1"]
+    side, band, layer = TRACKS["vb1"]
+    land(last, side, band, layer)
+    low, high = bands[side][band]
+    left = min(min(vb1_x.values()) - DROP / 2, unit_x[last])
+    right_x = max(max(vb1_x.values()) + DROP / 2, unit_x[last] + RES_W)
+    strap(METAL3, side, band, left, right_x)
+    for x in vb1_x.values():
+        via_array(top, VIA2, x - DROP / 2 + 0.1, low + 0.1, x + DROP / 2 - 0.1, high - 0.1)
+        rect(top, METAL2, x - DROP / 2, low, x + DROP / 2, anode_y[3] + 0.5)
 
-    # Carry bottom-channel ends up to their top tracks
-    for net, x in riser_x.items():
-        vertical(top, METAL2, x, track_y["bottom"][net], track_y["top"][net])
-        via23(top, x, track_y["bottom"][net])
-        via23(top, x, track_y["top"][net])
+    # Carry va from its head over the left dummy and along the top band to DT1
+    start = min(unit for _, unit in joined["va"])
+    bottom_low, bottom_high = bands["bottom"][0]
+    va_low, va_high = bands["top"][VA_BAND]
+    column_x0, column_x1 = unit_x[0] + 0.5, unit_x[0] + RES_W - 0.5
+    rect(top, METAL3, column_x0, bottom_low, unit_x[start] + RES_W - 0.02, bottom_high)
+    rect(top, METAL3, column_x0, bottom_low, column_x1, va_high)
+    rect(top, METAL3, column_x0, va_low, va_x + DROP / 2, va_high)
+    via_array(top, VIA2, va_x - DROP / 2 + 0.1, va_low + 0.1, va_x + DROP / 2 - 0.1, va_high - 0.1)
+    rect(top, METAL2, va_x - DROP / 2, va_low, va_x + DROP / 2, anode_y[2] + 0.5)
 
-    # Label the ports
+    # Label the ports on their heads
     for net in ("va", "vb"):
-        y = track_y["top"][net]
-        pin(top, METAL3, net, right - 0.5, y - TRACK / 2, right + TRACK / 2, y + TRACK / 2)
-    pin(top, METAL1, "vss", block_width / 2 - 0.5, 0.08, block_width / 2 + 0.5, TAP - 0.08)
+        x = unit_x[max(unit for _, unit in joined[net])]
+        pin(top, METAL3, net, x + 0.5, bottom_low + 0.3, x + RES_W - 0.5, bottom_high - 0.3)
 
     # Write the block
     write_block(library, OUTPUT, block_width, block_height)

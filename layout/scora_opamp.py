@@ -19,6 +19,9 @@ LOAD_W = 82.0
 LOAD_L = 8.0
 LOAD_NG = 8
 
+# One dummy finger at each end of the pair and of the load, drawn in the same PCell
+END_DUMMIES = 2
+
 # Second stage and tail
 M6_W, M6_L, M6_NG = 24.6, 8.0, 4
 M5_W, M5_L, M5_NG = 37.3, 1.0, 8
@@ -35,6 +38,7 @@ SWITCH_L = 0.13
 # Miller capacitor plates, their top plates apart by TopMetal1's spacing (TM1.b)
 CAP_SIDE = 58.0
 TOP_SPACE = 1.64
+PLATE_REACH = 4.0
 
 # Straight rppd units, two each for R5 and R7 and four for Rz
 # R5 and R7 are split so that they fit beside the capacitor. The kit's rppd model puts 35 Ohm um / w
@@ -98,7 +102,8 @@ def place(top, mos, x, y, nets, gates, rails=None, down=None, up=(), pmos=False)
     """Place a transistor with its active corner at (x, y) and wire its strips and gates.
 
     A strip whose net is in rails gets a via onto a Metal2 rail at that height, one in down
-    runs in Metal1 down to that height, and one in up joins the gate bar.
+    runs in Metal1 down to that height, and one in up joins the gate bar of a neighbouring
+    finger whose gate is on the same net.
     """
     rails, down = rails or {}, down or {}
     if len(nets) != len(mos.strips) or len(gates) != len(mos.fingers):
@@ -108,16 +113,19 @@ def place(top, mos, x, y, nets, gates, rails=None, down=None, up=(), pmos=False)
     y1 = y + mos.height
     centres = [x + (s0 + s1) / 2 for s0, s1 in mos.strips]
 
+    # Find the strips that join a neighbouring gate of their own net
+    lifted = [net in up and net in gates[max(k - 1, 0):k + 1] for k, net in enumerate(nets)]
+
     # Tie the strips to their rails and runners
     spans = {}
-    for cx, net in zip(centres, nets):
+    for cx, net, lift in zip(centres, nets, lifted):
         if net in rails:
             rect(top, METAL1, cx - 0.13, rails[net] - 0.145, cx + 0.13, rails[net] + 0.145)
             via12(top, cx, rails[net])
             spans.setdefault(net, []).append(cx)
         if net in down:
             rect(top, METAL1, cx - 0.08, down[net], cx + 0.08, y + 0.1)
-        if net in up:
+        if lift:
             rect(top, METAL1, cx - 0.08, y1 - 0.1, cx + 0.08, y1 + 0.58)
     for net, xs in spans.items():
         horizontal(top, METAL2, rails[net], min(xs) - 0.1, max(xs) + 0.1)
@@ -140,8 +148,9 @@ def place(top, mos, x, y, nets, gates, rails=None, down=None, up=(), pmos=False)
         for middle in middles:
             via(top, CONT, middle, y1 + 0.40, CONTACT)
         low, high = middles[0] - 0.15, middles[-1] + 0.15
-        if net in up:
-            joined = [cx for cx, strip in zip(centres, nets) if strip == net]
+        joined = [cx for cx, strip, lift in zip(centres[first:last + 2], nets[first:last + 2],
+                                                lifted[first:last + 2]) if lift and strip == net]
+        if joined:
             low, high = min(low, min(joined) - 0.08), max(high, max(joined) + 0.08)
         rect(top, METAL1, low, y1 + 0.22, high, y1 + 0.58)
         bars.append((net, low, high))
@@ -153,8 +162,10 @@ def place(top, mos, x, y, nets, gates, rails=None, down=None, up=(), pmos=False)
 def main():
     # Draw the devices
     print("layout: drawing the PCells", flush=True)
-    pair = Mos(pcell("pmos", "opamp_pair", w=f"{PAIR_W}u", l=f"{PAIR_L}u", ng=PAIR_NG))
-    load = Mos(pcell("nmos", "opamp_load", w=f"{LOAD_W}u", l=f"{LOAD_L}u", ng=LOAD_NG))
+    pair_ng, load_ng = PAIR_NG + END_DUMMIES, LOAD_NG + END_DUMMIES
+    pair_w, load_w = PAIR_W / PAIR_NG * pair_ng, LOAD_W / LOAD_NG * load_ng
+    pair = Mos(pcell("pmos", "opamp_pair", w=f"{pair_w:g}u", l=f"{PAIR_L}u", ng=pair_ng))
+    load = Mos(pcell("nmos", "opamp_load", w=f"{load_w:g}u", l=f"{LOAD_L}u", ng=load_ng))
     m6 = Mos(pcell("nmos", "opamp_m6", w=f"{M6_W}u", l=f"{M6_L}u", ng=M6_NG))
     m5 = Mos(pcell("pmos", "opamp_m5", w=f"{M5_W}u", l=f"{M5_L}u", ng=M5_NG))
     m7 = Mos(pcell("pmos", "opamp_m7", w=f"{M7_W}u", l=f"{M7_L}u", ng=M7_NG))
@@ -208,8 +219,9 @@ def main():
     if vdd_well[0] - tail_well[2] < 1.8:
         sys.exit("layout: the supply well is too close to the tail well")
 
-    # Put the capacitor on top and the resistor bank beside it
-    cap_x = TAP + 1.5
+    # Put the capacitor on top, its second top plate reaching over the pull-up's xc drain, and the bank beside it
+    xc_x = mcu_x + sum(mcu.strips[0]) / 2
+    cap_x = snap(max(TAP + 1.5, xc_x + PLATE_REACH - pitch - tx1 + px0))
     cap_y = snap(inp_rail + 1.0)
     bank_x = cap_x + pitch + plate + DEVICE_GAP
     bank_y = cap_y + 0.6
@@ -253,11 +265,16 @@ def main():
     nets = ["tail" if k % 2 else ("x" if k % 4 == 0 else "n3") for k in range(PAIR_NG + 1)]
     drains = [nets[k] if k % 2 == 0 else nets[k + 1] for k in range(PAIR_NG)]
     gates = ["inp" if net == "x" else "inn" for net in drains]
+
+    # Turn the end dummies off, gate to their source and the well
+    nets, gates = ["tail"] + nets + ["tail"], ["tail"] + gates + ["tail"]
     placed = place(top, pair, pair_x, pmos_y, nets, gates, rails=rails, down={"tail": tail_tap_y + TAP / 2},
-                   pmos=True)
+                   up=("tail",), pmos=True)
 
     # Lift each gate run to its input rail
     for net, low, high in placed.bars:
+        if net == "tail":
+            continue
         rail = inn_rail if net == "inn" else inp_rail
         middle = (low + high) / 2
         rect(top, METAL1, middle - 0.13, pair_top + 0.3, middle + 0.13, rail + 0.145)
@@ -267,13 +284,26 @@ def main():
         pin(top, METAL2, net, ring - TRACK / 2, rail - TRACK / 2, TAP, rail + TRACK / 2)
 
     # Place the load, M3 drains at the ends and the centre, M4 drains between
+    # The end dummies have n3 on both sides and their gates on VSS. With VSS on the outer strips they
+    # leaked a few nA from n3 at fast_hot, which moved core_drift by 9 ppm/C.
     drains = ["n3", "x", "n3", "x", "n3"]
-    nets = ["vss" if k % 2 else drains[k // 2] for k in range(LOAD_NG + 1)]
-    mirror = place(top, load, load_x, nmos_y, nets, ["n3"] * LOAD_NG, rails={"x": x_rail},
+    load_nets = ["n3"] + ["vss" if k % 2 else drains[k // 2] for k in range(LOAD_NG + 1)] + ["n3"]
+    gates = ["vss"] + ["n3"] * LOAD_NG + ["vss"]
+    mirror = place(top, load, load_x, nmos_y, load_nets, gates, rails={"x": x_rail, "n3": nmos_y + 1.0},
                    down={"vss": ring}, up=("n3",))
 
+    # Tie the dummy gates to the ring, the left one straight across and the right one down the gap
+    _, low, _ = mirror.bars[0]
+    bar_low, bar_high = nmos_y + load.height + 0.22, nmos_y + load.height + 0.58
+    rect(top, METAL1, 0.08, bar_low, low, bar_high)
+    _, _, high = mirror.bars[-1]
+    gap_x = load_x + load.width + DEVICE_GAP / 2
+    rect(top, METAL1, high - 0.1, bar_low, gap_x + 0.15, bar_high)
+    rect(top, METAL1, gap_x - 0.15, 0.5, gap_x + 0.15, bar_high)
+
     # Join the pair and the load, one riser for each drain net
-    n3_x, x_x = mirror.centres[4] + 2.0, mirror.centres[4] + 6.0
+    centre = mirror.centres[len(load_nets) // 2]
+    n3_x, x_x = centre + 2.0, centre + 6.0
     stack(top, n3_x, mirror.gate_y, METAL1, METAL3)
     vertical(top, METAL3, n3_x, mirror.gate_y, rails["n3"])
     via23(top, n3_x, rails["n3"])
@@ -292,7 +322,7 @@ def main():
     xc_low = x_rail - 0.7
     switch = place(top, mcs, mcs_x, x_rail - mcs.height / 2, ["x", "xc"], ["pdb"],
                    rails={"x": x_rail, "xc": xc_low})
-    horizontal(top, METAL2, x_rail, mirror.centres[2], switch.centres[0])
+    horizontal(top, METAL2, x_rail, mirror.centres[load_nets.index("x")], switch.centres[0])
     horizontal(top, METAL2, s6_rail, m6_x, footer.centres[0])
 
     # Place the tail source, M7 and the pull-ups in the supply well
@@ -354,7 +384,8 @@ def main():
     rect(top, METAL5, cap_x + plate - 1.0, cap_y, cap_x + pitch + 1.0, cap_y + plate)
 
     # Take x off the left top plate and xc off the right one, each through a tab below the capacitor
-    xc_x = pullup.centres[0]
+    if abs(xc_x - pullup.centres[0]) > 1e-6 or not cap_x - px0 + tx0 + 1.0 < x_x < cap_x - px0 + tx1 - 1.0:
+        sys.exit("layout: a tab below the capacitor misses its top plate")
     tab_y = cap_y - 0.25 - 0.31
     for tab_x in (x_x, xc_x):
         rect(top, METAL5, tab_x - 0.31, tab_y - 0.31, tab_x + 0.31, tab_y + 0.31)

@@ -19,6 +19,12 @@ xm2 x inp tail tail sg13_lv_pmos w=240u l=1u ng=30
 xm3 n3 n3 vss vss sg13_lv_nmos w=41u l=8u ng=4
 xm4 x n3 vss vss sg13_lv_nmos w=41u l=8u ng=4
 
+* end dummies of the pair and the load, held off
+xmd1 x tail tail tail sg13_lv_pmos w=8u l=1u ng=1
+xmd2 x tail tail tail sg13_lv_pmos w=8u l=1u ng=1
+xmd3 n3 vss n3 vss sg13_lv_nmos w=10.25u l=8u ng=1
+xmd4 n3 vss n3 vss sg13_lv_nmos w=10.25u l=8u ng=1
+
 * second stage, common source with a current-source load
 * 24.6u/8u: 6 uA at the load's density, so it mirrors M4
 xm6 out x s6 vss sg13_lv_nmos w=24.6u l=8u ng=4
