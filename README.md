@@ -76,7 +76,7 @@ The mismatch row reads 0.450 % over its 30 samples at typical, and the 300-sampl
 
 ## Layout
 
-The core and the op-amp are drawn by `layout/scora_core.py` and `layout/scora_opamp.py`, which place and wire the kit's PCells (made one at a time by `layout/pcell.py` under `$PYTHON_EXE`) and write build/gds. The core holds DT1 at the centre of a 5 x 5 array of DTMOST units, with DT2 around it and a ring of 16 dummies in one n-well tied to VSS, and its rppd units in one row with R2a and R2b on a common centroid and a dummy at each end. The op-amp has its input pair interleaved in its own n-well, its loads interleaved, and the Miller capacitor as two cap_cmim plates. Each block has its own configuration of kind analog (signoff/scora_core.toml, signoff/scora_opamp.toml), which requires zero DRC errors, an LVS match and its drawn row on the extracted netlist.
+The core and the op-amp are drawn by `layout/scora_core.py` and `layout/scora_opamp.py`, which place and wire the kit's PCells (made one at a time by `layout/pcell.py` under `$PYTHON_EXE`) and write build/gds. The core holds DT1 at the centre of a 5 x 5 array of DTMOST units, with DT2 around it and a ring of 16 dummies in one n-well tied to VSS, and its rppd units in one row with R2a and R2b in pairs mirrored about R1 and a dummy at each end. The unit order and the track of every net are tables at the top of the script. Every head has a Metal1 pad with via arrays, neighbours of one string are joined in Metal1, and vb1 runs on a wide Metal3 band straight from the last R1 unit to the DT2 drops, so the wiring in series with each string stays under 0.1 % of it (records/README.md). The op-amp has its input pair interleaved in its own n-well, its loads interleaved, one dummy finger held off at each end of the pair and of the load, and the Miller capacitor as two cap_cmim plates. Each block has its own configuration of kind analog (signoff/scora_core.toml, signoff/scora_opamp.toml), which requires zero DRC errors, an LVS match and its drawn row on the extracted netlist.
 
 | Core | Op-amp |
 |---|---|
@@ -100,6 +100,7 @@ These commands do all the set-up on a fresh machine (each installs the Python pa
 | `make record-slow-cold` | wake and supply-ramp start-up over 300 mismatch samples at slow_cold, outside CI |
 | `make record-crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make record-model` | the model bench at the three corners, then the trim range against temperature and the trimmed current over 1000 mismatch samples of the model, written to records/model.txt |
+| `make record-core-rc` | the core extracted with wire resistance, and the wiring of each resistor string, outside CI |
 | `make plots` | the datasheet's benches at the three corners, then doc/plot_*.png by doc/plots.py |
 
 While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs one bench at one corner, and `make block BENCH=core_block` runs one bench at all three corners. `make gmid` regenerates the gm/ID tables. CI runs `.ci/run`, which runs `make test`, then `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.

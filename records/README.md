@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs are made by hand outside CI, because they take longer than CI allows or cover cases that no locked row holds. Each configuration here includes signoff/scora.toml and adds its own rows. Their results are written up in doc/notes and in the design review.
+These runs are made by hand outside CI, because they take longer than CI allows or cover cases that no locked row holds. Each configuration here includes signoff/scora.toml and adds its own rows, except core_rc.toml, which includes the core's own configuration and extracts it with wire resistance. Their results are written up in doc/notes and in the design review.
 
 | Configuration | Command | What it records |
 |---|---|---|
@@ -8,6 +8,19 @@ These runs are made by hand outside CI, because they take longer than CI allows 
 | slow_cold_mismatch.toml | `make record-slow-cold` | wake and supply-ramp settling at slow_cold over 300 mismatch samples, every sample held to 5 us |
 | signoff/scora.toml | `make record-mismatch` | the mismatch row over 300 samples at typical |
 | signoff/scora.toml | `make record-model` | the model bench at the three corners, then from the fitted models the current of every code against temperature and the trim search over 1000 mismatch samples of the model (model.txt, written by `python3 -m scora.model_records`) |
+| core_rc.toml | `make record-core-rc` | the drawn core extracted with wire resistance (parasitics rc), and the wiring in series with each resistor string, printed by `python3 -m scora.wiring` |
+
+## Core string wiring, on commit 2dcd648
+
+`make record-core-rc` extracted the core drawn by commit 2dcd648 with wire resistance and ran `python3 -m scora.wiring` on the netlist. For each string it solves the wiring network from the string's port to its far end (VSS, or the DT2 source terminals tied together for vb1) once with the rppd bodies shorted and once with them in place, and checks that the bodies add up to the string's unit count.
+
+| String | Between the units | Heads' contacts | Wiring | Body | Share |
+|---|---|---|---|---|---|
+| R1, vb to vb1 | 16.71 Ohm | 13.64 Ohm | 3.08 Ohm | 6.536 kOhm | 0.047 % |
+| R2a, va to vss | 63.00 Ohm | 49.09 Ohm | 13.91 Ohm | 23.528 kOhm | 0.059 % |
+| R2b, vb to vss | 66.48 Ohm | 49.09 Ohm | 17.39 Ohm | 23.528 kOhm | 0.074 % |
+
+Every string is under the 0.2 % that the layout aims at. The heads' contacts are the contact rows inside the kit's rppd cell, which Magic counts at 15 Ohm a cut and which the rppd model already holds in its head term, so they are taken off the wiring. The same configuration and script on the core of commit a6cae98 read 415.67, 924.19 and 928.12 Ohm between the units, 402.04, 875.09 and 879.03 Ohm of wiring (6.15, 3.72 and 3.74 %). Note that tying the DT2 terminals together leaves out the Metal1 anode bars inside the DTMOST units, and the wiring from va to DT1 is not reported. The sign-off rows still extract capacitance only. No bench was run on this netlist.
 
 ## Model records, on commit 5f4d54a
 
