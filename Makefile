@@ -3,7 +3,8 @@
 PYTHON ?= python3
 CORNERS = typical slow_cold fast_hot
 
-.PHONY: setup signoff test gmid block layout pictures plots record-mismatch record-slow-cold record-startup record-crossings record-model
+.PHONY: setup signoff test gmid block layout pictures plots record-mismatch record-slow-cold record-startup record-crossings record-model \
+	record-core-rc
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -94,3 +95,8 @@ record-model: layout
 	  build/rec-model-terms/spec/model_terms_every_corner/slow_cold/terms.json \
 	  build/rec-model-terms/spec/model_terms_every_corner/fast_hot/terms.json \
 	  --out records/model.txt
+
+# Wiring resistance of the core's resistor strings, from an extraction with wire resistance
+record-core-rc: layout
+	signoff extract records/core_rc.toml scora_core --out build/rec-core-rc/log --to build/rec-core-rc
+	$(PYTHON) -m scora.wiring build/rec-core-rc/scora_core.spice
