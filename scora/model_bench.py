@@ -80,7 +80,7 @@ def mirror_copy(name, code, gate, first_apart=False, va="core", vb="core"):
 
 def opamp_copy(name, vb, va, gate):
     """Op-amp on held VB and VA, driving GATE of a mirror copy at code 8 whose VBP biases it."""
-    return [f"xopamp vdd 0 {vb} {va} {gate} vbp{name} pd pdb scora_opamp"] + mirror_copy(name, 8, gate, va=va, vb=vb)
+    return [f"xopamp vdd 0 {vb} {va} {gate} vbp{name} pd pdb x{name} scora_opamp"] + mirror_copy(name, 8, gate, va=va, vb=vb)
 
 
 def power_pins():

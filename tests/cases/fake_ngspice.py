@@ -50,7 +50,7 @@ PORTS = {"scora": ("vdd", "vss", "pd", "trim0", "trim1", "trim2", "trim3", "iout
          "scora_core": ("va", "vb", "vss"),
          "scora_mirror": ("vdd", "vss", "gate", "g0", "g1", "g2", "g3", "va", "vb", "iout0", "iout1", "iout2", "iout3",
                           "vbp", "pd", "pdb"),
-         "scora_opamp": ("vdd", "vss", "inp", "inn", "out", "bias", "pd", "pdb"),
+         "scora_opamp": ("vdd", "vss", "inp", "inn", "out", "bias", "pd", "pdb", "x"),
          "scora_trim": ("vdd", "vss", "gate", "trim0", "trim1", "trim2", "trim3", "g0", "g1", "g2", "g3")}
 TRIMS = ("trim0", "trim1", "trim2", "trim3")
 GATES = ("g0", "g1", "g2", "g3")
