@@ -34,15 +34,4 @@ let iout3 = i(vo3)
 let idd = -i(vdd) - iout0 - iout1 - iout2 - iout3
 wrdata release.dat iout0 iout1 iout2 iout3 idd
 
-* print the largest overshoot of any output after release
-let overshoot = 0
-foreach k 0 1 2 3
-  meas tran peak_$k max iout$k from=2.001u to=20u
-  meas tran final_$k avg iout$k from=19u to=20u
-  let ratio = 100*(peak_$k/final_$k - 1)
-  if ratio > overshoot
-    let overshoot = ratio
-  end
-end
-echo "overshoot_pct = $&overshoot"
 .endc

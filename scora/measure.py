@@ -136,6 +136,18 @@ def settle_time(time, values, start, band=0.01, window=1e-6):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+def overshoot_pct(time, values, start, window=1e-6):
+    """Peak after start above the final value, in percent of the final value; 0 when it never exceeds it."""
+    time, values = trace(time, values)
+    if not time[0] <= start <= time[-1]:
+        raise ValueError(f"start {start:.4g} s is outside the trace ({time[0]:.4g} to {time[-1]:.4g} s)")
+    final = final_value(time, values, window)
+    if final <= 0:
+        raise ValueError(f"final value {final:.4g} is not positive")
+    peak = max(float(numpy.interp(start, time, values)), float(numpy.max(values[time >= start])))
+    return max(0.0, (peak / final - 1) * 100)
+
+
 def box_drift_ppm(temps, currents):
     """Box-method drift in ppm/C."""
     temps = vector(temps, "temperature", 3)

@@ -144,6 +144,18 @@ def report_settle(args, values):
     return worst("settle_us", values, max, lambda n: f"settle_{n}_us")
 
 
+# Overshoot above the final current, the largest case
+
+def measure_overshoot(args, case, table):
+    peaks = {name: measure.overshoot_pct(table["time"], table[name], case["start"]) for name in OUTPUTS}
+    say(f"{case['file']} overshoot " + ", ".join(f"{name} {value:.3g} %" for name, value in peaks.items()))
+    return max(peaks.values())
+
+
+def report_overshoot(args, values):
+    return worst("overshoot_pct", values, max, lambda n: f"overshoot_{n}_pct")
+
+
 # Temperature drift, the largest case
 
 def read_drift(args, case):
@@ -344,6 +356,11 @@ def parser():
                   "worst 1%% settling time of the outputs over the traces")
     sub.add_argument("--start", type=finite, nargs="+", required=True,
                      help="time each trace's settling is measured from, in s, or one time for all")
+
+    sub = command("overshoot", read_settle, measure_overshoot, report_overshoot,
+                  "largest overshoot of the outputs above their final current over the traces")
+    sub.add_argument("--start", type=finite, nargs="+", required=True,
+                     help="time each trace's overshoot is measured from, in s, or one time for all")
 
     command("drift", read_drift, measure_drift, report_drift, "worst box-method drift over temperature sweeps")
 

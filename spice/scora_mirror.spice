@@ -84,7 +84,7 @@ xnv3 vbp nv fb vss sg13_lv_nmos w=2.1u l=4u ng=1
 
 * VCAS diode on its own 120 kOhm
 * 1.3u/4u at gm/ID 7 (pmos table, L 4), Vsg 0.61 V, so the sources keep about 0.16 V
-xrd vdsw ed vss rppd w=0.5u l=548u
+xrd vdsw ed vss rppd w=0.5u l=526u
 xmd vcas vcas ed vdd sg13_lv_pmos w=18u l=0.5u ng=1
 xmds vdsw pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 

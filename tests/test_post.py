@@ -226,6 +226,70 @@ def test_settle_needs_time_scale(tmp_path, monkeypatch, capsys):
     assert code != 0
 
 
+# Overshoot
+
+def ringing_ua(peak_pct, t0=2e-6, tau=0.3e-6, final=10.0):
+    """A second-order wake whose first peak lies peak_pct above its final current."""
+    zeta = -math.log(peak_pct / 100) / math.sqrt(math.pi ** 2 + math.log(peak_pct / 100) ** 2)
+    omega = 1 / (tau * zeta)
+    damped = omega * math.sqrt(1 - zeta ** 2)
+
+    def current(time):
+        after = numpy.clip(time - t0, 0, None)
+        shape = 1 - numpy.exp(-zeta * omega * after) * (numpy.cos(damped * after)
+                                                         + zeta / math.sqrt(1 - zeta ** 2) * numpy.sin(damped * after))
+        return numpy.where(time < t0, 0.0, final * shape)
+    return current
+
+
+@pytest.mark.parametrize("peaks", [(4.0, 12.0, 0.0, 8.0), (12.0, 8.0, 4.0, 0.0)])
+def test_overshoot_reports_largest_output(tmp_path, monkeypatch, capsys, peaks):
+    shapes = [ringing_ua(peak) if peak else step_ua(0.3e-6) for peak in peaks]
+    name = transient(tmp_path / "wake.txt", shapes, step=2e-9)
+    code, figures, _ = run(["overshoot", name, "--start", "2e-6", "--code", "8", "--guard", name],
+                           tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["overshoot_pct"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_overshoot_of_a_monotonic_wake_is_zero(tmp_path, monkeypatch, capsys):
+    name = transient(tmp_path / "wake.txt", [step_ua(0.3e-6)] * 4)
+    code, figures, _ = run(["overshoot", name, "--start", "2e-6", "--code", "8", "--guard", name],
+                           tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_overshoot_worst_case_in_either_order(tmp_path, monkeypatch, capsys, order):
+    files = [transient(tmp_path / "low.txt", [ringing_ua(5.0)] * 4, step=2e-9),
+             transient(tmp_path / "high.txt", [ringing_ua(15.0)] * 4, step=2e-9)]
+    if order:
+        files.reverse()
+    code, figures, _ = run(["overshoot", *files, "--start", "2e-6", "--code", "8", "--guard", *files],
+                           tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["overshoot_pct"] == pytest.approx(15.0, abs=0.05)
+    assert figures[f"overshoot_{1 - order}_pct"] == pytest.approx(15.0, abs=0.05)
+
+
+def test_overshoot_of_a_dead_circuit_prints_no_figure(tmp_path, monkeypatch, capsys):
+    name = transient(tmp_path / "dead.txt", (0.01, 0.01, 0.01, 0.01))
+    code, figures, _ = run(["overshoot", name, "--start", "2e-6", "--code", "8", "--guard", name],
+                           tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert figures == {}
+
+
+def test_overshoot_of_a_garbled_trace_fails(tmp_path, monkeypatch, capsys):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text((CASES / "core_garbled.txt").read_text())
+    code, figures, _ = run(["overshoot", "garbled.txt", "--start", "2e-6", "--code", "8", "--guard", "garbled.txt"],
+                           tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert figures == {}
+
+
 # Drift
 
 def test_drift_worst_in_both_orders(tmp_path, monkeypatch, capsys):
