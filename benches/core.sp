@@ -1,9 +1,34 @@
-SCORA core drift over temperature
+SCORA core drift over temperature, on the branch currents
 .include spice/scora_opamp.spice
 .include spice/scora_startup.spice
 .include spice/scora_trim.spice
 .include spice/scora_mirror.spice
-.include spice/scora.spice
+
+* the top cell again, with an ammeter in each branch between the cascodes and the core
+xcore va vb 0 scora_core
+xopamp vdd 0 vb va gate vbp pd_int pdb miller scora_opamp
+xstartup vdd 0 gate pd pd_int pdb miller scora_startup
+xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
+xmirror vdd 0 gate g0 g1 g2 g3 ma mb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+vsa ma va 0
+vsb mb vb 0
+* GATE runs across the mirror bank and the op-amp, about 600 um
+xwgate gate 0 cparasitic c=120f
+* each G line runs from the trim gates along its segments, about 300 um
+xwg0 g0 0 cparasitic c=60f
+xwg1 g1 0 cparasitic c=60f
+xwg2 g2 0 cparasitic c=60f
+xwg3 g3 0 cparasitic c=60f
+* PD and PDB reach every block, about 150 um each
+xwpd pd_int 0 cparasitic c=30f
+xwpdb pdb 0 cparasitic c=30f
+* VBP runs from the mirror's bias diode to the op-amp's tail and M7, as far as GATE
+xwvbp vbp 0 cparasitic c=120f
+* VA and VB run from the core to the op-amp inputs and the core cascodes, about 200 um
+xwva va 0 cparasitic c=40f
+xwvb vb 0 cparasitic c=40f
+* the Miller node runs from the start-up's clamp to the op-amp, about 150 um
+xwmiller miller 0 cparasitic c=30f
 
 * supply and pins through 1 kOhm, code 1000b
 vdd vdd 0 {vdd}
@@ -18,10 +43,10 @@ vo0 o0 0 0.6
 vo1 o1 0 0.6
 vo2 o2 0 0.6
 vo3 o3 0 0.6
-xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora
 
 .control
-save i(vo0) i(vo1) i(vo2) i(vo3)
+set num_threads=1
+save i(vsa) i(vsb) i(vo0) i(vo1) i(vo2) i(vo3)
 
 * sweep the temperature over the rated range
 echo "core: sweeping -20 to 85 C at code 1000b"
@@ -29,15 +54,26 @@ dc temp -20 85 5
 let span = 85 - (-20)
 let lowest = vecmin(i(vo0))
 let highest = vecmax(i(vo0))
-let drift = 0
 foreach out vo0 vo1 vo2 vo3
-  let current = i($out)
-  let lowest = min(lowest, vecmin(current))
-  let highest = max(highest, vecmax(current))
+  let lowest = min(lowest, vecmin(i($out)))
+  let highest = max(highest, vecmax(i($out)))
+end
+
+* drift of each branch, the worse one is the figure
+let drift = 0
+foreach branch vsa vsb
+  let current = i($branch)
   let each = (vecmax(current) - vecmin(current)) / (mean(current) * span) * 1e6
-  echo "core: $out drift $&each ppm/C"
+  let microamps = 1e6*mean(current)
+  echo "core: branch $branch carries $&microamps uA on average, drift $&each ppm/C"
   let drift = max(drift, each)
 end
+
+* print the output drift and the ratio of output to branch for the log
+let output_drift = (vecmax(i(vo0)) - vecmin(i(vo0))) / (mean(i(vo0)) * span) * 1e6
+let ratio = i(vo0)/i(vsa)
+let ratio_span = 100*(vecmax(ratio) - vecmin(ratio))/mean(ratio)
+echo "core: IOUT0 drift $&output_drift ppm/C, ratio of IOUT0 to branch A moves $&ratio_span % over temperature"
 
 * print the figure only while every output stays in the guard band
 let code = 8

@@ -15,13 +15,23 @@ xopamp vdd 0 vb va go vbp pd_int pdb miller scora_opamp
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
 xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+* GATE runs across the mirror bank and the op-amp, about 600 um
 xwgate gate 0 cparasitic c=120f
+* each G line runs from the trim gates along its segments, about 300 um
 xwg0 g0 0 cparasitic c=60f
 xwg1 g1 0 cparasitic c=60f
 xwg2 g2 0 cparasitic c=60f
 xwg3 g3 0 cparasitic c=60f
+* PD and PDB reach every block, about 150 um each
 xwpd pd_int 0 cparasitic c=30f
 xwpdb pdb 0 cparasitic c=30f
+* VBP runs from the mirror's bias diode to the op-amp's tail and M7, as far as GATE
+xwvbp vbp 0 cparasitic c=120f
+* VA and VB run from the core to the op-amp inputs and the core cascodes, about 200 um
+xwva va 0 cparasitic c=40f
+xwvb vb 0 cparasitic c=40f
+* the Miller node runs from the start-up's clamp to the op-amp, about 150 um
+xwmiller miller 0 cparasitic c=30f
 
 * voltage and current injection at the break
 vbreak gate go dc 0 ac 0

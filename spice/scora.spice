@@ -7,13 +7,22 @@ xstartup vdd vss gate pd pd_int pdb miller scora_startup
 xtrim vdd vss gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
 xmirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb scora_mirror
 
-* estimated wire loads
-* GATE runs across the mirror bank and the op-amp, about 600 um of Metal2
+* estimated wire loads, Metal2 at about 0.2 fF/um
+* GATE runs across the mirror bank and the op-amp, about 600 um
 xwgate gate vss cparasitic c=120f
+* each G line runs from the trim gates along its segments, about 300 um
 xwg0 g0 vss cparasitic c=60f
 xwg1 g1 vss cparasitic c=60f
 xwg2 g2 vss cparasitic c=60f
 xwg3 g3 vss cparasitic c=60f
+* PD and PDB reach every block, about 150 um each
 xwpd pd_int vss cparasitic c=30f
 xwpdb pdb vss cparasitic c=30f
+* VBP runs from the mirror's bias diode to the op-amp's tail and M7, as far as GATE
+xwvbp vbp vss cparasitic c=120f
+* VA and VB run from the core to the op-amp inputs and the core cascodes, about 200 um
+xwva va vss cparasitic c=40f
+xwvb vb vss cparasitic c=40f
+* the Miller node runs from the start-up's clamp to the op-amp, about 150 um
+xwmiller miller vss cparasitic c=30f
 .ends scora

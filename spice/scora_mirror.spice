@@ -84,13 +84,16 @@ xnv3 vbp nv fb vss sg13_lv_nmos w=2.1u l=4u ng=1
 
 * VCAS diode on its own 120 kOhm
 * 1.3u/4u at gm/ID 7 (pmos table, L 4), Vsg 0.61 V, so the sources keep about 0.16 V
-xrd vdsw ed vss rppd w=0.5u l=526u
+xrd vdsw ed vss rppd w=0.5u l=536u
 xmd vcas vcas ed vdd sg13_lv_pmos w=18u l=0.5u ng=1
 xmds vdsw pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * op-amp bias diode, a copy of the bias source, so VBP follows GATE at DC
 xrb vdd eb vss rppd w=0.5u l=230.8u
 xmb vbp vbp eb vdd sg13_lv_pmos w=2.07u l=1u ng=1
+
+* estimated wire load of VCAS, which runs along the four outputs and the core cascodes, about 600 um of Metal2
+xwvcas vcas vss cparasitic c=120f
 
 * power-down, VCAS and the NMOS bias to VSS, VBP to VDD
 xnpv nv pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -35,7 +35,7 @@ xpen en pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * below M6's threshold through Cc. Without it x waited there for a microsecond on release.
 xsip enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xsin enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xcs1 cs1 enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xcs1 cs1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 * 166 kOhm: 2 to 3 uA through the stack
 xrc cs1 cg vss rppd w=0.5u l=320u
 * 8.2u/8u at M6's length: x at M6's Vgs for about 12 uA

@@ -1,4 +1,4 @@
-"""The loop bench copies the top netlist by hand: it must match spice/scora.spice apart from its break."""
+"""Benches that copy the top netlist by hand must match spice/scora.spice apart from their breaks."""
 
 import math
 import pathlib
@@ -10,12 +10,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "scora.spice"
 BENCH = ROOT / "benches" / "loop.sp"
 
-# Benches that copy the top, and the op-amp ports that each one breaks out to a net of its own
+# Benches that copy the top, and for each cell the ports that each one breaks out to a net of its own
 COPIES = {
-    "benches/loop.sp": {"out": "go"},
-    "benches/blocks/opamp.sp": {"out": "go", "bias": "vba"},
+    "benches/loop.sp": {"scora_opamp": {"out": "go"}},
+    "benches/blocks/opamp.sp": {"scora_opamp": {"out": "go", "bias": "vba"}},
+    "benches/core.sp": {"scora_mirror": {"va": "ma", "vb": "mb"}},
 }
-OPAMP = ROOT / "spice" / "scora_opamp.spice"
+SPICE = ROOT / "spice"
 
 # Nodes of primitive elements by their first letter; a subcircuit (x) has its own before its name
 NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "e": 4, "g": 4, "m": 4, "q": 3}
@@ -96,18 +97,19 @@ def bench_net(net):
     return re.sub(r"^iout(\d+)$", r"o\1", net)
 
 
-def differences(top_text, bench_text, opamp_text, breaks=None):
+def ports(cell):
+    return subckt((SPICE / f"{cell}.spice").read_text(), cell)[0]
+
+
+def differences(top_text, bench_text, breaks):
     """Every way in which the bench's copy of the top differs from it, apart from the breaks."""
     _, top = subckt(top_text, "scora")
     bench = {item[0]: item for item in deck_elements(bench_text)}
-    opamp_ports, _ = subckt(opamp_text, "scora_opamp")
-    breaks = {"out": "go"} if breaks is None else breaks
     found = []
     for name, nodes, kind, params in top:
         expected = [bench_net(node) for node in nodes]
-        if kind == ["scora_opamp"]:
-            for port, net in breaks.items():
-                expected[opamp_ports.index(port)] = net
+        for port, net in breaks.get(kind[0], {}).items():
+            expected[ports(kind[0]).index(port)] = net
         if name not in bench:
             found.append(f"{name} is missing from the bench")
             continue
@@ -125,17 +127,17 @@ def differences(top_text, bench_text, opamp_text, breaks=None):
 
 @pytest.mark.parametrize("path", sorted(COPIES))
 def test_bench_copies_the_top(path):
-    top_text, bench_text, opamp_text = TOP.read_text(), (ROOT / path).read_text(), OPAMP.read_text()
+    top_text, bench_text = TOP.read_text(), (ROOT / path).read_text()
     assert subckt(top_text, "scora")[1], "no elements read from the top"
-    assert differences(top_text, bench_text, opamp_text, COPIES[path]) == []
+    assert differences(top_text, bench_text, COPIES[path]) == []
 
 
 def test_comparison_sees_a_changed_instance():
-    top_text, bench_text, opamp_text = TOP.read_text(), BENCH.read_text(), OPAMP.read_text()
+    top_text, bench_text = TOP.read_text(), BENCH.read_text()
     _, top = subckt(top_text, "scora")
     for name, nodes, kind, params in top:
         for old, new in [(nodes[-1], nodes[-1] + "_moved"), (kind[0], kind[0] + "_other")] + \
                         [(f"{key}={value}", f"{key}=2{value}") for key, value in params.items()]:
             changed = re.sub(rf"(?im)^({re.escape(name)}\b.*)\b{re.escape(old)}\b", rf"\g<1>{new}", top_text, count=1)
             assert changed != top_text, (name, old)
-            assert differences(changed, bench_text, opamp_text), f"{name}: {old} -> {new} not seen"
+            assert differences(changed, bench_text, COPIES["benches/loop.sp"]), f"{name}: {old} -> {new} not seen"

@@ -1,11 +1,11 @@
-SCORA mirror headroom at 1.08 V and the ratio of output to core branch
+SCORA mirror headroom, at the corner and at 1.08 V over temperature
 .include spice/scora.spice
-.param code=0
+.param code=0 supply={vdd}
 
-* supply forced to the bottom of its range, pins through 1 kOhm
-vdd vdd 0 1.08
+* supply, pins through 1 kOhm, codes 0000b and 1111b from one level
+vdd vdd 0 {supply}
 rpd pd 0 1k
-vt pins 0 {1.08*(code/15)}
+vt pins 0 {supply*(code/15)}
 rt3 pins trim3 1k
 rt2 pins trim2 1k
 rt1 pins trim1 1k
@@ -20,31 +20,65 @@ xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora
 
 .control
 set num_threads=1
-let worst = 1
-foreach c 0 15
-  alterparam code=$c
-  reset
-  foreach t -20 27 85
-    option temp=$t
+set worst_corner = 1000
+set worst_low = 1000
+set failed = 0
+
+* case 0 at the corner's own supply and temperature, cases 1 to 3 at 1.08 V and -20, 27 and 85 C
+foreach case 0 1 2 3
+  foreach c 0 15
+    alterparam code=$c
+    if $case > 0
+      alterparam supply=1.08
+    end
+    reset
+    if $case = 1
+      option temp=-20
+    end
+    if $case = 2
+      option temp=27
+    end
+    if $case = 3
+      option temp=85
+    end
     op
 
     * guard on the operating point
     let iout_ua = 1e6*i(vo0)
     let nominal_ua = 10*(0.85 + 0.02*$c)
     if abs(iout_ua/nominal_ua - 1) > 0.15
-      echo "mirror: output reads $&iout_ua uA at code $c and $t C, no figures"
-      quit 1
+      echo "mirror: output reads $&iout_ua uA at code $c in case $case, no figures"
+      set failed = 1
     end
 
-    * print vds - vdsat of every source and cascode on the output 0 and core paths
-    foreach dev xmp1 xmp2 xmc1 xmc2 xmo0 xmk0 xms03
+    * vds - vdsat of every source and cascode on the core and output 0 paths
+    * The segment xms03 only counts at code 1111b, since it is off at 0000b.
+    set devices = ( xmp1 xmp2 xmc1 xmc2 xmo0 xmk0 )
+    if $c = 15
+      set devices = ( xmp1 xmp2 xmc1 xmc2 xmo0 xmk0 xms03 )
+    end
+    foreach dev $devices
       let vds = 1e3*abs(@n.xdut.xmirror.{$dev}.nsg13_lv_pmos[vds])
       let vdsat = 1e3*abs(@n.xdut.xmirror.{$dev}.nsg13_lv_pmos[vdss])
       let margin = vds - vdsat
-      echo "mirror: code $c, $t C, $dev vds $&vds vdsat $&vdsat margin $&margin mV"
+      echo "mirror: case $case, code $c, $dev vds $&vds vdsat $&vdsat margin $&margin mV"
+      if $case = 0
+        if margin < $worst_corner
+          set worst_corner = $&margin
+        end
+      else
+        if margin < $worst_low
+          set worst_low = $&margin
+        end
+      end
     end
     let vcas = v(vdd) - v(xdut.xmirror.vcas)
-    echo "mirror: code $c, $t C, VDD - VCAS $&vcas V, IOUT0 $&iout_ua uA"
+    echo "mirror: case $case, code $c, VDD - VCAS $&vcas V, IOUT0 $&iout_ua uA"
   end
+end
+
+if $failed eq 0
+  echo "headroom_mv = $worst_corner"
+  echo "headroom_1v08_mv = $worst_low"
 end
 .endc
