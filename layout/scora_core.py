@@ -14,7 +14,7 @@ DTMOST_NG = 28
 
 # Resistor unit, straight rppd
 RES_W = 4.0
-RES_L = 20.46
+RES_L = 19.84
 
 OUTPUT = ROOT / "build" / "gds" / "scora_core.gds"
 
