@@ -10,8 +10,8 @@ CORNERS = typical slow_cold fast_hot
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Sign off the whole circuit at every corner
-signoff: setup
+# Sign off the whole circuit at every corner, on the layouts drawn from source
+signoff: layout
 	signoff run signoff/scora.toml
 
 # Run the unit tests of the measurement, trim and model code

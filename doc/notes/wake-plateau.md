@@ -1,25 +1,20 @@
-# Wake plateau after power-down release
+# Wake plateau and overshoot after power-down release
 
-After power-down release every output sat at 55 to 70 % of its final current for 1 to 1.5 us. In power-down the Miller capacitor held VDD, because GATE was at VDD and the first-stage output x at VSS. When the start-up pulled GATE down by about 0.65 V at release, the capacitor dragged x to -0.28 V. M6 stays off until x is back near 0.33 V, so only the weak start-up pull-down moved GATE, and x climbed at about 0.27 V/us on the difference of the pair currents. With the degenerated design at slow_cold this held the output at 5.2 uA from 3.1 to 4.3 us, and the wake row read 2.87 us.
+After power-down release the outputs waited at 50 to 62 % of their final current for about 1 us at slow_cold, and at fast_hot they overshot by 21 %. Both came from the op-amp's Miller node x.
 
-Four fixes were tried in copies of the whole circuit, at the three corners:
+The plateau is x. The start-up pulls GATE down while M6 is still off, and the Miller capacitor drags x with it, to between -0.14 and -0.25 V. The start-up releases at 60 to 85 % of the final current, and from then on only the op-amp can move GATE, but M6 stays off until x has climbed back to its threshold (0.3 V at slow_cold). The first stage climbs at its differential current over Cc, with the core offering only 15 to 20 mV of input, so GATE waits and M7 even pulls it back up.
 
-| Change | Wake at slow_cold | What else moved |
-|---|---|---|
-| NMOS clamp from n3 to x | 2.87 us | nothing, because it clamps x only at n3 - Vth, about -0.15 V |
-| x held at VDD in power-down | 1.95 us | a current path from x through the input pair into M3 in power-down |
-| switch between Cc and GATE (1 um / 0.13 um NMOS and PMOS), Cc held empty | 1.56 us | phase margin 27.5 degrees at slow_cold, from the switch's resistance |
-| the same switch at 16 um / 0.4 um | 1.28 us | power-down current 386 nA at fast_hot, 306 nA of it through the NMOS switch |
-| switch between x and Cc (2 um / 0.13 um NMOS), Cc's plate held at VDD | 1.31 us | power-down current 79 nA at fast_hot, phase margin at least 70 degrees |
+The overshoot came from the precharge that the previous design used against the plateau: plate 1 of Cc was held empty in power-down and shared its charge with x on release. That kick is a fixed fraction of VDD, while the drop that GATE needs (Vdeg + Vsg of the sources) does not depend on VDD. A split that was right at 1.08 V overshot at 1.32 V, and one that was right at 1.32 V left the plateau at 1.08 V. The worst case over a grid of ss, tt and ff at -20 and 85 C and 1.08 and 1.32 V was 18 to 59 % for every split from 15 to 50 % of Cc.
 
-The last one left a fault of its own. With Cc wholly empty at release, x jumped to 0.45 V against a working level of 0.23 V, M6 pulled GATE far down, and the outputs overshot to about 4 times their final current at fast_hot and at ff, -20 C, 1.32 V. The design therefore splits the precharge between Cc's two plates. Plate 1 is switched and held empty in power-down, and plate 2 stays on x and holds VDD there. On release the two halves cancel and x starts near its working level.
+The fix clamps x from below while the start-up acts. A small stack in the start-up (an NMOS replica of M6 at 8.2u/8u under a 1u/1u diode, fed 2 to 3 uA from VDD through 166 kOhm and a switch on the start-up's own enable) holds an NMOS follower on x at M6's working level. GATE moving down can no longer drag x below M6's threshold, and x is already where the op-amp needs it when the start-up lets go. The plate precharge and its switch were taken out, so Cc simply holds VDD in power-down. The op-amp gained a port for x, and the clamp is off in operation and in power-down.
 
-| Precharge | Wake at slow_cold | Largest overshoot over six corners |
-|---|---|---|
-| Cc charged to VDD (first cut) | 2.87 us | not measured over these corners |
-| Cc empty | 1.31 us | 306 % (ff, -20 C, 1.32 V) |
-| plate 1 empty, plate 2 charged to VDD | 1.97 us | 24 % (ff, -20 C, 1.32 V) |
+| Start-up | Worst overshoot, 12 crossings | Wake at slow_cold | Wake at typical and fast_hot |
+|---|---|---|---|
+| plate precharge, 50 % split (previous design) | 59 % (ff, 85 C, 1.32 V) | 1.71 us, with the plateau | 1.29 and 0.84 us, 44 % overshoot at fast_hot |
+| plate precharge, 15 % split | 17.7 % (ff, -20 C, 1.32 V) | 2.52 us, with the plateau | 1.77 and 1.29 us |
+| op-amp bias kicked and VA injected while the start-up acts | 34 to 72 % | 1.1 to 2.4 us | overshoot at 1.32 V |
+| x clamp (design) | 0.63 % (ss, 85 C, 1.08 V) | 1.73 us | 1.04 and 0.65 us |
 
-The minimum-length switch has VDD across it in power-down and leaks a few nA.
+The op-amp-driven start-ups wound up the Miller integrator while the core sat in its dead zone, so GATE raced through the target.
 
-The figures come from `signoff sim` runs of the wake, loop and powerdown benches on the working tree before commit 87004e8, and the overshoot column from runs at typical, slow_cold, fast_hot, ff at -20 C and 1.32 V, ss at 85 C and 1.08 V, and tt at -20 C and 1.08 V, with the op-amp from its schematic: Cc empty on the netlists of commit 5fa8114, the split precharge on those of commit 6158304.
+The 12 crossings are ss, tt and ff at -20 and 85 C and 1.08 and 1.32 V, and all figures come from the wake bench run with `signoff sim ... --schematic --at temp=-20,85 --at vdd=1.08,1.32` in copies of the working tree before commit 9c439b6, which took in the clamp (the design row includes the 9 kOhm nulling resistor of the note on the second stage).
