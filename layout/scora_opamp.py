@@ -23,29 +23,26 @@ LOAD_NG = 8
 END_DUMMIES = 2
 
 # Second stage and tail
-M6_W, M6_L, M6_NG = 24.6, 8.0, 4
+M6_W, M6_L, M6_NG = 41.0, 8.0, 6
 M5_W, M5_L, M5_NG = 37.3, 1.0, 8
-M7_W, M7_L, M7_NG = 12.4, 1.0, 2
+M7_W, M7_L, M7_NG = 20.7, 1.0, 4
 
 # Switches, minimum length
 MPD_W = 2.0
-MCU_W = 0.5
 MNPD_W = 1.0
-MCS_W = 2.0
 MF6_W = 2.0
 SWITCH_L = 0.13
 
-# Miller capacitor plates, their top plates apart by TopMetal1's spacing (TM1.b)
+# Miller capacitor plates, both on x, their top plates joined across TopMetal1's spacing (TM1.b)
 CAP_SIDE = 58.0
 TOP_SPACE = 1.64
-PLATE_REACH = 4.0
 
-# Straight rppd units, two each for R5 and R7 and four for Rz
-# R5 and R7 are split so that they fit beside the capacitor. The kit's rppd model puts 35 Ohm um / w
-# in each head, as much as 0.27 um of body for a pair, so each unit gives up 0.135 um to keep the
-# schematic's 51.3 um and 76.9 um.
+# Straight rppd units, two each for R5 and R7 and three for Rz
+# R5 and R7 are split so that both ends drop from the bottom of the bank. The kit's rppd model puts
+# 35 Ohm um / w in each head, as much as 0.27 um of body for a pair, so each unit gives up 0.135 um
+# to keep the schematic's 51.3 um and 46.1 um.
 R5_W, R5_L = 2.0, 25.515
-R7_W, R7_L = 1.0, 38.315
+R7_W, R7_L = 1.0, 22.915
 RZ_W, RZ_L = 2.0, 23.2
 
 OUTPUT = ROOT / "build" / "gds" / "scora_opamp.gds"
@@ -170,9 +167,7 @@ def main():
     m5 = Mos(pcell("pmos", "opamp_m5", w=f"{M5_W}u", l=f"{M5_L}u", ng=M5_NG))
     m7 = Mos(pcell("pmos", "opamp_m7", w=f"{M7_W}u", l=f"{M7_L}u", ng=M7_NG))
     mpd = Mos(pcell("pmos", "opamp_mpd", w=f"{MPD_W}u", l=f"{SWITCH_L}u", ng=1))
-    mcu = Mos(pcell("pmos", "opamp_mcu", w=f"{MCU_W}u", l=f"{SWITCH_L}u", ng=1))
     mnpd = Mos(pcell("nmos", "opamp_mnpd", w=f"{MNPD_W}u", l=f"{SWITCH_L}u", ng=1))
-    mcs = Mos(pcell("nmos", "opamp_mcs", w=f"{MCS_W}u", l=f"{SWITCH_L}u", ng=1))
     mf6 = Mos(pcell("nmos", "opamp_mf6", w=f"{MF6_W}u", l=f"{SWITCH_L}u", ng=1))
     cap = pcell("cmim", "opamp_cap", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
     r5 = pcell("rppd", "opamp_r5", w=f"{R5_W}u", l=f"{R5_L}u", b=0)
@@ -191,7 +186,7 @@ def main():
     m6_x = load_x + load.width + DEVICE_GAP
     mf6_x = m6_x + m6.width + DEVICE_GAP
     mnpd_x = mf6_x + mf6.width + DEVICE_GAP
-    mcs_x = mnpd_x + mnpd.width + DEVICE_GAP
+    nmos_right = mnpd_x + mnpd.width
     x_rail = nmos_y + m6.height + 0.40
     s6_rail, low_out_rail = nmos_y + 1.0, nmos_y + 3.0
 
@@ -204,24 +199,24 @@ def main():
     inn_rail, inp_rail = pair_top + 1.4, pair_top + 2.0
     tail_well = (pair_x - WELL_MARGIN, tail_tap_y - 0.5, pair_x + pair.width + WELL_MARGIN, pair_top + 1.1)
 
-    # Hang the supply-well devices from one top line, right of the switches
+    # Hang the supply-well devices from one top line, right of the pair's well and above the second stage
     vdd_top = pmos_y + m5.height
-    ntap_left_x = mcs_x + mcs.width + 2.0
-    mcu_x = ntap_left_x + TAP + DEVICE_GAP
-    mpd_x = mcu_x + mcu.width + DEVICE_GAP
+    ntap_left_x = snap(tail_well[2] + 2.5)
+    mpd_x = ntap_left_x + TAP + DEVICE_GAP
     m5_x = mpd_x + mpd.width + DEVICE_GAP
     m7_x = m5_x + m5.width + DEVICE_GAP
     ntap_right_x = m7_x + m7.width + DEVICE_GAP
-    vdd_bottom = vdd_top - m7.height
+    vdd_bottom = vdd_top - max(m5.height, m7.height)
     vdd_line = vdd_bottom + 0.55
     e5_rail, e7_rail, high_out_rail = pmos_y + 3.0, vdd_line + 1.0, vdd_top - 1.0
     vdd_well = (ntap_left_x - 0.5, vdd_bottom - 0.5, ntap_right_x + TAP + 0.5, vdd_top + 1.2)
     if vdd_well[0] - tail_well[2] < 1.8:
         sys.exit("layout: the supply well is too close to the tail well")
+    if vdd_well[1] - (nmos_y + m6.height + 0.62) < 3.0:
+        sys.exit("layout: the supply well is too close to the second stage")
 
-    # Put the capacitor on top, its second top plate reaching over the pull-up's xc drain, and the bank beside it
-    xc_x = mcu_x + sum(mcu.strips[0]) / 2
-    cap_x = snap(max(TAP + 1.5, xc_x + PLATE_REACH - pitch - tx1 + px0))
+    # Put the capacitor on top, from the left ring, and the bank beside it
+    cap_x = TAP + 1.5
     cap_y = snap(inp_rail + 1.0)
     bank_x = cap_x + pitch + plate + DEVICE_GAP
     bank_y = cap_y + 0.6
@@ -230,12 +225,14 @@ def main():
     for name, width in units:
         column[name] = bank_x + sum(w for _, w in units[:len(column)]) + RES_GAP * len(column)
     bank_right = column["r7b"] + R7_W
-    block_width = snap(max(vdd_well[2] + 0.5, bank_right + DEVICE_GAP) + TAP)
+    if bank_x < vdd_well[2]:
+        sys.exit("layout: the resistor bank's drops land inside the supply well")
+    block_width = snap(max(vdd_well[2] + 0.5, bank_right + DEVICE_GAP, nmos_right + DEVICE_GAP) + TAP)
     block_height = snap(cap_y + plate + DEVICE_GAP + TAP)
 
     library = gdstk.Library("scora_opamp")
     top = library.new_cell("scora_opamp")
-    for mos in (pair, load, m6, m5, m7, mpd, mcu, mnpd, mcs, mf6):
+    for mos in (pair, load, m6, m5, m7, mpd, mnpd, mf6):
         library.add(mos.cell)
     library.add(cap, r5, r7, rz)
 
@@ -251,7 +248,7 @@ def main():
     rect(top, NWELL, *tail_well)
     rect(top, NWELL, *vdd_well)
     tail_tap = pcell("ntap1", "opamp_tail_tap", w=f"{pair.width:.3f}u", l=f"{TAP}u")
-    vdd_tap = pcell("ntap1", "opamp_vdd_tap", w=f"{TAP}u", l=f"{m7.height:.3f}u")
+    vdd_tap = pcell("ntap1", "opamp_vdd_tap", w=f"{TAP}u", l=f"{vdd_top - vdd_bottom:.3f}u")
     library.add(tail_tap, vdd_tap)
     top.add(gdstk.Reference(tail_tap, (pair_x, tail_tap_y)))
     for x in (ntap_left_x, ntap_right_x):
@@ -312,53 +309,50 @@ def main():
 
     # Place the second stage and the switches beside it
     print("layout: placing the second stage and the switches", flush=True)
-    second = place(top, m6, m6_x, nmos_y, ["s6", "out", "s6", "out", "s6"], ["x"] * M6_NG,
+    second = place(top, m6, m6_x, nmos_y, ["s6" if k % 2 == 0 else "out" for k in range(M6_NG + 1)], ["x"] * M6_NG,
                    rails={"s6": s6_rail, "out": low_out_rail})
     for f0, f1 in m6.fingers:
         via12(top, m6_x + (f0 + f1) / 2, x_rail)
     footer = place(top, mf6, mf6_x, nmos_y, ["s6", "vss"], ["pdb"], rails={"s6": s6_rail}, down={"vss": ring})
     clamp = place(top, mnpd, mnpd_x, x_rail - mnpd.height / 2, ["x", "vss"], ["pd"], rails={"x": x_rail},
                   down={"vss": ring})
-    xc_low = x_rail - 0.7
-    switch = place(top, mcs, mcs_x, x_rail - mcs.height / 2, ["x", "xc"], ["pdb"],
-                   rails={"x": x_rail, "xc": xc_low})
-    horizontal(top, METAL2, x_rail, mirror.centres[load_nets.index("x")], switch.centres[0])
     horizontal(top, METAL2, s6_rail, m6_x, footer.centres[0])
 
-    # Place the tail source, M7 and the pull-ups in the supply well
+    # Run x from the left edge, where the start-up reaches it, across the load and M6 to the clamp
+    horizontal(top, METAL2, x_rail, ring, clamp.centres[0])
+    pin(top, METAL2, "x", ring - TRACK / 2, x_rail - TRACK / 2, TAP, x_rail + TRACK / 2)
+
+    # Place the tail source, M7 and the pull-up in the supply well
     print("layout: placing the supply-well devices", flush=True)
-    pullup = place(top, mcu, mcu_x, vdd_top - mcu.height, ["xc", "vdd"], ["pdb"],
-                   rails={"xc": vdd_top - mcu.height / 2, "vdd": vdd_line}, down={"vdd": vdd_line - 0.15}, pmos=True)
     lift = place(top, mpd, mpd_x, vdd_top - mpd.height, ["out", "vdd"], ["pdb"],
                  rails={"out": high_out_rail, "vdd": vdd_line}, down={"vdd": vdd_line - 0.15}, pmos=True)
     nets = ["tail" if k % 2 else "e5" for k in range(M5_NG + 1)]
-    tail = place(top, m5, m5_x, pmos_y, nets, ["bias"] * M5_NG, rails={"e5": e5_rail, "tail": rails["tail"]},
-                 pmos=True)
-    source = place(top, m7, m7_x, vdd_top - m7.height, ["e7", "out", "e7"], ["bias"] * M7_NG,
+    tail = place(top, m5, m5_x, vdd_top - m5.height, nets, ["bias"] * M5_NG,
+                 rails={"e5": e5_rail, "tail": rails["tail"]}, pmos=True)
+    nets = ["out" if k % 2 else "e7" for k in range(M7_NG + 1)]
+    source = place(top, m7, m7_x, vdd_top - m7.height, nets, ["bias"] * M7_NG,
                    rails={"e7": e7_rail, "out": high_out_rail}, pmos=True)
     horizontal(top, METAL2, rails["tail"], pair_x, tail.centres[-2])
     horizontal(top, METAL2, high_out_rail, lift.centres[0], source.centres[1])
 
-    # Join the gates of the pull-ups, and of M5 and M7, in Metal1
-    rect(top, METAL1, pullup.bars[0][1], vdd_top + 0.22, lift.bars[0][2], vdd_top + 0.58)
+    # Join the gates of M5 and M7 in Metal1
     rect(top, METAL1, tail.bars[0][1], vdd_top + 0.22, source.bars[0][2], vdd_top + 0.58)
     bias_x = tail.bars[0][1] + 0.15
     via12(top, bias_x, tail.gate_y)
     vertical(top, METAL2, bias_x, tail.gate_y, tail.gate_y + 1.0)
     pin(top, METAL2, "bias", bias_x - TRACK / 2, tail.gate_y + 0.5, bias_x + TRACK / 2, tail.gate_y + 1.15)
 
-    # Run pdb down past the switches to the footer
+    # Run pdb down the gap between the wells to the footer
     pdb_x = ntap_left_x - 1.0
-    gate_x, gate_y = pullup.gate()
+    gate_x, gate_y = lift.gate()
     via12(top, gate_x, gate_y)
     horizontal(top, METAL2, gate_y, pdb_x, gate_x)
     via23(top, pdb_x, gate_y)
-    for device in (footer, switch):
-        gate_x, gate_y = device.gate()
-        via12(top, gate_x, gate_y)
-        horizontal(top, METAL2, gate_y, gate_x, pdb_x)
-        via23(top, pdb_x, gate_y)
-    vertical(top, METAL3, pdb_x, footer.gate_y, pullup.gate_y)
+    gate_x, gate_y = footer.gate()
+    via12(top, gate_x, gate_y)
+    horizontal(top, METAL2, gate_y, gate_x, pdb_x)
+    via23(top, pdb_x, gate_y)
+    vertical(top, METAL3, pdb_x, footer.gate_y, lift.gate_y)
     pin(top, METAL3, "pdb", pdb_x - TRACK / 2, footer.gate_y + 0.5, pdb_x + TRACK / 2, footer.gate_y + 1.5)
 
     # Bring pd out through the lower ring
@@ -380,36 +374,31 @@ def main():
     for k in range(2):
         top.add(gdstk.Reference(cap, (cap_x - px0 + k * pitch, cap_y - py0)))
 
-    # Join the bottom plates across the gap
+    # Join the bottom plates, and the top plates, across the gap
     rect(top, METAL5, cap_x + plate - 1.0, cap_y, cap_x + pitch + 1.0, cap_y + plate)
+    left_top = cap_x - px0 + tx1
+    rect(top, TOPMETAL1, left_top - 1.0, cap_y - py0 + ty0, left_top + TOP_SPACE + 1.0, cap_y - py0 + ty1)
 
-    # Take x off the left top plate and xc off the right one, each through a tab below the capacitor
-    if abs(xc_x - pullup.centres[0]) > 1e-6 or not cap_x - px0 + tx0 + 1.0 < x_x < cap_x - px0 + tx1 - 1.0:
-        sys.exit("layout: a tab below the capacitor misses its top plate")
+    # Take x off the left top plate through a tab below the capacitor
+    if not cap_x - px0 + tx0 + 1.0 < x_x < cap_x - px0 + tx1 - 1.0:
+        sys.exit("layout: the x tab below the capacitor misses its top plate")
     tab_y = cap_y - 0.25 - 0.31
-    for tab_x in (x_x, xc_x):
-        rect(top, METAL5, tab_x - 0.31, tab_y - 0.31, tab_x + 0.31, tab_y + 0.31)
-        via(top, TOPVIA1, tab_x, tab_y, TOP_VIA)
-        rect(top, TOPMETAL1, tab_x - 0.82, tab_y - 0.63, tab_x + 0.82, cap_y - py0 + ty0 + 1.0)
-        stack(top, tab_x, tab_y, METAL3, METAL5)
+    rect(top, METAL5, x_x - 0.31, tab_y - 0.31, x_x + 0.31, tab_y + 0.31)
+    via(top, TOPVIA1, x_x, tab_y, TOP_VIA)
+    rect(top, TOPMETAL1, x_x - 0.82, tab_y - 0.63, x_x + 0.82, cap_y - py0 + ty0 + 1.0)
+    stack(top, x_x, tab_y, METAL3, METAL5)
     vertical(top, METAL3, x_x, x_rail, tab_y)
-    vertical(top, METAL3, xc_x, xc_low, tab_y)
-    via23(top, xc_x, pullup.gate_y - 0.40 - mcu.height / 2)
-    horizontal(top, METAL2, xc_low, switch.centres[1], xc_x)
-    via23(top, xc_x, xc_low)
 
-    # Place the resistor bank, every string ending at the bottom
+    # Place the resistor bank, Rz as two units up the first column and one at the top of the second
     foot = bank_y - 0.28
     rise = RZ_L + 1.2
-    for name, cell, y in [("rza", rz, bank_y), ("rza", rz, bank_y + rise), ("rzb", rz, bank_y),
-                          ("rzb", rz, bank_y + rise), ("r5a", r5, bank_y), ("r5b", r5, bank_y),
-                          ("r7a", r7, bank_y), ("r7b", r7, bank_y)]:
+    for name, cell, y in [("rza", rz, bank_y), ("rza", rz, bank_y + rise), ("rzb", rz, bank_y + rise),
+                          ("r5a", r5, bank_y), ("r5b", r5, bank_y), ("r7a", r7, bank_y), ("r7b", r7, bank_y)]:
         top.add(gdstk.Reference(cell, (column[name], y)))
 
     # Chain the units through their upper heads
-    for name in ("rza", "rzb"):
-        rect(top, METAL1, column[name] + 0.02, bank_y + RZ_L + 0.13, column[name] + RZ_W - 0.02,
-             bank_y + rise - 0.13)
+    rect(top, METAL1, column["rza"] + 0.02, bank_y + RZ_L + 0.13, column["rza"] + RZ_W - 0.02,
+         bank_y + rise - 0.13)
     for left, right, width, length in [("rza", "rzb", RZ_W, rise + RZ_L), ("r5a", "r5b", R5_W, R5_L),
                                        ("r7a", "r7b", R7_W, R7_L)]:
         y = bank_y + length + 0.28
@@ -419,13 +408,14 @@ def main():
     middle = {name: column[name] + width / 2 for name, width in units}
     stack(top, middle["rza"], foot, METAL1, METAL5)
     rect(top, METAL5, cap_x + pitch + plate - 0.6, foot - 0.3, middle["rza"] + 0.3, foot + 0.3)
-    for name, target in [("rzb", high_out_rail), ("r5a", vdd_line), ("r5b", e5_rail), ("r7a", vdd_line),
-                         ("r7b", e7_rail)]:
-        stack(top, middle[name], foot, METAL1, METAL3)
-        vertical(top, METAL3, middle[name], target, foot)
+    vdd_end = ntap_right_x + TAP / 2
+    for name, head, target, start in [("rzb", bank_y + rise - 0.28, high_out_rail, source.centres[-2]),
+                                      ("r5a", foot, vdd_line, vdd_end), ("r5b", foot, e5_rail, tail.centres[-1]),
+                                      ("r7a", foot, vdd_line, vdd_end), ("r7b", foot, e7_rail, source.centres[-1])]:
+        stack(top, middle[name], head, METAL1, METAL3)
+        vertical(top, METAL3, middle[name], target, head)
         via23(top, middle[name], target)
-        # Reach back along the rail, because the e5 and e7 rails end short of their drops
-        horizontal(top, METAL2, target, middle[name] - 1.0, middle[name])
+        horizontal(top, METAL2, target, start, middle[name])
 
     # Label the ground ring
     pin(top, METAL1, "vss", block_width / 2 - 0.5, 0.08, block_width / 2 + 0.5, TAP - 0.08)
