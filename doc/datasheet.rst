@@ -250,8 +250,8 @@ Layout
      - 5 x 5 DTMOST array with DT1 at its centre, DT2 around it and 16 dummies, in one n-well tied to VSS, and a row of rppd units with R2a and R2b on a common centroid
      - 220 x 71 um (make layout)
    * - Op-amp
-     - interleaved input pair in its own n-well, interleaved loads, and the Miller capacitor as two cap_cmim plates
-     - 142 x 90 um (make layout)
+     - interleaved input pair in its own n-well, interleaved loads, an end dummy held off at each side of both, the second stage below the supply-well devices, and the Miller capacitor as two cap_cmim plates, both between x and zc
+     - 146 x 90 um (make layout, commit 992d6a0)
 
 .. image:: layout_scora_core.png
 
