@@ -17,7 +17,7 @@ REFERENCE_C = 27.0
 # Unit counts of the drawn core
 DT2_UNITS = 8
 R1_UNITS = 5
-R2_UNITS = 18
+R2_UNITS = 19
 TRIM_BITS = 4
 
 # Temperature polynomials: the law's coefficients, the resistor and the mirror and op-amp terms

@@ -169,11 +169,11 @@ def test_voltage_refuses_a_current_it_cannot_reach(current):
 # Resistors and the PTAT solve
 
 def test_resistor_temperature_law():
-    print("resistor: R(77 C) = R0 (1 + 50 tc1 + 2500 tc2), R1 = 5 units, R2 = 18 units")
+    print("resistor: R(77 C) = R0 (1 + 50 tc1 + 2500 tc2), R1 = 5 units, R2 = 19 units")
     assert UNIT(27.0) == pytest.approx(1300.0, rel=1e-15)
     assert UNIT(77.0) == pytest.approx(1300.0 * (1 + 50 * 155e-6 + 2500 * 0.4e-6), rel=1e-14)
     assert CORE.r1(77.0) == pytest.approx(5 * UNIT(77.0), rel=1e-15)
-    assert CORE.r2(-20.0) == pytest.approx(18 * UNIT(-20.0), rel=1e-15)
+    assert CORE.r2(-20.0) == pytest.approx(19 * UNIT(-20.0), rel=1e-15)
 
 
 @pytest.mark.parametrize("temp", [-20.0, 27.0, 85.0])

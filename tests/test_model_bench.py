@@ -256,7 +256,7 @@ def test_missing_dt2_unit_is_far_off(circuit, monkeypatch):
 
 
 @pytest.mark.parametrize("level", [1.05, 0.95])
-def test_level_error_of_five_percent_passes_the_level_row(circuit, monkeypatch, level):
+def test_level_error_of_five_percent_fails_the_level_row_but_not_the_drift_row(circuit, monkeypatch, level):
     print(f"model bench: the whole circuit's outputs scaled by {level}, the blocks left alone")
     monkeypatch.setenv("FAKE_NGSPICE_LEVEL", str(level))
     run = run_main(circuit)

@@ -16,7 +16,7 @@ REFERENCE_C = 27.0
 LAW = ((-20.933, 0.057, -1.8e-4, 2e-7), (35.78, -0.1192, 3.97e-4, -1.32e-6), (-4.0, 0.004, 0.0, 0.0))
 UNIT = (1300.0, 155e-6, 0.4e-6)
 R1_UNITS = 5
-R2_UNITS = 18
+R2_UNITS = 19
 DT2_UNITS = 8
 
 # Known mirror: ratio polynomials, a weak pull of the ratio by the branch current, and each output's share
