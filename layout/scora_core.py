@@ -25,29 +25,31 @@ RING_SPACE = 1.0
 PAD = 2.0
 BAND_GAP = 0.6
 DROP = 2.0
-VA_BAND = 3
+VA_BAND = 2
 
 # Resistor row, left to right
-# R2a and R2b sit in pairs, mirrored about R1 in the middle, so that every string has its centroid
-# at the centre and every second link of an R2 string joins two neighbours.
+# R2a and R2b sit in pairs, and the right half is the left half mirrored about R1 with the two strings
+# swapped, so that every string has its centroid at the centre and every second link of an R2 string
+# joins two neighbours.
 ORDER = ["dummy",
-         "r2a", "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a",
-         "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b",
-         "r1", "r1", "r1", "r1", "r1",
+         "r2a", "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b",
          "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b", "r2b",
-         "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a",
+         "r1", "r1", "r1", "r1", "r1",
+         "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a",
+         "r2b", "r2b", "r2a", "r2a", "r2b", "r2b", "r2a", "r2a", "r2b",
          "dummy"]
 
 # Nets of each string from its first unit, as in the schematic; every string enters at the bottom
 STRINGS = {
     "r1": ["vb", "vr11", "vr12", "vr13", "vr14", "vb1"],
-    "r2a": ["va"] + [f"va{k}" for k in range(1, 18)] + ["vss"],
-    "r2b": ["vb"] + [f"vb{k}" for k in range(2, 19)] + ["vss"],
+    "r2a": ["va"] + [f"va{k}" for k in range(1, 19)] + ["vss"],
+    "r2b": ["vb"] + [f"vb{k}" for k in range(2, 20)] + ["vss"],
 }
 
 # Track of every link: end of the row, band counted out from the heads, and layer
 # Band 0 holds the head pads, so Metal1 there joins two neighbours and Metal2 passes over the heads
-# between. Band 1 carries the R2b link across R1, band 2 is vb1 and band 3 takes va to DT1.
+# between. The R2a link across R1 stays on the top band 0, while the R2b link across R1 takes the
+# bottom band 1 because the vb heads hold Metal2 on band 0. Top band 1 is vb1 and top band 2 takes va to DT1.
 TRACKS = {
     "vr11": ("top", 0, METAL1), "vr12": ("bottom", 0, METAL1), "vr13": ("top", 0, METAL1),
     "vr14": ("bottom", 0, METAL1),
@@ -56,19 +58,20 @@ TRACKS = {
     "va7": ("top", 0, METAL2), "va8": ("bottom", 0, METAL1), "va9": ("top", 0, METAL2),
     "va10": ("bottom", 0, METAL1), "va11": ("top", 0, METAL2), "va12": ("bottom", 0, METAL1),
     "va13": ("top", 0, METAL2), "va14": ("bottom", 0, METAL1), "va15": ("top", 0, METAL2),
-    "va16": ("bottom", 0, METAL1), "va17": ("top", 0, METAL2),
+    "va16": ("bottom", 0, METAL1), "va17": ("top", 0, METAL2), "va18": ("bottom", 0, METAL1),
     "vb2": ("top", 0, METAL1), "vb3": ("bottom", 0, METAL2), "vb4": ("top", 0, METAL1),
     "vb5": ("bottom", 0, METAL2), "vb6": ("top", 0, METAL1), "vb7": ("bottom", 0, METAL2),
-    "vb8": ("top", 0, METAL1), "vb9": ("bottom", 0, METAL2), "vb10": ("top", 1, METAL3),
-    "vb11": ("bottom", 0, METAL2), "vb12": ("top", 0, METAL1), "vb13": ("bottom", 0, METAL2),
+    "vb8": ("top", 0, METAL1), "vb9": ("bottom", 0, METAL2), "vb10": ("top", 0, METAL1),
+    "vb11": ("bottom", 1, METAL2), "vb12": ("top", 0, METAL1), "vb13": ("bottom", 0, METAL2),
     "vb14": ("top", 0, METAL1), "vb15": ("bottom", 0, METAL2), "vb16": ("top", 0, METAL1),
-    "vb17": ("bottom", 0, METAL2), "vb18": ("top", 0, METAL1),
-    "va": ("bottom", 0, METAL3), "vb": ("bottom", 0, METAL3), "vss": ("bottom", 0, METAL1),
-    "vb1": ("top", 2, METAL3),
+    "vb17": ("bottom", 0, METAL2), "vb18": ("top", 0, METAL1), "vb19": ("bottom", 0, METAL2),
+    "va": ("bottom", 0, METAL3), "vb": ("bottom", 0, METAL3), "vss": ("top", 0, METAL1),
+    "vb1": ("top", 1, METAL3),
 }
 
-# Height of each band above the top heads
-TOP_BANDS = [PAD, 2.0, 3.0, 2.0]
+# Height of each band out from the heads
+TOP_BANDS = [PAD, 3.0, 2.0]
+BOTTOM_BANDS = [PAD, 2.0]
 
 
 def links():
@@ -145,8 +148,12 @@ def main():
     array_x0 = well_x0 + WELL_MARGIN
 
     # Stack the bands, the row and the n-well from the lower ring upwards
-    res_y0 = snap(TAP + RING_SPACE + PAD - low_head_outer)
-    bands = {"bottom": [(res_y0 + low_head_outer - PAD, res_y0 + low_head_inner)]}
+    below = sum(BOTTOM_BANDS) + BAND_GAP * (len(BOTTOM_BANDS) - 1)
+    res_y0 = snap(TAP + RING_SPACE + below - low_head_outer)
+    lower = [(res_y0 + low_head_outer - PAD, res_y0 + low_head_inner)]
+    for height in BOTTOM_BANDS[1:]:
+        lower.append((snap(lower[-1][0] - BAND_GAP - height), snap(lower[-1][0] - BAND_GAP)))
+    bands = {"bottom": lower}
     upper = [(res_y0 + high_head_inner, res_y0 + high_head_outer + PAD)]
     for height in TOP_BANDS[1:]:
         upper.append((snap(upper[-1][1] + BAND_GAP), snap(upper[-1][1] + BAND_GAP + height)))
@@ -278,12 +285,13 @@ def main():
             pad(unit, side, 0)
             low, high = bands[side][0]
             rect(top, METAL1, ring_x, low, unit_x[unit] + RES_W / 2, high)
-    ends = sorted(unit for side, unit in joined["vss"])
+    side, band, layer = TRACKS["vss"]
+    ends = sorted(unit for _, unit in joined["vss"])
     for unit in ends:
-        pad(unit, "bottom", 0)
-    strap(METAL1, "bottom", 0, unit_x[ends[0]] + 0.02, block_width - 0.08)
-    vss_low, vss_high = bands["bottom"][0]
-    pin(top, METAL1, "vss", unit_x[ends[0]] + 0.5, vss_low + 0.3, unit_x[ends[0]] + 1.5, vss_high - 0.3)
+        pad(unit, side, band)
+    strap(layer, side, band, unit_x[ends[0]] + 0.02, block_width - 0.08)
+    vss_low, vss_high = bands[side][band]
+    pin(top, layer, "vss", unit_x[ends[0]] + 0.5, vss_low + 0.3, unit_x[ends[0]] + 1.5, vss_high - 0.3)
 
     # Take vb1 from the last R1 unit straight along its band to the DT2 drops
     (_, last), = joined["vb1"]

@@ -20,7 +20,7 @@ CUT_SPACE = 0.18
 CUT_BORDER = 0.07
 
 # String name, the port it starts at, the net it ends on, and its units
-STRINGS = [("r1", "vb", "vb1", 5), ("r2a", "va", "vss", 18), ("r2b", "vb", "vss", 18)]
+STRINGS = [("r1", "vb", "vb1", 5), ("r2a", "va", "vss", 19), ("r2b", "vb", "vss", 19)]
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15}

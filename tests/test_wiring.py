@@ -8,7 +8,7 @@ from scora import wiring
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 HEADS_R1 = 10 * 15.0 / 11
-HEADS_R2 = 36 * 15.0 / 11
+HEADS_R2 = 38 * 15.0 / 11
 UNIT = 260.0 * 19.84 / 4 + 2 * 35.0 / 4
 
 
@@ -21,14 +21,14 @@ def test_known_wiring():
 
     # Check the ends, the links in series and the split link and the two DT2 terminals in parallel
     assert found["r1"]["between"] == pytest.approx(1.0 + 4 * 4.0 + 1.5, abs=1e-6)
-    assert found["r2a"]["between"] == pytest.approx(1.0 + 17 * 5.0 + 1.0, abs=1e-6)
-    assert found["r2b"]["between"] == pytest.approx(1.0 + 17 * 4.0 + 1.0, abs=1e-6)
+    assert found["r2a"]["between"] == pytest.approx(1.0 + 18 * 5.0 + 1.0, abs=1e-6)
+    assert found["r2b"]["between"] == pytest.approx(1.0 + 18 * 4.0 + 1.0, abs=1e-6)
 
     # Take the heads' contacts off and count the bodies
     assert found["r1"]["wiring"] == pytest.approx(18.5 - HEADS_R1, abs=1e-6)
-    assert found["r2a"]["wiring"] == pytest.approx(87.0 - HEADS_R2, abs=1e-6)
+    assert found["r2a"]["wiring"] == pytest.approx(92.0 - HEADS_R2, abs=1e-6)
     assert found["r1"]["body"] == pytest.approx(5 * UNIT, rel=1e-6)
-    assert found["r2b"]["body"] == pytest.approx(18 * UNIT, rel=1e-6)
+    assert found["r2b"]["body"] == pytest.approx(19 * UNIT, rel=1e-6)
 
 
 def test_head_contact():
@@ -36,8 +36,8 @@ def test_head_contact():
     assert wiring.head_contact(2.0) == pytest.approx(15.0 / 6)
 
 
-@pytest.mark.parametrize("name, worst, share", [("wiring_r2a_worst.spice", "r2a", (87.0 - HEADS_R2) / (18 * UNIT)),
-                                                ("wiring_r2b_worst.spice", "r2b", (87.0 - HEADS_R2) / (18 * UNIT))])
+@pytest.mark.parametrize("name, worst, share", [("wiring_r2a_worst.spice", "r2a", (92.0 - HEADS_R2) / (19 * UNIT)),
+                                                ("wiring_r2b_worst.spice", "r2b", (92.0 - HEADS_R2) / (19 * UNIT))])
 def test_worst_in_both_orders(name, worst, share, capsys):
     assert wiring.main([str(CASES / name)]) == 0
     lines = capsys.readouterr().out.splitlines()
@@ -48,7 +48,7 @@ def test_worst_in_both_orders(name, worst, share, capsys):
     ("wiring_c_only.spice", "no wiring resistors"),
     ("wiring_no_va.spice", "no port va"),
     ("wiring_open.spice", "va does not reach vss"),
-    ("wiring_unit_shorted.spice", "r2a holds 17.00 units"),
+    ("wiring_unit_shorted.spice", "r2a holds 18.00 units"),
     ("wiring_under_heads.spice", "less than the"),
     ("wiring_garbled.spice", "'5.O' is no number"),
     ("no_such_file.spice", "No such file"),

@@ -37,8 +37,8 @@ def core(r2a_link, r2b_link, ports="va vb vss", wires=True, open_link=False, dro
     lines.append("Xdt2b vss__t vss__t vb1__a_2t0 vss__t sg13_lv_pmos w=5u l=0.5u")
     lines.append("Rwvss vss__t vss 0.2")
 
-    chain(lines, "r2a", "va", None if open_link else "vss", 18, r2a_link, drop=drop)
-    chain(lines, "r2b", "vb", "vss", 18, r2b_link, split=6)
+    chain(lines, "r2a", "va", None if open_link else "vss", 19, r2a_link, drop=drop)
+    chain(lines, "r2b", "vb", "vss", 19, r2b_link, split=6)
     lines.append("Xdummy vss vss vss rppd l=19.84u w=4u")
     lines.append("Cw0 va vss 1.2e-15")
     lines.append("Rfloat0 r2a_a0 0 1e15")
