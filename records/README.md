@@ -45,17 +45,17 @@ This was a trial of the target on 4 samples at each corner, not the record. It w
 
 Every output of these samples was already within 1 % of its final current when VDD reached its final value, so each settle time is 0. The run times are from the dates in record.log and include the extraction of the drawn blocks at each corner, which gives 21 to 26 s a sample on one core.
 
-## Core string wiring, on commit 2dcd648
+## Core string wiring, on commit 8c71382
 
-`make record-core-rc` extracted the core drawn by commit 2dcd648 with wire resistance and ran `python3 -m scora.wiring` on the netlist. For each string it solves the wiring network from the string's port to its far end (VSS, or the DT2 source terminals tied together for vb1) once with the rppd bodies shorted and once with them in place, and checks that the bodies add up to the string's unit count.
+`make record-core-rc` extracted the core drawn by commit 8c71382 with wire resistance and ran `python3 -m scora.wiring` on the netlist. That core has 19 units in each R2 string and 5 in R1, all 4 x 19.84 um. For each string the script solves the wiring network from the string's port to its far end (VSS, or the DT2 source terminals tied together for vb1) once with the rppd bodies shorted and once with them in place, and checks that the bodies add up to the string's unit count.
 
 | String | Between the units | Heads' contacts | Wiring | Body | Share |
 |---|---|---|---|---|---|
-| R1, vb to vb1 | 16.71 Ohm | 13.64 Ohm | 3.08 Ohm | 6.536 kOhm | 0.047 % |
-| R2a, va to vss | 63.00 Ohm | 49.09 Ohm | 13.91 Ohm | 23.528 kOhm | 0.059 % |
-| R2b, vb to vss | 66.48 Ohm | 49.09 Ohm | 17.39 Ohm | 23.528 kOhm | 0.074 % |
+| R1, vb to vb1 | 16.64 Ohm | 13.64 Ohm | 3.01 Ohm | 6.536 kOhm | 0.046 % |
+| R2a, va to vss | 65.74 Ohm | 51.82 Ohm | 13.92 Ohm | 24.835 kOhm | 0.056 % |
+| R2b, vb to vss | 69.76 Ohm | 51.82 Ohm | 17.94 Ohm | 24.835 kOhm | 0.072 % |
 
-Every string is under the 0.2 % that the layout aims at. The heads' contacts are the contact rows inside the kit's rppd cell, which Magic counts at 15 Ohm a cut and which the rppd model already holds in its head term, so they are taken off the wiring. The same configuration and script on the core of commit a6cae98 read 415.67, 924.19 and 928.12 Ohm between the units, 402.04, 875.09 and 879.03 Ohm of wiring (6.15, 3.72 and 3.74 %). Note that tying the DT2 terminals together leaves out the Metal1 anode bars inside the DTMOST units, and the wiring from va to DT1 is not reported. The sign-off rows still extract capacitance only. No bench was run on this netlist.
+Every string is under the 0.2 % that the layout aims at. The heads' contacts are the contact rows inside the kit's rppd cell, which Magic counts at 15 Ohm a cut and which the rppd model already holds in its head term, so they are taken off the wiring. The core of commit 2dcd648, with 18 units in each R2 string, read 3.08, 13.91 and 17.39 Ohm of wiring (0.047, 0.059 and 0.074 %) by the same command, and the core of commit a6cae98 read 402.04, 875.09 and 879.03 Ohm (6.15, 3.72 and 3.74 %). Note that tying the DT2 terminals together leaves out the Metal1 anode bars inside the DTMOST units, and the wiring from va to DT1 is not reported. The sign-off rows still extract capacitance only. No bench was run on this netlist.
 
 ## Model records, on commit 5f4d54a
 

@@ -14,4 +14,4 @@ The fix draws every head with a 2 um Metal1 pad and 4 x 8 via arrays, and orders
 
 Note that Magic counts 15 Ohm for each 0.16 um cut of the contact row inside every head of the kit's rppd cell, 1.36 Ohm a head for a 4 um unit. The kit's rppd model already holds that contact in its head term of 35 Ohm um / w, so `scora.wiring` takes it off and reports what is left as the wiring. No drawing outside the cell can lower it, and with it counted the R2 strings could not come under 0.2 %.
 
-The figures come from `make record-core-rc` (records/README.md names the run), and the before column from the same configuration and script on the layout of commit a6cae98.
+The after columns come from `make record-core-rc` on commit 2dcd648, when each R2 string had 18 units, and the before column from the same configuration and script on the layout of commit a6cae98.
