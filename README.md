@@ -87,7 +87,7 @@ The whole circuit's 0.450 % equals the mismatch row's figure of the whole run, b
 
 ## Layout
 
-The core and the op-amp are drawn by `layout/scora_core.py` and `layout/scora_opamp.py`, which place and wire the kit's PCells (made one at a time by `layout/pcell.py` under `$PYTHON_EXE`) and write build/gds. The core holds DT1 at the centre of a 5 x 5 array of DTMOST units, with DT2 around it and a ring of 16 dummies in one n-well tied to VSS, and its rppd units in one row with R2a and R2b in pairs mirrored about R1 and a dummy at each end. The unit order and the track of every net are tables at the top of the script. Every head has a Metal1 pad with via arrays, neighbours of one string are joined in Metal1, and vb1 runs on a wide Metal3 band straight from the last R1 unit to the DT2 drops, so the wiring in series with each string stays under 0.1 % of it (records/README.md). The op-amp has its input pair interleaved in its own n-well, its loads interleaved, one dummy finger held off at each end of the pair and of the load, and the Miller capacitor as two cap_cmim plates. Each block has its own configuration of kind analog (signoff/scora_core.toml, signoff/scora_opamp.toml), which requires zero DRC errors, an LVS match and its drawn row on the extracted netlist.
+The core and the op-amp are drawn by `layout/scora_core.py` and `layout/scora_opamp.py`, which place and wire the kit's PCells (made one at a time by `layout/pcell.py` under `$PYTHON_EXE`) and write build/gds. The core holds DT1 at the centre of a 5 x 5 array of DTMOST units, with DT2 around it and a ring of 16 dummies in one n-well tied to VSS, and its rppd units in one row with R2a and R2b in pairs, the right half mirroring the left about R1 with the two strings swapped, and a dummy at each end. The unit order and the track of every net are tables at the top of the script. Every head has a Metal1 pad with via arrays, neighbours of one string are joined in Metal1, and vb1 runs on a wide Metal3 band straight from the last R1 unit to the DT2 drops, so the wiring in series with each string stays under 0.1 % of it (records/README.md). The op-amp has its input pair interleaved in its own n-well, its loads interleaved, one dummy finger held off at each end of the pair and of the load, and the Miller capacitor as two cap_cmim plates. Each block has its own configuration of kind analog (signoff/scora_core.toml, signoff/scora_opamp.toml), which requires zero DRC errors, an LVS match and its drawn row on the extracted netlist.
 
 | Core | Op-amp |
 |---|---|
