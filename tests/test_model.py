@@ -508,21 +508,21 @@ def test_fit_branch_resistors_refuses_bad_data(case):
 
 
 def test_fit_unit_resistor():
-    print("fit: one rppd unit from R1 of 5 units and R2 of 18 units")
-    unit = model.fit_unit_resistor(TEMPS_C, 5 * UNIT(TEMPS_C), 18 * UNIT(TEMPS_C))
+    print("fit: one rppd unit from R1 of 5 units and R2 of 19 units")
+    unit = model.fit_unit_resistor(TEMPS_C, 5 * UNIT(TEMPS_C), model.R2_UNITS * UNIT(TEMPS_C))
     assert (unit.r0, unit.tc1, unit.tc2) == pytest.approx((1300.0, 155e-6, 0.4e-6), rel=1e-9)
 
 
 def test_fit_unit_resistor_sees_a_wrong_unit_count():
     print("fit: an R1 of 6 units leaves the unit more than 2% off")
-    unit = model.fit_unit_resistor(TEMPS_C, 6 * UNIT(TEMPS_C), 18 * UNIT(TEMPS_C))
+    unit = model.fit_unit_resistor(TEMPS_C, 6 * UNIT(TEMPS_C), model.R2_UNITS * UNIT(TEMPS_C))
     assert abs(unit.r0 / 1300.0 - 1) > 0.02
 
 
 @pytest.mark.parametrize("case", ["short", "mismatched", "nan", "negative"])
 def test_fit_unit_resistor_refuses_bad_data(case):
     print(f"fit: refusing {case} resistor data")
-    temps, r1, r2 = TEMPS_C.copy(), 5 * UNIT(TEMPS_C), 18 * UNIT(TEMPS_C)
+    temps, r1, r2 = TEMPS_C.copy(), 5 * UNIT(TEMPS_C), model.R2_UNITS * UNIT(TEMPS_C)
     if case == "short":
         temps, r1, r2 = temps[:2], r1[:2], r2[:2]
     elif case == "mismatched":
@@ -613,7 +613,7 @@ def test_fit_core_recovers_the_known_core():
     unit = fit.core.unit
     assert (unit.r0, unit.tc1, unit.tc2) == pytest.approx(fake.UNIT, rel=1e-8)
     assert fit.r1_ohms == pytest.approx(5 * UNIT(TEMPS_C), rel=1e-9)
-    assert fit.r2_ohms == pytest.approx(18 * UNIT(TEMPS_C), rel=1e-9)
+    assert fit.r2_ohms == pytest.approx(model.R2_UNITS * UNIT(TEMPS_C), rel=1e-9)
     assert fit.law_rms.max() < 1e-8
     for fitted, known in zip((fit.core.dtmost.a0, fit.core.dtmost.a1, fit.core.dtmost.a2), fake.LAW):
         scale = abs(known[0])

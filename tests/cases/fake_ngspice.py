@@ -20,7 +20,7 @@ R2_UNITS = 19
 DT2_UNITS = 8
 
 # Known mirror: ratio polynomials, a weak pull of the ratio by the branch current, and each output's share
-BASE = (0.4038, 1.2e-6, 2e-9, 0.0)
+BASE = (0.4038, -2.2e-5, 2e-9, 0.0)
 WEIGHTS = ((0.00951, 5e-8, 0.0, 0.0), (0.01898, 1e-7, 0.0, 0.0), (0.03807, 2e-7, 1e-10, 0.0),
            (0.07594, 4e-7, 2e-10, 0.0))
 RATIO_PULL = 0.003
