@@ -34,7 +34,7 @@ MF6_W = 2.0
 SWITCH_L = 0.13
 
 # Miller capacitor plates, both on x, their top plates joined across TopMetal1's spacing (TM1.b)
-CAP_SIDE = 58.0
+CAP_SIDE = 64.0
 TOP_SPACE = 1.64
 
 # Straight rppd units, two each for R5 and R7 and three for Rz

@@ -2,24 +2,24 @@
 
 .subckt scora_mirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd pdb
 
-* Every source on GATE or a G line has its own rppd to VDD, sized to drop 0.12 V at its
-* nominal current, so the degeneration sets the ratios and halves the mirror's noise.
+* Every source on GATE or a G line has its own rppd to VDD, sized to drop 0.07 V at its
+* nominal current, so the degeneration sets the ratios and cuts the mirror's noise. Every source
+* is at L 2 um and 0.24 uA/um, so the ratio of output to branch holds over temperature.
 
 * core sources, 200 units of 0.1 uA each, K = 0.5
-* 82.8u/2u: 20 uA at gm/ID 15 (pmos table, L 2, 0.24 uA/um); 6 kOhm drops 0.12 V
-* L is twice the outputs' to cut the flicker noise of MP2, which counts 1.6 times at the output.
+* 82.8u/2u: 20 uA at gm/ID 15 (pmos table, L 2, 0.24 uA/um); 3.5 kOhm drops 0.07 V
 xrp1 vdd ep1 vss rppd w=4u l=53.8u
 xmp1 sa gate ep1 vdd sg13_lv_pmos w=82.8u l=2u ng=16
 xrp2 vdd ep2 vss rppd w=4u l=53.8u
 xmp2 sb gate ep2 vdd sg13_lv_pmos w=82.8u l=2u ng=16
 
 * core cascodes
-* 37u/0.5u: 20 uA at gm/ID 18 (pmos table, L 0.5), Vsg 0.42 V
+* 180u/0.5u: 20 uA at gm/ID 24 (pmos table, L 0.5), the output cascodes' density
 xmc1 va vcas sa vdd sg13_lv_pmos w=180u l=0.5u ng=36
 xmc2 vb vcas sb vdd sg13_lv_pmos w=180u l=0.5u ng=36
 
 * output 0: base of 85 units and trim segments of 2, 4, 8 and 16 units
-* 17.6u/1u at 8.5 uA with 14.1 kOhm; segments at the same density with 600 to 75 kOhm
+* 35.2u/2u at 8.5 uA with 8.2 kOhm; segments at the same density with 350 to 44 kOhm
 xro0 vdd eo0 vss rppd w=2u l=63.4u
 xmo0 so0 gate eo0 vdd sg13_lv_pmos w=35.2u l=2u ng=8
 xrs00 vdd es00 vss rppd w=0.5u l=673.1u
@@ -30,7 +30,7 @@ xrs02 vdd es02 vss rppd w=0.5u l=168.3u
 xms02 so0 g2 es02 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xrs03 vdd es03 vss rppd w=0.5u l=84.1u
 xms03 so0 g3 es03 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-* 18.5u/0.5u: 10 uA at gm/ID 18
+* 90u/0.5u: 10 uA at gm/ID 24, for the least vdsat the cascode can have
 xmk0 iout0 vcas so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 1
@@ -73,7 +73,7 @@ xms33 so3 g3 es33 vdd sg13_lv_pmos w=6.62u l=2u ng=1
 xmk3 iout3 vcas so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * bias copy, 1 uA of GATE into an NMOS mirror
-* 2.07u/1u with 120 kOhm: 10 units of the core source
+* 4.14u/2u with 70 kOhm: 10 units of the core source
 xrv vdd ev vss rppd w=0.5u l=134.7u
 xmv nv gate ev vdd sg13_lv_pmos w=4.14u l=2u ng=1
 * 2.1u/4u: 1 uA at gm/ID 15 (nmos table, L 4)
@@ -82,8 +82,9 @@ xnv1 nv nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
 xnv2 vcas nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
 xnv3 vbp nv fb vss sg13_lv_nmos w=2.1u l=4u ng=1
 
-* VCAS diode on its own 120 kOhm
-* 1.3u/4u at gm/ID 7 (pmos table, L 4), Vsg 0.61 V, so the sources keep about 0.16 V
+* VCAS diode on its own 280 kOhm, which tracks the sources' degeneration and adds their vdsat
+* 18u/0.5u at the cascodes' length and near their density, so its Vsg follows theirs
+* The resistor splits the headroom at 1.08 V between sources and cascodes, 44 to 65 mV each at 85 C.
 xrd vdsw ed vss rppd w=0.5u l=536u
 xmd vcas vcas ed vdd sg13_lv_pmos w=18u l=0.5u ng=1
 xmds vdsw pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -34,11 +34,12 @@ xm6 out x s6 vss sg13_lv_nmos w=41u l=8u ng=6
 xr7 vdd e7 vss rppd w=1u l=46.1u
 xm7 out bias e7 vdd sg13_lv_pmos w=20.7u l=1u ng=4
 
-* Miller capacitor, 10 pF in two plates, and nulling resistor, 9 kOhm in three units
+* Miller capacitor, 12.2 pF in two plates, and nulling resistor, 9 kOhm in three units
 * Rz sits near 1.3/gm6. The 12 kOhm of a 6 uA second stage put a zero under the crossover at slow_cold.
 * Cc holds VDD in power-down. The start-up clamps x while it acts, so the charge never drags x below M6.
-xcc1 x zc cap_cmim w=58u l=58u
-xcc2 x zc cap_cmim w=58u l=58u
+* 12.2 pF rather than 10 keeps 61 deg at ss with bcs passives, -20 C and 1.32 V, where 10 pF gave 51.
+xcc1 x zc cap_cmim w=64u l=64u
+xcc2 x zc cap_cmim w=64u l=64u
 xrz1 zc rz1 vss rppd w=2u l=23.2u
 xrz2 rz1 rz2 vss rppd w=2u l=23.2u
 xrz3 rz2 out vss rppd w=2u l=23.2u
