@@ -81,7 +81,8 @@ record-startup: layout
 	@echo "record-startup: running in the background, log in $(STARTUP_RUN)/record.log"
 
 record-crossings: layout
-	signoff sim records/crossings.toml function trim wake noise core_block opamp_block --corner fast_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 8 --out build/rec-crossings
+	signoff sim records/crossings.toml function trim wake overshoot noise loop compliance mirror_block core_block \
+	  --corner fast_hot_low,slow_hot_low,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high -j 8 --out build/rec-crossings
 
 # Trim range against temperature and trimmed mismatch spread, from the model fitted at each corner
 record-model: layout

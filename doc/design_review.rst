@@ -15,12 +15,12 @@ The plan was reviewed before design work began, by reviewers who had only the re
    * - F1
      - ff, 85 C, VA at 0.1 V with a 1:24 ratio leaves DT2 about 2 mV, outside the exponential region of the DTMOST, so the drift reaches about 640 ppm/C.
      - high
-     - Ratio 1:8 and a DTMOST unit of 70 um / 0.5 um, so VA is 0.27 V at typical, 0.194 V at fast_hot and 0.332 V at slow_cold, and DT2 keeps 4.0 kT/q at fast_hot (core_block and opamp_block benches on the tree of commit 5910a09).
+     - Ratio 1:8 and a DTMOST unit of 70 um / 0.5 um, so VA is 0.27 V at typical, 0.194 V at fast_hot and 0.332 V at slow_cold, and DT2 keeps 4.0 kT/q at fast_hot (core_block and opamp_block benches on the tree of commit 5910a09). The unit size was superseded by R1, which doubled the branch current and the unit to 140 um / 0.5 um at the same density; the ratio and the VA window stand.
      - The drift row at every corner, the model row at every corner, and the core_block bench, which prints ``vdt2_over_vt``.
    * - F2
      - fast_hot at code 1111b with K = 2 and 5 uA branches gives 5.0 to 5.8 pA/rtHz, because a source at VB reaches the output with a gain of about 1.6.
      - high
-     - Branches of 10 uA with K = 1, and an op-amp input pair sized for low noise.
+     - Branches of 10 uA with K = 1, and an op-amp input pair sized for low noise. Superseded by R1: branches of 20 uA with K = 0.5 and a degenerated mirror.
      - The noise row at every corner, at codes 1000b and 1111b, with each device's share of the noise power printed to the bench log.
    * - F3
      - A dead or stuck circuit (start-up enable on the wrong phase, op-amp inputs swapped) settles inside a 1 % band around its own wrong current and passes the settling rows.
@@ -30,8 +30,8 @@ The plan was reviewed before design work began, by reviewers who had only the re
    * - F4
      - ss, -20 C, 1.08 V. A release at 30 % of the nominal current leaves VB - VA at -0.6 mV, which a 1 mV op-amp offset can overturn.
      - high
-     - A replica of the branch current (a GATE copy at a fifth of the current) releases the pull-down at 59 to 79 % of nominal (core_block bench on the tree of commit 5910a09). VCAS is held at VSS in power-down so the cascodes conduct as soon as GATE falls.
-     - The core_block bench sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv`` (20.6 mV at slow_cold, release at 59 %, on the tree of commit 5910a09). The recorded run of records/slow_cold_mismatch.toml on commit 45a0d44 held wake (3.45 to 4.07 us) and supply-ramp start-up (at most 2.05 us) in every one of 30 mismatch samples at slow_cold, with no sample stuck at a low current.
+     - A replica of the branch current releases the pull-down at 59 to 79 % of nominal (core_block bench on the tree of commit 5910a09). VCAS is held at VSS in power-down so the cascodes conduct as soon as GATE falls. The replica's size was superseded by R12 and R15: it is now a tenth of a branch at L 2 um on 392 kOhm, and releases at 52 to 76 % over ss, tt and ff, -20 to 85 C and 1.08 to 1.32 V with VA - VB at least 15.8 mV there (core_block bench with --schematic on commit daa8f2c).
+     - The core_block bench, which sweeps GATE with the loop broken and prints ``release_fraction`` and ``va_minus_vb_mv``. The 2 ms supply ramp over 300 mismatch samples at slow_cold and 100 at fast_hot, the one case where only the start-up leaves the zero-current state (make record-startup, records/startup_ramp.txt, finding R14).
    * - F5
      - ff, 85 C, 1.32 V with PD high. Long NMOS devices with VDD across them leak 40 to 400 nA.
      - high
@@ -50,8 +50,8 @@ The plan was reviewed before design work began, by reviewers who had only the re
    * - F8
      - The mismatch row with each source built of narrow 0.1 uA units repeated with m. The kit draws W and L once per instance, so the output sigma reaches 3.2 to 5.0 %.
      - medium
-     - Every matched source is one instance with ng fingers (the 10 uA sources are 22.8 um / 2 um with ng = 4, each DTMOST unit 70 um / 0.5 um with ng = 14). No m is used on a matched device or on a subcircuit of the project.
-     - The mismatch row in CI (30 seeded samples). A 300-sample run on commit 45a0d44 (records/README.md) read a sigma of 0.98 % of the mean, with every sample inside the guard.
+     - Every matched source is one instance with ng fingers, and no m is used on a matched device or on a subcircuit of the project. The sizes given here first (22.8 um / 2 um sources, 70 um / 0.5 um DTMOST units) were superseded by R1 and R12: the output bases are 35.2 um / 2 um with ng = 8, the DTMOST units 140 um / 0.5 um with ng = 28.
+     - The mismatch row in CI (30 seeded samples), and the 300-sample runs of make record-mismatch in records/README.md.
    * - F9
      - ff, 85 C, VA at 0.1 V. The NMOS load of the op-amp sits within 30 mV of its threshold and the input noise rises from 16 to 27 nV/rtHz.
      - medium
@@ -85,7 +85,7 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
    * - R3
      - Every corner. After release the outputs waited at 55 to 70 % of their final current for 1 to 1.5 us, because Cc held VDD in power-down and dragged x below VSS when GATE fell (doc/notes/wake-plateau.md).
      - medium
-     - Cc's first plate is switched and held empty in power-down, its second plate holds VDD there, so at release the two halves cancel and x starts near its working level. Wake reads 1.97 us at slow_cold (commit 6158304).
+     - Cc's first plate is switched and held empty in power-down, its second plate holds VDD there, so at release the two halves cancel and x starts near its working level. Wake reads 1.97 us at slow_cold (commit 6158304). Superseded by R15: the plateau was still there at slow_cold, and the split precharge overshot at 1.32 V. The plates are no longer switched, and the start-up clamps x instead.
      - The wake row at every corner, and the 300-sample wake and start-up run at slow_cold (make record-slow-cold, records/README.md).
    * - R4
      - A change to spice/scora.spice that the loop bench's copy does not follow.
@@ -110,8 +110,8 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
    * - A1
      - ff, -20 C, 1.32 V, code 1111b. With Cc wholly empty at release, x jumped to 0.45 V against 0.23 V and the outputs overshot to 4.06 times their final current (4.44 times with wcs passives). No row bounds it, but the outputs bias the TIA and the laser driver.
      - medium
-     - The split precharge of R3. The worst overshoot is 24 % at ff, -20 C, 1.32 V and 23 % at fast_hot, with none at typical, slow_cold, ss at 85 C and tt at -20 C (six corners, commit 6158304).
-     - The wake bench prints ``overshoot_pct``, which no row reads.
+     - The split precharge of R3. The worst overshoot is 24 % at ff, -20 C, 1.32 V and 23 % at fast_hot, with none at typical, slow_cold, ss at 85 C and tt at -20 C (six corners, commit 6158304). Superseded by R15, which took the precharge out.
+     - The wake_overshoot row at every corner (R15).
    * - A2
      - Rejection at 1 MHz is -8 to -13 dB against the 30 dB stretch goal, because GATE is held by a ground-referred output stage above the loop's dominant pole.
      - low
@@ -131,7 +131,7 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
      - ff, 85 C, 1.08 V, code 1111b: 4.57 pA/rtHz, above the 4.53 of fast_hot. At code 1111b the output base MO0 keeps 7 mV above vdsat at slow_cold, not the 13 mV of code 1000b.
      - low
      - The budget names this crossing and the code of its headroom column. No row is missed.
-     - The crossing runs of records/crossings.toml.
+     - The noise bench at fast_hot_low in records/crossings.toml, and the mirror bench, which prints every source's and cascode's margin at codes 0000b and 1111b.
    * - A6
      - The start-up comment gave a trip of 0.48 to 0.51 V and a release at 65 to 75 %. The trip spans 0.42 to 0.56 V over corners and supplies, and the release 61 to 84 %, inside the plan's 60 to 85 %.
      - low
@@ -147,3 +147,118 @@ The first cut was reviewed by reading its netlists, benches and logs and by runs
      - medium
      - The ramp bench gains a 2 ms supply ramp, on which only the start-up leaves the zero-current state at slow_cold (0.47 uA at the end without it, 9.72 uA with it). The function bench runs the same ramp beside the power-down release and prints its figure without the guard, because the figure is itself each output's deviation from 10 uA, so a dead or latched circuit fails the row with a figure. Both circuit faults are aimed at function_corners.
      - The faults check of signoff/scora.toml, the startup row at every corner, and tests/test_post.py for the unguarded function figure over several cases.
+
+Review of the built design
+--------------------------
+
+The design of commit 4d23380, with the core and the op-amp drawn, was reviewed against its sign-off figures, its layout and its documents (findings R8 to R20). Two of the fixes changed the mirror and the start-up, so the changed blocks were then read by one fresh reviewer who had only the specification, the plan and the changed netlists, and who ran simulations of its own (findings B1 to B7). Where a figure names no run, it comes from the whole run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The core's resistor strings carried 416 Ohm of wiring on R1 (6.4 %) and about 925 Ohm on each R2 string (3.9 %), from single vias and a 300 um detour of vb1. Sign-off extracts capacitance only, so no row saw it.
+     - high
+     - Via arrays at every head and joint, neighbours of a string joined in Metal1, vb1 straight from R1's last unit to the DT2 drops on a wide Metal3 band. The wiring reads 3.0, 13.9 and 17.9 Ohm, 0.046 to 0.072 % of each string (doc/notes/core-string-wiring.md).
+     - make record-core-rc (records/core_rc.toml, scora/wiring.py with tests/test_wiring.py), quoted in records/README.md, and the core_drift row.
+   * - R9
+     - layout/scora_core.py chose its unit order by a neighbour-swap search and its tracks by a channel router, so the order and the tracks existed only at run time, and the router made R8's detour.
+     - medium
+     - The unit order (ORDER) and every net's track (TRACKS) are literal tables, which the script checks and stops on.
+     - Reading layout/scora_core.py, LVS of scora_core, and doc/layout_scora_core.png.
+   * - R10
+     - Both outer fingers of the op-amp's pair belonged to M2 and both outer fingers of its load to M3.
+     - medium
+     - One dummy finger held off at each end of the pair and of the load (xmd1 to xmd4 in spice/scora_opamp.spice). The NMOS dummies keep n3 on both sides, because dummies tied to VSS leaked from n3 at fast_hot and moved the drift (doc/notes/opamp-load-dummy-leakage.md).
+     - LVS of scora_opamp (signoff/scora_opamp.toml), and doc/layout_scora_opamp.png.
+   * - R11
+     - VBP, VA and VB crossed between blocks with no wire load. With estimated loads the loop read 66.9 deg against 69.1 deg as netlisted.
+     - medium
+     - Estimated Metal2 loads, each with its reason, on every net between blocks: GATE, the G lines, PD, PDB, VBP, VA, VB and the new Miller node in spice/scora.spice, and VCAS inside the mirror. The benches that copy the top carry the same loads.
+     - The phase_margin and opamp_phase_margin rows, and tests/test_loop_netlist.py, which holds benches/loop.sp, benches/blocks/opamp.sp and benches/core.sp to the top.
+   * - R12
+     - The core_drift row measured the outputs, and the ratio of output to branch rose by 0.6 to 0.8 % over temperature because MP1 and MP2 were at L 2 um and the outputs at L 1 um, so the drift stretch was met through the mirror.
+     - medium
+     - Every source on GATE and on the G lines at L 2 um and one density, the start-up replica and the bias copy too. The core bench reads both branch currents through ammeters. With the core's own bow in view, R2a and R2b went to 19 units (doc/notes/mirror-one-length.md).
+     - The core_drift row on the branch currents, the core bench's log of the ratio of IOUT0 to branch A (0.027 to 0.035 % over temperature), and the drift and drift_stretch rows.
+   * - R13
+     - The output cascodes and sources kept 10 to 15 mV above vdsat at 1.08 V, and the compliance edge at slow_cold was 0.809 V, against the 0.9 V that the datasheet gave.
+     - high
+     - A VCAS diode at the cascodes' length on a resistor that tracks the degeneration and adds the sources' vdsat, the degeneration cut from 0.12 to 0.07 V, and cascodes at gm/ID 24. Every source and cascode keeps 65 to 84 mV at each corner. At 1.08 V and 85 C the best of three attempts keeps 43.6 mV against the 50 mV aimed at (doc/notes/mirror-headroom-at-1v08.md), and that stays in signoff/pending. The compliance edge is set by the sources, so a cascode slip barely moves it (doc/notes/compliance-edge-and-cascode-bias.md).
+     - The mirror_headroom row (at least 50 mV at each corner), the compliance_edge row (at least 0.8 V, worst of codes 0000b, 1000b and 1111b), the planted fault tests/faults/cascode_bias_without_degeneration.patch on mirror_headroom, and the compliance bench at 1.08 V and 85 C with ss and with ff in records/crossings.toml.
+   * - R14
+     - Only the 2 ms supply ramp at slow_cold leaves the zero-current state through the start-up, and it had never run over mismatch.
+     - high
+     - The 2 ms ramp steps at 1 us with trtol=1, which cuts its run time by about four (doc/notes/ramp-2ms-time-step.md), and make record-startup runs it alone over 300 seeded samples at slow_cold and 100 at fast_hot in the background.
+     - records/startup_ramp.txt, written by python3 -m scora.startup_records (tests/test_startup_records.py).
+   * - R15
+     - At fast_hot the outputs overshot to 12.46 uA on 10.30 uA, and at slow_cold they waited at 50 to 62 % for 1.1 us.
+     - medium
+     - The plateau was the op-amp's Miller node x, dragged below M6's threshold through Cc while the start-up pulled GATE. The start-up now clamps x at M6's working level while it acts, and the plate precharge of R3, whose kick scaled with VDD, is gone (doc/notes/wake-plateau.md).
+     - The wake_overshoot row (at most 10 %, the overshoot bench behind the guard, tests in tests/test_post.py) and the wake row at every corner.
+   * - R16
+     - The model's mismatch term read the mean of the four outputs as IOUT0's.
+     - medium
+     - The sample deck senses IOUT0 alone, and the stand-in gives each output its own error (doc/notes/model-mismatch-mean-of-four.md).
+     - tests/test_terms_bench.py::test_mismatch_term_senses_iout0_alone, and the model_mismatch row at typical.
+   * - R17
+     - The DT2 fault reran the model's 200 mismatch decks at three corners, and CI took 35 to 40 minutes.
+     - high
+     - The model bench fits and compares the curves alone and carries the model row and the fault. A second bench, model_terms, fits the noise and mismatch terms, with rows of the project's own. The 2 ms ramps step at the ramp's pace (R14).
+     - .ci/run prints its wall time, and the model_noise and model_mismatch rows.
+   * - R18
+     - A model 5 % high in level read 3.9 ppm/C on the model row.
+     - medium
+     - The model bench prints the largest relative difference of the two curves over codes and temperatures, held by the model_level row at 1 % (doc/notes/model-level-blind-spot.md).
+     - The model_level row, and tests/test_model_bench.py::test_level_error_of_five_percent_fails_the_level_row_but_not_the_drift_row.
+   * - R19
+     - With trim bits 2 and 3 swapped and 9.9 uA untrimmed, the search stood at code 11 (9.801 uA) while code 4 gave 9.999 uA, and the command line asked for codes 7 and 9 after code 8.
+     - medium
+     - A measured step of the wrong sign or outside 0.5 to 2 nominal steps makes the search measure every code, and the command line names the first candidate from the nominal law after one code, as the bench does (doc/notes/trim-local-nearest-code.md).
+     - tests/test_trim.py::test_search_on_a_part_with_bits_2_and_3_swapped, test_cli_walk_on_a_part_with_bits_2_and_3_swapped, test_cli_names_the_first_candidate_after_one_code, and tests/test_trim_bench.py::test_bench_measures_every_code_of_a_part_with_bits_2_and_3_swapped.
+   * - R20
+     - This table gave superseded sizes for F1, F2, F4 and F8, and F8 and A5 named covers that did not exist or printed nothing of the kind. The datasheet's currents outside the trim span came from hand arithmetic, and netlist comments gave stale currents.
+     - medium
+     - F1, F2, F4, F8, R3 and A1 name the finding that superseded them, and every cover names a row, test or record that exists. The trim bench ran at the four crossings of transistors against passives (records/README.md), and the datasheet quotes it, with what an integrator does with an end code. The netlist comments give the present sizes and currents.
+     - Reading this table against the project's records.
+   * - B1
+     - The drawn op-amp no longer matched its changed schematic (M6 at 24.6 um, the plate switch still drawn, no pin for x), so its extraction could not match.
+     - high
+     - The op-amp was redrawn to the netlist: M6 41 um with ng = 6, M7 20.7 um with ng = 4, three Rz units, both plates on x and a pin x at the left edge.
+     - LVS of scora_opamp (signoff/scora_opamp.toml) and every whole-circuit row, which simulates the extracted op-amp.
+   * - B2
+     - Phase margin at code 1111b with ss transistors and bcs passives at -20 C: 51.4 deg at 1.32 V and 53.1 deg at 1.08 V, and 53.8 deg with ff at -20 C and 1.32 V, under the 55 deg that the specification holds at its corners and the 60 deg of the plan.
+     - medium
+     - The Miller capacitor went from 10 to 12.2 pF (plates of 64 um), which the reviewer's deck read at 61.0, 62.6 and 63.4 deg at those three cases. The wake at slow_cold went from 1.82 to 1.89 us.
+     - The phase_margin and opamp_phase_margin rows at every corner. The crossings with bcs passives put the untrimmed current 20 % high, so the guarded loop bench prints no figure there (B5).
+   * - B3
+     - ff with wcs passives, -20 C, 1.32 V: the wake overshot by 10.5 %, because the start-up released at 87 % of the final current there and fired three more times, each time lifting x through the clamp.
+     - medium
+     - The replica resistor went from 350 to 392 kOhm, so the start-up releases at 52 to 76 % of the final current over ss, tt and ff, -20 to 85 C and 1.08 to 1.32 V. The reviewer's deck then read 2.1 % at that case.
+     - The core_block bench's ``release_fraction`` and ``va_minus_vb_mv``, and the wake_overshoot row at every corner.
+   * - B4
+     - At 1.08 V and 85 C the least headroom is 45.1 mV (ff, code 1111b) and 47.0 mV (ss, code 0000b), under the 50 mV aimed at, and the mirror_headroom row reads only the corner's own supply.
+     - medium
+     - None beyond R13's three attempts. The mirror bench prints ``headroom_1v08_mv`` at every corner, and the figure stays in signoff/pending with its best value.
+     - The mirror bench in the whole run, and the mirror-headroom-1v08 row of signoff/pending.
+   * - B5
+     - ss transistors with bcs passives put code 1000b at 11.98 to 12.06 uA, and ff with wcs at 8.29 uA at 85 C and 1.08 V, where code 1111b reaches only 9.49 uA.
+     - medium
+     - None inside the specified span (finding F7). The trim search reports these parts out of range, and the datasheet says what to do with them.
+     - The trim bench at the four crossings of transistors against passives in records/crossings.toml (records/README.md).
+   * - B6
+     - On the 1 us supply ramp GATE lags VDD, and the outputs peak at 37.0 uA (ff with wcs, -20 C, 1.32 V), 28.9 uA (typical) and 28.7 uA (slow_cold) for about 0.3 us. No row bounds it, but a laser driver's bias sees it.
+     - low
+     - None in this design. The datasheet gives the peak, so an integrator can hold the laser driver off until the supply has settled.
+     - The ramp bench, which prints the overshoot of each ramp (no row reads it).
+   * - B7
+     - Netlist comments in the mirror and the start-up still gave the previous sizes and currents.
+     - low
+     - The comments give the present sizes and currents.
+     - Reading spice/scora_mirror.spice and spice/scora_startup.spice.
