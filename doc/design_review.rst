@@ -255,8 +255,8 @@ The design of commit 4d23380, with the core and the op-amp drawn, was reviewed a
    * - B6
      - On the 1 us supply ramp GATE lags VDD, and the outputs peak at 37.0 uA (ff with wcs, -20 C, 1.32 V), 28.9 uA (typical) and 28.7 uA (slow_cold) for about 0.3 us. No row bounds it, but a laser driver's bias sees it.
      - low
-     - None in this design. The datasheet gives the peak, so an integrator can hold the laser driver off until the supply has settled.
-     - The ramp bench, which prints the overshoot of each ramp (no row reads it).
+     - None in this design. The datasheet gives the peak, so an integrator can hold the laser driver off until the supply has settled. An output stage whose gate line follows VDD is the next change to the design and would remove the cause.
+     - The recorded overshoot of the three supply ramps at the three corners in records/README.md (188 %, 202 % and 60 % on the 1 us ramp at typical, slow_cold and fast_hot, with the core and the op-amp extracted).
    * - B7
      - Netlist comments in the mirror and the start-up still gave the previous sizes and currents.
      - low
