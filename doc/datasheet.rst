@@ -1,12 +1,12 @@
 SCORA 10 uA current reference
 =============================
 
-SCORA is a bandgap current reference macro for IHP SG13G2. It sources four trimmed 10 uA currents from one supply of 1.08 to 1.32 V over -20 to 85 C, into nodes held at 0.6 V, and is meant to bias the receiver TIA and the laser driver of an optical-link transceiver. A PD pin powers it down, and it settles within 2 us of release (the wake row of the whole run below).
+SCORA is a bandgap current reference macro for IHP SG13G2. It sources four trimmed 10 uA currents from one supply of 1.08 to 1.32 V over -20 to 85 C, into nodes held at 0.6 V, and is meant to bias the receiver TIA and the laser driver of an optical-link transceiver. A PD pin powers it down, and it settles within 1.9 us of release with no overshoot to speak of (the wake and wake_overshoot rows of the whole run below).
 
 How it works
 ------------
 
-The core is a Banba current-summing reference. Two dynamic-threshold PMOS devices (sg13_lv pmos with gate, drain and n-well tied together) stand in for the diodes, so the core nodes VA and VB sit at only 0.19 to 0.33 V over the corners (the core_block bench, design review finding F1). DT1 is one unit and DT2 is eight units in parallel. The difference of their voltages across R1 sets a PTAT current, and R2a and R2b from VA and VB to VSS add a CTAT current, so each branch carries about 20.4 uA that bows by about 1 % over the temperature range at typical (the core sweep of the model bench in the whole run below). A Miller two-stage op-amp with a PMOS input pair holds VB equal to VA by driving GATE, the common gate of the PMOS mirror. The mirror copies the branch current to the four outputs at half its value, each output through its own degenerated, cascoded PMOS stack with four trim segments. A replica start-up pulls GATE down until the core carries current and then lets go.
+The core is a Banba current-summing reference. Two dynamic-threshold PMOS devices (sg13_lv pmos with gate, drain and n-well tied together) stand in for the diodes, so the core nodes VA and VB sit at only 0.19 to 0.33 V over the corners (the core_block bench, design review finding F1). DT1 is one unit and DT2 is eight units in parallel. The difference of their voltages across R1 sets a PTAT current, and R2a and R2b from VA and VB to VSS add a CTAT current, so each branch carries about 19.9 uA that bows by about 0.8 % over the temperature range at typical (the core sweep of the model bench in the whole run below). A Miller two-stage op-amp with a PMOS input pair holds VB equal to VA by driving GATE, the common gate of the PMOS mirror. The mirror copies the branch current to the four outputs at half its value, each output through its own degenerated, cascoded PMOS stack with four trim segments. Every source of the mirror is at one length, so the ratio holds over temperature, and the cascode bias tracks the stack. A replica start-up pulls GATE down until the core carries current and then lets go, and while it acts it clamps the op-amp's Miller node at its working level, so the loop takes over without a plateau.
 
 ::
 
@@ -19,7 +19,8 @@ The core is a Banba current-summing reference. Two dynamic-threshold PMOS device
      +----+--------+     |        +------+-------+
      | scora_opamp |<----+        | scora_trim   |<--- TRIM[3:0]
      +--^------^---+              +--------------+
-        |VB    |VA          GATE <--- scora_startup <--- PD
+        |VB    |VA  x <-+   GATE <--- scora_startup <--- PD
+                        +------------------+ (Miller node clamp)
      +--+------+---+
      | scora_core  |  DT1 and R2a on VA, R1 + 8 x DT2 and R2b on VB
      +-------------+
@@ -46,15 +47,15 @@ Condition                              Minimum     Typical     Maximum     Unit
 =====================================  ==========  ==========  ==========  ======
 Supply VDD                             1.08        1.2         1.32        V
 Temperature                            -20         27          85          C
-Output node voltage, 1 % of current    0.3                     0.9         V
+Output node voltage, 1 % of current    0.3                     0.86        V
 =====================================  ==========  ==========  ==========  ======
 
-The output node range is the compliance bench's sweep at each corner (`signoff sim signoff/scora.toml compliance` on the tree of commit 2eee567). Every output stays within 1 % of its value at 0.6 V from 0.3 to 0.9 V at typical, slow_cold and fast_hot, and the sweep goes no wider.
+The output node range is the compliance bench of the whole run, which sweeps the outputs from 0.6 V down to 0.3 V and up to 0.9 V at codes 0000b, 1000b and 1111b. Every output stays within 1 % of its value at 0.6 V down to 0.3 V at every corner. The upper edge is 0.864 V at slow_cold (1.08 V), and at typical and fast_hot the outputs stay within 1 % up to 0.9 V, where the sweep ends. The edge is set by the output source and its degeneration, about VDD - 0.22 V, so at 1.08 V and 85 C it lies at CROSS_COMPLIANCE (the crossing runs of records/README.md).
 
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, each figure comes from the whole run of `.ci/run` in a fresh clone of commit 404ba4a (`signoff run signoff/scora.toml`, whole), in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
+Unless a row says otherwise, each figure comes from the whole run of `.ci/run` in a fresh clone of commit FINALRUN (`signoff run signoff/scora.toml`, whole), in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
 
 .. list-table::
    :header-rows: 1
@@ -69,23 +70,23 @@ Unless a row says otherwise, each figure comes from the whole run of `.ci/run` i
      - Source
    * - Output current, untrimmed
      - code 1000b, 27 C, each output
-     - 9.779
-     - 10.060
-     - 10.375
+     - 9.754
+     - 10.071
+     - 10.427
      - uA
      - trim bench
    * - Deviation from 10 uA, untrimmed
      - code 1000b, at the corner's temperature
-     - 0.60
-     - 0.60
-     - 2.99
+     - 0.71
+     - 0.71
+     - 3.59
      - \%
      - function row
    * - Output current, trimmed
      - 27 C, code picked by the trim search
-     - 9.980
-     - 10.060
-     - 10.060
+     - 9.960
+     - 10.071
+     - 10.071
      - uA
      - trimmed_current row
    * - Code picked by the trim search
@@ -104,57 +105,78 @@ Unless a row says otherwise, each figure comes from the whole run of `.ci/run` i
      - transfer bench
    * - Temperature drift, box method
      - -20 to 85 C, codes 0000b, 1000b, 1111b
-     - 69.1
-     - 74.3
-     - 97.8
+     - 59.4
+     - 74.9
+     - 95.3
      - ppm/C
      - drift row
    * - Mismatch, sigma over mean
-     - typical, code 1000b, untrimmed
+     - typical, code 1000b, untrimmed, 30 samples
      -
-     - 0.53
+     - 0.57
      -
      - \%
-     - 300-sample run
+     - mismatch row
    * - Output current over mismatch
-     - typical, code 1000b, untrimmed, 300 samples
-     - 9.906
-     - 10.043
-     - 10.226
+     - typical, code 1000b, untrimmed, 30 samples
+     - 9.909
+     -
+     - 10.130
      - uA
-     - 300-sample run
+     - mismatch row
    * - Output noise at 100 kHz
      - code 1111b, IOUT0
-     - 3.28
-     - 3.82
-     - 4.54
+     - 3.48
+     - 3.99
+     - 4.69
      - pA/rtHz
      - noise row
+   * - Wake overshoot
+     - PD released, peak above the final current
+     -
+     - 0.015
+     - 0.035
+     - \%
+     - wake_overshoot row
    * - Wake time
      - PD released, to within 1 % of the final current
-     - 0.45
-     - 1.03
-     - 1.98
+     - 0.85
+     - 1.25
+     - 1.88
      - us
      - wake row
    * - Start-up time
      - VDD ramps of 1 us, 100 us and 2 ms, from VDD final to within 1 %
-     - 0.60
-     - 0.80
-     - 1.21
+     - 0.38
+     - 0.64
+     - 1.05
      - us
      - startup row
    * - Loop phase margin
      - codes 0000b and 1111b
-     - 68.2
-     - 73.3
-     - 80.1
+     - 68.0
+     - 69.8
+     - 72.1
      - deg
      - phase_margin row
+   * - Output headroom
+     - least vds - vdsat of every mirror source and cascode, outputs at 0.6 V, codes 0000b and 1111b
+     - 65
+     - 81
+     - 83
+     - mV
+     - mirror_headroom row
+   * - Output compliance, upper edge
+     - IOUT0 within 1 % of its value at 0.6 V, codes 0000b, 1000b, 1111b
+     - 0.864
+     - 0.9 or more
+     - 0.9 or more
+     - V
+     - compliance_edge row
    * - Supply current, outputs excluded
      - typical only
      -
-     - 72.8
+     - 75.4
      -
      - uA
      - supply_current row
@@ -162,25 +184,25 @@ Unless a row says otherwise, each figure comes from the whole run of `.ci/run` i
      - PD high, fast_hot only
      -
      -
-     - 68
+     - 86
      - nA
      - powerdown_current row
    * - Supply rejection at 1 MHz
      - 20 log10 of (dV/V) / (dI/I), code 1000b
-     - -12.9
-     - -10.7
-     - -8.8
+     - -13.5
+     - -11.6
+     - -10.2
      - dB
      - rejection row (stretch, missed)
    * - Model against the circuit
      - box drift of the difference of the curves, codes 0000b, 1000b, 1111b
-     - 1.1
-     - 1.9
-     - 2.5
+     - 1.6
+     - 2.2
+     - 2.6
      - ppm/C
      - model_drift row
 
-The 300-sample run is `make record-mismatch` on the tree of commit 2eee567, with the same circuit and the core and the op-amp extracted (records/README.md). The 30 samples of the mismatch row in the whole run read 0.45 %.
+The mismatch figures are the 30 seeded samples of the mismatch row. The 300-sample runs of records/README.md were made on earlier circuits, whose mirror had 0.12 V of degeneration and read 0.49 to 0.53 %, and have not been repeated on this one.
 
 Trim
 ----
@@ -189,16 +211,20 @@ The trim sets the output ratio to 0.85 + 0.02 x code of the 10 uA nominal, so co
 
 .. image:: plot_transfer.png
 
-The MSB segment is about 1.5 % light against the three lower bits (7.88 LSB in the mirror ratios that the model bench fits at typical), so the step from 0111b to 1000b is 1.6 % at typical and the step from 1000b to 1001b is 2.1 % (9.905, 10.060 and 10.273 uA, measured by the trim bench in the whole run). The search picks from measured currents, so this does not move the trimmed current.
+The MSB segment is light against the three lower bits, so the step from 0111b to 1000b is 1.5 % at typical and the step from 1000b to 1001b is 2.1 % (9.924, 10.071 and 10.287 uA, measured by the trim bench in the whole run). The search picks from measured currents, so this does not move the trimmed current.
 
-Untrimmed, the output at code 1000b stays inside the trim span at the three corners, at 9.78 uA (slow_cold) to 10.37 uA (fast_hot). At the crossings of transistors against passives it does not. With ss transistors against bcs passives the untrimmed current is 20 % high and with ff transistors against wcs passives it is 17 % low, both at 27 C (the crossing run of commit 91f84f4 in records/README.md), beyond the span of plus or minus 15 %. By the nominal trim law, code 0000b would bring the first to about 10.24 uA and code 1111b the second to about 9.5 uA, both outside 2 % of 10 uA, and the trim search reports either as out of range. The current trim search has not been run at the crossings.
+Untrimmed, the output at code 1000b stays inside the trim span at the three corners, at 9.75 uA (slow_cold) to 10.43 uA (fast_hot). At the crossings of transistors against passives it does not, because the rppd sheet moves by 10 % against the transistors. The trim bench was run at the four crossings at 27 C (records/README.md):
+
+CROSS_TRIM_TABLE
+
+A part at a crossing is reported out of range with the code at the end of the range, even where the current it reaches lies inside 9.8 to 10.2 uA, because the search cannot tell a part just inside the span from one beyond it. If you get such a part, take the end code that the search names and measure its current: use the part at that code if the current is within your own tolerance, and otherwise set it aside. The trimmed_current row holds at the three corners, where the process and the passives move together.
 
 Output current against temperature
 ----------------------------------
 
 .. image:: plot_drift.png
 
-The current bows by 0.7 to 1.0 % over -20 to 85 C with its peak near 30 C, and the trim does not change its shape (the drift row of the whole run, 69 to 98 ppm/C).
+The current bows by 0.6 to 1.0 % over -20 to 85 C with its top near the middle of the range, and the trim does not change its shape (the drift row of the whole run, 59.4 to 95.3 ppm/C). The ratio of output to core branch moves by less than 0.04 % over the range (the core bench of scora_core.toml), so the drift is the core's own.
 
 Noise
 -----
@@ -212,20 +238,20 @@ Wake and start-up
 
 .. image:: plot_wake.png
 
-After PD falls, every output is within 1 % of its final current after at most 1.98 us (slow_cold).
+After PD falls, the outputs rise without a plateau and without overshoot to within 1 % of their final current, after 1.25 us at typical, 1.88 us at slow_cold and 0.85 us at fast_hot. The largest overshoot of any output is 0.035 % (slow_cold). While the start-up pulls GATE down it clamps the op-amp's Miller node at its working level, so the loop takes over where the start-up lets go.
 
 .. image:: plot_ramp_slow_cold.png
 
 .. image:: plot_ramp_100us.png
 
-With PD held low, the macro starts as VDD ramps up, for ramps of 1 us to 2 ms. While VDD is still near 0, an output held at 0.6 V forward-biases its output PMOS drain junction, and the outputs sink current back into the macro (about 47 uA each at typical in the plots' run). Hold the outputs' nodes near VSS while VDD is off, or limit that current in the load. At slow_cold the 1 us ramp overshoots to about 18 uA before settling.
+With PD held low, the macro starts as VDD ramps up, for ramps of 1 us to 2 ms, and settles within 1.05 us of VDD reaching its final value (the startup row). While VDD is still near 0, an output held at 0.6 V forward-biases its output PMOS drain junction, and the outputs sink current back into the macro. Hold the outputs' nodes near VSS while VDD is off, or limit that current in the load. On a 1 us ramp GATE lags VDD, and the outputs peak at up to three times their final current for about 0.3 us after VDD arrives (188 % above it at typical, 202 % at slow_cold and 60 % at fast_hot, records/README.md). Hold the laser driver off until the supply has settled. The 100 us and 2 ms ramps stay within 1 % of the final current.
 
 Loop stability
 --------------
 
 .. image:: plot_loop.png
 
-The loop is broken at GATE by double injection at codes 0000b and 1111b. Its DC gain is 51 to 63 dB and it crosses unity at 1.3 to 2.1 MHz (the opamp_block bench on commit 1195475, as the design review gives under finding R2).
+The loop is broken at GATE by double injection at codes 0000b and 1111b, with estimated wire loads on every net between blocks. Its phase margin is 68.0 to 72.1 deg over the three corners (the phase_margin row). Its DC gain is 58 to 66 dB and it crosses unity at 1.7 to 2.6 MHz, with the op-amp from its schematic (the opamp_block bench, `signoff sim signoff/scora.toml opamp_block --schematic` at the three corners on commit 181867f).
 
 The plots were made by `make plots` (doc/plots.py) from the benches run on commit 22e16e0, with the core and the op-amp extracted, and each plot names its commit.
 

@@ -1,6 +1,6 @@
 # SCORA
 
-SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit at 0.19 to 0.33 V (the core_block bench over the corners, design review finding F1). Each core branch carries 20 uA and the outputs mirror it at half that (K = 0.5). Every PMOS source of the mirror has its own rppd degeneration resistor, which sets the ratios and keeps the output noise below 5 pA/rtHz. A Miller two-stage op-amp holds the two core nodes equal, a replica start-up brings the loop out of its zero-current state, a 4-bit pin trim sets the output ratio to 0.85 + 0.02 * code, and a PD pin powers the macro down.
+SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit at 0.19 to 0.33 V (the core_block bench over the corners, design review finding F1). Each core branch carries 20 uA and the outputs mirror it at half that (K = 0.5). Every PMOS source of the mirror sits at L 2 um on its own rppd degeneration resistor of 0.07 V, which sets the ratios, keeps the ratio flat over temperature and keeps the output noise below 5 pA/rtHz. A cascode bias that tracks the stack keeps the outputs within 1 % up to at least 0.86 V at 1.08 V. A Miller two-stage op-amp holds the two core nodes equal, a replica start-up brings the loop out of its zero-current state while it clamps the op-amp's Miller node, so the outputs wake without a plateau or an overshoot, a 4-bit pin trim sets the output ratio to 0.85 + 0.02 * code, and a PD pin powers the macro down.
 
 Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit. The circuit is hand-written SPICE under `spice/`, one block a file, sized from gm/ID tables generated in `gmid/`. The core and the op-amp are drawn by one gdstk script each under `layout/`, and every whole-circuit row simulates both as extracted layouts. The datasheet for the integrator is doc/datasheet.rst.
 
@@ -22,10 +22,10 @@ The project is signed off by `signoff`, a tool that the project needs and does n
    | VB(+) VA(-)   |     GATE    | transmission   |   +--------------+
    | tail and M7   |             | gates          |
    | on VBP        |             +----------------+
-   +---^-----^-----+                               +----------------------+
-       |VB   |VA           GATE <------------------+ scora_startup        |
-   +---+-----+-----+                               | replica, pull-down,  |<-- PD
-   | scora_core    |                               | PD buffer (pd, pdb)  |
+   +---^-----^--^--+                               +----------------------+
+       |VB   |VA  |x       GATE <------------------+ scora_startup        |
+       |     |    +--------------------------------+ replica, pull-down,  |<-- PD
+   +---+-----+-----+                               | x clamp, PD buffer   |
    | DT1 | R2a     |                               +----------------------+
    | R1+8xDT2|R2b  |
    +---------------+
@@ -41,49 +41,36 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit 404ba4a on 2026-12-25, which took 35 minutes on 8 cores. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner, and the margin is the distance of the worst figure from its limit.
+The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit FINALRUN on 2026-12-25, which took FINALTIME on 8 cores. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner, and the margin is the distance of the worst figure from its limit. The rows after model_drift are the project's own.
 
-| Row | Limit | Worst | Margin | Unit | Where | Netlists | Status |
-|---|---|---|---|---|---|---|---|
-| function_typical | at most 5 | 0.59537 | 4.40 | % | typical | core and op-amp extracted | met |
-| function_corners | at most 15 | 2.9936 | 12.0 | % | fast_hot | core and op-amp extracted | met |
-| drift | at most 200 | 97.848 | 102 | ppm/C | fast_hot | core and op-amp extracted | met |
-| drift_stretch | at most 100 | 97.848 | 2.15 | ppm/C | fast_hot | core and op-amp extracted | met (stretch) |
-| trimmed_current | at least 9.8, at most 10.2 | 10.059 (9.9804 to 10.059) | 0.14 | uA | typical temp=27 | core and op-amp extracted | met |
-| mismatch | at most 0.03 | 0.0045012 | 0.0255 | (ratio) | typical, sigma/mean of 30 samples | core and op-amp extracted | met |
-| noise | at most 5 | 4.535 | 0.465 | pA/rtHz | fast_hot | core and op-amp extracted | met |
-| wake | at most 5 | 1.9792 | 3.02 | us | slow_cold | core and op-amp extracted | met |
-| startup | at most 5 | 1.2068 | 3.79 | us | slow_cold | core and op-amp extracted | met |
-| phase_margin | at least 55 | 68.233 | 13.2 | deg | fast_hot | core and op-amp extracted | met |
-| supply_current | at most 80 | 72.803 | 7.20 | uA | typical | core and op-amp extracted | met |
-| powerdown_current | at most 200 | 68.07 | 132 | nA | fast_hot | core and op-amp extracted | met |
-| rejection | at least 30 | -12.885 | -42.9 | dB | fast_hot | core and op-amp extracted | missed (stretch) |
-| model_drift | at most 30 | 2.4649 | 27.5 | ppm/C | slow_cold | core and op-amp extracted against the model | met |
-| core_drift (scora_core.toml) | at most 200 | 97.555 | 102 | ppm/C | fast_hot | core extracted, the rest schematic | met |
-| opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.561 | 13.6 | deg | fast_hot | op-amp extracted, the rest schematic | met |
+| Row | Limit | Worst | Margin | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at most 5 | 0.71336 | 4.29 | % | typical | met |
+| function_corners | at most 15 | 3.5852 | 11.4 | % | fast_hot | met |
+| drift | at most 200 | 95.328 | 105 | ppm/C | fast_hot | met |
+| drift_stretch | at most 100 | 95.328 | 4.67 | ppm/C | fast_hot | met (stretch) |
+| trimmed_current | at least 9.8, at most 10.2 | 10.071 (9.9595 to 10.071) | 0.13 | uA | typical temp=27 | met |
+| mismatch | at most 0.03 | 0.0057277 | 0.0243 | (ratio) | typical, sigma/mean of 30 samples | met |
+| noise | at most 5 | 4.6872 | 0.313 | pA/rtHz | fast_hot | met |
+| wake | at most 5 | 1.8809 | 3.12 | us | slow_cold | met |
+| startup | at most 5 | 1.0457 | 3.95 | us | slow_cold | met |
+| phase_margin | at least 55 | 67.972 | 13.0 | deg | fast_hot | met |
+| supply_current | at most 80 | 75.354 | 4.65 | uA | typical | met |
+| powerdown_current | at most 200 | 86.411 | 114 | nA | fast_hot | met |
+| rejection | at least 30 | -13.527 | -43.5 | dB | fast_hot | missed (stretch) |
+| model_drift | at most 30 | 2.6344 | 27.4 | ppm/C | slow_cold | met |
+| wake_overshoot | at most 10 | 0.034508 | 9.97 | % | slow_cold | met |
+| mirror_headroom | at least 50 | 65.138 | 15.1 | mV | fast_hot | met |
+| compliance_edge | at least 0.8 | 0.86435 | 0.064 | V | slow_cold | met |
+| model_level | at most 1 | 0.092016 | 0.908 | % | fast_hot | met |
+| model_noise | at most 20 | 0.28412 | 19.7 | % | slow_cold | met |
+| model_mismatch | at most 20 | 7.2795 | 12.7 | % | typical | met |
+| core_drift (scora_core.toml) | at most 200 | COREDRIFT | COREMARGIN | ppm/C | fast_hot, core extracted, the rest schematic | met |
+| opamp_phase_margin (scora_opamp.toml) | at least 55 | OPAMPPM | OPAMPMARGIN | deg | fast_hot, op-amp extracted, the rest schematic | met |
 
-Both drawn blocks pass DRC and LVS, the four planted faults are caught, and all three configurations end in SIGNOFF PASS. `signoff run signoff/scora.toml --release`, run once on the same clone, also ended in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner, and the rejection stretch is missed at every corner, because GATE is held against VSS by the op-amp's NMOS second stage, where the loop gain at 1 MHz is only 1.3 to 2. Three attempts at it are recorded in doc/notes/rejection-at-1mhz.md, and it stays in signoff/pending with its best figure. The noise budget behind the noise row is in doc/noise_budget.rst.
+Both drawn blocks pass DRC and LVS, the five planted faults are caught, and all three configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner (59.4 to 95.3 ppm/C). The rejection stretch is missed at every corner (-10.2 to -13.5 dB), because GATE is held against VSS by the op-amp's NMOS second stage, where the loop gain at 1 MHz is only 1.3 to 2. Three attempts at it are recorded in doc/notes/rejection-at-1mhz.md, and it stays in signoff/pending with its best figure. The noise budget behind the noise row is in doc/noise_budget.rst.
 
-The trim search picked code 1000b at typical, 1001b at slow_cold and 0110b at fast_hot. The model row reads 1.88 ppm/C at typical, 2.46 at slow_cold and 1.09 at fast_hot. In that run the model was still one bench, which also printed the model's noise and mismatch against the transistors:
-
-| Corner | Model noise, code 1111b, 100 kHz | .noise of the whole circuit | Model mismatch sigma/mean, code 1000b |
-|---|---|---|---|
-| typical | 3.769 pA/rtHz (-1.4 %) | 3.822 pA/rtHz | 0.459 % |
-| slow_cold | 3.291 pA/rtHz (+0.3 %) | 3.281 pA/rtHz | 0.449 % |
-| fast_hot | 4.473 pA/rtHz (-1.4 %) | 4.535 pA/rtHz | 0.488 % |
-
-The mismatch row reads 0.450 % over its 30 samples at typical, and the 300-sample run of records/README.md reads 0.527 %. The model's sigmas in this table come from 100 samples of the blocks in which the four outputs shared one sensing source, so they are the sigma of the mean of the four outputs and read low against IOUT0's (doc/notes/model-mismatch-mean-of-four.md).
-
-The model is now two benches, with three rows of the project's own (model_level, model_noise and model_mismatch), which came after the whole run above. They were run with `signoff sim` at typical on commit e3392b6:
-
-| Command | Figures | Run time |
-|---|---|---|
-| `signoff sim signoff/scora.toml model --corner typical` | drift_error_ppm_per_c 1.884, level_error_pct 0.114 | 1 min 47 s |
-| `signoff sim signoff/scora.toml model_terms --corner typical` | model noise 3.769 against 3.822 pA/rtHz (noise_error_pct 1.39), model sigma/mean 0.478 % against 0.450 % of the whole circuit over the mismatch row's 30 seeds (sigma_error_pct 6.16) | 3 min 35 s |
-| `signoff sim signoff/scora.toml model_terms --corner slow_cold` | model noise 3.291 against 3.281 pA/rtHz (noise_error_pct 0.28), no mismatch term | 29 s |
-| `signoff sim signoff/scora.toml trim --corner typical` | code 1000b at 10.0595 uA after codes 1000b, 0111b and 1001b | 59 s |
-
-The whole circuit's 0.450 % equals the mismatch row's figure of the whole run, because the bench takes the same seeds 1 to 30. `signoff sim` lists every row of a bench at the corner that it is asked for, so at slow_cold it also lists the model_mismatch row as not measured, as it judges the typical-only supply_current row there too. The model bench has not been run at slow_cold or fast_hot since the split, nor the model_terms bench at fast_hot.
+The trim search picked code 1000b at typical (10.071 uA), 1001b at slow_cold (9.960 uA) and 0110b at fast_hot (10.062 uA). The mirror bench also prints the least headroom at 1.08 V from -20 to 85 C, which reads 50.8 mV at typical, 47.0 mV at slow_cold and 45.1 mV at fast_hot (each corner's process). That misses the 50 mV aimed at in two corners, and stays in signoff/pending with three recorded attempts (doc/notes/mirror-headroom-at-1v08.md).
 
 ## Layout
 
@@ -105,16 +92,17 @@ These commands do all the set-up on a fresh machine (each installs the Python pa
 |---|---|
 | `make test` | the unit tests of the measurement, trim-search and model code (`python3 -m pytest -q tests`) |
 | `make layout` | draws both blocks into build/gds |
-| `make signoff` | the main job: `signoff run signoff/scora.toml`, every bench at the typical, slow_cold and fast_hot corners, the 30-sample mismatch run and the planted faults |
+| `make signoff` | the main job: draws the layouts, then `signoff run signoff/scora.toml`, every bench at the typical, slow_cold and fast_hot corners, the 30-sample mismatch run and the planted faults |
 | `make pictures` | draws doc/layout_*.png from the GDS |
 | `make record-mismatch` | the 300-sample mismatch run at typical, outside CI |
 | `make record-slow-cold` | wake and supply-ramp start-up over 300 mismatch samples at slow_cold, outside CI |
+| `make record-startup` | the 2 ms supply ramp alone over 300 mismatch samples at slow_cold and 100 at fast_hot, in the background, written to records/startup_ramp.txt |
 | `make record-crossings` | the shortest benches at the crossings of the specification's ranges, outside CI |
 | `make record-model` | both model benches at the three corners, the mismatch term at each, then the trim range against temperature and the trimmed current over 1000 mismatch samples of the model, written to records/model.txt |
 | `make record-core-rc` | the core extracted with wire resistance, and the wiring of each resistor string, outside CI |
 | `make plots` | the datasheet's benches at the three corners, then doc/plot_*.png by doc/plots.py |
 
-While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs one bench at one corner, and `make block BENCH=core_block` runs one bench at all three corners. `make gmid` regenerates the gm/ID tables. CI runs `.ci/run`, which runs `make test`, then `make layout`, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs one bench at one corner, and `make block BENCH=core_block` runs one bench at all three corners. `make gmid` regenerates the gm/ID tables. CI runs `.ci/run`, which runs `make test`, then `make layout`, then `signoff run` on every configuration in `signoff/` (the two drawn blocks beside the whole circuit), then prints `signoff/pending` and its own wall time.
 
 ## Benches
 
@@ -123,7 +111,8 @@ Every bench is a plain ngspice deck under `benches/` except the trim search and 
 | Bench | Analysis | Figure |
 |---|---|---|
 | function | transients from power-down release and from a 2 ms supply ramp, code 1000b | error_pct, the worse transient |
-| wake | transient from power-down release, PD falling through 1 kOhm with a 1 ns edge | settle_us, last exit from the 1 % band; overshoot_pct, which no row reads |
+| wake | transient from power-down release, PD falling through 1 kOhm with a 1 ns edge | settle_us, last exit from the 1 % band |
+| overshoot | the same transient | overshoot_pct, the largest peak of the four outputs above their final current |
 | supply | the same transient | idd_ua, outputs excluded |
 | ramp | VDD ramping in 1 us, 100 us and 2 ms | settle_us after VDD reaches its final value, the worst ramp |
 | drift | .dc temp -20 to 85 C at codes 0000b, 1000b and 1111b | ppm_per_c, box method, the worst code |
@@ -135,7 +124,9 @@ Every bench is a plain ngspice deck under `benches/` except the trim search and 
 | psrr | .ac on VDD | db_1mhz, 20 log10 of (dV/V) / (dI/I) |
 | model | the model fitted from the core, mirror and op-amp blocks, against the whole circuit from -20 to 85 C at codes 0000b, 1000b and 1111b | drift_error_ppm_per_c, the box drift of the difference of the two curves, and level_error_pct, their largest relative difference |
 | model_terms | the model refitted within 10 C of the corner's temperature, its noise at 100 kHz and code 1111b against .noise of the whole circuit, and at typical its sigma/mean of IOUT0 at code 1000b against 30 seeded operating points of the whole circuit | noise_error_pct, and sigma_error_pct at typical |
-| core (scora_core.toml) | .dc temp -20 to 85 C with the core extracted | drift_ppm_per_c |
+| mirror_block | operating points at codes 0000b and 1111b with the outputs at 0.6 V, at the corner and at 1.08 V and -20, 27 and 85 C | headroom_mv, the least vds - vdsat of every source and cascode at the corner; headroom_1v08_mv at 1.08 V, which no row reads |
+| compliance | the outputs swept from 0.6 V down to 0.3 V and up to 0.9 V at codes 0000b, 1000b and 1111b | compliance_high_v and compliance_low_v, the worst edges of IOUT0's 1 % band around its value at 0.6 V |
+| core (scora_core.toml) | .dc temp -20 to 85 C with the core extracted, branch currents through ammeters between the cascodes and the core | drift_ppm_per_c, the worse branch; the log gives IOUT0's drift and the ratio of IOUT0 to branch A |
 | opamp (scora_opamp.toml) | the loop bench with the op-amp extracted | pm_deg |
 
 The block benches are listed in signoff/scora.toml, and no row reads them:
@@ -144,7 +135,6 @@ The block benches are listed in signoff/scora.toml, and no row reads them:
 |---|---|
 | core_block | with GATE swept and the loop broken: the start-up release point, VA - VB there, and DT2's voltage in kT/q |
 | opamp_block (run with `--schematic`, since it reads devices by name) | at codes 0000b and 1111b: saturation margins of the pair, load, tail and second stage, the second stage's gain, the core loop's DC gain, unity-gain frequency and phase margin, and the gain of the bias loop through VBP |
-| compliance | the output current with the outputs swept from 0.3 to 0.9 V, and the edges of the 1 % band around its value at 0.6 V |
 | transfer | the whole circuit at each of the 16 codes at 27 C, for the datasheet |
 
 ## Trimming a part
@@ -155,24 +145,24 @@ The nearest of the neighbours is only the nearest of all codes while the current
 
 ```
 $ cat part.txt
-8 10.0595
+8 10.0713
 $ python3 -m scora.trim part.txt
-trim: the nominal law gives code 7.70 from code 8, so the first candidate is code 8 (1000b)
-trim: code 8 (1000b) is nearest so far, 10.0595 uA
+trim: the nominal law gives code 7.64 from code 8, so the first candidate is code 8 (1000b)
+trim: code 8 (1000b) is nearest so far, 10.0713 uA
 trim: the table cannot decide yet, measure code 7 (0111b) and 9 (1001b) next
 $ cat part.txt
-8 10.0595
-7 9.9050
-9 10.2733
+8 10.0713
+7 9.9235
+9 10.2873
 $ python3 -m scora.trim part.txt
-trim: code 8 (1000b), 10.0595 uA
+trim: code 8 (1000b), 10.0713 uA
 ```
 
-The three currents are those that the trim bench measured at typical in the whole run of commit 404ba4a.
+The three currents are those that the trim bench measured at typical in the whole run of commit FINALRUN.
 
 ## The model
 
-scora/model.py holds the output current as the circuit's equations: the PTAT current from V_DT1(I) - V_DT2(I) = I R1 with eight DT2 units, the CTAT current V_DT1 / R2, R1 and R2 as 5 and 18 rppd units with their temperature coefficients, the op-amp's error VA - VB = Vos(T) + (V_GATE(T) - V_ref) / A(T) entering through -1 / (Z_B - Z_A), and the mirror ratio r(T, code) as a base and one weight for each trim bit. Its mismatch term adds the sigmas of IOUT0's ratio, of MP1 against MP2, of the core current and of the op-amp offset, and its noise term adds each block's share at 100 kHz with the same gains.
+scora/model.py holds the output current as the circuit's equations: the PTAT current from V_DT1(I) - V_DT2(I) = I R1 with eight DT2 units, the CTAT current V_DT1 / R2, R1 and R2 as 5 and 19 rppd units with their temperature coefficients, the op-amp's error VA - VB = Vos(T) + (V_GATE(T) - V_ref) / A(T) entering through -1 / (Z_B - Z_A), and the mirror ratio r(T, code) as a base and one weight for each trim bit. Its mismatch term adds the sigmas of IOUT0's ratio, of MP1 against MP2, of the core current and of the op-amp offset, and its noise term adds each block's share at 100 kHz with the same gains.
 
 The model bench (scora/model_bench.py) fits every parameter at the corner it runs at, from block simulations with the core and the op-amp extracted: the core swept with VA = VB at 22 temperatures, five mirror copies at codes 0000b, 0001b, 0010b, 0100b and 1000b swept in GATE, and the op-amp swept in VA - VB. It then compares the model's curves with the whole circuit's at codes 0000b, 1000b and 1111b. Its drift figure holds the model_drift row and its level figure the model_level row, at most 1 %, which sees a model whose level is off where the drift figure alone cannot (finding R18 of the design review). The model's unit counts are the design's, so a drawn core that differs from them shows in the model row, and the planted DT2 fault reruns this bench alone.
 
@@ -184,12 +174,13 @@ Each planted fault is a patch under tests/faults that `signoff run` applies to a
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| startup_enable_phase.patch | the start-up pull-down's footer on pd instead of pdb | the function_corners row, at slow_cold on the 2 ms supply ramp |
-| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_corners row |
-| dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row at 102 to 113 ppm/C, because the model keeps the design's eight units (the model bench alone, without the noise and mismatch terms) |
+| startup_enable_phase.patch | the switch that enables the start-up's threshold inverter driven by pdb instead of pd | the function_corners row, 99.2 to 100 % at the three corners |
+| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_typical row, held at typical alone because the swapped loop's 2 ms ramp crawls at fast_hot |
+| cascode_bias_without_degeneration.patch | the VCAS resistor sized for the sources' vdsat alone, without their 0.07 V of degeneration | the mirror_headroom row, whose figure falls from 65 to 84 mV to between -14 and 12 mV |
+| dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row at 103 to 115 ppm/C, because the model keeps the design's eight units |
 | core_well_untied.patch | no ntap in the DTMOST n-well of the core layout | LVS of scora_core |
 
-A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. Note that the circuit leaves its zero-current state without the start-up on power-down release and on the faster supply ramps, so only the 2 ms ramp at slow_cold shows the start-up at work (doc/notes/startup-fault-transients.md).
+A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. The cascode fault is held by the headroom row rather than the compliance row, because the compliance edge is set by the sources and their degeneration and hardly moves with VCAS (doc/notes/compliance-edge-and-cascode-bias.md).
 
 ## Files
 

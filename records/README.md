@@ -57,6 +57,18 @@ Every output of these samples was already within 1 % of its final current when V
 
 Every string is under the 0.2 % that the layout aims at. The heads' contacts are the contact rows inside the kit's rppd cell, which Magic counts at 15 Ohm a cut and which the rppd model already holds in its head term, so they are taken off the wiring. The core of commit 2dcd648, with 18 units in each R2 string, read 3.08, 13.91 and 17.39 Ohm of wiring (0.047, 0.059 and 0.074 %) by the same command, and the core of commit a6cae98 read 402.04, 875.09 and 879.03 Ohm (6.15, 3.72 and 3.74 %). Note that tying the DT2 terminals together leaves out the Metal1 anode bars inside the DTMOST units, and the wiring from va to DT1 is not reported. The sign-off rows still extract capacitance only. No bench was run on this netlist.
 
+## Overshoot on the supply ramps, on commit fd651f8
+
+`signoff sim signoff/scora.toml ramp --corner typical,slow_cold,fast_hot -j 3` ran on commit fd651f8, with the core and the op-amp extracted and the ramp bench's post line of that commit, which also printed each ramp's overshoot above the final current from VDD reaching its final value on.
+
+| Corner | 1 us ramp | 100 us ramp | 2 ms ramp | Settling, 1 us ramp |
+|---|---|---|---|---|
+| typical | 188 % | 0.74 % | 0.037 % | 0.636 us |
+| slow_cold | 202 % | 0.66 % | 0.033 % | 1.046 us |
+| fast_hot | 60 % | 0.88 % | 0.044 % | 0.384 us |
+
+On the 1 us ramp GATE lags VDD, so the outputs carry up to three times their final current for about 0.3 us after VDD arrives. No row bounds it (design review finding B6). The ramp bench now prints the settling alone, since a post line makes one call.
+
 ## Model records, on commit 5f4d54a
 
 `make record-model` ran the model bench at the three corners on commit 5f4d54a, with the core and the op-amp extracted, and wrote records/model.txt from the three fitted models. The models agree with the whole circuit to 1.9 (typical), 2.5 (slow_cold) and 1.1 ppm/C (fast_hot) as the box drift of the difference of the curves. The file holds the current of every code from -20 to 85 C at each corner, and the trim search of scora.trim run on 1000 mismatch samples of each model at 27 C.
