@@ -10,6 +10,6 @@ Three causes were found by comparing the closed-loop branch currents, VA - VB an
 | One slope factor n for the DTMOST law over every temperature and current | 0.18 % bow in the core current | ln I quadratic in V at each temperature, fitted on DT1 alone, its coefficients cubic in T |
 | Op-amp offset entered with the wrong sign. A positive VA - VB lowers the branch current by (VA - VB) / (Z_B - Z_A) | 0.22 to 0.27 mV, 0.3 % | sign corrected, and the offset with the finite gain fitted from the op-amp swept in VA - VB |
 
-With these, the box drift of the difference of the curves reads 1.9 ppm/C at typical at codes 0000b, 1000b and 1111b, from `signoff sim` of the model bench on the tree of commit 2eee567. The model keeps the design's unit counts (eight DT2 units, R1 of 5 and R2 of 18 rppd units), so a drawn core that differs from them moves the figure. With one DT2 unit left as a dummy it reads 109 ppm/C.
+With these, the box drift of the difference of the curves reads 1.9 ppm/C at typical at codes 0000b, 1000b and 1111b, from `signoff sim` of the model bench on the tree of commit 2eee567. The model keeps the design's unit counts (eight DT2 units, R1 of 5 and R2 of 18 rppd units at the time, 19 since the bow was recentred), so a drawn core that differs from them moves the figure. With one DT2 unit left as a dummy it reads 109 ppm/C.
 
 The mismatch term first came from 30 samples of the blocks. Two such runs at typical, which differed only in which blocks shared a deck and so in how the draws fell on the devices, read 0.481 % and 0.405 %, while the whole circuit reads 0.450 % over 30 samples and 0.527 % over 300. With 100 block samples the term reads 0.459 % at typical, and the bench now takes 100.
