@@ -10,7 +10,7 @@ Three choices keep the total under the limit:
 
 - Every PMOS source on GATE or a G line has its own rppd to VDD, sized to drop 0.07 V at its nominal current. A degenerated source's noise current tends to that of its resistor, sqrt(4kT/Rs), and its flicker noise falls by (1 + gm Rs) squared. The drop was 0.12 V until the output stack needed the headroom (design review finding R13), which raised the mirror's shares by about a quarter in power.
 - Every mirror source is at L 2 um. The outputs were at L 1 um, and their flicker noise fell by four when they joined MP1 and MP2 at one length (finding R12), which pays back most of what the lower degeneration cost.
-- The core branches run at 20 uA against 10 uA at the output (K = 0.5), and the op-amp is a Miller two-stage with a tail of 20 to 22 uA and NMOS loads at gm/ID 15 and L 8 um.
+- The core branches run at 20 uA against 10 uA at the output (K = 0.5), and the op-amp is a Miller two-stage with a tail of 17 to 21 uA and NMOS loads at gm/ID 15 and L 8 um.
 
 Noise gains
 -----------

@@ -77,7 +77,8 @@ xmk3 iout3 vcas so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 xrv vdd ev vss rppd w=0.5u l=134.7u
 xmv nv gate ev vdd sg13_lv_pmos w=4.14u l=2u ng=1
 * 2.1u/4u: 1 uA at gm/ID 15 (nmos table, L 4)
-* The copies sit 0.3 to 0.5 V higher than the diode, so they carry 3 % less to 17 % more.
+* The copies sit higher than the diode, so VBP's diode and the VCAS diode carry 0.97 to 1.22 uA
+* against 0.99 to 1.06 uA in the bias copy, over the three corners.
 xnv1 nv nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
 xnv2 vcas nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
 xnv3 vbp nv fb vss sg13_lv_nmos w=2.1u l=4u ng=1

@@ -4,7 +4,7 @@
 
 * tail source on VBP, 18 copies of the bias diode
 * 37.3u/1u with 6.7 kOhm: 18 uA at gm/ID 15 (pmos table, L 1) on an equal diode current
-* VBP's diode runs 10 to 17 % above the bias copy, so the tail carries 20 uA at typical.
+* VBP's diode carries 1.00 to 1.22 uA over the corners, so the tail carries 17 to 21 uA.
 xr5 vdd e5 vss rppd w=2u l=51.3u
 xm5 tail bias e5 vdd sg13_lv_pmos w=37.3u l=1u ng=8
 
@@ -29,7 +29,7 @@ xmd4 n3 vss n3 vss sg13_lv_nmos w=10.25u l=8u ng=1
 * 41u/8u: 10 uA at the load's density, so it mirrors M4
 * 10 uA rather than 6 keeps the GATE pole clear of the crossover now that the outputs sit at L 2 um.
 xm6 out x s6 vss sg13_lv_nmos w=41u l=8u ng=6
-* 20.7u/1u with 12 kOhm: 10 uA, 10 copies of the bias diode
+* 20.7u/1u with 12 kOhm: 10 copies of the bias diode, 9.7 to 11.7 uA over the corners
 * The tail and this load hang on one bias, so a change of VBP moves M6 and M7 alike.
 xr7 vdd e7 vss rppd w=1u l=46.1u
 xm7 out bias e7 vdd sg13_lv_pmos w=20.7u l=1u ng=4
