@@ -50,7 +50,7 @@ Temperature                            -20         27          85          C
 Output node voltage, 1 % of current    0.3                     0.86        V
 =====================================  ==========  ==========  ==========  ======
 
-The output node range is the compliance bench of the whole run, which sweeps the outputs from 0.6 V down to 0.3 V and up to 0.9 V at codes 0000b, 1000b and 1111b. Every output stays within 1 % of its value at 0.6 V down to 0.3 V at every corner. The upper edge is 0.864 V at slow_cold (1.08 V), and at typical and fast_hot the outputs stay within 1 % up to 0.9 V, where the sweep ends. The edge is set by the output source and its degeneration, about VDD - 0.22 V, so at 1.08 V and 85 C it lies at CROSS_COMPLIANCE (the crossing runs of records/README.md).
+The output node range is the compliance bench of the whole run, which sweeps the outputs from 0.6 V down to 0.3 V and up to 0.9 V at codes 0000b, 1000b and 1111b. Every output stays within 1 % of its value at 0.6 V down to 0.3 V at every corner. The upper edge is 0.864 V at slow_cold (1.08 V), and at typical and fast_hot the outputs stay within 1 % up to 0.9 V, where the sweep ends. The edge is set by the output source and its degeneration, about VDD - 0.22 V, so at 1.08 V and 85 C it lies at 0.842 V with ff transistors and 0.835 V with ss (the crossing runs of records/README.md).
 
 Electrical characteristics
 --------------------------
@@ -215,7 +215,14 @@ The MSB segment is light against the three lower bits, so the step from 0111b to
 
 Untrimmed, the output at code 1000b stays inside the trim span at the three corners, at 9.75 uA (slow_cold) to 10.43 uA (fast_hot). At the crossings of transistors against passives it does not, because the rppd sheet moves by 10 % against the transistors. The trim bench was run at the four crossings at 27 C (records/README.md):
 
-CROSS_TRIM_TABLE
+====================================  ================  ====================  ====================
+Crossing, 27 C                        Untrimmed, 1000b  Code picked           Current at that code
+====================================  ================  ====================  ====================
+ss transistors, bcs passives, 1.08 V  +20.8 %           0000b, out of range   10.168 uA
+ss transistors, bcs passives, 1.32 V  +20.9 %           0000b, out of range   10.178 uA
+ff transistors, wcs passives, 1.08 V  -16.1 %           1111b, out of range   9.602 uA
+ff transistors, wcs passives, 1.32 V  -16.0 %           1111b, out of range   9.613 uA
+====================================  ================  ====================  ====================
 
 A part at a crossing is reported out of range with the code at the end of the range, even where the current it reaches lies inside 9.8 to 10.2 uA, because the search cannot tell a part just inside the span from one beyond it. If you get such a part, take the end code that the search names and measure its current: use the part at that code if the current is within your own tolerance, and otherwise set it aside. The trimmed_current row holds at the three corners, where the process and the passives move together.
 

@@ -100,6 +100,21 @@ The run of `make record-mismatch` on commit 1195475 (core extracted, op-amp from
 
 The wake samples also print no overshoot above 0.01 %. The figures were read from the post.log of each sample, since the stopped run printed no summary, and 8 ramp samples that were still running when it stopped have no figure. The 2 ms ramp joined the ramp bench after this run began, so none of these samples holds it. The remaining 212 ramp samples and the 2 ms ramp over mismatch were not run.
 
+## Crossings, on commit 181867f
+
+`make record-crossings` ran on commit 181867f with the core and the op-amp extracted: the function, trim, wake, overshoot, noise, loop, compliance, mirror and core_block benches at six crossings of the specification's ranges. fast_hot_low is ff at 1.08 V and 85 C with bcs passives, slow_hot_low is ss at 1.08 V and 85 C with wcs passives, and the last four pair ss transistors with bcs passives and ff with wcs at 27 C.
+
+| Corner | function | trim | wake, overshoot | noise, code 1111b | loop | compliance edge | headroom | core_block: release, VA - VB, DT2 |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot_low | 3.43 % | code 0110b, 10.051 uA | 1.17 us, 0.022 % | 4.74 pA/rtHz | 67.6 deg | 0.842 V | 45.1 mV | 58 %, 25.9 mV, 4.01 kT/q |
+| slow_hot_low | 3.05 % | code 1001b, 9.960 uA | 1.89 us, 0.051 % | 4.20 pA/rtHz | 74.7 deg | 0.835 V | 47.0 mV | 52 %, 29.9 mV, 6.35 kT/q |
+| ss_bcs_low | 20.8 % | code 0000b, 10.168 uA, out of range | no figure | no figure | no figure | no figure | no figure | 52 %, 24.7 mV, 9.74 kT/q |
+| ss_bcs_high | 20.9 % | code 0000b, 10.178 uA, out of range | no figure | no figure | no figure | no figure | no figure | 66 %, 23.6 mV, 9.74 kT/q |
+| ff_wcs_low | 16.1 % | code 1111b, 9.602 uA, out of range | no figure | no figure | no figure | no figure | no figure | 60 %, 23.7 mV, 6.47 kT/q |
+| ff_wcs_high | 16.0 % | code 1111b, 9.613 uA, out of range | no figure | no figure | no figure | no figure | no figure | 75 %, 16.6 mV, 6.47 kT/q |
+
+At 1.08 V and 85 C both processes meet every row run there, and the compliance edge stays above 0.8 V at 0.842 V (ff) and 0.835 V (ss). The headroom there is the mirror bench's figure at the corner, which is its 1.08 V and 85 C case, and misses the 50 mV aimed at (signoff/pending). At the crossings of transistors against passives the untrimmed current lands 21 % high (ss with bcs) and 16 % low (ff with wcs), beyond the trim span of plus or minus 15 % (design review findings F7 and B5). The guard refuses the wake, overshoot, noise and loop runs there, and the mirror and compliance benches print no figure, because their outputs lie outside the band of their code. The trim search measures those parts, ends at code 0000b (10.17 uA) and 1111b (9.60 uA), and reports both out of range. The start-up releases at 52 to 75 % of the final current at every crossing, with VA - VB at 16.6 mV or more.
+
 ## Crossings, on commit 91f84f4
 
 `make record-crossings` ran on the tree of commit 91f84f4 with the core and the op-amp extracted, and the opamp_block bench once more with `--schematic`, because it reads devices by name and the extracted op-amp renumbers them.
