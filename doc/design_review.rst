@@ -190,7 +190,7 @@ The design of commit 4d23380, with the core and the op-amp drawn, was reviewed a
    * - R13
      - The output cascodes and sources kept 10 to 15 mV above vdsat at 1.08 V, and the compliance edge at slow_cold was 0.809 V, against the 0.9 V that the datasheet gave.
      - high
-     - A VCAS diode at the cascodes' length on a resistor that tracks the degeneration and adds the sources' vdsat, the degeneration cut from 0.12 to 0.07 V, and cascodes at gm/ID 24. Every source and cascode keeps 65 to 84 mV at each corner. At 1.08 V and 85 C the best of three attempts keeps 43.6 mV against the 50 mV aimed at (doc/notes/mirror-headroom-at-1v08.md), and that stays in signoff/pending. The compliance edge is set by the sources, so a cascode slip barely moves it (doc/notes/compliance-edge-and-cascode-bias.md).
+     - A VCAS diode at the cascodes' length on a resistor that tracks the degeneration and adds the sources' vdsat, the degeneration cut from 0.12 to 0.07 V, and cascodes at gm/ID 24. Every source and cascode keeps 65 to 84 mV at each corner. At 1.08 V and 85 C the best of three attempts keeps 45.1 mV against the 50 mV aimed at (doc/notes/mirror-headroom-at-1v08.md), and that stays in signoff/pending. The compliance edge is set by the sources, so a cascode slip barely moves it (doc/notes/compliance-edge-and-cascode-bias.md).
      - The mirror_headroom row (at least 50 mV at each corner), the compliance_edge row (at least 0.8 V, worst of codes 0000b, 1000b and 1111b), the planted fault tests/faults/cascode_bias_without_degeneration.patch on mirror_headroom, and the compliance bench at 1.08 V and 85 C with ss and with ff in records/crossings.toml.
    * - R14
      - Only the 2 ms supply ramp at slow_cold leaves the zero-current state through the start-up, and it had never run over mismatch.

@@ -85,7 +85,7 @@ xnv3 vbp nv fb vss sg13_lv_nmos w=2.1u l=4u ng=1
 
 * VCAS diode on its own 280 kOhm, which tracks the sources' degeneration and adds their vdsat
 * 18u/0.5u at the cascodes' length and near their density, so its Vsg follows theirs
-* The resistor splits the headroom at 1.08 V between sources and cascodes, 44 to 65 mV each at 85 C.
+* The resistor splits the headroom at 1.08 V between sources and cascodes, 45 mV or more each at 85 C.
 xrd vdsw ed vss rppd w=0.5u l=536u
 xmd vcas vcas ed vdd sg13_lv_pmos w=18u l=0.5u ng=1
 xmds vdsw pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
