@@ -265,9 +265,9 @@ The plots were made by `make plots` (doc/plots.py) from the benches run on commi
 Model
 -----
 
-scora/model.py gives the output current against temperature, code, mismatch and noise from the circuit's equations, fitted at each corner from block simulations with the core and the op-amp extracted (README, section The model). In the whole run it agrees with the circuit to 1.9 ppm/C at typical, 2.5 ppm/C at slow_cold and 1.1 ppm/C at fast_hot, as the box drift of the difference of the model and circuit curves at codes 0000b, 1000b and 1111b, against the specification's 30 ppm/C. Its noise at 100 kHz and code 1111b lies within 1.4 % of .noise of the whole circuit at every corner. Its mismatch sigma at typical, 0.459 % from 100 samples of the blocks, lies 2 % above the mismatch row's 30 samples and 13 % below the 300-sample run.
+scora/model.py gives the output current against temperature, code, mismatch and noise from the circuit's equations, fitted at each corner from block simulations with the core and the op-amp extracted (README, section The model). In the whole run it agrees with the circuit to 2.2 ppm/C at typical, 2.6 ppm/C at slow_cold and 1.6 ppm/C at fast_hot, as the box drift of the difference of the model and circuit curves at codes 0000b, 1000b and 1111b, against the specification's 30 ppm/C, and its curves lie within 0.09 % of the circuit's. Its noise at 100 kHz and code 1111b lies within 0.3 % of .noise of the whole circuit at every corner. Its mismatch sigma of IOUT0 at typical, 0.531 % from 40 samples of the blocks, lies 7.3 % under the 0.573 % of the whole circuit's 30 samples.
 
-You can use the fitted models for what the benches can't afford. records/model.txt (`make record-model` on commit 5f4d54a) gives the current of every code from -20 to 85 C at each corner, and the trim search run on 1000 mismatch samples of each model at 27 C. At each of the three corners every sample trims to within 9.89 to 10.12 uA, no sample needs an end code, and the trimmed current keeps the drift of the untrimmed one (67.6 to 98.9 ppm/C).
+You can use the fitted models for what the benches can't afford. records/model.txt (`make record-model` on commit 5c922f1) gives the current of every code from -20 to 85 C at each corner, and the trim search run on 1000 mismatch samples of each model at 27 C. At each of the three corners every sample trims to within 9.89 to 10.11 uA, no sample needs an end code, and the trimmed current keeps the drift of the untrimmed one (57.5 to 95.5 ppm/C).
 
 Layout
 ------
@@ -280,11 +280,11 @@ Layout
      - Contents
      - Size
    * - Core
-     - 5 x 5 DTMOST array with DT1 at its centre, DT2 around it and 16 dummies, in one n-well tied to VSS, and a row of rppd units with R2a and R2b on a common centroid
-     - 220 x 71 um (make layout)
+     - 5 x 5 DTMOST array with DT1 at its centre, DT2 around it and 16 dummies, in one n-well tied to VSS, and a row of rppd units with R2a and R2b on a common centroid about R1 and a dummy at each end
+     - 229 x 74.5 um (make layout, commit 5c922f1)
    * - Op-amp
      - interleaved input pair in its own n-well, interleaved loads, an end dummy held off at each side of both, the second stage below the supply-well devices, and the Miller capacitor as two cap_cmim plates, both between x and zc
-     - 146 x 90 um (make layout, commit 992d6a0)
+     - 151 x 95.7 um (make layout, commit 5c922f1)
 
 .. image:: layout_scora_core.png
 
@@ -295,4 +295,6 @@ The start-up, the trim gates and the mirror are simulated from their schematics 
 Not met
 -------
 
-The rejection of supply noise at 1 MHz is -8.8 to -12.9 dB over the corners, against the specification's stretch goal of 30 dB. The loop crosses over at 1.3 to 2.1 MHz, so at 1 MHz GATE no longer follows VDD and a supply ripple reaches the outputs amplified. Filter VDD above a few hundred kHz if your block is sensitive to it.
+The rejection of supply noise at 1 MHz is -10.2 to -13.5 dB over the corners, against the specification's stretch goal of 30 dB. The loop crosses over at 1.7 to 2.6 MHz, so at 1 MHz GATE no longer follows VDD and a supply ripple reaches the outputs amplified. Filter VDD above a few hundred kHz if your block is sensitive to it.
+
+The mirror keeps at least 50 mV above vdsat on every source and cascode at each corner's own supply, but at 1.08 V and 85 C it keeps 45.1 mV (ff) and 47.0 mV (ss). The outputs still stay within 1 % up to 0.835 V there.

@@ -69,17 +69,17 @@ Every string is under the 0.2 % that the layout aims at. The heads' contacts are
 
 On the 1 us ramp GATE lags VDD, so the outputs carry up to three times their final current for about 0.3 us after VDD arrives. No row bounds it (design review finding B6). The ramp bench now prints the settling alone, since a post line makes one call.
 
-## Model records, on commit 5f4d54a
+## Model records, on commit 5c922f1
 
-`make record-model` ran the model bench at the three corners on commit 5f4d54a, with the core and the op-amp extracted, and wrote records/model.txt from the three fitted models. The models agree with the whole circuit to 1.9 (typical), 2.5 (slow_cold) and 1.1 ppm/C (fast_hot) as the box drift of the difference of the curves. The file holds the current of every code from -20 to 85 C at each corner, and the trim search of scora.trim run on 1000 mismatch samples of each model at 27 C.
+`make record-model` ran the model bench and the model_terms bench (with `--every-corner`) at the three corners on commit 5c922f1, with the core and the op-amp extracted, and wrote records/model.txt from the three fitted models and their mismatch terms. The models agree with the whole circuit to 2.2 (typical), 2.6 (slow_cold) and 1.6 ppm/C (fast_hot) as the box drift of the difference of the curves, and to 0.086 to 0.092 % in level. The file holds the current of every code from -20 to 85 C at each corner, and the trim search of scora.trim run on 1000 mismatch samples of each model at 27 C.
 
-| Corner | Untrimmed sigma/mean, code 1000b | Codes picked | Trimmed current | Outside 9.8 to 10.2 uA | Drift at the picked code |
+| Corner | Untrimmed sigma/mean of IOUT0, code 1000b | Codes picked | Trimmed current | Outside 9.8 to 10.2 uA | Drift at the picked code |
 |---|---|---|---|---|---|
-| typical | 0.46 % | 7 and 8 | 9.906 to 10.077 uA | 0 of 1000 | 73.9 to 75.1 ppm/C |
-| slow_cold | 0.45 % | 8 to 10 | 9.900 to 10.102 uA | 0 of 1000 | 67.6 to 67.8 ppm/C |
-| fast_hot | 0.49 % | 5 to 7 | 9.894 to 10.114 uA | 0 of 1000 | 97.7 to 98.9 ppm/C |
+| typical | 0.54 % | 0111b to 1001b | 9.908 to 10.100 uA | 0 of 1000 | 73.8 to 75.1 ppm/C |
+| slow_cold | 0.53 % | 1000b to 1010b | 9.896 to 10.104 uA | 0 of 1000 | 57.5 to 58.5 ppm/C |
+| fast_hot | 0.55 % | 0101b to 0111b | 9.894 to 10.104 uA | 0 of 1000 | 93.9 to 95.5 ppm/C |
 
-The model's mismatch term comes from 100 samples of the blocks at each corner, and its sigma at typical, 0.459 %, is 2 % above the 0.450 % of the 30-sample mismatch row and 13 % below the 0.527 % of the 300-sample run below. These sigmas sense the mean of the four outputs, not IOUT0 alone, so they read low (doc/notes/model-mismatch-mean-of-four.md), and the trimmed spreads of this record rest on them. The record has not been made again since the mismatch term senses IOUT0. Its noise at 100 kHz and code 1111b is within 1.4 % of .noise of the whole circuit at every corner (3.769 against 3.822, 3.291 against 3.281 and 4.473 against 4.535 pA/rtHz). No model sample needs an end code, so the records show no part out of range at these corners, and the trimmed current keeps the drift of the untrimmed one.
+The mismatch term senses IOUT0 alone and comes from 40 samples of the blocks at each corner. Its sigma reads 7.3 % under the whole circuit's 30 samples at typical (0.531 against 0.573 %), 4.9 % under at slow_cold and 9.6 % under at fast_hot. Its noise at 100 kHz and code 1111b is within 0.3 % of .noise of the whole circuit at every corner (4.000 against 3.991, 3.486 against 3.476 and 4.700 against 4.687 pA/rtHz). No model sample needs an end code, so the records show no part out of range at these corners, and the trimmed current keeps the drift of the untrimmed one.
 
 ## Mismatch over 300 samples, on commit 2eee567
 
