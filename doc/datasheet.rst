@@ -245,7 +245,7 @@ Wake and start-up
 
 .. image:: plot_wake.png
 
-After PD falls, the outputs rise without a plateau and without overshoot to within 1 % of their final current, after 1.25 us at typical, 1.88 us at slow_cold and 0.85 us at fast_hot. The largest overshoot of any output is 0.035 % (slow_cold). While the start-up pulls GATE down it clamps the op-amp's Miller node at its working level, so the loop takes over where the start-up lets go.
+After PD falls, the outputs rise to within 1 % of their final current after 1.25 us at typical, 1.88 us at slow_cold and 0.85 us at fast_hot, with no plateau and an overshoot of at most 0.035 % (slow_cold). The rise takes 0.4 to 1 us from the first current and carries small dips of up to 1.5 uA where the start-up lets go and the loop takes over (the wake plot). While the start-up pulls GATE down it clamps the op-amp's Miller node at its working level, so the loop takes over where the start-up lets go.
 
 .. image:: plot_ramp_slow_cold.png
 
@@ -260,7 +260,7 @@ Loop stability
 
 The loop is broken at GATE by double injection at codes 0000b and 1111b, with estimated wire loads on every net between blocks. Its phase margin is 68.0 to 72.1 deg over the three corners (the phase_margin row). Its DC gain is 58 to 66 dB and it crosses unity at 1.7 to 2.6 MHz, with the op-amp from its schematic (the opamp_block bench, `signoff sim signoff/scora.toml opamp_block --schematic` at the three corners on commit 181867f).
 
-The plots were made by `make plots` (doc/plots.py) from the benches run on commit 22e16e0, with the core and the op-amp extracted, and each plot names its commit.
+The plots were made by `make plots` (doc/plots.py) from the benches run on the tree of commit 836c9f7, with the core and the op-amp extracted, and each plot names its commit.
 
 Model
 -----
