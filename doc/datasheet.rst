@@ -245,7 +245,7 @@ Wake and start-up
 
 .. image:: plot_wake.png
 
-After PD falls, the outputs rise to within 1 % of their final current after 1.25 us at typical, 1.88 us at slow_cold and 0.85 us at fast_hot, with no plateau and an overshoot of at most 0.035 % (slow_cold). The rise takes 0.4 to 1 us from the first current and carries small dips of up to 1.5 uA where the start-up lets go and the loop takes over (the wake plot). While the start-up pulls GATE down it clamps the op-amp's Miller node at its working level, so the loop takes over where the start-up lets go.
+After PD falls, the outputs rise to within 1 % of their final current after 1.25 us at typical, 1.88 us at slow_cold and 0.85 us at fast_hot, with no plateau and an overshoot of at most 0.035 % (slow_cold). The rise takes 0.4 to 1 us from the first current and carries dips of up to 2 uA where the start-up lets go and the loop takes over (the wake plot). While the start-up pulls GATE down it clamps the op-amp's Miller node at its working level, so the loop takes over where the start-up lets go.
 
 .. image:: plot_ramp_slow_cold.png
 
