@@ -68,7 +68,7 @@ STARTUP_SIM = signoff sim records/startup_ramp.toml ramp_2ms -j $(STARTUP_JOBS)
 
 record-startup: layout
 	mkdir -p $(STARTUP_RUN)
-	nohup sh -c 'echo "record-startup: commit $$(git describe --always --dirty), started $$(date -Is)"; \
+	nohup sh -c 'commit=$$(git describe --always --dirty); echo "record-startup: commit $$commit, started $$(date -Is)"; \
 	  $(STARTUP_SIM) --corner slow_cold --samples $(STARTUP_SLOW_COLD) --out $(STARTUP_RUN)/slow_cold; \
 	  echo "record-startup: slow_cold ended $$(date -Is)"; \
 	  $(STARTUP_SIM) --corner fast_hot --samples $(STARTUP_FAST_HOT) --out $(STARTUP_RUN)/fast_hot; \
@@ -76,7 +76,7 @@ record-startup: layout
 	  $(PYTHON) -m scora.startup_records records/startup_ramp.toml \
 	    --corner slow_cold $(STARTUP_SLOW_COLD) $(STARTUP_RUN)/slow_cold \
 	    --corner fast_hot $(STARTUP_FAST_HOT) $(STARTUP_RUN)/fast_hot \
-	    --commit $$(git describe --always --dirty) --out $(STARTUP_RECORD)' \
+	    --commit $$commit --out $(STARTUP_RECORD)' \
 	  > $(STARTUP_RUN)/record.log 2>&1 < /dev/null &
 	@echo "record-startup: running in the background, log in $(STARTUP_RUN)/record.log"
 

@@ -196,7 +196,7 @@ The design of commit 4d23380, with the core and the op-amp drawn, was reviewed a
      - Only the 2 ms supply ramp at slow_cold leaves the zero-current state through the start-up, and it had never run over mismatch.
      - high
      - The 2 ms ramp steps at 1 us with trtol=1, which cuts its run time by about four (doc/notes/ramp-2ms-time-step.md), and make record-startup runs it alone over 300 seeded samples at slow_cold and 100 at fast_hot in the background.
-     - records/startup_ramp.txt, written by python3 -m scora.startup_records (tests/test_startup_records.py).
+     - records/startup_ramp.txt, written by python3 -m scora.startup_records (tests/test_startup_records.py): 299 of 300 samples at slow_cold and 100 of 100 at fast_hot settle, and seed 194 at slow_cold stopped on a simulator time step, and settles when run again with a finer step (records/README.md).
    * - R15
      - At fast_hot the outputs overshot to 12.46 uA on 10.30 uA, and at slow_cold they waited at 50 to 62 % for 1.1 us.
      - medium

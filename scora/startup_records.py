@@ -73,7 +73,8 @@ def ngspice_error(folder):
     log = folder / "run.log"
     if not log.is_file():
         return ""
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if "error" in line.lower()]
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+              if "error" in line.lower() or "timestep too small" in line.lower()]
     return f" ({errors[0]})" if errors else ""
 
 

@@ -95,7 +95,7 @@ def test_summary_names_the_slowest_sample_in_either_order(tmp_path, order):
 
 @pytest.mark.parametrize("case, reason", [
     (None, "no post.log"),
-    ("startup_ngspice_error.log", "Error: tran simulation(s) aborted"),
+    ("startup_ngspice_error.log", "Timestep too small; time = 0.00123"),
     ("startup_refused.log", "guard failed"),
     ("startup_garbled.log", "garbled settle_us"),
     ("startup_twice.log", "settle_us printed 2 times"),

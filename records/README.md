@@ -29,7 +29,16 @@ The target can be narrowed with make variables:
 
 A sample takes about 25 s on one core (see the trial below), so the whole record takes about 400 x 25 s / STARTUP_JOBS, under 1.5 hours at the default of 2.
 
-The 300 and 100 samples have not been run yet, and startup_ramp.txt does not exist yet.
+### Record on commit fd651f8
+
+`make record-startup STARTUP_JOBS=5` ran on commit fd651f8, with the core and the op-amp extracted, from 12:25 to 13:31 on 8 cores that it shared with other runs, and startup_ramp.txt holds every sample.
+
+| Corner | Samples | Settled within 5 us | Settling | Final currents of the four outputs | Failed |
+|---|---|---|---|---|---|
+| slow_cold | 300 | 299 | 0 us in every settled sample | 9.527 to 9.845 uA | seed 194 |
+| fast_hot | 100 | 100 | 0 us in every sample | 10.176 to 10.490 uA | none |
+
+Every settled sample was already within 1 % of its final current when VDD reached its final value, so the start-up acts during the ramp and no sample is left near zero current. Seed 194 at slow_cold gave no figure, because ngspice stopped at 1.181 ms into the ramp with a time step too small at the PD pin. The circuit is not at fault there: the same deck of that sample, run again by hand with ngspice at a largest step of 0.5 us and of 0.2 us (in place of 1 us), settles in 0 us with IOUT0 at 9.643 uA. The record lists the sample as failed, as it was run.
 
 ### Trial on 4 samples, on commit e703cca
 
