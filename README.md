@@ -26,7 +26,8 @@ The project is signed off by `signoff`, a tool that the project needs and does n
        |VB   |VA  |x       GATE <------------------+ scora_startup        |
        |     |    +--------------------------------+ replica, pull-down,  |<-- PD
    +---+-----+-----+                               | x clamp, PD buffer   |
-   | DT1 | R2a     |                               +----------------------+
+   | scora_core    |                               +----------------------+
+   | DT1 | R2a     |
    | R1+8xDT2|R2b  |
    +---------------+
           VSS
