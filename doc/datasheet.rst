@@ -55,7 +55,7 @@ The output node range is the compliance bench of the whole run, which sweeps the
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, each figure comes from the whole run of `.ci/run` in a fresh clone of commit FINALRUN (`signoff run signoff/scora.toml`, whole), in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
+Unless a row says otherwise, each figure comes from the whole run of `.ci/run` in a fresh clone of commit 7c1cff0 (`signoff run signoff/scora.toml`, whole), in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
 
 .. list-table::
    :header-rows: 1

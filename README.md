@@ -42,7 +42,7 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit FINALRUN on 2026-12-25, which took FINALTIME on 8 cores. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner, and the margin is the distance of the worst figure from its limit. The rows after model_drift are the project's own.
+The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit 7c1cff0 on 2026-12-25, which took 15 min 29 s on 8 cores. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner, and the margin is the distance of the worst figure from its limit. The rows after model_drift are the project's own.
 
 | Row | Limit | Worst | Margin | Unit | Where | Status |
 |---|---|---|---|---|---|---|
@@ -66,8 +66,8 @@ The table below is spec/table.md of the whole run `signoff run signoff/scora.tom
 | model_level | at most 1 | 0.092016 | 0.908 | % | fast_hot | met |
 | model_noise | at most 20 | 0.28412 | 19.7 | % | slow_cold | met |
 | model_mismatch | at most 20 | 7.2795 | 12.7 | % | typical | met |
-| core_drift (scora_core.toml) | at most 200 | COREDRIFT | COREMARGIN | ppm/C | fast_hot, core extracted, the rest schematic | met |
-| opamp_phase_margin (scora_opamp.toml) | at least 55 | OPAMPPM | OPAMPMARGIN | deg | fast_hot, op-amp extracted, the rest schematic | met |
+| core_drift (scora_core.toml) | at most 200 | 96.043 | 104 | ppm/C | fast_hot, core extracted, the rest schematic | met |
+| opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.133 | 13.1 | deg | fast_hot, op-amp extracted, the rest schematic | met |
 
 Both drawn blocks pass DRC and LVS, the five planted faults are caught, and all three configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner (59.4 to 95.3 ppm/C). The rejection stretch is missed at every corner (-10.2 to -13.5 dB), because GATE is held against VSS by the op-amp's NMOS second stage, where the loop gain at 1 MHz is only 1.3 to 2. Three attempts at it are recorded in doc/notes/rejection-at-1mhz.md, and it stays in signoff/pending with its best figure. The noise budget behind the noise row is in doc/noise_budget.rst.
 
@@ -159,7 +159,7 @@ $ python3 -m scora.trim part.txt
 trim: code 8 (1000b), 10.0713 uA
 ```
 
-The three currents are those that the trim bench measured at typical in the whole run of commit FINALRUN.
+The three currents are those that the trim bench measured at typical in the whole run of commit 7c1cff0.
 
 ## The model
 
@@ -176,9 +176,9 @@ Each planted fault is a patch under tests/faults that `signoff run` applies to a
 | Patch | Slip | Caught by |
 |---|---|---|
 | startup_enable_phase.patch | the switch that enables the start-up's threshold inverter driven by pdb instead of pd | the function_corners row, 99.2 to 100 % at the three corners |
-| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_typical row, held at typical alone because the swapped loop's 2 ms ramp crawls at fast_hot |
-| cascode_bias_without_degeneration.patch | the VCAS resistor sized for the sources' vdsat alone, without their 0.07 V of degeneration | the mirror_headroom row, whose figure falls from 65 to 84 mV to between -14 and 12 mV |
-| dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row at 103 to 115 ppm/C, because the model keeps the design's eight units |
+| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_typical row at 36.8 %, held at typical alone because the swapped loop's 2 ms ramp crawls at fast_hot |
+| cascode_bias_without_degeneration.patch | the VCAS resistor sized for the sources' vdsat alone, without their 0.07 V of degeneration | the mirror_headroom row, whose figure falls from 65 to 83 mV to between -13.1 and 11.5 mV |
+| dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row at 102.8 to 114.7 ppm/C, because the model keeps the design's eight units |
 | core_well_untied.patch | no ntap in the DTMOST n-well of the core layout | LVS of scora_core |
 
 A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. The cascode fault is held by the headroom row rather than the compliance row, because the compliance edge is set by the sources and their degeneration and hardly moves with VCAS (doc/notes/compliance-edge-and-cascode-bias.md).
