@@ -171,7 +171,7 @@ The design of commit 4d23380, with the core and the op-amp drawn, was reviewed a
      - layout/scora_core.py chose its unit order by a neighbour-swap search and its tracks by a channel router, so the order and the tracks existed only at run time, and the router made R8's detour.
      - medium
      - The unit order (ORDER) and every net's track (TRACKS) are literal tables, which the script checks and stops on.
-     - Reading layout/scora_core.py, LVS of scora_core, and doc/layout_scora_core.png.
+     - LVS of scora_core (signoff/scora_core.toml), which the drawn order and tracks must pass; the script itself stops on a track that disagrees with its table.
    * - R10
      - Both outer fingers of the op-amp's pair belonged to M2 and both outer fingers of its load to M3.
      - medium
@@ -226,7 +226,7 @@ The design of commit 4d23380, with the core and the op-amp drawn, was reviewed a
      - This table gave superseded sizes for F1, F2, F4 and F8, and F8 and A5 named covers that did not exist or printed nothing of the kind. The datasheet's currents outside the trim span came from hand arithmetic, and netlist comments gave stale currents.
      - medium
      - F1, F2, F4, F8, R3 and A1 name the finding that superseded them, and every cover names a row, test or record that exists. The trim bench ran at the four crossings of transistors against passives (records/README.md), and the datasheet quotes it, with what an integrator does with an end code. The netlist comments give the present sizes and currents.
-     - Reading this table against the project's records.
+     - The crossings record of records/crossings.toml on commit 181867f, which the datasheet quotes for the trim search at the passive crossings. The table, the datasheet and the comments themselves are documents, which no test checks.
    * - B1
      - The drawn op-amp no longer matched its changed schematic (M6 at 24.6 um, the plate switch still drawn, no pin for x), so its extraction could not match.
      - high
@@ -261,4 +261,4 @@ The design of commit 4d23380, with the core and the op-amp drawn, was reviewed a
      - Netlist comments in the mirror and the start-up still gave the previous sizes and currents.
      - low
      - The comments give the present sizes and currents.
-     - Reading spice/scora_mirror.spice and spice/scora_startup.spice.
+     - None. Comments are not checked by any test; the measured currents they now give come from operating points at the three corners on commit 94db986.

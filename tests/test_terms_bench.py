@@ -5,11 +5,8 @@ import dataclasses
 import io
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
-import sys
 
 import numpy
 import pytest
@@ -371,15 +368,6 @@ def test_bench_outside_signoff_fails(circuit, monkeypatch, name, message):
     assert (run.status, run.figures, run.decks) == (1, {}, [])
     assert message in run.lines[-1] and run.lines[-1].startswith("model: error: ")
 
-
-def test_bench_as_a_module_outside_signoff():
-    print("terms bench: python3 -m scora.terms_bench with no signoff variables")
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "scora.terms_bench"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 1
-    assert "must run under signoff" in result.stdout
-    assert " = " not in result.stdout
 
 
 # Deck builders

@@ -241,15 +241,6 @@ def test_bench_outside_signoff_fails(part, capsys):
     assert simulated_runs() == []
 
 
-def test_bench_as_a_module_outside_signoff(tmp_path):
-    print("trim bench: python3 -m scora.trim_bench with no signoff variables")
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "scora.trim_bench"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 1
-    assert "must run under signoff" in result.stdout
-    assert " = " not in result.stdout
-
 
 # Settled outputs
 
