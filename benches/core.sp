@@ -1,6 +1,7 @@
 SCORA core drift over temperature, on the branch currents
 .include spice/scora_opamp.spice
 .include spice/scora_startup.spice
+.include spice/scora_filter.spice
 .include spice/scora_trim.spice
 .include spice/scora_mirror.spice
 
@@ -8,17 +9,21 @@ SCORA core drift over temperature, on the branch currents
 xcore va vb 0 scora_core
 xopamp vdd 0 vb va gate vbp pd_int pdb miller scora_opamp
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
-xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd 0 gate g0 g1 g2 g3 ma mb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+xfilter vdd 0 gate gatef pd_int scora_filter
+xtrim vdd 0 trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
+xmirror vdd 0 gate gatef sel0 sel1 sel2 sel3 ma mb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
 vsa ma va 0
 vsb mb vb 0
-* GATE runs across the mirror bank and the op-amp, about 600 um
+* estimated wire loads, Metal2 at about 0.2 fF/um
+* GATE runs from the op-amp to the core sources, the filter and the start-up, about 600 um
 xwgate gate 0 cparasitic c=120f
-* each G line runs from the trim gates along its segments, about 300 um
-xwg0 g0 0 cparasitic c=60f
-xwg1 g1 0 cparasitic c=60f
-xwg2 g2 0 cparasitic c=60f
-xwg3 g3 0 cparasitic c=60f
+* GATEF runs along the four outputs over a VDD shield, about 600 um
+xwgatef gatef vdd cparasitic c=120f
+* each select line runs from the trim buffers along its segments' switches, about 300 um
+xwsel0 sel0 0 cparasitic c=60f
+xwsel1 sel1 0 cparasitic c=60f
+xwsel2 sel2 0 cparasitic c=60f
+xwsel3 sel3 0 cparasitic c=60f
 * PD and PDB reach every block, about 150 um each
 xwpd pd_int 0 cparasitic c=30f
 xwpdb pdb 0 cparasitic c=30f

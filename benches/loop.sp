@@ -1,11 +1,12 @@
 SCORA loop gain, broken at the mirror gate line
-.param code=0
+.param code=0 hold=0
 
 * blocks around the op-amp, from their schematics
 * signoff supplies every listed cell and drops these copies of it, so this deck serves the whole
 * circuit and the op-amp's own configuration alike.
 .include spice/scora_core.spice
 .include spice/scora_startup.spice
+.include spice/scora_filter.spice
 .include spice/scora_trim.spice
 .include spice/scora_mirror.spice
 
@@ -13,15 +14,19 @@ SCORA loop gain, broken at the mirror gate line
 xcore va vb 0 scora_core
 xopamp vdd 0 vb va go vbp pd_int pdb miller scora_opamp
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
-xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
-* GATE runs across the mirror bank and the op-amp, about 600 um
+xfilter vdd 0 gate gatef hold scora_filter
+xtrim vdd 0 trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
+xmirror vdd 0 gate gatef sel0 sel1 sel2 sel3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+* estimated wire loads, Metal2 at about 0.2 fF/um
+* GATE runs from the op-amp to the core sources, the filter and the start-up, about 600 um
 xwgate gate 0 cparasitic c=120f
-* each G line runs from the trim gates along its segments, about 300 um
-xwg0 g0 0 cparasitic c=60f
-xwg1 g1 0 cparasitic c=60f
-xwg2 g2 0 cparasitic c=60f
-xwg3 g3 0 cparasitic c=60f
+* GATEF runs along the four outputs over a VDD shield, about 600 um
+xwgatef gatef vdd cparasitic c=120f
+* each select line runs from the trim buffers along its segments' switches, about 300 um
+xwsel0 sel0 0 cparasitic c=60f
+xwsel1 sel1 0 cparasitic c=60f
+xwsel2 sel2 0 cparasitic c=60f
+xwsel3 sel3 0 cparasitic c=60f
 * PD and PDB reach every block, about 150 um each
 xwpd pd_int 0 cparasitic c=30f
 xwpdb pdb 0 cparasitic c=30f
@@ -32,6 +37,11 @@ xwva va 0 cparasitic c=40f
 xwvb vb 0 cparasitic c=40f
 * the Miller node runs from the start-up's clamp to the op-amp, about 150 um
 xwmiller miller 0 cparasitic c=30f
+
+* filter held in its power-down state for the bypass case, through 1 kOhm
+* The bypass stays closed and the capacitor charges from GATE, as in the first 90 us after release.
+vhold holdsrc 0 {hold*vdd}
+rhold holdsrc hold 1k
 
 * voltage and current injection at the break
 vbreak gate go dc 0 ac 0
@@ -56,12 +66,18 @@ vo3 o3 0 0.6
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+foreach closed 0 1
+set state = loop
+if $closed = 1
+  set state = bypass
+end
 foreach c 0 15
   alterparam code=$c
+  alterparam hold=$closed
   reset
 
   * find the operating point for the guard
-  echo "opamp: operating point at code $c"
+  echo "opamp: operating point at code $c, $state"
   op
   let iout0 = i(vo0)
   let iout1 = i(vo1)
@@ -69,7 +85,7 @@ foreach c 0 15
   let iout3 = i(vo3)
   let gate_v = v(gate)
   echo "opamp: outputs $&iout0 $&iout1 $&iout2 $&iout3 A, GATE $&gate_v V"
-  wrdata point_{$c}.dat iout0 iout1 iout2 iout3
+  wrdata {$state}_point_{$c}.dat iout0 iout1 iout2 iout3
 
   * inject a voltage
   echo "opamp: loop gain at code $c"
@@ -90,6 +106,7 @@ foreach c 0 15
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_re = real(loop)
   let loop_im = imag(loop)
-  wrdata loop_{$c}.dat loop_re loop_im
+  wrdata {$state}_{$c}.dat loop_re loop_im
+end
 end
 .endc

@@ -4,17 +4,20 @@
 xcore va vb vss scora_core
 xopamp vdd vss vb va gate vbp pd_int pdb miller scora_opamp
 xstartup vdd vss gate pd pd_int pdb miller scora_startup
-xtrim vdd vss gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb scora_mirror
+xfilter vdd vss gate gatef pd_int scora_filter
+xtrim vdd vss trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
+xmirror vdd vss gate gatef sel0 sel1 sel2 sel3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb scora_mirror
 
 * estimated wire loads, Metal2 at about 0.2 fF/um
-* GATE runs across the mirror bank and the op-amp, about 600 um
+* GATE runs from the op-amp to the core sources, the filter and the start-up, about 600 um
 xwgate gate vss cparasitic c=120f
-* each G line runs from the trim gates along its segments, about 300 um
-xwg0 g0 vss cparasitic c=60f
-xwg1 g1 vss cparasitic c=60f
-xwg2 g2 vss cparasitic c=60f
-xwg3 g3 vss cparasitic c=60f
+* GATEF runs along the four outputs over a VDD shield, about 600 um
+xwgatef gatef vdd cparasitic c=120f
+* each select line runs from the trim buffers along its segments' switches, about 300 um
+xwsel0 sel0 vss cparasitic c=60f
+xwsel1 sel1 vss cparasitic c=60f
+xwsel2 sel2 vss cparasitic c=60f
+xwsel3 sel3 vss cparasitic c=60f
 * PD and PDB reach every block, about 150 um each
 xwpd pd_int vss cparasitic c=30f
 xwpdb pdb vss cparasitic c=30f

@@ -1,16 +1,20 @@
 * SCORA cascoded PMOS mirror
 
-.subckt scora_mirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd pdb
+.subckt scora_mirror vdd vss gate gatef sel0 sel1 sel2 sel3 va vb iout0 iout1 iout2 iout3 vbp pd pdb
 
-* Every source on GATE or a G line has its own rppd to VDD, sized to drop 0.07 V at its
-* nominal current, so the degeneration sets the ratios and cuts the mirror's noise. Every source
-* is at L 2 um and 0.24 uA/um, so the ratio of output to branch holds over temperature.
+* Every source has its own rppd, sized to drop 0.07 V at its nominal current, so the degeneration
+* sets the ratios and cuts the mirror's noise. Every source is at L 2 um and 0.24 uA/um, so the
+* ratio of output to branch holds over temperature. Each rppd hangs from VDD through a leg switch
+* of one 1u/0.5u finger per 0.1 uA unit, so the switches scale with the legs and the weights hold.
+* The switches of the core sources and the output bases are held on.
 
 * core sources, 200 units of 0.1 uA each, K = 0.5
 * 82.8u/2u: 20 uA at gm/ID 15 (pmos table, L 2, 0.24 uA/um); 3.5 kOhm drops 0.07 V
-xrp1 vdd ep1 vss rppd w=4u l=53.8u
+xwp1 lp1 vss vdd vdd sg13_lv_pmos w=200u l=0.5u ng=200
+xrp1 lp1 ep1 vss rppd w=4u l=53.8u
 xmp1 sa gate ep1 vdd sg13_lv_pmos w=82.8u l=2u ng=16
-xrp2 vdd ep2 vss rppd w=4u l=53.8u
+xwp2 lp2 vss vdd vdd sg13_lv_pmos w=200u l=0.5u ng=200
+xrp2 lp2 ep2 vss rppd w=4u l=53.8u
 xmp2 sb gate ep2 vdd sg13_lv_pmos w=82.8u l=2u ng=16
 
 * core cascodes
@@ -18,58 +22,78 @@ xmp2 sb gate ep2 vdd sg13_lv_pmos w=82.8u l=2u ng=16
 xmc1 va vcas sa vdd sg13_lv_pmos w=180u l=0.5u ng=36
 xmc2 vb vcas sb vdd sg13_lv_pmos w=180u l=0.5u ng=36
 
-* output 0: base of 85 units and trim segments of 2, 4, 8 and 16 units
+* output 0: base of 85 units and trim segments of 2, 4, 8 and 16 units, on GATEF
 * 35.2u/2u at 8.5 uA with 8.2 kOhm; segments at the same density with 350 to 44 kOhm
-xro0 vdd eo0 vss rppd w=2u l=63.4u
-xmo0 so0 gate eo0 vdd sg13_lv_pmos w=35.2u l=2u ng=8
-xrs00 vdd es00 vss rppd w=0.5u l=673.1u
-xms00 so0 g0 es00 vdd sg13_lv_pmos w=0.83u l=2u ng=1
-xrs01 vdd es01 vss rppd w=0.5u l=336.6u
-xms01 so0 g1 es01 vdd sg13_lv_pmos w=1.66u l=2u ng=1
-xrs02 vdd es02 vss rppd w=0.5u l=168.3u
-xms02 so0 g2 es02 vdd sg13_lv_pmos w=3.31u l=2u ng=1
-xrs03 vdd es03 vss rppd w=0.5u l=84.1u
-xms03 so0 g3 es03 vdd sg13_lv_pmos w=6.62u l=2u ng=1
+xwo0 lo0 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
+xro0 lo0 eo0 vss rppd w=2u l=63.4u
+xmo0 so0 gatef eo0 vdd sg13_lv_pmos w=35.2u l=2u ng=8
+xws00 ls00 sel0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+xrs00 ls00 es00 vss rppd w=0.5u l=673.1u
+xms00 so0 gatef es00 vdd sg13_lv_pmos w=0.83u l=2u ng=1
+xws01 ls01 sel1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
+xrs01 ls01 es01 vss rppd w=0.5u l=336.6u
+xms01 so0 gatef es01 vdd sg13_lv_pmos w=1.66u l=2u ng=1
+xws02 ls02 sel2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8
+xrs02 ls02 es02 vss rppd w=0.5u l=168.3u
+xms02 so0 gatef es02 vdd sg13_lv_pmos w=3.31u l=2u ng=1
+xws03 ls03 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
+xrs03 ls03 es03 vss rppd w=0.5u l=84.1u
+xms03 so0 gatef es03 vdd sg13_lv_pmos w=6.62u l=2u ng=1
 * 90u/0.5u: 10 uA at gm/ID 24, for the least vdsat the cascode can have
 xmk0 iout0 vcas so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 1
-xro1 vdd eo1 vss rppd w=2u l=63.4u
-xmo1 so1 gate eo1 vdd sg13_lv_pmos w=35.2u l=2u ng=8
-xrs10 vdd es10 vss rppd w=0.5u l=673.1u
-xms10 so1 g0 es10 vdd sg13_lv_pmos w=0.83u l=2u ng=1
-xrs11 vdd es11 vss rppd w=0.5u l=336.6u
-xms11 so1 g1 es11 vdd sg13_lv_pmos w=1.66u l=2u ng=1
-xrs12 vdd es12 vss rppd w=0.5u l=168.3u
-xms12 so1 g2 es12 vdd sg13_lv_pmos w=3.31u l=2u ng=1
-xrs13 vdd es13 vss rppd w=0.5u l=84.1u
-xms13 so1 g3 es13 vdd sg13_lv_pmos w=6.62u l=2u ng=1
+xwo1 lo1 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
+xro1 lo1 eo1 vss rppd w=2u l=63.4u
+xmo1 so1 gatef eo1 vdd sg13_lv_pmos w=35.2u l=2u ng=8
+xws10 ls10 sel0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+xrs10 ls10 es10 vss rppd w=0.5u l=673.1u
+xms10 so1 gatef es10 vdd sg13_lv_pmos w=0.83u l=2u ng=1
+xws11 ls11 sel1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
+xrs11 ls11 es11 vss rppd w=0.5u l=336.6u
+xms11 so1 gatef es11 vdd sg13_lv_pmos w=1.66u l=2u ng=1
+xws12 ls12 sel2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8
+xrs12 ls12 es12 vss rppd w=0.5u l=168.3u
+xms12 so1 gatef es12 vdd sg13_lv_pmos w=3.31u l=2u ng=1
+xws13 ls13 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
+xrs13 ls13 es13 vss rppd w=0.5u l=84.1u
+xms13 so1 gatef es13 vdd sg13_lv_pmos w=6.62u l=2u ng=1
 xmk1 iout1 vcas so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 2
-xro2 vdd eo2 vss rppd w=2u l=63.4u
-xmo2 so2 gate eo2 vdd sg13_lv_pmos w=35.2u l=2u ng=8
-xrs20 vdd es20 vss rppd w=0.5u l=673.1u
-xms20 so2 g0 es20 vdd sg13_lv_pmos w=0.83u l=2u ng=1
-xrs21 vdd es21 vss rppd w=0.5u l=336.6u
-xms21 so2 g1 es21 vdd sg13_lv_pmos w=1.66u l=2u ng=1
-xrs22 vdd es22 vss rppd w=0.5u l=168.3u
-xms22 so2 g2 es22 vdd sg13_lv_pmos w=3.31u l=2u ng=1
-xrs23 vdd es23 vss rppd w=0.5u l=84.1u
-xms23 so2 g3 es23 vdd sg13_lv_pmos w=6.62u l=2u ng=1
+xwo2 lo2 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
+xro2 lo2 eo2 vss rppd w=2u l=63.4u
+xmo2 so2 gatef eo2 vdd sg13_lv_pmos w=35.2u l=2u ng=8
+xws20 ls20 sel0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+xrs20 ls20 es20 vss rppd w=0.5u l=673.1u
+xms20 so2 gatef es20 vdd sg13_lv_pmos w=0.83u l=2u ng=1
+xws21 ls21 sel1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
+xrs21 ls21 es21 vss rppd w=0.5u l=336.6u
+xms21 so2 gatef es21 vdd sg13_lv_pmos w=1.66u l=2u ng=1
+xws22 ls22 sel2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8
+xrs22 ls22 es22 vss rppd w=0.5u l=168.3u
+xms22 so2 gatef es22 vdd sg13_lv_pmos w=3.31u l=2u ng=1
+xws23 ls23 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
+xrs23 ls23 es23 vss rppd w=0.5u l=84.1u
+xms23 so2 gatef es23 vdd sg13_lv_pmos w=6.62u l=2u ng=1
 xmk2 iout2 vcas so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 3
-xro3 vdd eo3 vss rppd w=2u l=63.4u
-xmo3 so3 gate eo3 vdd sg13_lv_pmos w=35.2u l=2u ng=8
-xrs30 vdd es30 vss rppd w=0.5u l=673.1u
-xms30 so3 g0 es30 vdd sg13_lv_pmos w=0.83u l=2u ng=1
-xrs31 vdd es31 vss rppd w=0.5u l=336.6u
-xms31 so3 g1 es31 vdd sg13_lv_pmos w=1.66u l=2u ng=1
-xrs32 vdd es32 vss rppd w=0.5u l=168.3u
-xms32 so3 g2 es32 vdd sg13_lv_pmos w=3.31u l=2u ng=1
-xrs33 vdd es33 vss rppd w=0.5u l=84.1u
-xms33 so3 g3 es33 vdd sg13_lv_pmos w=6.62u l=2u ng=1
+xwo3 lo3 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
+xro3 lo3 eo3 vss rppd w=2u l=63.4u
+xmo3 so3 gatef eo3 vdd sg13_lv_pmos w=35.2u l=2u ng=8
+xws30 ls30 sel0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+xrs30 ls30 es30 vss rppd w=0.5u l=673.1u
+xms30 so3 gatef es30 vdd sg13_lv_pmos w=0.83u l=2u ng=1
+xws31 ls31 sel1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
+xrs31 ls31 es31 vss rppd w=0.5u l=336.6u
+xms31 so3 gatef es31 vdd sg13_lv_pmos w=1.66u l=2u ng=1
+xws32 ls32 sel2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8
+xrs32 ls32 es32 vss rppd w=0.5u l=168.3u
+xms32 so3 gatef es32 vdd sg13_lv_pmos w=3.31u l=2u ng=1
+xws33 ls33 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
+xrs33 ls33 es33 vss rppd w=0.5u l=84.1u
+xms33 so3 gatef es33 vdd sg13_lv_pmos w=6.62u l=2u ng=1
 xmk3 iout3 vcas so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * bias copy, 1 uA of GATE into an NMOS mirror

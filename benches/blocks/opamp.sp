@@ -5,15 +5,19 @@ SCORA op-amp in the core loop: gains, margins and the bias loop
 xcore va vb 0 scora_core
 xopamp vdd 0 vb va go vba pd_int pdb miller scora_opamp
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
-xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
-* GATE runs across the mirror bank and the op-amp, about 600 um
+xfilter vdd 0 gate gatef pd_int scora_filter
+xtrim vdd 0 trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
+xmirror vdd 0 gate gatef sel0 sel1 sel2 sel3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+* estimated wire loads, Metal2 at about 0.2 fF/um
+* GATE runs from the op-amp to the core sources, the filter and the start-up, about 600 um
 xwgate gate 0 cparasitic c=120f
-* each G line runs from the trim gates along its segments, about 300 um
-xwg0 g0 0 cparasitic c=60f
-xwg1 g1 0 cparasitic c=60f
-xwg2 g2 0 cparasitic c=60f
-xwg3 g3 0 cparasitic c=60f
+* GATEF runs along the four outputs over a VDD shield, about 600 um
+xwgatef gatef vdd cparasitic c=120f
+* each select line runs from the trim buffers along its segments' switches, about 300 um
+xwsel0 sel0 0 cparasitic c=60f
+xwsel1 sel1 0 cparasitic c=60f
+xwsel2 sel2 0 cparasitic c=60f
+xwsel3 sel3 0 cparasitic c=60f
 * PD and PDB reach every block, about 150 um each
 xwpd pd_int 0 cparasitic c=30f
 xwpdb pdb 0 cparasitic c=30f
