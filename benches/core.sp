@@ -3,13 +3,15 @@ SCORA core drift over temperature, on the branch currents
 .include spice/scora_startup.spice
 .include spice/scora_trim.spice
 .include spice/scora_mirror.spice
+.include spice/scora_enable.spice
 
 * the top cell again, with an ammeter in each branch between the cascodes and the core
 xcore va vb 0 scora_core
 xopamp vdd 0 vb va gate vbp pd_int pdb miller scora_opamp
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd 0 gate g0 g1 g2 g3 ma mb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+xmirror vdd 0 gate g0 g1 g2 g3 ma mb o0 o1 o2 o3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
+xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_enable
 vsa ma va 0
 vsb mb vb 0
 * GATE runs across the mirror bank and the op-amp, about 600 um
@@ -29,6 +31,15 @@ xwva va 0 cparasitic c=40f
 xwvb vb 0 cparasitic c=40f
 * the Miller node runs from the start-up's clamp to the op-amp, about 150 um
 xwmiller miller 0 cparasitic c=30f
+* each CAS and STEER line runs from the enable switches along its output's cascodes, about 300 um
+xwcas0 cas0 0 cparasitic c=60f
+xwcas1 cas1 0 cparasitic c=60f
+xwcas2 cas2 0 cparasitic c=60f
+xwcas3 cas3 0 cparasitic c=60f
+xwsteer0 steer0 0 cparasitic c=60f
+xwsteer1 steer1 0 cparasitic c=60f
+xwsteer2 steer2 0 cparasitic c=60f
+xwsteer3 steer3 0 cparasitic c=60f
 
 * supply and pins through 1 kOhm, code 1000b
 vdd vdd 0 {vdd}
@@ -37,6 +48,12 @@ rt3 vdd trim3 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
+
+* output enables high through 1 kOhm
+ren0 vdd en0 1k
+ren1 vdd en1 1k
+ren2 vdd en2 1k
+ren3 vdd en3 1k
 
 * outputs held at 0.6 V
 vo0 o0 0 0.6

@@ -14,12 +14,18 @@ rt1 t1src trim1 1k
 vt0 t0src 0 {vdd*(code-2*floor(code/2))}
 rt0 t0src trim0 1k
 
+* output enables high through 1 kOhm
+ren0 vdd en0 1k
+ren1 vdd en1 1k
+ren2 vdd en2 1k
+ren3 vdd en3 1k
+
 * outputs held at 0.6 V
 vo0 o0 0 0.6
 vo1 o1 0 0.6
 vo2 o2 0 0.6
 vo3 o3 0 0.6
-xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora
+xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora
 
 .control
 set wr_singlescale

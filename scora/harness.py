@@ -9,6 +9,7 @@ import subprocess
 from scora import measure
 
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
+TOP_INSTANCE = "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora"
 SIMULATION_TIMEOUT_S = 900
 
 # ngspice often exits 0 after an error inside .control, so its log is read as well
@@ -96,14 +97,19 @@ def trim_pins(code):
     return lines
 
 
+def enable_pins():
+    """Output enables high through 1 kOhm."""
+    return [f"ren{index} vdd en{index} 1k" for index in range(4)]
+
+
 def pins_and_outputs(code):
-    """Trim pins at the code, outputs held at 0.6 V, the top cell, and the start of the control block."""
-    return trim_pins(code) + ["",
-                              "* outputs held at 0.6 V",
-                              *[f"vo{index} o{index} 0 0.6" for index in range(4)],
-                              "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora",
-                              "",
-                              ".control",
-                              "set wr_singlescale",
-                              "set wr_vecnames",
-                              "save " + " ".join(f"i(vo{index})" for index in range(4))]
+    """Trim pins at the code, enables high, outputs held at 0.6 V, the top cell, and the start of the control block."""
+    return trim_pins(code) + enable_pins() + ["",
+                                              "* outputs held at 0.6 V",
+                                              *[f"vo{index} o{index} 0 0.6" for index in range(4)],
+                                              TOP_INSTANCE,
+                                              "",
+                                              ".control",
+                                              "set wr_singlescale",
+                                              "set wr_vecnames",
+                                              "save " + " ".join(f"i(vo{index})" for index in range(4))]

@@ -222,3 +222,52 @@ def error_pct(currents_ua, target_ua=TARGET_UA):
     if target_ua <= 0:
         raise ValueError(f"target {target_ua} must be positive")
     return float(numpy.max(numpy.abs(currents - target_ua)) / target_ua * 100)
+
+
+def window_mean(time, values, begin, end):
+    """Time-weighted mean between begin and end."""
+    time, values = trace(time, values)
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError(f"window {begin:.4g} to {end:.4g} s is outside the trace ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > begin) & (time < end)
+    t = numpy.concatenate(([begin], time[inside], [end]))
+    v = numpy.concatenate(([numpy.interp(begin, time, values)], values[inside], [numpy.interp(end, time, values)]))
+    return float(numpy.sum((v[1:] + v[:-1]) / 2 * numpy.diff(t)) / (end - begin))
+
+
+def off_time(time, values, start, stop, reference, band=0.01):
+    """Time from start to the last exit of the trace from within band * reference of zero, before stop.
+
+    Returns infinity when the trace is still outside the band at stop.
+    """
+    time, values = trace(time, values)
+    if reference <= 0:
+        raise ValueError(f"reference {reference:.4g} is not positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"{start:.4g} to {stop:.4g} s is outside the trace ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    t = numpy.concatenate(([start], time[inside], [stop]))
+    v = numpy.concatenate(([numpy.interp(start, time, values)], values[inside], [numpy.interp(stop, time, values)]))
+    tolerance = reference * band
+    outside = numpy.nonzero(numpy.abs(v) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == v.size - 1:
+        return math.inf
+
+    # Interpolate the crossing of the edge it left through
+    edge = tolerance if v[last] > 0 else -tolerance
+    fraction = (v[last] - edge) / (v[last] - v[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def largest_move_pct(time, values, start, reference):
+    """Largest deviation from the reference after start, in percent of the reference."""
+    time, values = trace(time, values)
+    if reference <= 0:
+        raise ValueError(f"reference {reference:.4g} is not positive")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.4g} s is outside the trace ({time[0]:.4g} to {time[-1]:.4g} s)")
+    after = numpy.concatenate(([numpy.interp(start, time, values)], values[time > start]))
+    return float(numpy.max(numpy.abs(after - reference)) / reference * 100)

@@ -60,19 +60,24 @@ def block_pins(code, name):
 
 
 def mirror_copy(name, code, gate, first_apart=False, va="core", vb="core"):
-    """Trim gates and mirror at a code, VA and VB sensed from held nodes, outputs into 0.6 V.
+    """Trim gates, mirror and enables at a code, VA and VB sensed from held nodes, outputs into 0.6 V.
 
     The four outputs share one sensing source, or IOUT0 has its own when first_apart is set.
     """
     trim = " ".join(f"t{name}{bit}" for bit in range(4))
     first = f"o{name}0" if first_apart else f"o{name}"
+    enables = " ".join(f"en{name}{index}" for index in range(4))
+    cascodes = " ".join(f"cas{name}{index}" for index in range(4))
+    steering = " ".join(f"steer{name}{index}" for index in range(4))
     lines = block_pins(code, name)
     lines += [f"vsa{name} {va} a{name} 0",
               f"vsb{name} {vb} b{name} 0",
               f"vso{name} o{name} 0 0.6",
               f"xtrim{name} vdd 0 {gate} {trim} g{name}0 g{name}1 g{name}2 g{name}3 scora_trim",
               f"xmirror{name} vdd 0 {gate} g{name}0 g{name}1 g{name}2 g{name}3 a{name} b{name} "
-              f"{first} o{name} o{name} o{name} vbp{name} pd pdb scora_mirror"]
+              f"{first} o{name} o{name} o{name} vbp{name} pd pdb vcas{name} {cascodes} {steering} scora_mirror",
+              f"xenable{name} vdd 0 vcas{name} {enables} {cascodes} {steering} scora_enable",
+              *[f"ren{name}{index} vdd en{name}{index} 1k" for index in range(4)]]
     if first_apart:
         lines.append(f"vso{name}0 o{name}0 0 0.6")
     return lines

@@ -257,6 +257,58 @@ def report_psrr(args, values):
     return [(f"db_{frequency_label(args.at)}", level)]
 
 
+# Output enable, one output toggled and every output disabled
+
+def measure_enable(args):
+    """Off and on times of the toggled output, the others' largest move, and the disabled outputs' figures."""
+    toggle = load(args.toggle, ["time"] + OUTPUTS)
+    disabled = load(args.disabled, ["time", "idd"] + OUTPUTS)
+    check_guard(load(args.guard, OUTPUTS, "guard"), args.code, args.guard)
+    if not args.fall < args.rise:
+        raise ValueError(f"EN falls at {args.fall:.4g} s, not before it rises at {args.rise:.4g} s")
+    time = toggle["time"]
+    toggled = OUTPUTS[args.output]
+
+    # Time the toggled output against its current before EN falls
+    before = measure.window_mean(time, toggle[toggled], args.fall - args.window, args.fall)
+    off = measure.off_time(time, toggle[toggled], args.fall, args.rise, before)
+    if math.isinf(off):
+        raise Refused(f"{toggled} is still above 1% of {before * 1e6:.4g} uA when EN rises")
+    on = measure.settle_time(time, toggle[toggled], args.rise, window=args.window)
+    if math.isinf(on):
+        raise Refused(f"{toggled} is still outside the 1% band at the end of {args.toggle}")
+    say(f"{toggled} {before * 1e6:.4g} uA before EN falls, off in {off * 1e6:.4g} us, on in {on * 1e6:.4g} us")
+
+    # Move of each other output from its current before EN falls
+    moves = {}
+    for name in OUTPUTS:
+        if name != toggled:
+            reference = measure.window_mean(time, toggle[name], args.fall - args.window, args.fall)
+            moves[name] = measure.largest_move_pct(time, toggle[name], args.fall, reference)
+    say("other outputs move " + ", ".join(f"{name} {value:.4g} %" for name, value in moves.items()))
+
+    # Leakage and supply current with every output disabled
+    end = disabled["time"][-1]
+    if end - args.window < args.disabled_at:
+        raise ValueError(f"{args.disabled} ends {end * 1e6:.4g} us, less than {args.window * 1e6:.4g} us "
+                         f"after every EN falls at {args.disabled_at * 1e6:.4g} us")
+    leaks = {name: measure.final_value(disabled["time"], disabled[name], args.window) * 1e9 for name in OUTPUTS}
+    say("disabled outputs " + ", ".join(f"{name} {value:.4g} nA" for name, value in leaks.items()))
+    idd = measure.final_value(disabled["time"], disabled["idd"], args.window) * 1e6
+    return [("off_us", off * 1e6), ("on_us", on * 1e6), ("others_pct", max(moves.values())),
+            ("leakage_na", max(abs(value) for value in leaks.values())), ("idd_disabled_ua", idd)]
+
+
+def output_index(text):
+    try:
+        index = int(text)
+    except ValueError:
+        index = -1
+    if not 0 <= index < len(OUTPUTS):
+        raise argparse.ArgumentTypeError(f"output must be 0 to {len(OUTPUTS) - 1}, got {text!r}")
+    return index
+
+
 # Cases
 
 # Options given once for each case; a shared one may also be given once for all
@@ -379,12 +431,42 @@ def parser():
 
     sub = command("psrr", read_psrr, measure_psrr, report_psrr, "supply rejection at one frequency", several=False)
     sub.add_argument("--at", type=positive, required=True, help="frequency in Hz")
+
+    sub = commands.add_parser("enable", help="off and on times of a toggled output, the others' move, and the "
+                                             "leakage and supply current with every output disabled")
+    sub.set_defaults(run=measure_enable)
+    sub.add_argument("toggle", help="transient with iout0 to iout3 in A, one output's EN falling and rising")
+    sub.add_argument("disabled", help="transient with iout0 to iout3 and idd in A, every EN falling")
+    sub.add_argument("--output", type=output_index, required=True, help="index of the toggled output")
+    sub.add_argument("--fall", type=finite, required=True, help="time EN falls in the toggle trace, in s")
+    sub.add_argument("--rise", type=finite, required=True, help="time EN rises in the toggle trace, in s")
+    sub.add_argument("--disabled-at", type=finite, required=True, help="time every EN falls in the other trace, in s")
+    sub.add_argument("--code", type=trim_code, required=True, help="trim code of both traces")
+    sub.add_argument("--guard", required=True, help="trace with iout0 to iout3 in A that the guard reads")
+    sub.add_argument("--window", type=positive, default=1e-6, help="averaging window in s (default %(default)g)")
     return top
+
+
+def run_alone(args):
+    """A command that reads its traces by role rather than as cases."""
+    try:
+        figures = args.run(args)
+    except Refused as error:
+        say(f"no figure, {error}")
+        return 1
+    except (OSError, ValueError) as error:
+        say(f"error: {error}, no figure")
+        return 1
+    for name, value in figures:
+        figure(name, value)
+    return 0
 
 
 def main(argv=None):
     top = parser()
     args = top.parse_args(argv)
+    if hasattr(args, "run"):
+        return run_alone(args)
     cases, problem = cases_of(args)
     if problem:
         top.error(problem)

@@ -10,7 +10,7 @@ import sys
 import numpy
 
 from scora import measure, model
-from scora.harness import OUTPUTS, deck_start, pins_and_outputs, simulate
+from scora.harness import OUTPUTS, TOP_INSTANCE, deck_start, enable_pins, pins_and_outputs, simulate
 from scora.model_bench import (OPAMP_SWEEP_V, control, figure, finish, fit_model, mirror_copy, opamp_copy,
                                power_pins, read_point, read_sweep, say, start, steps, supply)
 from scora.wrdata import read_wrdata, require
@@ -81,9 +81,9 @@ def noise_decks(setup, core_v, drop_v, error_v):
 
     # Whole circuit at code 15, IOUT0 sensed
     lines = deck_start("SCORA output noise for the model", setup)
-    lines += ["vdd vdd 0 {vdd} ac 1", "rpd pd 0 1k", *[f"rt{bit} vdd trim{bit} 1k" for bit in range(4)],
+    lines += ["vdd vdd 0 {vdd} ac 1", "rpd pd 0 1k", *[f"rt{bit} vdd trim{bit} 1k" for bit in range(4)], *enable_pins(),
               *[f"vo{index} o{index} 0 0.6" for index in range(4)], "hsense sense 0 vo0 1",
-              "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora"]
+              TOP_INSTANCE]
     lines += control() + ["op", "let iout0 = i(vo0)", "wrdata noise_point.dat iout0"]
     lines += noise_run("sense", "vdd", "circuit")
     decks["circuit"] = (finish(lines), ["circuit"])

@@ -1,11 +1,12 @@
 * SCORA current reference
 
-.subckt scora vdd vss pd trim0 trim1 trim2 trim3 iout0 iout1 iout2 iout3
+.subckt scora vdd vss pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 iout0 iout1 iout2 iout3
 xcore va vb vss scora_core
 xopamp vdd vss vb va gate vbp pd_int pdb miller scora_opamp
 xstartup vdd vss gate pd pd_int pdb miller scora_startup
 xtrim vdd vss gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb scora_mirror
+xmirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
+xenable vdd vss vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_enable
 
 * estimated wire loads, Metal2 at about 0.2 fF/um
 * GATE runs across the mirror bank and the op-amp, about 600 um
@@ -25,4 +26,13 @@ xwva va vss cparasitic c=40f
 xwvb vb vss cparasitic c=40f
 * the Miller node runs from the start-up's clamp to the op-amp, about 150 um
 xwmiller miller vss cparasitic c=30f
+* each CAS and STEER line runs from the enable switches along its output's cascodes, about 300 um
+xwcas0 cas0 vss cparasitic c=60f
+xwcas1 cas1 vss cparasitic c=60f
+xwcas2 cas2 vss cparasitic c=60f
+xwcas3 cas3 vss cparasitic c=60f
+xwsteer0 steer0 vss cparasitic c=60f
+xwsteer1 steer1 vss cparasitic c=60f
+xwsteer2 steer2 vss cparasitic c=60f
+xwsteer3 steer3 vss cparasitic c=60f
 .ends scora

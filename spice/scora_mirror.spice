@@ -1,6 +1,6 @@
 * SCORA cascoded PMOS mirror
 
-.subckt scora_mirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd pdb
+.subckt scora_mirror vdd vss gate g0 g1 g2 g3 va vb iout0 iout1 iout2 iout3 vbp pd pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3
 
 * Every source on GATE or a G line has its own rppd to VDD, sized to drop 0.07 V at its
 * nominal current, so the degeneration sets the ratios and cuts the mirror's noise. Every source
@@ -31,7 +31,9 @@ xms02 so0 g2 es02 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xrs03 vdd es03 vss rppd w=0.5u l=84.1u
 xms03 so0 g3 es03 vdd sg13_lv_pmos w=6.62u l=2u ng=1
 * 90u/0.5u: 10 uA at gm/ID 24, for the least vdsat the cascode can have
-xmk0 iout0 vcas so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk0 iout0 cas0 so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+* steering cascode, the same size, so the source keeps its operating point when disabled
+xmks0 vss steer0 so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 1
 xro1 vdd eo1 vss rppd w=2u l=63.4u
@@ -44,7 +46,8 @@ xrs12 vdd es12 vss rppd w=0.5u l=168.3u
 xms12 so1 g2 es12 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xrs13 vdd es13 vss rppd w=0.5u l=84.1u
 xms13 so1 g3 es13 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk1 iout1 vcas so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk1 iout1 cas1 so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmks1 vss steer1 so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 2
 xro2 vdd eo2 vss rppd w=2u l=63.4u
@@ -57,7 +60,8 @@ xrs22 vdd es22 vss rppd w=0.5u l=168.3u
 xms22 so2 g2 es22 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xrs23 vdd es23 vss rppd w=0.5u l=84.1u
 xms23 so2 g3 es23 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk2 iout2 vcas so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk2 iout2 cas2 so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmks2 vss steer2 so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 3
 xro3 vdd eo3 vss rppd w=2u l=63.4u
@@ -70,7 +74,8 @@ xrs32 vdd es32 vss rppd w=0.5u l=168.3u
 xms32 so3 g2 es32 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xrs33 vdd es33 vss rppd w=0.5u l=84.1u
 xms33 so3 g3 es33 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk3 iout3 vcas so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk3 iout3 cas3 so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmks3 vss steer3 so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * bias copy, 1 uA of GATE into an NMOS mirror
 * 4.14u/2u with 70 kOhm: 10 units of the core source

@@ -425,8 +425,13 @@ def test_mirror_deck_holds_every_code_and_temperature(setup):
     for code in model_bench.FIT_CODES:
         assert trim_levels(deck, f"m{code}") == code
         assert f"vsam{code} core am{code} 0" in deck and f"vsbm{code} core bm{code} 0" in deck
+        cascodes = " ".join(f"casm{code}{index}" for index in range(4))
+        steering = " ".join(f"steerm{code}{index}" for index in range(4))
         assert (f"xmirrorm{code} vdd 0 gate gm{code}0 gm{code}1 gm{code}2 gm{code}3 am{code} bm{code} om{code} "
-                f"om{code} om{code} om{code} vbpm{code} pd pdb scora_mirror") in deck
+                f"om{code} om{code} om{code} vbpm{code} pd pdb vcasm{code} {cascodes} {steering} scora_mirror") in deck
+        assert (f"xenablem{code} vdd 0 vcasm{code} enm{code}0 enm{code}1 enm{code}2 enm{code}3 {cascodes} {steering} "
+                "scora_enable") in deck
+        assert all(f"renm{code}{index} vdd enm{code}{index} 1k" in deck for index in range(4))
     columns = " ".join(f"ia{code} ib{code} io{code}" for code in model_bench.FIT_CODES)
     for index, (temp, core_v) in enumerate(zip(TEMPS_C, volts)):
         assert follows(deck, f"option temp={temp:g}", [f"alter vcore dc={core_v:.6f}", "dc vgate 0.3 0.95 0.002",
@@ -480,7 +485,8 @@ def test_drift_deck_at_each_code(setup, code):
     levels = {int(match[1]): int(match[2]) for match in
               (re.fullmatch(r"vt(\d) t\1src 0 \{vdd\*([01])\}", line) for line in deck) if match}
     assert sum(level << bit for bit, level in levels.items()) == code and len(levels) == 4
-    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora" in deck
+    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora" in deck
+    assert all(f"ren{index} vdd en{index} 1k" in deck for index in range(4))
     assert follows(deck, "option temp=27", ["op", "let iout0 = i(vo0)", "let iout3 = i(vo3)",
                                             f"wrdata point_{code}.dat iout0 iout1 iout2 iout3", "dc temp -20 85 5",
                                             "let iout3 = i(vo3)", f"wrdata drift_{code}.dat iout0 iout1 iout2 iout3"])

@@ -340,6 +340,9 @@ def test_post_lines_are_one_call_each():
         assert not {";", "&&", "||", "|", "for", "do", "done"} & set(words), line
         assert "$" not in line, line
         args = post.parser().parse_args(words[3:])
+        if hasattr(args, "run"):
+            # The enable command reads its traces by role; its line is run in test_post_enable
+            continue
         cases, problem = post.cases_of(args)
         assert problem is None, problem
         assert len(cases) == MULTI_CASE.get(name, 1), name

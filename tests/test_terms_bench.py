@@ -413,6 +413,9 @@ def test_noise_decks(setup):
     assert "let opamp = inoise_spectrum" in lines["opamp"]
     assert [line for line in lines["circuit"] if line.startswith("rt")] == [f"rt{bit} vdd trim{bit} 1k"
                                                                             for bit in range(4)]
+    assert [line for line in lines["circuit"] if line.startswith("ren")] == [f"ren{index} vdd en{index} 1k"
+                                                                             for index in range(4)]
+    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora" in lines["circuit"]
     for part, deck in lines.items():
         assert not any(line.startswith("option temp") for line in deck), part
         assert deck[1] == f".include {setup.header}"
@@ -482,7 +485,8 @@ def test_circuit_deck(setup, tmp_path):
     assert deck[:4] == ["SCORA whole-circuit mismatch sample, seed 7", f".include {header}",
                         f".include {setup.netlist}", f".include {setup.top}"]
     assert f".include {setup.header}" not in deck
-    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora" in deck and "rpd pd 0 1k" in deck
+    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora" in deck and "rpd pd 0 1k" in deck
+    assert all(f"ren{index} vdd en{index} 1k" in deck for index in range(4))
     levels = {int(match[1]): int(match[2]) for match in
               (re.fullmatch(r"vt(\d) t\1src 0 \{vdd\*([01])\}", line) for line in deck) if match}
     assert levels == {0: 0, 1: 0, 2: 0, 3: 1}

@@ -329,5 +329,7 @@ def test_release_deck(tmp_path, code, levels):
         assert f"rt{bit} t{bit}src trim{bit} 1k" in deck
     for index in range(4):
         assert f"vo{index} o{index} 0 0.6" in deck
+        assert f"ren{index} vdd en{index} 1k" in deck
+    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora" in deck
     assert "tran 5e-09 1e-05" in deck
     assert f"wrdata release_{code}.dat iout0 iout1 iout2 iout3" in deck

@@ -4,7 +4,8 @@ SCORA core headroom and start-up release, loop broken at GATE
 xcore va vb 0 scora_core
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
+xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_enable
 vgate gate 0 {vdd-0.6}
 
 * supply, pins and outputs
@@ -14,6 +15,12 @@ rt3 vdd trim3 1k
 rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
+
+* output enables high through 1 kOhm
+ren0 vdd en0 1k
+ren1 vdd en1 1k
+ren2 vdd en2 1k
+ren3 vdd en3 1k
 vo0 o0 0 0.6
 vo1 o1 0 0.6
 vo2 o2 0 0.6

@@ -6,7 +6,8 @@ xcore va vb 0 scora_core
 xopamp vdd 0 vb va go vba pd_int pdb miller scora_opamp
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xtrim vdd 0 gate trim0 trim1 trim2 trim3 g0 g1 g2 g3 scora_trim
-xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb scora_mirror
+xmirror vdd 0 gate g0 g1 g2 g3 va vb o0 o1 o2 o3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
+xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_enable
 * GATE runs across the mirror bank and the op-amp, about 600 um
 xwgate gate 0 cparasitic c=120f
 * each G line runs from the trim gates along its segments, about 300 um
@@ -24,6 +25,15 @@ xwva va 0 cparasitic c=40f
 xwvb vb 0 cparasitic c=40f
 * the Miller node runs from the start-up's clamp to the op-amp, about 150 um
 xwmiller miller 0 cparasitic c=30f
+* each CAS and STEER line runs from the enable switches along its output's cascodes, about 300 um
+xwcas0 cas0 0 cparasitic c=60f
+xwcas1 cas1 0 cparasitic c=60f
+xwcas2 cas2 0 cparasitic c=60f
+xwcas3 cas3 0 cparasitic c=60f
+xwsteer0 steer0 0 cparasitic c=60f
+xwsteer1 steer1 0 cparasitic c=60f
+xwsteer2 steer2 0 cparasitic c=60f
+xwsteer3 steer3 0 cparasitic c=60f
 
 * voltage and current injection at both breaks
 vbreak gate go dc 0 ac 0
@@ -39,6 +49,12 @@ rt3 pins trim3 1k
 rt2 pins trim2 1k
 rt1 pins trim1 1k
 rt0 pins trim0 1k
+
+* output enables high through 1 kOhm
+ren0 vdd en0 1k
+ren1 vdd en1 1k
+ren2 vdd en2 1k
+ren3 vdd en3 1k
 
 * outputs held at 0.6 V
 vo0 o0 0 0.6

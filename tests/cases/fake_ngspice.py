@@ -46,10 +46,14 @@ MOS_PARTS = ("dt1", "mirror", "branches", "ratio0", "ratio1", "ratio2", "ratio3"
 RESISTOR_PARTS = ("r1",)
 
 # Ports of the cells, in the order of their .subckt lines
-PORTS = {"scora": ("vdd", "vss", "pd", "trim0", "trim1", "trim2", "trim3", "iout0", "iout1", "iout2", "iout3"),
+PORTS = {"scora": ("vdd", "vss", "pd", "trim0", "trim1", "trim2", "trim3", "en0", "en1", "en2", "en3", "iout0", "iout1",
+                   "iout2", "iout3"),
          "scora_core": ("va", "vb", "vss"),
          "scora_mirror": ("vdd", "vss", "gate", "g0", "g1", "g2", "g3", "va", "vb", "iout0", "iout1", "iout2", "iout3",
-                          "vbp", "pd", "pdb"),
+                          "vbp", "pd", "pdb", "vcas", "cas0", "cas1", "cas2", "cas3", "steer0", "steer1", "steer2",
+                          "steer3"),
+         "scora_enable": ("vdd", "vss", "vcas", "en0", "en1", "en2", "en3", "cas0", "cas1", "cas2", "cas3", "steer0",
+                          "steer1", "steer2", "steer3"),
          "scora_opamp": ("vdd", "vss", "inp", "inn", "out", "bias", "pd", "pdb", "x"),
          "scora_trim": ("vdd", "vss", "gate", "trim0", "trim1", "trim2", "trim3", "g0", "g1", "g2", "g3")}
 TRIMS = ("trim0", "trim1", "trim2", "trim3")
