@@ -28,7 +28,7 @@ SUPPLIES = {"typical": "typical (tt, 1.2 V)", "slow_cold": "slow_cold (ss, 1.08 
 COLOURS = {"typical": "#333333", "slow_cold": "#2166ac", "fast_hot": "#d6604d"}
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 EXTRACTED = ["scora_core", "scora_opamp"]
-SCHEMATIC = ["scora_startup", "scora_trim", "scora_mirror"]
+SCHEMATIC = ["scora_startup", "scora_filter", "scora_trim", "scora_mirror", "scora_enable"]
 
 # supply ramps of the ramp bench: file, ramp start and length in s, title
 RAMPS = [

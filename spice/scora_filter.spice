@@ -1,6 +1,6 @@
 * SCORA gate-line filter
 
-.subckt scora_filter vdd vss gate gatef pd
+.subckt scora_filter vdd vss pd gate gatef
 
 * filter, 410 kOhm and 119 pF to VDD, pole at 3.3 kHz
 * The output gates draw up to 0.7 nA at ff and 85 C, so 410 kOhm keeps their drop near 0.3 mV.

@@ -1,6 +1,6 @@
 * SCORA cascoded PMOS mirror
 
-.subckt scora_mirror vdd vss gate gatef sel0 sel1 sel2 sel3 va vb iout0 iout1 iout2 iout3 vbp pd pdb
+.subckt scora_mirror vdd vss gate gatef sel0 sel1 sel2 sel3 va vb iout0 iout1 iout2 iout3 vbp pd pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3
 
 * Every source has its own rppd, sized to drop 0.07 V at its nominal current, so the degeneration
 * sets the ratios and cuts the mirror's noise. Every source is at L 2 um and 0.24 uA/um, so the
@@ -40,7 +40,9 @@ xws03 ls03 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
 xrs03 ls03 es03 vss rppd w=0.5u l=84.1u
 xms03 so0 gatef es03 vdd sg13_lv_pmos w=6.62u l=2u ng=1
 * 90u/0.5u: 10 uA at gm/ID 24, for the least vdsat the cascode can have
-xmk0 iout0 vcas so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk0 iout0 cas0 so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+* steering cascode, the same size, so the source keeps its operating point when disabled
+xmks0 vss steer0 so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 1
 xwo1 lo1 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
@@ -58,7 +60,8 @@ xms12 so1 gatef es12 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xws13 ls13 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
 xrs13 ls13 es13 vss rppd w=0.5u l=84.1u
 xms13 so1 gatef es13 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk1 iout1 vcas so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk1 iout1 cas1 so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmks1 vss steer1 so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 2
 xwo2 lo2 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
@@ -76,7 +79,8 @@ xms22 so2 gatef es22 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xws23 ls23 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
 xrs23 ls23 es23 vss rppd w=0.5u l=84.1u
 xms23 so2 gatef es23 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk2 iout2 vcas so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk2 iout2 cas2 so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmks2 vss steer2 so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 3
 xwo3 lo3 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
@@ -94,7 +98,8 @@ xms32 so3 gatef es32 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xws33 ls33 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
 xrs33 ls33 es33 vss rppd w=0.5u l=84.1u
 xms33 so3 gatef es33 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk3 iout3 vcas so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk3 iout3 cas3 so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmks3 vss steer3 so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * bias copy, 1 uA of GATE into an NMOS mirror
 * 4.14u/2u with 70 kOhm: 10 units of the core source

@@ -12,7 +12,7 @@ BENCH = ROOT / "benches" / "loop.sp"
 
 # Benches that copy the top, and for each cell the ports that each one breaks out to a net of its own
 COPIES = {
-    "benches/loop.sp": {"scora_opamp": {"out": "go"}},
+    "benches/loop.sp": {"scora_opamp": {"out": "go"}, "scora_filter": {"pd": "hold"}},
     "benches/blocks/opamp.sp": {"scora_opamp": {"out": "go", "bias": "vba"}},
     "benches/core.sp": {"scora_mirror": {"va": "ma", "vb": "mb"}},
 }

@@ -283,7 +283,8 @@ def test_unpaired_options_fail(argv):
 # The post lines of the configuration, run as signoff runs them
 
 CONFIGURATION = ROOT / "signoff" / "scora.toml"
-MULTI_CASE = {"function": 2, "ramp": 3, "drift": 3, "powerdown": 2, "noise": 2, "loop": 2}
+MULTI_CASE = {"function": 2, "ramp": 3, "ramp_overshoot": 3, "drift": 3, "powerdown": 2, "noise": 2, "loop": 2,
+              "loop_bypass": 2}
 
 
 def post_lines():
@@ -307,7 +308,7 @@ def stand_in_files(folder, argv, dead=None):
         ramp = numpy.where(time < case.get("start", 0), 0.0, outputs * 1e-6)
         level = {name: ramp for name in OUTPUTS}
         trace = folder / case["file"]
-        if args.command in ("function", "settle"):
+        if args.command in ("function", "settle", "overshoot"):
             write(trace, {"time": time} | level)
         elif args.command == "mean":
             write(trace, {args.column.lower(): numpy.full(time.size, 1 / args.scale)} | {"time": time} | level)
@@ -340,6 +341,9 @@ def test_post_lines_are_one_call_each():
         assert not {";", "&&", "||", "|", "for", "do", "done"} & set(words), line
         assert "$" not in line, line
         args = post.parser().parse_args(words[3:])
+        if hasattr(args, "run"):
+            # The enable command reads its traces by role; its line is run in test_post_enable
+            continue
         cases, problem = post.cases_of(args)
         assert problem is None, problem
         assert len(cases) == MULTI_CASE.get(name, 1), name

@@ -413,6 +413,9 @@ def test_noise_decks(setup):
     assert "let opamp = inoise_spectrum" in lines["opamp"]
     assert [line for line in lines["circuit"] if line.startswith("rt")] == [f"rt{bit} vdd trim{bit} 1k"
                                                                             for bit in range(4)]
+    assert [line for line in lines["circuit"] if line.startswith("ren")] == [f"ren{index} vdd en{index} 1k"
+                                                                             for index in range(4)]
+    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora" in lines["circuit"]
     for part, deck in lines.items():
         assert not any(line.startswith("option temp") for line in deck), part
         assert deck[1] == f".include {setup.header}"
@@ -464,7 +467,7 @@ def test_mismatch_decks(setup, tmp_path):
     assert trim_levels(blocks, "m8") == 8 and trim_levels(blocks, "pm") == 8
     assert "vgate vdd gate 0.584000" in blocks
     mirror = next(line.split() for line in blocks if line.startswith("xmirrorm8 "))
-    assert mirror[10:14] == ["om80", "om8", "om8", "om8"]
+    assert mirror[11:15] == ["om80", "om8", "om8", "om8"]
     assert "vsom80 om80 0 0.6" in blocks and "vsom8 om8 0 0.6" in blocks
     amplifier = next(line.split() for line in blocks if line.startswith("xopamp "))
     pins = dict(zip(fake.PORTS["scora_opamp"], amplifier[1:-1]))
@@ -482,7 +485,8 @@ def test_circuit_deck(setup, tmp_path):
     assert deck[:4] == ["SCORA whole-circuit mismatch sample, seed 7", f".include {header}",
                         f".include {setup.netlist}", f".include {setup.top}"]
     assert f".include {setup.header}" not in deck
-    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 o0 o1 o2 o3 scora" in deck and "rpd pd 0 1k" in deck
+    assert "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora" in deck and "rpd pd 0 1k" in deck
+    assert all(f"ren{index} vdd en{index} 1k" in deck for index in range(4))
     levels = {int(match[1]): int(match[2]) for match in
               (re.fullmatch(r"vt(\d) t\1src 0 \{vdd\*([01])\}", line) for line in deck) if match}
     assert levels == {0: 0, 1: 0, 2: 0, 3: 1}
