@@ -1,0 +1,76 @@
+# Output stage and its supply rejection
+
+The four outputs take their source gates from a line that follows VDD above a few kHz, so the rest of the rejection at 1 MHz is set by the output stack. In the stack, each output cascode now sits at 72u/0.5u with its well on its source node soK, and its gate is on its own line VCASF. VCASF is fed from the VCAS diode through 1 MOhm of rppd and held to VDD by 6.1 pF of cap_cmim, so it follows VDD above 26 kHz. The core cascodes stay on VCAS itself, because they are inside the loop. The VCAS diode is 10u/0.5u with its well on its source, so that its Vsg tracks the cascodes', which have no body effect any more.
+
+With the gate lines held ideally to VDD, this stack reads 34.8 dB at typical, 35.0 dB at slow_cold and 34.5 dB at fast_hot (psrr bench, db_1mhz of IOUT0 at code 1000b).
+
+## Rejection budget
+
+Every path was measured by removing it from an ideal-bootstrap trial (records/output-stage), on the mirror as it was before this change (90u/0.5u cascodes with their wells on VDD). The output bases and segments sit on lines tied to GATE and G[3:0] by 1 MOhm and to VDD by an ideal 1 uF. The steps then hold VCAS to VDD by an ideal 1 uF, move the cascode wells onto their sources, and move the source wells onto their own sources. Each share is the magnitude of the change of IOUT0's complex current at 1 MHz per volt of ripple. The current left after each step and its rejection follow the share.
+
+| Path | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| none removed (the design) | 31.77 uA/V, -11.6 dB | 28.71 uA/V, -10.1 dB | 36.81 uA/V, -13.4 dB |
+| gate line, share | 31.29 uA/V | 28.21 uA/V | 36.32 uA/V |
+| left with the gate line ideal | 0.527 uA/V, 24.0 dB | 0.536 uA/V, 24.5 dB | 0.562 uA/V, 22.9 dB |
+| VCAS, share | 0.466 uA/V | 0.466 uA/V | 0.523 uA/V |
+| left with VCAS also on VDD | 0.282 uA/V, 29.5 dB | 0.295 uA/V, 29.7 dB | 0.270 uA/V, 29.2 dB |
+| output cascode well on VDD, share | 0.086 uA/V | 0.087 uA/V | 0.080 uA/V |
+| left with the cascode wells on their sources | 0.197 uA/V, 32.6 dB | 0.208 uA/V, 32.7 dB | 0.190 uA/V, 32.3 dB |
+| source node so0, share (real part left) | 0.003 uA/V | 0.008 uA/V | 0.002 uA/V |
+| source wells, share | 0.002 uA/V | 0.002 uA/V | 0.002 uA/V |
+| output node, what is left | 0.197 uA/V (31 fF) | 0.208 uA/V (33 fF) | 0.190 uA/V (30 fF) |
+
+The VCAS share is real for the most part. With the gate line ideal and VCAS left as it is, so0 moves by 61 to 67 % of the ripple against the sources' drains, and the sources' output conductance turns that into current. With VCAS on VDD, so0 follows VDD to within 0.4 to 1 %, so the source node costs almost nothing. Moving the source wells onto their own sources removes no current from the output but raises IOUT0 by 10 %, so it is not used.
+
+What is left is capacitance from VCAS to the output. A current that a capacitance draws from so0 is taken from the source's fixed current, so it never reaches the output. Only capacitance from the output to a node driven from outside the stack (VCAS, or a well on VDD) adds current. The operating point of the 90u cascode at typical gives a gate-drain overlap of 35.7 fF and a drain junction of 16.0 fF. The junction leaves the budget once the well is on so0, and the overlap stays. For 33 dB the output may draw 0.188 uA/V at typical (30 fF), 0.201 uA/V at slow_cold (32 fF) and 0.175 uA/V at fast_hot (28 fF).
+
+Holding VCAS to VSS instead reads 21.6, 21.7 and 20.6 dB, because so0 is then held still while the sources' gates and wells follow VDD.
+
+## Treatment
+
+The overlap scales with the cascode's width, so the width sets the ceiling. The cascodes were cut from 90u to 72u at L 0.5 um. A shorter length at the same W/L (72u/0.4u) gave the same rejection but moved the headroom split, so the length was kept. 80u/0.5u read 33.9, 34.1 and 33.5 dB, too close to 33 dB at fast_hot.
+
+VCASF follows VDD to within 8 % at 1 MHz, which is set by the 120 fF wire load estimated to VSS and the four cascodes' overlaps against 6.1 pF. That leaves so0 at 7.7 to 8.1 % of the ripple, which adds a real part of 0.06 uA/V and costs less than 0.2 dB against an ideal VCAS. Running VCASF over VDD, like the filtered gate line, would move its wire load to VDD.
+
+The cascodes' gate current (about 1 nA at ff and 85 C) drops about 1 mV across the 1 MOhm. The power-down pull-down stays on the diode node VCAS, so its leakage never flows through the resistor.
+
+| Item | Before | After |
+|---|---|---|
+| xmk0 to xmk3 | 90u/0.5u ng 18, well on VDD, gate on VCAS | 72u/0.5u ng 16, well on soK, gate on VCASF |
+| xmc1, xmc2 | well on VDD | well on sa, sb |
+| xmd | 18u/0.5u, well on VDD | 10u/0.5u, well on ed |
+| xrvf, xcvf | none | rppd 0.5u x 3846u (1 MOhm), cap_cmim 64u x 64u (6.1 pF), bottom plate on VDD |
+| wire loads | 120 fF on VCAS | 120 fF on VCASF, 40 fF on VCAS |
+
+## Results
+
+| Figure | typical | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| psrr db_1mhz, gate lines ideal, this mirror | 34.8 dB | 35.0 dB | 34.5 dB | above 33 dB |
+| mirror_block headroom_mv | 80.5 mV | 81.9 mV | 66.3 mV | at least 50 mV |
+| mirror_block headroom_1v08_mv | 50.2 mV | 43.0 mV | 45.5 mV | 45.1 mV before |
+| compliance compliance_high_v | 0.9 V | 0.862 V | 0.9 V | at least 0.8 V |
+
+The headroom at 1.08 V misses the 45.1 mV of the design before this change at slow_cold, where it reads 43.0 mV (47.0 mV before). It is set by xmk0 at code 0000b and 85 C. The split between source and cascode that each corner needs differs by about 13 mV between slow_cold and fast_hot, and no size of the VCAS diode served both. 90u cascodes with the new wells read 43.7 mV at slow_cold too, so the wells cost the headroom and the width does not.
+
+The ramp bench fails at slow_cold after this change. On the 1 us supply ramp the capacitor lifts VCASF with VDD, which turns the cascodes off, and the line returns only through 1 MOhm at less than 1 uA. The outputs read 4.85 to 5.54 uA at the end of the 20 us transient. The 100 us and 2 ms ramps pass. The resistor must therefore be bypassed during power-up, for example by the filter's own bypass, before this change can be merged without the startup row failing.
+
+## Runs
+
+Every run used `--schematic` at each of typical, slow_cold and fast_hot, one bench at one corner and at most two at once. The budget came from the trial deck on commit 159301d, where the trial copy is built from the mirror before this change:
+
+    signoff sim records/output-stage/trial.toml psrr_gate --corner CORNER --schematic --out DIR
+
+The results of the treatment ran on the tree of commit 37c5743, with the trial copy made by `python3 records/output-stage/trial_netlist.py vcasf`:
+
+    signoff sim records/output-stage/trial.toml psrr_gate --corner CORNER --schematic --out DIR
+    signoff sim signoff/scora.toml mirror_block --corner CORNER --schematic --out DIR
+    signoff sim signoff/scora.toml compliance --corner CORNER --schematic --out DIR
+    signoff sim signoff/scora.toml ramp --corner slow_cold --schematic --out DIR
+
+The 72u/0.4u and 80u/0.5u cascodes and the 7.2u and 14.4u diodes were tried the same way on the working tree between the two commits and were not kept. The noise, loop, wake, drift and powerdown benches were not run after the change, and the ramp bench ran at slow_cold alone. The well of a cascode on its source adds the n-well's capacitance to the substrate at soK, which the MOS model leaves out, and draws current from the output at 1 MHz. It has not been estimated.
+
+## Noise at 100 kHz with the filter
+
+To be filled in from the circuit with the filter block in place.
