@@ -2,10 +2,19 @@
 
 .subckt scora_startup vdd vss gate pd_pin pd pdb miller
 
-* PD pin buffer, pdb first then pd
+* power-on reset, 330 kOhm and 3 pF from VDD
+* A supply ramp faster than a few microseconds lifts POR above the NMOS threshold, so the macro
+* stays powered down until VDD has settled and then wakes as after PD. Without it GATE lagged VDD
+* on a 1 us ramp and the outputs peaked at two to three times their current.
+xcpor vdd por cap_cmim w=45u l=45u
+xrpor por vss vss rppd w=0.5u l=635u
+
+* PD buffer, pdb = NOR(PD pin, POR) first, then pd
 * narrow minimum-length NMOS, because each has VDD across it in one state
-xb1p pdb pd_pin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xb1p nb pd_pin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xb0p pdb por nb vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xb1n pdb pd_pin vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xb0n pdb por vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xb2p pd pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xb2n pd pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
