@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from scora import measure, trim
-from scora.harness import OUTPUTS, SimulationError, bench_setup, deck_start, pins_and_outputs, simulate
+from scora.harness import OUTPUTS, SimulationError, bench_setup, deck_start, pins_and_outputs, simulate, trim_pins
 from scora.wrdata import read_wrdata, require, scale_name
 
 START_CODE = 8
@@ -23,6 +23,9 @@ DEAD_UA = 0.1
 
 # Each output must stay within 0.1 % of its mean for the whole window that the mean is taken over
 SETTLE_BAND = 1e-3
+
+# Steps between neighbouring codes are given in percent of each output's current at code 1000b
+STEP_REFERENCE_CODE = 8
 
 
 class Refused(ValueError):
@@ -97,6 +100,103 @@ def settled_outputs(table, code):
     return currents
 
 
+def checked_point(currents, code):
+    """Operating-point currents in uA, refused for a dead output or one outside the band of the code."""
+    dead = [name for name, current in currents.items() if abs(current) < DEAD_UA]
+    if dead:
+        readings = ", ".join(f"{name} {currents[name]:.3g} uA" for name in dead)
+        raise Refused(f"no current at code {code} ({readings})")
+    failures = measure.guard_failures({name: [current] for name, current in currents.items()}, code, GUARD_BAND)
+    if failures:
+        raise Refused("; ".join(failures))
+    return currents
+
+
+# Steps between codes
+
+def point_file(code):
+    return f"step_point_{code}.dat"
+
+
+def steps_deck(setup):
+    """Whole circuit at an operating point at every code, in one run."""
+    lines = deck_start("SCORA trim steps, operating point at every code", setup)
+    lines += ["",
+              "* supply and pins through 1 kOhm, each trim pin at the level of its own parameter",
+              ".param " + " ".join(f"bit{bit}=0" for bit in range(4)),
+              "vdd vdd 0 {vdd}",
+              "rpd pd 0 1k"]
+    for bit in reversed(range(4)):
+        lines += [f"vt{bit} t{bit}src 0 {{vdd*bit{bit}}}", f"rt{bit} t{bit}src trim{bit} 1k"]
+    fixed_pins = trim_pins(0)
+    lines += [line for line in pins_and_outputs(0) if line not in fixed_pins]
+
+    # Solve each code afresh
+    for code in trim.CODES:
+        lines += [*[f"alterparam bit{bit}={(code >> bit) & 1}" for bit in range(4)],
+                  "reset",
+                  "op",
+                  *[f"let {name} = i(vo{index})" for index, name in enumerate(OUTPUTS)],
+                  f"wrdata {point_file(code)} " + " ".join(OUTPUTS)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_point(path):
+    """Output currents of one operating point in uA."""
+    table = read_wrdata(path)
+    require(table, OUTPUTS, path)
+    rows = len(table[scale_name(table)])
+    if rows != 1:
+        raise ValueError(f"{path}: an operating point has one row, found {rows}")
+    return {name: float(table[name][0]) * 1e6 for name in OUTPUTS}
+
+
+def code_steps(table):
+    """Step of each output from every code to the next, in percent of its current at code 1000b."""
+    missing = [code for code in trim.CODES if code not in table]
+    if missing:
+        raise ValueError(f"no currents at code {trim.codes_text(missing)}")
+    steps = {}
+    for name in OUTPUTS:
+        currents = []
+        for code in trim.CODES:
+            if name not in table[code]:
+                raise ValueError(f"no {name} at code {code}")
+            try:
+                currents.append(trim.check_current(table[code][name]))
+            except ValueError as error:
+                raise ValueError(f"{name} at code {code}: {error}") from None
+        currents = numpy.array(currents)
+        steps[name] = [float(step) for step in numpy.diff(currents) / currents[STEP_REFERENCE_CODE] * 100]
+    return steps
+
+
+def step_extremes(steps):
+    """Largest and smallest step as (percent, output, first code), the earlier output and code on a tie."""
+    found = [(step, name, code) for name in OUTPUTS for code, step in enumerate(steps[name])]
+    largest = max(found, key=lambda item: item[0])
+    smallest = min(found, key=lambda item: item[0])
+    return largest, smallest
+
+
+def measure_steps(setup):
+    """Operating points at every code, checked, and the steps between them."""
+    say(f"simulating an operating point at each of the {len(trim.CODES)} codes")
+    simulate(setup, "steps", steps_deck(setup), [point_file(code) for code in trim.CODES])
+    table = {code: checked_point(read_point(setup.folder / point_file(code)), code) for code in trim.CODES}
+
+    # Print every step
+    steps = code_steps(table)
+    for name in OUTPUTS:
+        say(f"{name} steps from code 0 to 15 in % of code {STEP_REFERENCE_CODE}: "
+            + " ".join(f"{step:.3f}" for step in steps[name]))
+    largest, smallest = step_extremes(steps)
+    for label, (step, name, code) in (("largest", largest), ("smallest", smallest)):
+        say(f"{label} step {step:.3f} % ({name}, code {code} to {code + 1})")
+    return largest[0], smallest[0]
+
+
 def mean_ua(currents):
     return float(numpy.mean(list(currents.values())))
 
@@ -144,6 +244,7 @@ def main():
     try:
         setup = bench_setup()
         say(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {os.environ.get('SIGNOFF_TEMP', 'header')} C")
+        largest, smallest = measure_steps(setup)
         search = Search(setup)
         choice = search.walk()
     except Refused as error:
@@ -166,6 +267,8 @@ def main():
     for name in OUTPUTS:
         figure("iout_ua", search.runs[code][name])
     figure("out_of_range", int(choice.out_of_range))
+    figure("step_largest_pct", largest)
+    figure("step_smallest_pct", smallest)
     return 0
 
 

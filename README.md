@@ -107,7 +107,7 @@ While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs on
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` except the trim search and the two model benches, which are Python command benches (`scora/trim_bench.py`, `scora/model_bench.py`, `scora/terms_bench.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. The trim search refuses only a run whose outputs carry no current, lie more than 50 % from the nominal of their code or have not settled, so that a part beyond the trim span is still measured and reported out of range. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
+Every bench is a plain ngspice deck under `benches/` except the trim search and the two model benches, which are Python command benches (`scora/trim_bench.py`, `scora/model_bench.py`, `scora/terms_bench.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. The trim search refuses only a run whose outputs carry no current, lie more than 50 % from the nominal of their code or have not settled, so that a part beyond the trim span is still measured and reported out of range. The trim bench takes its steps between codes from operating points, where the filter's timer has run and the outputs sit on the filter capacitor as in a settled part, and refuses them when an output at any code carries no current or lies more than 50 % from the nominal of that code. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
 
 | Bench | Analysis | Figure |
 |---|---|---|
@@ -117,7 +117,7 @@ Every bench is a plain ngspice deck under `benches/` except the trim search and 
 | supply | the same transient | idd_ua, outputs excluded |
 | ramp | VDD ramping in 1 us, 100 us and 2 ms | settle_us after VDD reaches its final value, the worst ramp |
 | drift | .dc temp -20 to 85 C at codes 0000b, 1000b and 1111b | ppm_per_c, box method, the worst code |
-| trim | trim search at 27 C: power-down release at the first candidate of the nominal law and the neighbours of the nearest code until it stands, or at every code when a measured step leaves 0.5 to 2 nominal steps | iout_ua at the picked code, code, out_of_range |
+| trim | trim search at 27 C: power-down release at the first candidate of the nominal law and the neighbours of the nearest code until it stands, or at every code when a measured step leaves 0.5 to 2 nominal steps. Before the search, one run takes an operating point at each of the 16 codes | iout_ua at the picked code, code, out_of_range; step_largest_pct and step_smallest_pct, the largest and smallest change of an output's current from one code to the next, in percent of that output's current at code 1000b |
 | mismatch | transient at code 1000b, 30 seeded samples at typical | iout_ua |
 | noise | .noise of IOUT0 at codes 1000b and 1111b, device shares in the log | pa_rthz at 100 kHz |
 | loop | .ac, loop broken at GATE by Middlebrook's double injection, codes 0000b and 1111b | pm_deg |
@@ -178,10 +178,11 @@ Each planted fault is a patch under tests/faults that `signoff run` applies to a
 | startup_enable_phase.patch | the switch that enables the start-up's threshold inverter driven by pdb instead of pd | the function_corners row, 99.2 to 100 % at the three corners |
 | opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_typical row at 36.8 %, held at typical alone because the swapped loop's 2 ms ramp crawls at fast_hot |
 | cascode_bias_without_degeneration.patch | the VCAS resistor sized for the sources' vdsat alone, without their 0.07 V of degeneration | the mirror_headroom row, whose figure falls from 65 to 83 mV to between -13.1 and 11.5 mV |
+| segment_switch_wrong_bit.patch | the leg switch of output 0's 16-unit trim segment (xws03) on select line sel2 instead of sel3 | the trim_step_largest row, at 20.9 % (IOUT0 from code 0011b to 0100b) in a schematic run of the trim bench at typical, where the other corners were not run |
 | dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row at 102.8 to 114.7 ppm/C, because the model keeps the design's eight units |
 | core_well_untied.patch | no ntap in the DTMOST n-well of the core layout | LVS of scora_core |
 
-A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. The cascode fault is held by the headroom row rather than the compliance row, because the compliance edge is set by the sources and their degeneration and hardly moves with VCAS (doc/notes/compliance-edge-and-cascode-bias.md).
+A circuit fault must move a row with a figure, because a refused guard leaves its row without a value, which the fault check does not count. The function bench therefore prints its figure without the guard, since that figure is itself each output's deviation from 10 uA. The segment fault also takes IOUT0 to 8.87 uA at the code that the search picks (1010b), because the search works on the mean of the four outputs. The cascode fault is held by the headroom row rather than the compliance row, because the compliance edge is set by the sources and their degeneration and hardly moves with VCAS (doc/notes/compliance-edge-and-cascode-bias.md).
 
 ## Files
 
