@@ -11,6 +11,7 @@ from numpy.polynomial import polynomial
 from scora import measure
 
 BOLTZMANN_V = scipy.constants.k / scipy.constants.e
+BOLTZMANN = scipy.constants.k
 KELVIN = scipy.constants.zero_Celsius
 REFERENCE_C = 27.0
 
@@ -20,6 +21,9 @@ R1_UNITS = 5
 R2_UNITS = 19
 TRIM_BITS = 4
 
+OUTPUT_COUNT = 4
+ALL_ENABLED = (True,) * OUTPUT_COUNT
+
 # Temperature polynomials: the law's coefficients, the resistor and the mirror and op-amp terms
 LAW_DEGREE = 3
 RESISTOR_DEGREE = 2
@@ -27,6 +31,9 @@ BLOCK_DEGREE = 3
 
 # A law fit that leaves more than this rms error in ln I is refused
 LAW_TOLERANCE = 0.01
+
+# A filter whose loss departs from a single pole by more than this is refused
+FILTER_TOLERANCE = 0.05
 
 
 def thermal_voltage(temp_c):
@@ -156,11 +163,16 @@ def offset_gain(core, temp_c):
 
 @dataclasses.dataclass(frozen=True)
 class Mirror:
-    """Output over branch current, r(T, code) = r0(T) + sum of bit_k w_k(T), and the gate voltage."""
+    """Output over branch current, r(T, code) = r0(T) + sum of bit_k w_k(T), the gate voltage and MP2's gm.
+
+    transconductance is the branch current per volt of GATE. An output at the
+    same density and degeneration draws r times as much per volt of GATEF.
+    """
 
     base: tuple
     weights: tuple
     gate: tuple
+    transconductance: tuple
 
     def ratio(self, temp_c, code):
         measure.ratio(code)
@@ -172,6 +184,30 @@ class Mirror:
 
     def gate_voltage(self, temp_c):
         return in_temperature(self.gate, temp_c)
+
+    def output_transconductance(self, temp_c, code):
+        return self.ratio(temp_c, code) * in_temperature(self.transconductance, temp_c)
+
+
+@dataclasses.dataclass(frozen=True)
+class Filter:
+    """GATE to GATEF through R_f into C_f to VDD, each a polynomial in T - 27 C."""
+
+    resistance: tuple
+    capacitance: tuple
+
+    def pole(self, temp_c):
+        """f_p = 1 / (2 pi R_f C_f)."""
+        return 1 / (2 * numpy.pi * in_temperature(self.resistance, temp_c) * in_temperature(self.capacitance, temp_c))
+
+    def transfer(self, temp_c, frequency_hz):
+        """|1 / (1 + j f / f_p)|, the same for GATE's noise and for R_f's own."""
+        return 1 / numpy.hypot(1, frequency_hz / self.pole(temp_c))
+
+    def resistor_noise(self, temp_c):
+        """R_f's thermal noise before the filter, sqrt(4 k T R_f) in V/rtHz."""
+        resistance = in_temperature(self.resistance, temp_c)
+        return numpy.sqrt(4 * BOLTZMANN * (temp_c + KELVIN) * resistance)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -191,6 +227,20 @@ class Model:
     core: Core
     mirror: Mirror
     opamp: Opamp
+    filter: Filter
+
+
+def enable_factor(enabled):
+    """1 for an enabled output and 0 for a disabled one."""
+    if isinstance(enabled, (bool, numpy.bool_)) or (isinstance(enabled, int) and enabled in (0, 1)):
+        return float(enabled)
+    raise ValueError(f"an output enable must be True, False, 1 or 0, not {enabled!r}")
+
+
+def enable_factors(enables):
+    if isinstance(enables, (str, bytes)) or not hasattr(enables, "__len__") or len(enables) != OUTPUT_COUNT:
+        raise ValueError(f"{OUTPUT_COUNT} output enables are needed, got {enables!r}")
+    return numpy.array([enable_factor(enabled) for enabled in enables])
 
 
 def branch_current(scora, temp_c):
@@ -199,9 +249,16 @@ def branch_current(scora, temp_c):
     return core_current(scora.core, temp_c) + error * offset_gain(scora.core, temp_c)
 
 
-def output_current(scora, temp_c, code):
-    """I(T, code) = r(T, code) I_B(T)."""
-    return float(scora.mirror.ratio(temp_c, code) * branch_current(scora, temp_c))
+def output_current(scora, temp_c, code, enabled=True):
+    """I(T, code) = r(T, code) I_B(T) for an enabled output, 0 for a disabled one."""
+    factor = enable_factor(enabled)
+    return float(factor * scora.mirror.ratio(temp_c, code) * branch_current(scora, temp_c))
+
+
+def output_currents(scora, temp_c, code, enables=ALL_ENABLED):
+    """IOUT0 to IOUT3, each its enabled current times 1 or 0."""
+    factors = enable_factors(enables)
+    return factors * output_current(scora, temp_c, code)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -228,14 +285,15 @@ def sample_terms(scora, temp_c):
                        gain_a_per_v=offset_gain(scora.core, temp_c), branch_a=ideal * z_a / (z_b - z_a))
 
 
-def sample_current(scora, temp_c, code, ratio=0.0, core=0.0, offset_v=0.0, branches=0.0):
+def sample_current(scora, temp_c, code, ratio=0.0, core=0.0, offset_v=0.0, branches=0.0, enabled=True):
     """Output of one mismatch sample: relative errors of the ratio and the core, an extra op-amp offset, and I_A / I_B - 1."""
+    factor = enable_factor(enabled)
     terms = sample_terms(scora, temp_c)
-    return float(terms.current(scora.mirror.ratio(temp_c, code) * (1 + ratio), core, offset_v, branches))
+    return float(factor * terms.current(scora.mirror.ratio(temp_c, code) * (1 + ratio), core, offset_v, branches))
 
 
-def output_curve(scora, temps_c, code):
-    return numpy.array([output_current(scora, temp, code) for temp in temps_c])
+def output_curve(scora, temps_c, code, enabled=True):
+    return numpy.array([output_current(scora, temp, code, enabled) for temp in temps_c])
 
 
 def curve_error_ppm(temps_c, model_a, circuit_a):
@@ -297,8 +355,13 @@ def mismatch_sigma(scora, temp_c, spread):
 
 @dataclasses.dataclass(frozen=True)
 class NoiseSources:
-    """Densities at one frequency: op-amp input (V/rtHz), and currents (A/rtHz) into VA and VB and at the output."""
+    """Densities at frequency_hz: op-amp input (V/rtHz), currents (A/rtHz) into VA and VB and at the output.
 
+    gatef_v is the filter block's own noise at GATEF (V/rtHz) with GATE held.
+    """
+
+    frequency_hz: float
+    gatef_v: float
     opamp_v: float
     core_a: float
     core_b: float
@@ -310,16 +373,25 @@ class NoiseSources:
 def noise_shares(scora, temp_c, code, sources):
     """Each group's share of the output noise.
 
-    A current into VB reaches the output with r Z_B / (Z_B - Z_A), one into VA
-    with r Z_A / (Z_B - Z_A), and the op-amp's input noise with r / (Z_B - Z_A).
+    A current into VB reaches GATE's share of the output with r Z_B / (Z_B - Z_A),
+    one into VA with r Z_A / (Z_B - Z_A), and the op-amp's input noise with
+    r / (Z_B - Z_A). The outputs see GATE through the filter, and R_f's own noise
+    through the same pole. What the filter block adds at GATEF beyond R_f (its
+    output switches above all) is not filtered. The output stack sits after the filter.
     """
     z_a, z_b = impedances(scora.core, temp_c)
-    gain = scora.mirror.ratio(temp_c, code) / (z_b - z_a)
+    filtered = scora.filter.transfer(temp_c, sources.frequency_hz)
+    gain = scora.mirror.ratio(temp_c, code) / (z_b - z_a) * filtered
+    transconductance = scora.mirror.output_transconductance(temp_c, code)
+    resistor_v = scora.filter.resistor_noise(temp_c) * filtered
+    rest_v = numpy.sqrt(max(sources.gatef_v**2 - resistor_v**2, 0.0))
     return {"op-amp input": gain * sources.opamp_v,
             "core at VB (R1, DT2, R2b)": gain * z_b * sources.core_b,
             "core at VA (DT1, R2a)": gain * z_a * sources.core_a,
             "MP2": gain * z_b * sources.mirror_b,
             "MP1": gain * z_a * sources.mirror_a,
+            "filter resistor": float(transconductance * resistor_v),
+            "filter switches": float(transconductance * rest_v),
             "output stack": sources.output}
 
 
@@ -504,8 +576,8 @@ def at_current(current_b, values, target_a, what):
     return float(numpy.interp(target_a, current_b, values))
 
 
-def fit_mirror(temps_c, ratios, gates_v):
-    """Mirror from its ratio at codes 0, 1, 2, 4 and 8 and its gate voltage at each temperature.
+def fit_mirror(temps_c, ratios, gates_v, transconductances):
+    """Mirror from its ratio at codes 0, 1, 2, 4 and 8, its gate voltage and MP2's gm at each temperature.
 
     ratios maps each of those codes to one ratio a temperature.
     """
@@ -517,7 +589,11 @@ def fit_mirror(temps_c, ratios, gates_v):
     weights = tuple(fit_in_temperature(temps_c, numpy.asarray(ratios[1 << bit]) - numpy.asarray(ratios[0]),
                                        BLOCK_DEGREE, f"weight of trim bit {bit}") for bit in range(TRIM_BITS))
     gate = fit_in_temperature(temps_c, gates_v, BLOCK_DEGREE, "gate voltage")
-    return Mirror(base=base, weights=weights, gate=gate)
+    transconductances = measure.vector(transconductances, "MP2 transconductance", BLOCK_DEGREE + 1)
+    if numpy.any(transconductances <= 0):
+        raise ValueError("MP2 transconductance must be positive at every temperature")
+    transconductance = fit_in_temperature(temps_c, transconductances, BLOCK_DEGREE, "MP2 transconductance")
+    return Mirror(base=base, weights=weights, gate=gate, transconductance=transconductance)
 
 
 def crossing_of(inputs_v, outputs_v, level_v, what):
@@ -546,6 +622,56 @@ def fit_opamp(temps_c, offsets_v, gains, reference_v):
     return Opamp(offset=fit_in_temperature(temps_c, offsets_v, BLOCK_DEGREE, "op-amp offset"),
                  gain=fit_in_temperature(temps_c, gains, BLOCK_DEGREE, "op-amp gain"),
                  reference_v=float(reference_v))
+
+
+def filter_point(frequencies_hz, transfer, admittance):
+    """Time constant and capacitance of the filter at one temperature, from an .ac of GATE to GATEF.
+
+    transfer is V(GATEF) / V(GATE) and admittance is the current into the
+    filter's GATE pin over V(GATEF), both complex. A single pole gives
+    |1 / H|^2 = 1 + (w R C)^2. The magnitude alone is fitted, because the
+    distributed capacitance of the long rppd adds phase but hardly any loss.
+    The current through R_f charges C_f alone, so C_f is taken at the lowest
+    frequency, where GATE's own load counts least.
+    """
+    frequencies_hz = measure.vector(frequencies_hz, "filter frequency", 2)
+    transfer = numpy.asarray(transfer, dtype=complex)
+    admittance = numpy.asarray(admittance, dtype=complex)
+    if not frequencies_hz.size == transfer.size == admittance.size:
+        raise ValueError("filter frequencies, transfer and admittance differ in length")
+    if not (numpy.all(numpy.isfinite(transfer)) and numpy.all(numpy.isfinite(admittance))):
+        raise ValueError("filter transfer or admittance holds a non-finite value")
+    if numpy.any(transfer == 0) or numpy.any(frequencies_hz <= 0):
+        raise ValueError("filter transfer is zero or a frequency is not positive")
+
+    # Fit w R C to the loss at each frequency
+    omega = 2 * numpy.pi * frequencies_hz
+    loss = numpy.abs(1 / transfer) ** 2 - 1
+    if numpy.any(loss <= 0):
+        raise ValueError("GATEF is not below GATE at every frequency, so the filter is bypassed or open")
+    (time_constant,), residual = solve_linear(omega[:, None], numpy.sqrt(loss), "filter time constant")
+    if numpy.max(numpy.abs(residual / (omega * time_constant))) > FILTER_TOLERANCE:
+        raise ValueError("GATE to GATEF is no single pole: w R C does not grow with frequency")
+
+    # Take C_f from the charging current at the lowest frequency
+    lowest = numpy.argmin(frequencies_hz)
+    capacitance = float(admittance[lowest].imag / omega[lowest])
+    if capacitance <= 0:
+        raise ValueError(f"filter capacitance {capacitance:.4g} F is not positive")
+    return float(time_constant), capacitance
+
+
+def fit_filter(temps_c, time_constants, capacitances):
+    """R_f and C_f as polynomials in T - 27 C, with R_f = R_f C_f / C_f at each temperature."""
+    time_constants = measure.vector(time_constants, "filter time constant", BLOCK_DEGREE + 1)
+    capacitances = measure.vector(capacitances, "filter capacitance", BLOCK_DEGREE + 1)
+    if time_constants.size != capacitances.size:
+        raise ValueError("filter time constants and capacitances differ in length")
+    if numpy.any(time_constants <= 0) or numpy.any(capacitances <= 0):
+        raise ValueError("filter time constants and capacitances must be positive")
+    return Filter(resistance=fit_in_temperature(temps_c, time_constants / capacitances, BLOCK_DEGREE,
+                                                "filter resistance"),
+                  capacitance=fit_in_temperature(temps_c, capacitances, BLOCK_DEGREE, "filter capacitance"))
 
 
 def relative_sigma(values, what, minimum=5):
@@ -585,12 +711,13 @@ def from_dict(record):
         return values
 
     try:
-        top = part(record, ("core", "mirror", "opamp"), "the model")
+        top = part(record, ("core", "mirror", "opamp", "filter"), "the model")
         core = part(top["core"], ("dtmost", "unit"), "the core")
         law = part(core["dtmost"], ("a0", "a1", "a2"), "the DTMOST law")
         unit = part(core["unit"], ("r0", "tc1", "tc2"), "the rppd unit")
-        mirror = part(top["mirror"], ("base", "weights", "gate"), "the mirror")
+        mirror = part(top["mirror"], ("base", "weights", "gate", "transconductance"), "the mirror")
         opamp = part(top["opamp"], ("offset", "gain", "reference_v"), "the op-amp")
+        filtered = part(top["filter"], ("resistance", "capacitance"), "the filter")
         weights = mirror["weights"]
         if not isinstance(weights, (list, tuple)) or len(weights) != TRIM_BITS:
             raise ValueError(f"model record: {TRIM_BITS} trim bit weights are needed")
@@ -599,9 +726,12 @@ def from_dict(record):
                      mirror=Mirror(base=numbers(mirror["base"], "mirror base"),
                                    weights=tuple(numbers(weight, f"weight of bit {bit}")
                                                  for bit, weight in enumerate(weights)),
-                                   gate=numbers(mirror["gate"], "gate voltage")),
+                                   gate=numbers(mirror["gate"], "gate voltage"),
+                                   transconductance=numbers(mirror["transconductance"], "MP2 transconductance")),
                      opamp=Opamp(offset=numbers(opamp["offset"], "op-amp offset"),
                                  gain=numbers(opamp["gain"], "op-amp gain"),
-                                 reference_v=number(opamp["reference_v"], "op-amp reference")))
+                                 reference_v=number(opamp["reference_v"], "op-amp reference")),
+                     filter=Filter(resistance=numbers(filtered["resistance"], "filter resistance"),
+                                   capacitance=numbers(filtered["capacitance"], "filter capacitance")))
     except (KeyError, TypeError) as error:
         raise ValueError(f"model record is incomplete: {error}") from None

@@ -16,6 +16,8 @@ TEMPS_C = numpy.arange(-20, 86, 5, dtype=float)
 CORE_SWEEP_V = (0.10, 0.40, 0.001)
 GATE_DROP_V = (0.30, 0.95, 0.002)
 OPAMP_SWEEP_V = (-2.5e-3, 2.5e-3, 2e-5)
+FILTER_CODE = 15
+FILTER_DECADE_HZ = (1e3, 1e5)
 MODEL_FILE = "model.json"
 
 
@@ -59,9 +61,10 @@ def block_pins(code, name):
     return [f"vt{name}{bit} t{name}{bit} 0 {{vdd*{level}}}" for bit, level in code_bits(code).items()]
 
 
-def mirror_copy(name, code, gate, first_apart=False, va="core", vb="core"):
-    """Trim buffers, mirror and enables at a code, every source on the swept GATE, VA and VB sensed from held nodes, outputs into 0.6 V.
+def mirror_copy(name, code, gate, first_apart=False, va="core", vb="core", gatef=None):
+    """Trim buffers, mirror and enables at a code, VA and VB sensed from held nodes, outputs into 0.6 V.
 
+    The outputs' sources sit on GATE as well, unless gatef names their own line.
     The four outputs share one sensing source, or IOUT0 has its own when first_apart is set.
     """
     trim = " ".join(f"t{name}{bit}" for bit in range(4))
@@ -74,7 +77,7 @@ def mirror_copy(name, code, gate, first_apart=False, va="core", vb="core"):
               f"vsb{name} {vb} b{name} 0",
               f"vso{name} o{name} 0 0.6",
               f"xtrim{name} vdd 0 {trim} s{name}0 s{name}1 s{name}2 s{name}3 scora_trim",
-              f"xmirror{name} vdd 0 {gate} {gate} s{name}0 s{name}1 s{name}2 s{name}3 a{name} b{name} "
+              f"xmirror{name} vdd 0 {gate} {gatef or gate} s{name}0 s{name}1 s{name}2 s{name}3 a{name} b{name} "
               f"{first} o{name} o{name} o{name} vbp{name} pd pdb vcas{name} {cascodes} {steering} scora_mirror",
               f"xenable{name} vdd 0 vcas{name} {enables} {cascodes} {steering} scora_enable",
               *[f"ren{name}{index} vdd en{name}{index} 1k" for index in range(4)]]
@@ -175,6 +178,38 @@ def opamp_deck(setup, core_v, temps_c=TEMPS_C):
     return finish(lines)
 
 
+def filter_file(index):
+    return f"filter_{index:02d}.dat"
+
+
+FILTER_COLUMNS = ["hr", "hi", "yr", "yi"]
+
+
+def filter_deck(setup, core_v, drops_v, temps_c=TEMPS_C):
+    """scora_filter from a held GATE into a mirror copy's outputs at code 15, an .ac with VDD as AC ground."""
+    start, stop = FILTER_DECADE_HZ
+    lines = deck_start("SCORA filter block", setup, top=False)
+    lines += ["", *power_pins(), "vcore core 0 0.25", "",
+              "* GATE held below VDD with the AC drive, its current into the filter sensed",
+              f"vgate vdd gate {drops_v[0]:.6f} ac 1",
+              "vsf gate gin 0",
+              "xfilter vdd 0 pd gin gatef scora_filter"]
+    lines += mirror_copy("f", FILTER_CODE, "gate", gatef="gatef")
+    lines += control(["v(gate)", "v(gatef)", "i(vsf)"])
+    for index, (temp, volts, drop) in enumerate(zip(temps_c, core_v, drops_v)):
+        lines += [f"option temp={temp:g}", f"alter vcore dc={volts:.6f}", f"alter vgate dc={drop:.6f}",
+                  f"ac dec 1 {start:g} {stop:g}",
+                  "let hr = real(v(gatef) / v(gate))", "let hi = imag(v(gatef) / v(gate))",
+                  "let yr = real(i(vsf) / v(gatef))", "let yi = imag(i(vsf) / v(gatef))",
+                  f"wrdata {filter_file(index)} " + " ".join(FILTER_COLUMNS)]
+    return finish(lines)
+
+
+def filter_frequencies():
+    start, stop = FILTER_DECADE_HZ
+    return numpy.logspace(numpy.log10(start), numpy.log10(stop), int(round(numpy.log10(stop / start))) + 1)
+
+
 # Whole circuit
 
 def drift_file(code):
@@ -241,7 +276,7 @@ def fit_mirror(setup, core, temps_c=TEMPS_C):
 
     # Read each copy where its branch carries the model's current
     ratios = {code: [] for code in FIT_CODES}
-    gates, branches = [], []
+    gates, branches, transconductances = [], [], []
     for index, temp in enumerate(temps_c):
         table = read_sweep(setup.folder / outputs[index], mirror_columns(), "v-sweep", steps(GATE_DROP_V))
         target = model.core_current(core, temp)
@@ -251,12 +286,37 @@ def fit_mirror(setup, core, temps_c=TEMPS_C):
         drop = model.at_current(table["ib8"], table["v-sweep"], target, f"gate drop at {temp:g} C")
         gates.append(supply() - drop)
         branches.append(model.at_current(table["ib8"], table["ia8"] / table["ib8"], target, f"I_A / I_B at {temp:g} C"))
-    mirror = model.fit_mirror(temps_c, ratios, gates)
+        slope = numpy.gradient(table["ib8"], table["v-sweep"])
+        transconductances.append(model.at_current(table["ib8"], slope, target, f"MP2 transconductance at {temp:g} C"))
+    mirror = model.fit_mirror(temps_c, ratios, gates, transconductances)
     for temp in (temps_c[0], model.REFERENCE_C, temps_c[-1]):
         say(f"{temp:4.0f} C: mirror ratio {mirror.ratio(temp, 0):.5f} at code 0, {mirror.ratio(temp, 8):.5f} at 8, "
             f"{mirror.ratio(temp, 15):.5f} at 15, GATE at {mirror.gate_voltage(temp):.4f} V")
-    say(f"I_A / I_B of MP1 and MP2 {min(branches):.5f} to {max(branches):.5f}")
+    say(f"I_A / I_B of MP1 and MP2 {min(branches):.5f} to {max(branches):.5f}, MP2 gm "
+        f"{min(transconductances) * 1e6:.2f} to {max(transconductances) * 1e6:.2f} uS")
     return mirror
+
+
+def fit_filter(setup, core, mirror, temps_c=TEMPS_C):
+    core_v = [model.core_voltage(core, temp) for temp in temps_c]
+    drops_v = [supply() - float(mirror.gate_voltage(temp)) for temp in temps_c]
+    say("running scora_filter from GATE to GATEF in .ac")
+    outputs = [filter_file(index) for index in range(len(temps_c))]
+    simulate(setup, "filter", filter_deck(setup, core_v, drops_v, temps_c), outputs)
+    frequencies = filter_frequencies()
+    time_constants, capacitances = [], []
+    for index, temp in enumerate(temps_c):
+        table = read_sweep(setup.folder / outputs[index], FILTER_COLUMNS, "frequency", frequencies)
+        time_constant, capacitance = model.filter_point(frequencies, table["hr"] + 1j * table["hi"],
+                                                        table["yr"] + 1j * table["yi"])
+        time_constants.append(time_constant)
+        capacitances.append(capacitance)
+    filtered = model.fit_filter(temps_c, time_constants, capacitances)
+    for temp in (temps_c[0], model.REFERENCE_C, temps_c[-1]):
+        say(f"{temp:4.0f} C: filter {model.in_temperature(filtered.resistance, temp) / 1e3:.1f} kOhm, "
+            f"{model.in_temperature(filtered.capacitance, temp) * 1e12:.2f} pF, pole at "
+            f"{filtered.pole(temp) / 1e3:.3f} kHz")
+    return filtered
 
 
 def fit_opamp(setup, core, mirror, temps_c=TEMPS_C):
@@ -281,11 +341,12 @@ def fit_opamp(setup, core, mirror, temps_c=TEMPS_C):
 
 
 def fit_model(setup, temps_c=TEMPS_C):
-    """Core, mirror and op-amp fitted from their block sweeps at the given temperatures."""
+    """Core, mirror, op-amp and filter fitted from their block runs at the given temperatures."""
     core = fit_core(setup, temps_c)
     mirror = fit_mirror(setup, core, temps_c)
     opamp = fit_opamp(setup, core, mirror, temps_c)
-    return model.Model(core=core, mirror=mirror, opamp=opamp)
+    filtered = fit_filter(setup, core, mirror, temps_c)
+    return model.Model(core=core, mirror=mirror, opamp=opamp, filter=filtered)
 
 
 def compare(setup, scora):

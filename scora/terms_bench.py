@@ -79,6 +79,14 @@ def noise_decks(setup, core_v, drop_v, error_v):
     lines += noise_run("gate", "vd", "opamp")
     decks["opamp"] = (finish(lines), ["opamp"])
 
+    # Filter with GATE held, GATEF loaded by a mirror copy at code 15
+    lines = deck_start("SCORA filter noise for the model", setup, top=False)
+    lines += [*power_pins(), f"vcore core 0 {core_v:.6f}", f"vgate vdd gate {drop_v:.6f} ac 1",
+              "xfilter vdd 0 pd gate gatef scora_filter"]
+    lines += mirror_copy("f", NOISE_CODE, "gate", gatef="gatef")
+    lines += control() + noise_run("gatef", "vgate", "gatef")
+    decks["filter"] = (finish(lines), ["gatef"])
+
     # Whole circuit at code 15, IOUT0 sensed
     lines = deck_start("SCORA output noise for the model", setup)
     lines += ["vdd vdd 0 {vdd} ac 1", "rpd pd 0 1k", *[f"rt{bit} vdd trim{bit} 1k" for bit in range(4)], *enable_pins(),
@@ -90,7 +98,7 @@ def noise_decks(setup, core_v, drop_v, error_v):
     return decks
 
 
-NOISE_NAMES = ["core_a", "core_b", "mirror_a", "mirror_b", "output", "circuit", "opamp"]
+NOISE_NAMES = ["core_a", "core_b", "mirror_a", "mirror_b", "output", "circuit", "opamp", "gatef"]
 
 
 # Mismatch decks
@@ -172,10 +180,13 @@ def compare_noise(setup, scora, temp_c):
     say(f"op-amp held at VA - VB = {error_v * 1e3:.4f} mV puts GATE at {gate['opamp_gate'][0]:.4f} V "
         f"against {gate_v:.4f} V")
     density = {name: read_single(setup.folder / f"noise_{name}.dat", name) for name in NOISE_NAMES}
-    sources = model.NoiseSources(opamp_v=density["opamp"], core_a=density["core_a"], core_b=density["core_b"],
-                                 mirror_a=density["mirror_a"], mirror_b=density["mirror_b"], output=density["output"])
+    sources = model.NoiseSources(frequency_hz=NOISE_HZ, gatef_v=density["gatef"], opamp_v=density["opamp"],
+                                 core_a=density["core_a"], core_b=density["core_b"], mirror_a=density["mirror_a"],
+                                 mirror_b=density["mirror_b"], output=density["output"])
+    say(f"filter: pole at {scora.filter.pole(temp_c) / 1e3:.3f} kHz, so GATE and R_f reach the outputs with "
+        f"{scora.filter.transfer(temp_c, NOISE_HZ):.4f} at {NOISE_HZ / 1e3:g} kHz")
     for name, share in model.noise_shares(scora, temp_c, NOISE_CODE, sources).items():
-        say(f"noise share {name}: {share * 1e12:.3f} pA/rtHz")
+        say(f"noise share {name}: {share * 1e12:.4f} pA/rtHz")
     predicted = model.noise_density(scora, temp_c, NOISE_CODE, sources)
     circuit = density["circuit"]
     say(f"noise at {NOISE_HZ / 1e3:g} kHz, code {NOISE_CODE}: model {predicted * 1e12:.3f} pA/rtHz, "

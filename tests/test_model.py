@@ -26,9 +26,10 @@ CORE = model.Core(dtmost=LAW, unit=UNIT)
 MIRROR = model.Mirror(base=(0.4038, 1.2e-6, 2e-9, 0.0),
                       weights=((0.00951, 5e-8, 0.0, 0.0), (0.01898, 1e-7, 0.0, 0.0), (0.03807, 2e-7, 1e-10, 0.0),
                                (0.07594, 4e-7, 2e-10, 0.0)),
-                      gate=(0.6135, 7.5e-4, 1e-6, 0.0))
+                      gate=(0.6135, 7.5e-4, 1e-6, 0.0), transconductance=(3.2e-4, -1.1e-6, 0.0, 0.0))
 OPAMP = model.Opamp(offset=(0.23e-3, 2e-6, 5e-9, 0.0), gain=(-1460.0, 2.92, 0.0, 0.0), reference_v=0.6135)
-SCORA = model.Model(core=CORE, mirror=MIRROR, opamp=OPAMP)
+FILTER = model.Filter(resistance=(405e3, 405e3 * 170e-6, 0.0, 0.0), capacitance=(121.9e-12, 0.0, 0.0, 0.0))
+SCORA = model.Model(core=CORE, mirror=MIRROR, opamp=OPAMP, filter=FILTER)
 
 
 def vt(temp):
@@ -42,8 +43,9 @@ def exponential_law(saturation_a, slope_factor, temp):
 
 def with_error(error_v):
     """The known SCORA with the op-amp holding VA - VB at error_v."""
-    gate = model.Mirror(base=MIRROR.base, weights=MIRROR.weights, gate=(0.6,))
-    return model.Model(core=CORE, mirror=gate, opamp=model.Opamp(offset=(error_v,), gain=(-1460.0,), reference_v=0.6))
+    gate = model.Mirror(base=MIRROR.base, weights=MIRROR.weights, gate=(0.6,), transconductance=(3.2e-4,))
+    return model.Model(core=CORE, mirror=gate, opamp=model.Opamp(offset=(error_v,), gain=(-1460.0,), reference_v=0.6),
+                       filter=FILTER)
 
 
 # Direct solves of the two branches, with no use of the model's own route
@@ -419,9 +421,12 @@ def test_sample_current_moves_with_each_deviation(deviation, size):
     assert shift == pytest.approx(expected, rel=5e-3, abs=0)
 
 
+NOISE_FIELDS = ["opamp_v", "core_a", "core_b", "mirror_a", "mirror_b", "output"]
+
+
 @pytest.mark.parametrize("code", [0, 15])
 def test_noise_shares_against_direct_solves(code):
-    print(f"noise: each source's transfer to the output against direct solves, code {code}")
+    print(f"noise: each source's transfer to the output against direct solves, code {code}, below the filter's pole")
     ratio = float(MIRROR.ratio(27.0, code))
     base = solve_loop(27.0)
     step_a, step_v = 1e-9, 1e-6
@@ -431,18 +436,144 @@ def test_noise_shares_against_direct_solves(code):
     expected = {"op-amp input": per_volt, "core at VB (R1, DT2, R2b)": per_amp_b, "core at VA (DT1, R2a)": per_amp_a,
                 "MP2": per_amp_b, "MP1": per_amp_a}
     for source, name in enumerate(["opamp_v", "core_b", "core_a", "mirror_b", "mirror_a"]):
-        densities = dict.fromkeys(["opamp_v", "core_a", "core_b", "mirror_a", "mirror_b", "output"], 0.0)
+        densities = dict.fromkeys(NOISE_FIELDS, 0.0)
         densities[name] = 1.0
-        shares = model.noise_shares(SCORA, 27.0, code, model.NoiseSources(**densities))
+        shares = model.noise_shares(SCORA, 27.0, code, model.NoiseSources(frequency_hz=1e-3, gatef_v=0.0,
+                                                                          **densities))
         label = list(expected)[source]
         assert shares[label] == pytest.approx(ratio * expected[label], rel=5e-3), label
-        assert sum(1 for value in shares.values() if value) == 1
-    sources = model.NoiseSources(opamp_v=15e-9, core_a=3e-12, core_b=1.6e-12, mirror_a=1.2e-12, mirror_b=2.2e-12,
-                                 output=1.4e-12)
+        assert sum(1 for key, value in shares.items() if value and key != "filter resistor") == 1
+    sources = model.NoiseSources(frequency_hz=1e5, gatef_v=5e-9, opamp_v=15e-9, core_a=3e-12, core_b=1.6e-12,
+                                 mirror_a=1.2e-12, mirror_b=2.2e-12, output=1.4e-12)
     shares = model.noise_shares(SCORA, 27.0, code, sources)
     assert shares["output stack"] == 1.4e-12
     assert model.noise_density(SCORA, 27.0, code, sources) == pytest.approx(
         math.sqrt(sum(share**2 for share in shares.values())), rel=1e-14, abs=0)
+
+
+def test_filter_pole_transfer_and_resistor_noise():
+    print("filter: 405 kOhm and 121.9 pF put the pole at 3.224 kHz, 0.0322 at 100 kHz, 81.9 nV/rtHz at 27 C")
+    assert FILTER.pole(27.0) == pytest.approx(3224.0, rel=1e-3)
+    assert FILTER.transfer(27.0, 3224.0) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert FILTER.transfer(27.0, 1e5) == pytest.approx(0.032226, rel=1e-3)
+    assert FILTER.transfer(27.0, 0.0) == 1.0
+    assert FILTER.resistor_noise(27.0) == pytest.approx(81.93e-9, rel=1e-3)
+    assert FILTER.pole(85.0) == pytest.approx(3224.0 / (1 + 170e-6 * 58), rel=1e-3)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_filter_cuts_what_comes_through_gate_and_spares_the_output_stack(code):
+    print(f"noise: at 100 kHz every share through GATE is cut by the filter's transfer, code {code}")
+    values = dict(opamp_v=15e-9, core_a=3e-12, core_b=1.6e-12, mirror_a=1.2e-12, mirror_b=2.2e-12, output=1.4e-12)
+    open_line = model.Model(core=CORE, mirror=MIRROR, opamp=OPAMP,
+                            filter=model.Filter(resistance=(1e-3,), capacitance=(1e-18,)))
+    slow = model.noise_shares(open_line, 27.0, code, model.NoiseSources(frequency_hz=1e5, gatef_v=0.0, **values))
+    cut = model.noise_shares(SCORA, 27.0, code, model.NoiseSources(frequency_hz=1e5, gatef_v=0.0, **values))
+    transfer = FILTER.transfer(27.0, 1e5)
+    for label in ("op-amp input", "core at VB (R1, DT2, R2b)", "core at VA (DT1, R2a)", "MP2", "MP1"):
+        assert cut[label] == pytest.approx(slow[label] * transfer, rel=1e-12), label
+    assert cut["output stack"] == slow["output stack"] == 1.4e-12
+    resistor = float(MIRROR.ratio(27.0, code)) * 3.2e-4 * FILTER.resistor_noise(27.0) * transfer
+    assert cut["filter resistor"] == pytest.approx(resistor, rel=1e-12)
+    assert 0.05e-12 < cut["filter resistor"] < 1e-12
+    assert cut["filter switches"] == 0.0
+
+
+def test_filter_switches_take_what_gatef_holds_beyond_the_resistor():
+    print("noise: 5 nV/rtHz at GATEF beyond R_f's filtered 2.64 nV/rtHz reaches the output unfiltered")
+    resistor_v = FILTER.resistor_noise(27.0) * FILTER.transfer(27.0, 1e5)
+    assert resistor_v == pytest.approx(2.640e-9, rel=2e-3)
+    values = dict(opamp_v=0.0, core_a=0.0, core_b=0.0, mirror_a=0.0, mirror_b=0.0, output=0.0)
+    transconductance = MIRROR.output_transconductance(27.0, 15)
+    noisy = model.NoiseSources(frequency_hz=1e5, gatef_v=math.hypot(5e-9, resistor_v), **values)
+    shares = model.noise_shares(SCORA, 27.0, 15, noisy)
+    assert shares["filter switches"] == pytest.approx(transconductance * 5e-9, rel=1e-9)
+    assert shares["filter resistor"] == pytest.approx(transconductance * resistor_v, rel=1e-12)
+    quiet = model.noise_shares(SCORA, 27.0, 15, model.NoiseSources(frequency_hz=1e5, gatef_v=resistor_v / 2, **values))
+    assert quiet["filter switches"] == 0.0
+
+
+def synthetic_filter(frequencies, time_constant=48.6e-6, capacitance=121.9e-12, extra_phase=0.0):
+    omega = 2 * numpy.pi * numpy.asarray(frequencies)
+    transfer = numpy.exp(-1j * extra_phase * omega / omega[-1]) / (1 + 1j * omega * time_constant)
+    return transfer, 1j * omega * capacitance * numpy.ones_like(transfer)
+
+
+def test_filter_point_recovers_a_single_pole():
+    print("filter fit: a time constant of 48.6 us and 121.9 pF come back from three frequencies, with a phase lag too")
+    frequencies = [1e3, 1e4, 1e5]
+    for extra in (0.0, 0.05):
+        time_constant, capacitance = model.filter_point(frequencies, *synthetic_filter(frequencies, extra_phase=extra))
+        assert time_constant == pytest.approx(48.6e-6, rel=1e-9)
+        assert capacitance == pytest.approx(121.9e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["bypassed", "two poles", "no charging current", "nan", "mismatched", "one point",
+                                  "zero frequency"])
+def test_filter_point_refuses_a_bad_run(case):
+    print(f"filter fit: refusing a run with {case}")
+    frequencies = numpy.array([1e3, 1e4, 1e5])
+    transfer, admittance = synthetic_filter(frequencies)
+    if case == "bypassed":
+        transfer = numpy.ones(3, dtype=complex)
+    elif case == "two poles":
+        transfer = transfer / (1 + 1j * frequencies / 2e3)
+    elif case == "no charging current":
+        admittance = -admittance
+    elif case == "nan":
+        transfer[1] = numpy.nan
+    elif case == "mismatched":
+        admittance = admittance[:2]
+    elif case == "one point":
+        frequencies, transfer, admittance = frequencies[:1], transfer[:1], admittance[:1]
+    else:
+        frequencies[0] = 0.0
+    with pytest.raises(ValueError):
+        model.filter_point(frequencies, transfer, admittance)
+
+
+def test_fit_filter_recovers_resistance_and_capacitance():
+    print("filter fit: R_f = tau / C_f at each temperature, smoothed over temperature")
+    resistance = FILTER.resistance[0] * (1 + 170e-6 * (TEMPS_C - 27.0))
+    fitted = model.fit_filter(TEMPS_C, resistance * 121.9e-12, numpy.full(TEMPS_C.size, 121.9e-12))
+    assert numpy.array(fitted.resistance) == pytest.approx(FILTER.resistance, abs=1e-6)
+    assert fitted.pole(60.0) == pytest.approx(FILTER.pole(60.0), rel=1e-9)
+    with pytest.raises(ValueError):
+        model.fit_filter(TEMPS_C, -resistance * 121.9e-12, numpy.full(TEMPS_C.size, 121.9e-12))
+    with pytest.raises(ValueError):
+        model.fit_filter(TEMPS_C, resistance[:-1] * 121.9e-12, numpy.full(TEMPS_C.size, 121.9e-12))
+
+
+# Enable
+
+def test_a_disabled_output_gives_zero():
+    print("enable: each output is its enabled current times 1 or 0")
+    current = model.output_current(SCORA, 40.0, 8)
+    assert 8e-6 < current < 12e-6
+    assert model.output_current(SCORA, 40.0, 8, enabled=False) == 0.0
+    assert model.output_current(SCORA, 40.0, 8, enabled=1) == current
+    for enables in [(True, False, True, True), (False, True, True, False)]:
+        currents = model.output_currents(SCORA, 40.0, 8, enables)
+        assert list(currents) == [current if enabled else 0.0 for enabled in enables]
+    assert list(model.output_currents(SCORA, 40.0, 8)) == [current] * 4
+    assert list(model.output_curve(SCORA, [-20.0, 85.0], 15, enabled=False)) == [0.0, 0.0]
+    assert model.sample_current(SCORA, 27.0, 8, ratio=2e-3, enabled=False) == 0.0
+    assert model.sample_current(SCORA, 27.0, 8, ratio=2e-3, enabled=True) > current * 0.9
+
+
+@pytest.mark.parametrize("enables", [(True, True, True), (True,) * 5, "1111", None, (True, 2, True, True),
+                                     (True, "on", True, True), (True, None, True, True), (True, 1.0, True, True)])
+def test_garbled_enables_are_refused(enables):
+    print(f"enable: refusing {enables!r}")
+    with pytest.raises(ValueError):
+        model.output_currents(SCORA, 27.0, 8, enables)
+
+
+@pytest.mark.parametrize("enabled", [2, -1, "yes", None, 0.5])
+def test_a_garbled_enable_is_refused(enabled):
+    print(f"enable: refusing {enabled!r} for one output")
+    with pytest.raises(ValueError):
+        model.output_current(SCORA, 27.0, 8, enabled)
 
 
 # Fits in temperature and resistors
@@ -710,25 +841,28 @@ def mirror_data():
     ratios = {code: model.in_temperature(MIRROR.base, TEMPS_C) for code in model_bench.FIT_CODES}
     for bit in range(4):
         ratios[1 << bit] = ratios[0] + model.in_temperature(MIRROR.weights[bit], TEMPS_C)
-    return ratios, model.in_temperature(MIRROR.gate, TEMPS_C)
+    return ratios, model.in_temperature(MIRROR.gate, TEMPS_C), model.in_temperature(MIRROR.transconductance, TEMPS_C)
 
 
 def test_fit_mirror_recovers_the_weights():
     print("fit: r0, the four bit weights and GATE from codes 0, 1, 2, 4 and 8")
-    ratios, gates = mirror_data()
-    fitted = model.fit_mirror(TEMPS_C, ratios, gates)
+    ratios, gates, slopes = mirror_data()
+    fitted = model.fit_mirror(TEMPS_C, ratios, gates, slopes)
     assert numpy.array(fitted.base) == pytest.approx(MIRROR.base, abs=1e-12)
     for weight, known in zip(fitted.weights, MIRROR.weights):
         assert numpy.array(weight) == pytest.approx(known, abs=1e-12)
     assert numpy.array(fitted.gate) == pytest.approx(MIRROR.gate, abs=1e-12)
+    assert numpy.array(fitted.transconductance) == pytest.approx(MIRROR.transconductance, abs=1e-15)
+    assert fitted.output_transconductance(60.0, 15) == pytest.approx(
+        float(MIRROR.ratio(60.0, 15)) * (3.2e-4 - 1.1e-6 * 33), rel=1e-9)
     for code in range(16):
         assert float(fitted.ratio(60.0, code)) == pytest.approx(float(MIRROR.ratio(60.0, code)), rel=1e-10)
 
 
-@pytest.mark.parametrize("case", ["missing code", "mismatched", "nan gate", "short"])
+@pytest.mark.parametrize("case", ["missing code", "mismatched", "nan gate", "short", "negative gm"])
 def test_fit_mirror_refuses_bad_data(case):
     print(f"fit: refusing mirror data with a {case}")
-    ratios, gates = mirror_data()
+    ratios, gates, slopes = mirror_data()
     temps = TEMPS_C
     if case == "missing code":
         del ratios[4]
@@ -736,11 +870,13 @@ def test_fit_mirror_refuses_bad_data(case):
         ratios[2] = ratios[2][:-1]
     elif case == "nan gate":
         gates[0] = math.nan
+    elif case == "negative gm":
+        slopes[4] = -slopes[4]
     else:
-        temps, gates = temps[:3], gates[:3]
+        temps, gates, slopes = temps[:3], gates[:3], slopes[:3]
         ratios = {code: values[:3] for code, values in ratios.items()}
     with pytest.raises(ValueError):
-        model.fit_mirror(temps, ratios, gates)
+        model.fit_mirror(temps, ratios, gates, slopes)
 
 
 def test_crossing_of_a_falling_output():
@@ -855,12 +991,19 @@ def broken_record(case):
         record["opamp"]["gain"] = []
     elif case == "boolean resistor":
         record["core"]["unit"]["r0"] = True
+    elif case == "missing filter":
+        del record["filter"]
+    elif case == "filter without capacitance":
+        del record["filter"]["capacitance"]
+    elif case == "missing transconductance":
+        del record["mirror"]["transconductance"]
     return record
 
 
 @pytest.mark.parametrize("case", ["missing op-amp", "missing tc2", "core as text", "unknown key",
                                   "non-finite coefficient", "infinite reference", "three bit weights",
-                                  "text coefficient", "empty gain", "boolean resistor"])
+                                  "text coefficient", "empty gain", "boolean resistor", "missing filter",
+                                  "filter without capacitance", "missing transconductance"])
 def test_from_dict_refuses_a_broken_record(case):
     print(f"storage: refusing a record with {case}")
     with pytest.raises(ValueError):

@@ -133,8 +133,9 @@ def test_good_run_level_figure_is_the_largest_difference(good_run):
 
 
 def test_good_run_simulates_every_deck_once(good_run):
-    print("model bench: core, mirror, op-amp and three drift decks, and no noise or mismatch deck")
-    assert good_run.decks == ["core.sp", "mirror.sp", "opamp.sp", "drift_0.sp", "drift_8.sp", "drift_15.sp"]
+    print("model bench: core, mirror, op-amp, filter and three drift decks, and no noise or mismatch deck")
+    assert good_run.decks == ["core.sp", "mirror.sp", "opamp.sp", "filter.sp", "drift_0.sp", "drift_8.sp",
+                              "drift_15.sp"]
     record, _ = saved_model(good_run)
     assert sorted(record) == ["corner", "model", "temp_c"]
 
@@ -164,6 +165,32 @@ def test_good_run_recovers_the_mirror(good_run):
                                                                           rel=2e-6), (temp, code)
         gate = good_run.vdd - circuit.drop_at(current, temp)
         assert float(scora.mirror.gate_voltage(temp)) == pytest.approx(gate, abs=0.3e-3)
+
+
+def test_good_run_recovers_mp2_transconductance(good_run):
+    print("model bench: MP2's gm where the branch carries the core current, against the stand-in's")
+    _, scora = saved_model(good_run)
+    circuit = fake.Circuit()
+    for temp in (-20.0, 27.0, 85.0):
+        _, current = circuit.crossing(temp)
+        truth = circuit.transconductance(circuit.drop_at(current, temp), temp)
+        fitted = float(model.in_temperature(scora.mirror.transconductance, temp))
+        print(f"model bench: {temp:4.0f} C MP2 gm {fitted * 1e6:.3f} uS, stand-in {truth * 1e6:.3f} uS")
+        assert fitted == pytest.approx(truth, rel=2e-3)
+
+
+def test_good_run_recovers_the_filter(good_run):
+    print("model bench: R_f, C_f and the pole of the stand-in's filter from the .ac of GATE to GATEF")
+    _, scora = saved_model(good_run)
+    circuit = fake.Circuit()
+    for temp in (-20.0, 27.0, 85.0):
+        resistance = float(model.in_temperature(scora.filter.resistance, temp))
+        capacitance = float(model.in_temperature(scora.filter.capacitance, temp))
+        assert resistance == pytest.approx(circuit.filter_ohm(temp), rel=1e-6)
+        assert capacitance == pytest.approx(fake.FILTER_F, rel=1e-6)
+        assert scora.filter.transfer(temp, 1e5) == pytest.approx(abs(circuit.filter_transfer(temp, 1e5)), rel=1e-6)
+    pole = [line for line in good_run.lines if line.startswith("model:   27 C: filter ")]
+    assert pole == ["model:   27 C: filter 405.0 kOhm, 121.90 pF, pole at 3.224 kHz"]
 
 
 def test_good_run_recovers_the_op_amp(good_run):
@@ -324,6 +351,35 @@ def test_fit_mirror_stops_at_a_failed_sweep(good_run, circuit, monkeypatch, mode
 
 
 @pytest.mark.parametrize("mode, error, message", [
+    ("error", harness.SimulationError, "filter.sp failed (exit 0): Error: unknown subckt: xdut"),
+    ("silent", harness.SimulationError, "filter.sp wrote no filter_00.dat"),
+    ("exit", harness.SimulationError, "filter.sp failed (exit 1)"),
+])
+def test_fit_filter_stops_at_a_failed_run(good_run, circuit, monkeypatch, mode, error, message):
+    print(f"model bench: the filter's .ac fails ({mode})")
+    setup = step_setup(monkeypatch, mode, "filter.sp")
+    _, scora = saved_model(good_run)
+    with pytest.raises(error, match=re.escape(message)):
+        model_bench.fit_filter(setup, scora.core, scora.mirror)
+    assert decks_run(circuit) == ["filter.sp"]
+
+
+def test_fit_filter_refuses_a_bypassed_filter(good_run, circuit, monkeypatch):
+    print("model bench: a filter whose GATEF follows GATE has no pole, and the fit stops")
+    setup = step_setup(monkeypatch, "ok", "filter.sp")
+    _, scora = saved_model(good_run)
+    original = model_bench.filter_deck
+
+    # Take GATEF from GATE itself
+    def bypassed(*arguments):
+        return original(*arguments).replace("real(v(gatef) / v(gate))", "real(v(gate) / v(gate))").replace(
+            "imag(v(gatef) / v(gate))", "imag(v(gate) / v(gate))")
+    monkeypatch.setattr(model_bench, "filter_deck", bypassed)
+    with pytest.raises(ValueError, match="bypassed or open"):
+        model_bench.fit_filter(setup, scora.core, scora.mirror)
+
+
+@pytest.mark.parametrize("mode, error, message", [
     ("error", harness.SimulationError, "opamp.sp failed (exit 0): Error: unknown subckt: xdut"),
     ("silent", harness.SimulationError, "opamp.sp wrote no opamp_00.dat"),
     ("cut", ValueError, "opamp_00.dat: v-sweep runs -0.0025 to 0.00048 in 150 points, -0.0025 to 0.0025 in 251"),
@@ -437,6 +493,26 @@ def test_mirror_deck_holds_every_code_and_temperature(setup):
         assert follows(deck, f"option temp={temp:g}", [f"alter vcore dc={core_v:.6f}", "dc vgate 0.3 0.95 0.002",
                                                        "let ia8 = -i(vsam8)", "let io8 = i(vsom8) / 4",
                                                        f"wrdata mirror_{index:02d}.dat {columns}"])
+
+
+def test_filter_deck_drives_gate_into_the_filter_and_a_code_15_copy(setup):
+    print("decks: the filter deck holds GATE with the AC drive, senses its current and loads GATEF with the outputs")
+    volts = core_volts()
+    drops = [0.55 + 1e-4 * index for index in range(TEMPS_C.size)]
+    deck = model_bench.filter_deck(setup, volts, drops).splitlines()
+    assert deck[0] == "SCORA filter block" and f".include {setup.top}" not in deck
+    assert {"vgate vdd gate 0.550000 ac 1", "vsf gate gin 0", "xfilter vdd 0 pd gin gatef scora_filter",
+            "vpd pd 0 0"} <= set(deck)
+    assert trim_levels(deck, "f") == 15
+    mirror = next(line.split() for line in deck if line.startswith("xmirrorf "))
+    pins = dict(zip(fake.PORTS["scora_mirror"], mirror[1:-1]))
+    assert (pins["gate"], pins["gatef"]) == ("gate", "gatef")
+    for index, (temp, core_v, drop) in enumerate(zip(TEMPS_C, volts, drops)):
+        assert follows(deck, f"option temp={temp:g}", [f"alter vcore dc={core_v:.6f}", f"alter vgate dc={drop:.6f}",
+                                                       "ac dec 1 1000 100000", "let hr = real(v(gatef) / v(gate))",
+                                                       "let yi = imag(i(vsf) / v(gatef))",
+                                                       f"wrdata filter_{index:02d}.dat hr hi yr yi"])
+    assert list(model_bench.filter_frequencies()) == pytest.approx([1e3, 1e4, 1e5], rel=1e-12)
 
 
 def opamp_pins():

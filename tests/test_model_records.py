@@ -11,14 +11,17 @@ from conftest import load_case
 
 fake = load_case("fake_ngspice")
 SCORA = model.Model(core=model.Core(dtmost=model.Dtmost(*fake.LAW), unit=model.Resistor(*fake.UNIT)),
-                    mirror=model.Mirror(base=fake.BASE, weights=fake.WEIGHTS, gate=(0.6, 4e-4)),
-                    opamp=model.Opamp(offset=fake.OFFSET_V, gain=fake.GAIN, reference_v=0.6))
+                    mirror=model.Mirror(base=fake.BASE, weights=fake.WEIGHTS, gate=(0.6, 4e-4),
+                                        transconductance=(3e-4,)),
+                    opamp=model.Opamp(offset=fake.OFFSET_V, gain=fake.GAIN, reference_v=0.6),
+                    filter=model.Filter(resistance=(fake.FILTER_OHM[0],), capacitance=(fake.FILTER_F,)))
 SPREAD = model.Spread(ratio=0.0015, branches=0.001, core=0.0025, offset_v=0.25e-3)
 STILL = model.Spread(ratio=0.0, branches=0.0, core=0.0, offset_v=0.0)
 
 # The terms bench fits its own model near the corner alone, so the records must not take it
-LOCAL_MODEL = model.Model(core=SCORA.core, mirror=model.Mirror(base=(0.5,), weights=((0.01,),) * 4, gate=(0.6,)),
-                          opamp=SCORA.opamp)
+LOCAL_MODEL = model.Model(core=SCORA.core, mirror=model.Mirror(base=(0.5,), weights=((0.01,),) * 4, gate=(0.6,),
+                                                              transconductance=(3e-4,)),
+                          opamp=SCORA.opamp, filter=SCORA.filter)
 
 
 def write_model(path, **changes):

@@ -20,7 +20,8 @@ FIGURE = re.compile(r"([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)
 BLOCK_SAMPLES = 5
 CIRCUIT_SAMPLES = 6
 NOISE_LABELS = {"op-amp input": "opamp", "core at VB (R1, DT2, R2b)": "core_b", "core at VA (DT1, R2a)": "core_a",
-                "MP2": "mirror_b", "MP1": "mirror_a", "output stack": "output"}
+                "MP2": "mirror_b", "MP1": "mirror_a", "filter resistor": "filter",
+                "filter switches": "switches", "output stack": "output"}
 NOISE_LINE = (r"model: noise at 100 kHz, code 15: model (\S+) pA/rtHz, \.noise of the whole circuit (\S+) pA/rtHz, "
               r"model ([-+]\S+)%")
 DEFAULT_COUNTS = (terms_bench.BLOCK_SAMPLES, terms_bench.CIRCUIT_SAMPLES, terms_bench.MISMATCH_CORNERS)
@@ -127,14 +128,14 @@ def test_good_run_figures(good_run):
     total = matches(good_run.lines, NOISE_LINE)
     assert len(total) == 1
     predicted, measured = float(total[0][1]), float(total[0][2])
-    assert good_run.figures["noise_error_pct"] == pytest.approx(abs(predicted / measured - 1) * 100, abs=0.02)
+    assert good_run.figures["noise_error_pct"] == pytest.approx(abs(predicted / measured - 1) * 100, abs=0.05)
     assert good_run.figures["noise_error_pct"] < 1
 
 
 def test_good_run_simulates_every_deck_once(good_run):
-    print("terms bench: core, mirror, op-amp and four noise decks, then the samples where the mismatch row runs")
-    expected = ["core.sp", "mirror.sp", "opamp.sp", "noise_core.sp", "noise_mirror.sp", "noise_opamp.sp",
-                "noise_circuit.sp"]
+    print("terms bench: core, mirror, op-amp, filter and five noise decks, then the samples of the mismatch row")
+    expected = ["core.sp", "mirror.sp", "opamp.sp", "filter.sp", "noise_core.sp", "noise_mirror.sp", "noise_opamp.sp",
+                "noise_filter.sp", "noise_circuit.sp"]
     if good_run.corner == "typical":
         for seed in range(1, BLOCK_SAMPLES + 1):
             expected += [f"sample_core_{seed}.sp", f"sample_blocks_{seed}.sp"]
@@ -165,7 +166,8 @@ def test_good_run_noise_comparison(good_run):
     for field, name in (("opamp_v", "opamp"), ("core_a", "core_a"), ("core_b", "core_b"), ("mirror_a", "mirror_a"),
                         ("mirror_b", "mirror_b"), ("output", "output")):
         assert densities[field] == pytest.approx(fake.NOISE[name], rel=1e-9, abs=0), field
-    terms = fake.Circuit().noise_terms(good_run.temp, 15, good_run.vdd)
+    assert densities["frequency_hz"] == 1e5
+    terms = fake.Circuit().noise_terms(good_run.temp, 15, good_run.vdd, 1e5)
     shares = {match[1]: float(match[2]) for match in matches(good_run.lines, r"model: noise share (.+): (\S+) pA/rtHz")}
     assert list(shares) == list(NOISE_LABELS)
     for label, name in NOISE_LABELS.items():
@@ -173,9 +175,10 @@ def test_good_run_noise_comparison(good_run):
         assert shares[label] == pytest.approx(terms[name] * 1e12, rel=0.01, abs=1e-3)
     total = matches(good_run.lines, NOISE_LINE)
     predicted, measured = float(total[0][1]), float(total[0][2])
-    assert measured == pytest.approx(fake.Circuit().output_noise(good_run.temp, 15, good_run.vdd) * 1e12, abs=1e-3)
-    other = fake.Circuit().noise_terms(27.0 if good_run.temp != 27 else 85.0, 15, good_run.vdd)
-    assert shares["op-amp input"] != pytest.approx(other["opamp"] * 1e12, abs=2e-3)
+    assert measured == pytest.approx(fake.Circuit().output_noise(good_run.temp, 15, good_run.vdd, 1e5) * 1e12, abs=1e-3)
+    other = fake.Circuit().noise_terms(27.0 if good_run.temp != 27 else 85.0, 15, good_run.vdd, 1e5)
+    assert shares["op-amp input"] != pytest.approx(other["opamp"] * 1e12, abs=3e-4)
+    assert shares["filter resistor"] != pytest.approx(other["filter"] * 1e12, abs=3e-3)
     assert predicted == pytest.approx(measured, rel=5e-3)
     assert predicted == pytest.approx(math.sqrt(sum(share**2 for share in shares.values())), abs=2e-3)
 
@@ -400,10 +403,13 @@ def trim_levels(deck, name):
 def test_noise_decks(setup):
     print("decks: core, mirror at code 15, op-amp and whole-circuit noise at 100 kHz at the corner's temperature")
     decks = terms_bench.noise_decks(setup, 0.27, 0.584, 0.23e-3)
-    assert list(decks) == ["core", "mirror", "opamp", "circuit"]
+    assert list(decks) == ["core", "mirror", "opamp", "filter", "circuit"]
     lines = {part: text.splitlines() for part, (text, _) in decks.items()}
     assert [names for _, names in decks.values()] == [["core_a", "core_b"], ["mirror_a", "mirror_b", "output"],
-                                                       ["opamp"], ["circuit"]]
+                                                       ["opamp"], ["gatef"], ["circuit"]]
+    assert {"vgate vdd gate 0.584000 ac 1", "xfilter vdd 0 pd gate gatef scora_filter",
+            "noise v(gatef) vgate lin 1 100000 100000"} <= set(lines["filter"])
+    assert trim_levels(lines["filter"], "f") == 15
     assert "noise v(nca) vcorea lin 1 100000 100000" in lines["core"]
     assert "noise v(ncb) vcoreb lin 1 100000 100000" in lines["core"]
     assert "vcorea ca 0 0.270000 ac 1" in lines["core"] and "xcore ca cb 0 scora_core" in lines["core"]

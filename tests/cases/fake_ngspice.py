@@ -1,5 +1,6 @@
 """Stand-in for ngspice in the model tests."""
 
+import cmath
 import fnmatch
 import math
 import os
@@ -9,6 +10,7 @@ import re
 import sys
 
 BOLTZMANN_V = 8.617333262e-5
+BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 REFERENCE_C = 27.0
 
@@ -35,6 +37,11 @@ GAIN = (-1460.0, 2.92)
 OFFSET_V = (0.24e-3, 2e-6, 5e-9)
 REST_V = (0.60, 0.4e-3)
 
+# Known filter from GATE to GATEF: R_f with its temperature coefficient, and C_f
+FILTER_OHM = (405e3, 170e-6)
+FILTER_F = 121.9e-12
+SWITCH_V = 5e-9
+
 # Noise densities at 100 kHz, currents in A/rtHz and the op-amp's input in V/rtHz
 NOISE = {"core_a": 3.0e-12, "core_b": 1.6e-12, "mirror_a": 1.2e-12, "mirror_b": 2.2e-12, "output": 1.4e-12,
          "opamp": 15e-9}
@@ -56,6 +63,7 @@ PORTS = {"scora": ("vdd", "vss", "pd", "trim0", "trim1", "trim2", "trim3", "en0"
          "scora_enable": ("vdd", "vss", "vcas", "en0", "en1", "en2", "en3", "cas0", "cas1", "cas2", "cas3", "steer0",
                           "steer1", "steer2", "steer3"),
          "scora_opamp": ("vdd", "vss", "inp", "inn", "out", "bias", "pd", "pdb", "x"),
+         "scora_filter": ("vdd", "vss", "pd", "gate", "gatef"),
          "scora_trim": ("vdd", "vss", "trim0", "trim1", "trim2", "trim3", "sel0", "sel1", "sel2", "sel3")}
 TRIMS = ("trim0", "trim1", "trim2", "trim3")
 GATES = ("sel0", "sel1", "sel2", "sel3")
@@ -206,8 +214,25 @@ class Circuit:
                    for index, share in enumerate(SHARES)]
         return current_b * (1 + self.deviations["branches"]), current_b, outputs
 
+    def transconductance(self, drop, temp):
+        step = 1e-6
+        return (self.mirror_b(drop + step, temp) - self.mirror_b(drop - step, temp)) / (2 * step)
+
     def drop_at(self, current_b, temp):
         return root(lambda drop: self.mirror_b(drop, temp) - current_b, -1.0, 3.0, 1e-15)
+
+    # Filter
+
+    def filter_ohm(self, temp):
+        return FILTER_OHM[0] * (1 + FILTER_OHM[1] * (temp - REFERENCE_C))
+
+    def filter_transfer(self, temp, frequency):
+        return 1 / (1 + 2j * math.pi * frequency * self.filter_ohm(temp) * FILTER_F)
+
+    def filter_noise(self, temp, frequency):
+        """R_f's noise through the pole and the switches' own at GATEF."""
+        resistor = math.sqrt(4 * BOLTZMANN * (temp + KELVIN) * self.filter_ohm(temp))
+        return math.hypot(resistor * abs(self.filter_transfer(temp, frequency)), SWITCH_V)
 
     # Op-amp
 
@@ -237,21 +262,24 @@ class Circuit:
         current_b, _, _, gate = self.loop(temp, vdd)
         return self.mirror(vdd - gate, temp, code)[2]
 
-    def noise_terms(self, temp, code, vdd):
-        """Each source's share of IOUT0's noise with the loop's finite gain."""
+    def noise_terms(self, temp, code, vdd, frequency):
+        """Each source's share of IOUT0's noise with the loop's finite gain, GATE's through the filter."""
         current_b, _, _, gate = self.loop(temp, vdd)
         z_a, z_b = self.impedances(temp, current_b)
-        step = 1e-6
-        drop = vdd - gate
-        transconductance = (self.mirror_b(drop + step, temp) - self.mirror_b(drop - step, temp)) / (2 * step)
+        transconductance = self.transconductance(vdd - gate, temp)
         loop_gain = transconductance * abs(self.gain(temp)) * (z_b - z_a)
-        scale = SHARES[0] * self.ratio(temp, code, current_b) * (1 + self.deviations["ratio0"]) * loop_gain / (1 + loop_gain) / (z_b - z_a)
+        filtered = abs(self.filter_transfer(temp, frequency))
+        output_ratio = SHARES[0] * self.ratio(temp, code, current_b) * (1 + self.deviations["ratio0"])
+        scale = output_ratio * loop_gain / (1 + loop_gain) / (z_b - z_a) * filtered
+        resistor = math.sqrt(4 * BOLTZMANN * (temp + KELVIN) * self.filter_ohm(temp))
         return {"opamp": scale * NOISE["opamp"], "core_a": scale * z_a * NOISE["core_a"],
                 "core_b": scale * z_b * NOISE["core_b"], "mirror_a": scale * z_a * NOISE["mirror_a"],
-                "mirror_b": scale * z_b * NOISE["mirror_b"], "output": NOISE["output"]}
+                "mirror_b": scale * z_b * NOISE["mirror_b"], "output": NOISE["output"],
+                "filter": output_ratio * transconductance * resistor * filtered,
+                "switches": output_ratio * transconductance * SWITCH_V}
 
-    def output_noise(self, temp, code, vdd):
-        return math.sqrt(sum(term**2 for term in self.noise_terms(temp, code, vdd).values()))
+    def output_noise(self, temp, code, vdd, frequency):
+        return math.sqrt(sum(term**2 for term in self.noise_terms(temp, code, vdd, frequency).values()))
 
 
 # Mismatch
@@ -294,7 +322,7 @@ def number(text, vdd):
 
 
 class Vector(list):
-    """Just enough vector arithmetic for the bench's let lines."""
+    """Just enough vector arithmetic for the bench's let lines, complex in an .ac."""
 
     def apply(self, other, operation):
         if isinstance(other, Vector):
@@ -320,6 +348,10 @@ class Vector(list):
     __rmul__ = __mul__
 
 
+FUNCTIONS = {"real": lambda vector: Vector(complex(value).real for value in vector),
+             "imag": lambda vector: Vector(complex(value).imag for value in vector)}
+
+
 class Deck:
     def __init__(self, path):
         self.lines = pathlib.Path(path).read_text().splitlines()
@@ -329,7 +361,7 @@ class Deck:
             raise Failure("deck includes no header")
         self.header = read_header(self.includes[0])
         self.vdd = self.header["vdd"]
-        self.sources, self.resistors, self.sensors, self.instances = {}, [], {}, {}
+        self.sources, self.resistors, self.sensors, self.instances, self.drives = {}, [], {}, {}, {}
         self.control = []
         inside = False
         for line in self.lines[1:]:
@@ -344,6 +376,8 @@ class Deck:
                 self.control.append(line)
             elif words[0][0] == "v":
                 self.sources[words[0]] = [words[1], words[2], number(words[3], self.vdd)]
+                if len(words) >= 6 and words[4].lower() == "ac":
+                    self.drives[words[0]] = number(words[5], self.vdd)
             elif words[0][0] == "r":
                 self.resistors.append((words[1], words[2]))
             elif words[0][0] == "h":
@@ -379,6 +413,7 @@ class Simulator:
         self.plan = None
         self.trims = None
         self.plot = None
+        self.frequency = None
 
     # Operating point
 
@@ -486,6 +521,30 @@ class Simulator:
                 vectors[f"i({name})"] = -pushed[minus]
         return vectors
 
+    def small_signal(self, frequency):
+        """Node voltages and source currents of an .ac at one frequency, with the filter alone moving."""
+        if self.plan is None:
+            self.plan = self.propagation()
+        known = {"0": 0j}
+        for target, base, sign, name in self.plan:
+            known[target] = known[base] + sign * self.deck.drives.get(name, 0.0) if sign else 0j
+        pushed = {}
+        for _, pins in self.deck.cells("scora_filter"):
+            if pins["gate"] not in known:
+                raise Failure(f"the filter's gate {pins['gate']} is not driven")
+            filtered = self.circuit.filter_transfer(self.temp, frequency) * known[pins["gate"]]
+            known[pins["gatef"]] = filtered
+            pushed[pins["gate"]] = pushed.get(pins["gate"], 0j) - 2j * math.pi * frequency * FILTER_F * filtered
+        vectors = {f"v({node})": value for node, value in known.items()}
+        for name, (plus, minus, _) in self.deck.sources.items():
+            if plus in pushed:
+                vectors[f"i({name})"] = pushed[plus]
+            elif minus in pushed:
+                vectors[f"i({name})"] = -pushed[minus]
+            else:
+                vectors[f"i({name})"] = 0j
+        return vectors
+
     def available(self, vectors):
         if not self.saved:
             return vectors
@@ -524,6 +583,18 @@ class Simulator:
         for name in points[0]:
             self.plot[name] = Vector(point[name] for point in points)
 
+    def small_signal_sweep(self, words):
+        if words[1] != "dec":
+            raise Failure(f"cannot follow {' '.join(words)}")
+        per_decade = int(words[2])
+        start, stop = (number(word, self.deck.vdd) for word in words[3:5])
+        count = int(round(math.log10(stop / start) * per_decade)) + 1
+        frequencies = [start * 10 ** (index / per_decade) for index in range(count)]
+        points = [self.available(self.small_signal(frequency)) for frequency in frequencies]
+        self.plot = {"frequency": Vector(frequencies)}
+        for name in points[0]:
+            self.plot[name] = Vector(point[name] for point in points)
+
     def operating_point(self):
         vectors = self.point()
         first = "v(vdd)" if "v(vdd)" in vectors else next(iter(vectors))
@@ -537,6 +608,7 @@ class Simulator:
             raise Failure(f"cannot follow {' '.join(words)}")
         node, source = output[1], words[2]
         frequency = number(words[5], self.deck.vdd)
+        self.frequency = frequency
         density, referred = self.density(node, source)
         self.plot = {"frequency": Vector([frequency]), "onoise_spectrum": Vector([density])}
         if referred is not None:
@@ -550,6 +622,11 @@ class Simulator:
                 if {plus, minus} & {pins["inp"], pins["inn"]}:
                     return abs(self.circuit.gain(self.temp)) * NOISE["opamp"], NOISE["opamp"]
                 raise Failure(f"{source} does not drive an input of the op-amp")
+        for _, pins in self.deck.cells("scora_filter"):
+            if pins["gatef"] == node:
+                if source not in self.deck.drives:
+                    raise Failure(f"{source} has no AC drive")
+                return self.circuit.filter_noise(self.temp, self.frequency), None
         if node not in self.deck.sensors:
             raise Failure(f"nothing senses a current at {node}")
         sensed, gain = self.deck.sensors[node]
@@ -568,7 +645,8 @@ class Simulator:
         for _, pins in self.deck.cells("scora"):
             if pins["iout0"] in (plus, minus):
                 code = self.trim_code([pins[name] for name in TRIMS], known)
-                return gain * CIRCUIT_NOISE * self.circuit.output_noise(self.temp, code, known[pins["vdd"]]), None
+                noise = self.circuit.output_noise(self.temp, code, known[pins["vdd"]], self.frequency)
+                return gain * CIRCUIT_NOISE * noise, None
         raise Failure(f"{sensed} senses no cell")
 
     # Control block
@@ -584,7 +662,7 @@ class Simulator:
             return self.plot[name]
         expression = re.sub(r"\b([iv])\(([\w.#]+)\)", lambda found: f"vector('{found[1]}({found[2]})')", match[2])
         expression = re.sub(r"(?<!['\w.(])([a-z_]\w*)\b(?!['(])", lambda found: f"vector('{found[1]}')", expression)
-        self.plot[match[1]] = eval(expression, {"vector": vector})
+        self.plot[match[1]] = eval(expression, {"vector": vector, **FUNCTIONS})
 
     def write(self, words):
         if self.mode == "silent":
@@ -617,6 +695,8 @@ class Simulator:
                 self.deck.sources[source][2] = number(setting[3:], self.deck.vdd)
             elif words[0] == "dc":
                 self.sweep(words)
+            elif words[0] == "ac":
+                self.small_signal_sweep(words)
             elif words == ["op"]:
                 self.operating_point()
             elif words[0] == "noise":

@@ -163,11 +163,11 @@ The three currents are those that the trim bench measured at typical in the whol
 
 ## The model
 
-scora/model.py holds the output current as the circuit's equations: the PTAT current from V_DT1(I) - V_DT2(I) = I R1 with eight DT2 units, the CTAT current V_DT1 / R2, R1 and R2 as 5 and 19 rppd units with their temperature coefficients, the op-amp's error VA - VB = Vos(T) + (V_GATE(T) - V_ref) / A(T) entering through -1 / (Z_B - Z_A), and the mirror ratio r(T, code) as a base and one weight for each trim bit. Its mismatch term adds the sigmas of IOUT0's ratio, of MP1 against MP2, of the core current and of the op-amp offset, and its noise term adds each block's share at 100 kHz with the same gains.
+scora/model.py holds the output current as the circuit's equations: the PTAT current from V_DT1(I) - V_DT2(I) = I R1 with eight DT2 units, the CTAT current V_DT1 / R2, R1 and R2 as 5 and 19 rppd units with their temperature coefficients, the op-amp's error VA - VB = Vos(T) + (V_GATE(T) - V_ref) / A(T) entering through -1 / (Z_B - Z_A), and the mirror ratio r(T, code) as a base and one weight for each trim bit. Each output's current is that times its enable, 1 or 0. Its mismatch term adds the sigmas of IOUT0's ratio, of MP1 against MP2, of the core current and of the op-amp offset. Its noise term adds each block's share at 100 kHz with the same gains, and takes every share that reaches the outputs through GATE, and the filter resistor's own thermal noise, at the filter's transfer |1 / (1 + j f / f_p)|. The rest of the filter's noise at GATEF and the output stack's own noise are not filtered (doc/noise_budget.rst).
 
-The model bench (scora/model_bench.py) fits every parameter at the corner it runs at, from block simulations with the core and the op-amp extracted: the core swept with VA = VB at 22 temperatures, five mirror copies at codes 0000b, 0001b, 0010b, 0100b and 1000b swept in GATE, and the op-amp swept in VA - VB. It then compares the model's curves with the whole circuit's at codes 0000b, 1000b and 1111b. Its drift figure holds the model_drift row and its level figure the model_level row, at most 1 %, which sees a model whose level is off where the drift figure alone cannot (finding R18 of the design review). The model's unit counts are the design's, so a drawn core that differs from them shows in the model row, and the planted DT2 fault reruns this bench alone.
+The model bench (scora/model_bench.py) fits every parameter at the corner it runs at, from block simulations with the core and the op-amp extracted: the core swept with VA = VB at 22 temperatures, five mirror copies at codes 0000b, 0001b, 0010b, 0100b and 1000b swept in GATE, the op-amp swept in VA - VB, and an .ac of scora_filter from GATE to GATEF, which gives R_f and C_f. It then compares the model's curves with the whole circuit's at codes 0000b, 1000b and 1111b. Its drift figure holds the model_drift row and its level figure the model_level row, at most 1 %, which sees a model whose level is off where the drift figure alone cannot (finding R18 of the design review). The model's unit counts are the design's, so a drawn core that differs from them shows in the model row, and the planted DT2 fault reruns this bench alone.
 
-The model_terms bench (scora/terms_bench.py) fits the same blocks at five temperatures within 10 C of the corner's, because its terms are taken at the corner's temperature alone. It runs block .noise at 100 kHz and .noise of the whole circuit at code 1111b, for the model_noise row (within 20 % at every corner). At typical, where the mismatch row samples, it also takes 40 mismatch samples of the blocks, with IOUT0 sensed on its own, and 30 operating points of the whole circuit at code 1000b at the seeds 1 to 30 of the mismatch row, for the model_mismatch row (within 20 %). The benches share no results, so each fits its own model. `make record-model` runs both at the three corners, the second with `--every-corner` through records/model.toml, and writes the records that CI has no time for (records/model.txt) from the first bench's models and the second bench's mismatch terms.
+The model_terms bench (scora/terms_bench.py) fits the same blocks at five temperatures within 10 C of the corner's, because its terms are taken at the corner's temperature alone. It runs block .noise at 100 kHz, the filter's at GATEF among them, and .noise of the whole circuit at code 1111b, for the model_noise row (within 20 % at every corner). At typical, where the mismatch row samples, it also takes 40 mismatch samples of the blocks, with IOUT0 sensed on its own, and 30 operating points of the whole circuit at code 1000b at the seeds 1 to 30 of the mismatch row, for the model_mismatch row (within 20 %). The benches share no results, so each fits its own model. `make record-model` runs both at the three corners, the second with `--every-corner` through records/model.toml, and writes the records that CI has no time for (records/model.txt) from the first bench's models and the second bench's mismatch terms.
 
 ## Planted faults
 
