@@ -11,7 +11,7 @@ xcore va vb 0 scora_core
 xopamp vdd 0 vb va gate vbp pd_int pdb miller scora_opamp
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xfilter vdd 0 pd_int gate gatef scora_filter
-xtrim vdd 0 trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
+xtrim vdd 0 pdb trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
 xmirror vdd 0 gate gatef sel0 sel1 sel2 sel3 ma mb o0 o1 o2 o3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
 vsa ma va 0
 vsb mb vb 0

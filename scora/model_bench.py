@@ -76,7 +76,7 @@ def mirror_copy(name, code, gate, first_apart=False, va="core", vb="core", gatef
     lines += [f"vsa{name} {va} a{name} 0",
               f"vsb{name} {vb} b{name} 0",
               f"vso{name} o{name} 0 0.6",
-              f"xtrim{name} vdd 0 {trim} s{name}0 s{name}1 s{name}2 s{name}3 scora_trim",
+              f"xtrim{name} vdd 0 pdb {trim} s{name}0 s{name}1 s{name}2 s{name}3 scora_trim",
               f"xmirror{name} vdd 0 {gate} {gatef or gate} s{name}0 s{name}1 s{name}2 s{name}3 a{name} b{name} "
               f"{first} o{name} o{name} o{name} vbp{name} pd pdb vcas{name} {cascodes} {steering} scora_mirror",
               f"xenable{name} vdd 0 vcas{name} {enables} {cascodes} {steering} scora_enable",

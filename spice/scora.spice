@@ -5,7 +5,7 @@ xcore va vb vss scora_core
 xopamp vdd vss vb va gate vbp pd_int pdb miller scora_opamp
 xstartup vdd vss gate pd pd_int pdb miller scora_startup
 xfilter vdd vss pd_int gate gatef scora_filter
-xtrim vdd vss trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
+xtrim vdd vss pdb trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
 xmirror vdd vss gate gatef sel0 sel1 sel2 sel3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
 xenable vdd vss vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_enable
 

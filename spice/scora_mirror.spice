@@ -6,14 +6,16 @@
 * sets the ratios and cuts the mirror's noise. Every source is at L 2 um and 0.24 uA/um, so the
 * ratio of output to branch holds over temperature. Each rppd hangs from VDD through a leg switch
 * of one 1u/0.5u finger per 0.1 uA unit, so the switches scale with the legs and the weights hold.
-* The switches of the core sources and the output bases are held on.
+* The switches of the core sources and the output bases are on while the macro runs and open in
+* power-down, because a switch held on with VDD across its gate draws about 0.6 nA/um2 of gate
+* current at ff and 85 C, 215 nA over these legs.
 
 * core sources, 200 units of 0.1 uA each, K = 0.5
 * 82.8u/2u: 20 uA at gm/ID 15 (pmos table, L 2, 0.24 uA/um); 3.5 kOhm drops 0.07 V
-xwp1 lp1 vss vdd vdd sg13_lv_pmos w=200u l=0.5u ng=200
+xwp1 lp1 pd vdd vdd sg13_lv_pmos w=200u l=0.5u ng=200
 xrp1 lp1 ep1 vss rppd w=4u l=53.8u
 xmp1 sa gate ep1 vdd sg13_lv_pmos w=82.8u l=2u ng=16
-xwp2 lp2 vss vdd vdd sg13_lv_pmos w=200u l=0.5u ng=200
+xwp2 lp2 pd vdd vdd sg13_lv_pmos w=200u l=0.5u ng=200
 xrp2 lp2 ep2 vss rppd w=4u l=53.8u
 xmp2 sb gate ep2 vdd sg13_lv_pmos w=82.8u l=2u ng=16
 
@@ -24,7 +26,7 @@ xmc2 vb vcas sb vdd sg13_lv_pmos w=180u l=0.5u ng=36
 
 * output 0: base of 85 units and trim segments of 2, 4, 8 and 16 units, on GATEF
 * 35.2u/2u at 8.5 uA with 8.2 kOhm; segments at the same density with 350 to 44 kOhm
-xwo0 lo0 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
+xwo0 lo0 pd vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
 xro0 lo0 eo0 vss rppd w=2u l=63.4u
 xmo0 so0 gatef eo0 vdd sg13_lv_pmos w=35.2u l=2u ng=8
 xws00 ls00 sel0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
@@ -45,7 +47,7 @@ xmk0 iout0 cas0 so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 xmks0 vss steer0 so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 1
-xwo1 lo1 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
+xwo1 lo1 pd vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
 xro1 lo1 eo1 vss rppd w=2u l=63.4u
 xmo1 so1 gatef eo1 vdd sg13_lv_pmos w=35.2u l=2u ng=8
 xws10 ls10 sel0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
@@ -64,7 +66,7 @@ xmk1 iout1 cas1 so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 xmks1 vss steer1 so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 2
-xwo2 lo2 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
+xwo2 lo2 pd vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
 xro2 lo2 eo2 vss rppd w=2u l=63.4u
 xmo2 so2 gatef eo2 vdd sg13_lv_pmos w=35.2u l=2u ng=8
 xws20 ls20 sel0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
@@ -83,7 +85,7 @@ xmk2 iout2 cas2 so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 xmks2 vss steer2 so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
 
 * output 3
-xwo3 lo3 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
+xwo3 lo3 pd vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
 xro3 lo3 eo3 vss rppd w=2u l=63.4u
 xmo3 so3 gatef eo3 vdd sg13_lv_pmos w=35.2u l=2u ng=8
 xws30 ls30 sel0 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2

@@ -64,7 +64,7 @@ PORTS = {"scora": ("vdd", "vss", "pd", "trim0", "trim1", "trim2", "trim3", "en0"
                           "steer1", "steer2", "steer3"),
          "scora_opamp": ("vdd", "vss", "inp", "inn", "out", "bias", "pd", "pdb", "x"),
          "scora_filter": ("vdd", "vss", "pd", "gate", "gatef"),
-         "scora_trim": ("vdd", "vss", "trim0", "trim1", "trim2", "trim3", "sel0", "sel1", "sel2", "sel3")}
+         "scora_trim": ("vdd", "vss", "pdb", "trim0", "trim1", "trim2", "trim3", "sel0", "sel1", "sel2", "sel3")}
 TRIMS = ("trim0", "trim1", "trim2", "trim3")
 GATES = ("sel0", "sel1", "sel2", "sel3")
 OUTPUTS = ("iout0", "iout1", "iout2", "iout3")
