@@ -54,6 +54,9 @@ xwsteer3 steer3 0 cparasitic c=60f
 vhold holdsrc 0 {hold*vdd}
 rhold holdsrc hold 1k
 
+* seed the operating point with the filter's timer run out; the hold input resets it in the bypass case
+.nodeset v(xfilter.tmr)={vdd} v(xfilter.runb)=0 v(xfilter.run)={vdd} v(xfilter.lateb)=0 v(xfilter.late)={vdd}
+
 * voltage and current injection at the break
 vbreak gate go dc 0 ac 0
 ibreak 0 gate dc 0 ac 0
@@ -96,6 +99,19 @@ foreach c 0 15
   * find the operating point for the guard
   echo "opamp: operating point at code $c, $state"
   op
+  * refuse an operating point whose filter state is not the one asked for
+  let filter_run = v(xfilter.run)/v(vdd)
+  if filter_run > 0.5
+    if $closed = 1
+      echo "opamp: the filter's bypass is open at the operating point, no figures"
+      quit
+    end
+  else
+    if $closed = 0
+      echo "opamp: the filter is still bypassed at the operating point, no figures"
+      quit
+    end
+  end
   let iout0 = i(vo0)
   let iout1 = i(vo1)
   let iout2 = i(vo2)

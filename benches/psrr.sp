@@ -22,10 +22,20 @@ vo2 o2 0 0.6
 vo3 o3 0 0.6
 xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora
 
+* seed the operating point with the filter's timer run out at VDD, where the part ends up after release;
+* without it the solver can stall with the timer latch half way
+.nodeset v(xdut.xfilter.tmr)={vdd} v(xdut.xfilter.runb)=0 v(xdut.xfilter.run)={vdd} v(xdut.xfilter.lateb)=0 v(xdut.xfilter.late)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
+* refuse an operating point that left the filter bypassed, since the outputs would then sit on GATE
+let filter_run = v(xdut.xfilter.run)/v(vdd)
+if filter_run < 0.5
+  echo "psrr: the filter is still bypassed at the operating point, no figures"
+  quit
+end
 let iout0 = i(vo0)
 let iout1 = i(vo1)
 let iout2 = i(vo2)

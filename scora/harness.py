@@ -10,6 +10,11 @@ from scora import measure
 
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 TOP_INSTANCE = "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora"
+
+# Operating points start from the filter's timer run out, where the part ends up after release,
+# because the solver can stall with the timer latch half way.
+FILTER_NODESET = (".nodeset v(xdut.xfilter.tmr)={vdd} v(xdut.xfilter.runb)=0 v(xdut.xfilter.run)={vdd} "
+                  "v(xdut.xfilter.lateb)=0 v(xdut.xfilter.late)={vdd}")
 SIMULATION_TIMEOUT_S = 900
 
 # ngspice often exits 0 after an error inside .control, so its log is read as well
@@ -108,6 +113,7 @@ def pins_and_outputs(code):
                                               "* outputs held at 0.6 V",
                                               *[f"vo{index} o{index} 0 0.6" for index in range(4)],
                                               TOP_INSTANCE,
+                                              FILTER_NODESET,
                                               "",
                                               ".control",
                                               "set wr_singlescale",

@@ -366,7 +366,7 @@ class Deck:
         inside = False
         for line in self.lines[1:]:
             words = line.split()
-            if not words or line.startswith("*") or words[0].lower() == ".include":
+            if not words or line.startswith("*") or words[0].lower() in (".include", ".nodeset"):
                 continue
             if line == ".control":
                 inside = True
