@@ -1,6 +1,6 @@
 # SCORA
 
-SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit at 0.19 to 0.33 V (the core_block bench over the corners, design review finding F1). Each core branch carries 20 uA and the outputs mirror it at half that (K = 0.5). Every PMOS source of the mirror sits at L 2 um on its own rppd degeneration resistor of 0.07 V, which sets the ratios, keeps the ratio flat over temperature and keeps the output noise below 5 pA/rtHz. A cascode bias that tracks the stack keeps the outputs within 1 % up to at least 0.86 V at 1.08 V. A Miller two-stage op-amp holds the two core nodes equal, a replica start-up brings the loop out of its zero-current state while it clamps the op-amp's Miller node, so the outputs wake without a plateau or an overshoot, a 4-bit pin trim sets the output ratio to 0.85 + 0.02 * code, and a PD pin powers the macro down.
+SCORA is a 10 uA bandgap current reference macro for an optical-link transceiver on IHP SG13G2. It biases the receiver TIA and the laser driver from one supply of 1.08 to 1.32 V over -20 to 85 C, and sources four trimmed, cascoded 10 uA currents into nodes held at 0.6 V. The core is a Banba current-summing reference in which dynamic-threshold PMOS devices (an sg13_lv pmos with gate, drain and n-well tied together) replace the diodes, so the core nodes sit at 0.19 to 0.33 V (the core_block bench over the corners, design review finding F1). Each core branch carries 20 uA and the outputs mirror it at half that (K = 0.5). Every PMOS source of the mirror sits at L 2 um on its own rppd degeneration resistor of 0.07 V, which sets the ratios, keeps the ratio flat over temperature and keeps the output noise below 5 pA/rtHz. A cascode bias that tracks the stack keeps the outputs within 1 % up to at least 0.86 V at 1.08 V. A Miller two-stage op-amp holds the two core nodes equal by driving GATE, the gate line of the core sources MP1 and MP2. The outputs take their gates from GATEF, a low-pass from GATE with its 119 pF capacitor to VDD and its pole at 2.6 to 4.0 kHz, so above the pole the output sources follow VDD and every noise source behind GATE is cut. During power-down and for 120 to 200 us after release or power-up a bypass holds the outputs on GATE, while the capacitor charges from GATE behind 200 kOhm, and a transistor timer then moves the outputs onto it. A replica start-up brings the loop out of its zero-current state while it clamps the op-amp's Miller node, so the outputs wake without a plateau or an overshoot, and a power-on reset holds the macro down through a fast supply ramp. A 4-bit pin trim switches each output's segments in their source legs and sets the output ratio to 0.85 + 0.02 * code, a PD pin powers the macro down, and each output has an enable EN that steers its current to VSS at the cascode level.
 
 Every device is an sg13_lv MOS, an rppd resistor or a cmim capacitor of the kit. The circuit is hand-written SPICE under `spice/`, one block a file, sized from gm/ID tables generated in `gmid/`. The core and the op-amp are drawn by one gdstk script each under `layout/`, and every whole-circuit row simulates both as extracted layouts. The datasheet for the integrator is doc/datasheet.rst.
 
@@ -11,22 +11,29 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 ```
           VDD
            |
-   +-------+---------------------------------------------------------+
-   |  scora_mirror: degenerated, cascoded PMOS bank on GATE and VCAS  |
-   |   MP1 -> VA    MP2 -> VB    4 x (85 units + 2/4/8/16 on G) -------+--> IOUT[3:0]
-   |   bias copy of GATE -> VCAS diode and VBP diode                   |
-   +---^---------+------^---------------^----------------------------+
-       |GATE     |VBP   |               |G[3:0]
-   +---+---------v-+    |        +------+---------+   +--------------+
-   | scora_opamp   |    +--------+ scora_trim     |<--+ TRIM[3:0]    |
-   | VB(+) VA(-)   |     GATE    | transmission   |   +--------------+
-   | tail and M7   |             | gates          |
-   | on VBP        |             +----------------+
-   +---^-----^--^--+                               +----------------------+
-       |VB   |VA  |x       GATE <------------------+ scora_startup        |
-       |     |    +--------------------------------+ replica, pull-down,  |<-- PD
-   +---+-----+-----+                               | x clamp, PD buffer   |
-   | scora_core    |                               +----------------------+
+   +-------+----------------------------------------------------------------+
+   |  scora_mirror: degenerated, cascoded PMOS bank, every leg on a switch     |
+   |   MP1 -> VA   MP2 -> VB   (on GATE)                                      |
+   |   4 x (base 85 units + segments 2/4/8/16 switched in their source legs,  |
+   |        on GATEF) -> cascode and steering cascode ------------------------+--> IOUT[3:0]
+   |   bias copy of GATE -> VCAS diode and VBP diode                          |
+   +---^--------^----------^-------------^----------------^------------------+
+       |GATE    |GATEF     |VBP          |SEL[3:0]        |CAS[3:0], STEER[3:0]
+       |   +----+--------+ |      +------+---------+  +---+-------------+
+       |   | scora_filter| |      | scora_trim     |  | scora_enable    |<-- EN[3:0]
+       +---+ 410k, 119pF | |      | NAND of TRIM   |  | gate switches   |
+       |   | bypass,     | |      | and PDB        |  | VCAS or VDD     |
+       |   | timer       | |      +------^---------+  +-----------------+
+       |   +-------------+ |             |TRIM[3:0]
+   +---+---------v-+       |
+   | scora_opamp   |<------+                          +----------------------+
+   | VB(+) VA(-)   |                GATE <------------+ scora_startup        |
+   | tail and M7   |                                  | replica, pull-down,  |
+   | on VBP        |<---------------------------------+ x clamp, PD buffer   |<-- PD
+   +---^-----^-----+                 x                | with power-on reset  |
+       |VB   |VA                                      +----------------------+
+   +---+-----+-----+
+   | scora_core    |
    | DT1 | R2a     |
    | R1+8xDT2|R2b  |
    +---------------+
@@ -37,7 +44,8 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | PD | input | power-down, active high, full-swing CMOS |
-| TRIM[3:0] | input | output ratio 0.85 + 0.02 * code |
+| TRIM[3:0] | input | output ratio 0.85 + 0.02 * code, full-swing CMOS, static while the outputs are used |
+| EN[3:0] | input | output enable, active high, full-swing CMOS; IOUTk is off below 1 % within 1 us of ENk falling and back within 1 % within 2 us of ENk rising |
 | IOUT[3:0] | output | 10 uA sourced into a node at 0.6 V |
 
 ## Results
