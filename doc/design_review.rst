@@ -262,3 +262,78 @@ The design of commit 4d23380, with the core and the op-amp drawn, was reviewed a
      - low
      - The comments give the present sizes and currents.
      - None. Comments are not checked by any test; the measured currents they now give come from operating points at the three corners on commit 94db986.
+
+Review of the output-stage plan and of the output stage
+-------------------------------------------------------
+
+The plan's output stage was read by one fresh reviewer with the specification, the plan and the design of commit 6c4d8e9, who ran trial circuits of both candidates (findings O1 to O5 and E1). The design built from it, a filtered gate line with a bypass and a timer, trim in the source legs, a per-output enable and a power-on reset, was then read by one more fresh reviewer with only the specification, the plan and the changed netlists of commit c30dd03, who ran decks of its own at the corners, the crossings and over mismatch (findings G1 to G6). The figures in the Fix column come from ``signoff sim`` runs of the named benches with the blocks from their schematics unless a whole run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - With the outputs' gate line ideally on VDD the output stack alone caps the rejection at 22.4 to 23.0 dB, because VCAS, the cascode wells and the cascode's gate-drain overlap still carry the ripple to the output.
+     - high
+     - The budget of every path from VDD to IOUT at 1 MHz, from ideal-bootstrap runs at the three corners, is in doc/notes/output-stage.md. OUTSTACK_FIX
+     - The rejection stretch row at every corner, and the trial deck and runs of records/output-stage named in doc/notes/output-stage.md.
+   * - O2
+     - A filter pole near 10 kHz gives 13 dB, and 330 fF to VSS at the filtered end undoes the filter.
+     - high
+     - The filter is 410 kOhm into 119 pF of cap_cmim to VDD, a pole of 3.28 kHz at typical, 2.60 kHz at slow_cold and 4.01 kHz at fast_hot (fitted by the model bench). The filter resistor's body and GATEF's wire load are on VDD.
+     - The rejection stretch row at every corner, and the model bench's filter fit (scora/model_bench.py, tests/test_model_bench.py).
+   * - O3
+     - Leakage of the trim devices through a 1 MOhm filter resistor took the drift to 487 ppm/C.
+     - high
+     - No trim device touches GATEF: each segment is switched in its source leg, between its degeneration resistor and VDD, by a switch scaled to its segment. The output gates' own current through 410 kOhm leaves GATEF 0.22 mV above GATE at fast_hot and 0.09 mV at typical (plain deck at the operating point on commit ca95b52), under the 0.3 mV budget (doc/notes/filter-leakage-and-size.md).
+     - The drift row at every corner, which reads 60.0 to 94.9 ppm/C with the filter in, the trim_step_largest and trim_step_smallest rows, and the planted fault segment_switch_wrong_bit.
+   * - O4
+     - A bypass closed across the filter resistor puts the capacitor inside the loop (44 deg at fast_hot), and opening it at the start-up's release leaves a 24 to 48 % error that decays with the filter.
+     - high
+     - The outputs sit on GATE through the bypass in power-down and until a transistor timer has run (120 to 200 us after the core starts), while the capacitor charges from GATE through 200 kOhm, so the loop never drives the capacitor directly. The timer counts a copy of the core current, so it starts only once the core runs, and it snaps, joins the capacitor and opens the bypass 25 to 40 ns later (doc/notes/filter-handover.md). Phase margin reads 77.7 to 83.0 deg in operation and 71.8 to 78.1 deg with the bypass closed.
+     - The phase_margin row and the bypass_phase_margin row (at least 45 deg) on the loop bench, which runs both filter states; the wake and wake_overshoot rows on a release bench that runs 260 us, past the hand-over; psrr, noise and loop refuse an operating point in the wrong filter state.
+   * - O5
+     - A VDD-referred op-amp leaves 3.67 pA/rtHz from the core and MP2 alone.
+     - high
+     - The filter: every share behind GATE is cut above the pole, and the noise bench reads 1.56 to 1.71 pA/rtHz (doc/noise_budget.rst).
+     - The noise row at every corner, and the model_noise row, whose model carries the filter.
+   * - E1
+     - A series PMOS switch drops 28 to 53 mV at 1.08 V, and a cascode off with its source at VDD leaks 22 nA at ff and 85 C.
+     - low
+     - A steering cascode of the output cascode's size beside each output takes its current to VSS, the two gates switched between the cascode line and VDD, so no switch is in series and the off cascode's source stays near its working level. A disabled output leaks 0.55 nA into 0.6 V at fast_hot. ENABLE_FIX
+     - The enable_off, enable_on, enable_others and enable_leakage rows on the enable bench, and the compliance_edge row.
+   * - G1
+     - Supply ramps of 2 to 7 us: the power-on reset's 1 us differentiator lets go while VDD is still rising, GATE lags VDD, and the outputs peak 12 to 37 % above their final current (2 us at fast_hot 36.8 %, 3 us at typical 20.6 %, 7 us at fast_hot 12.1 %; 10 us and slower stay under 9 %). The 1 us, 100 us and 2 ms ramps of the ramp_overshoot row peak under 1 %.
+     - high
+     - Not mended here. A longer differentiator (3 and 5 us) was tried and moves the release after a 1 us ramp towards the 5 us of the startup row while it still missed the 7 us ramp at fast_hot (11.1 to 12.0 %), because the NOR's threshold rises with VDD. A VDD level detector with a short delay is the fix. The case stays in signoff/pending.
+     - The ramp_overshoot row at the three ramps, and the ramp-overshoot-mid-ramps row of signoff/pending with the figures of plain decks of the ramp bench at 2, 3, 5 and 7 us.
+   * - G2
+     - Power-down current at fast_hot 300 nA against 200 nA: the leg switches held on with VDD across their gates draw about 0.6 nA/um2 of gate current.
+     - high
+     - The switches of the core sources and the output bases open in power-down (gate on PD), and the trim select lines are a NAND of each pin with PDB, so every segment switch is off in power-down. The powerdown bench reads 126.9 nA at fast_hot.
+     - The powerdown_current row at fast_hot.
+   * - G3
+     - A disabled output's current is steered to VSS, so the supply current without the delivered outputs reads 85.6 uA at typical with one output disabled and 115.8 uA with all four.
+     - medium
+     - None in the circuit, since steering keeps the mirror's operating point (E1). The supply row is specified with every output enabled, and the datasheet books a disabled output's 10 uA as supply current.
+     - The supply_current row with every output enabled, and the enable bench's idd_disabled_ua, printed at every corner.
+   * - G4
+     - Every EN edge kicked the shared VCAS by about 108 mV, and the other outputs dipped 11 to 19 % for tens of nanoseconds.
+     - medium
+     - ENABLE_CROSSTALK_FIX
+     - The enable_others row at every corner.
+   * - G5
+     - A trim code changed while running moves GATEF by about 0.4 mV, and IOUT0 takes 42 to 49 us to come within 0.1 %, although the plan says that a trim change does not kick the filter.
+     - low
+     - Not mended. TRIM is a static pin, and the datasheet asks for 250 us after a code change before a current is read. A TRIM edge that restarts the timer would close the bypass again.
+     - The trim-change-kick row of signoff/pending.
+   * - G6
+     - After the 1 us supply ramp at slow_cold the outputs settle 2.23 us after the ramp ends, over the 2 us that the plan gives for the wake.
+     - low
+     - None. The plan's 2 us is the wake after PD release, which reads 0.97 to 1.92 us; the startup row gives 5 us after a ramp, and reads 0.93 to 2.21 us.
+     - The wake row and the startup row at every corner.
