@@ -41,7 +41,7 @@ pictures: layout
 	done
 
 # Simulate the datasheet's benches at every corner, then plot them into doc/
-PLOTS = drift transfer noise wake ramp loop
+PLOTS = drift transfer noise wake ramp loop psrr enable
 
 plots: setup
 	for bench in $(PLOTS); do \

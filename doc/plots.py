@@ -16,6 +16,7 @@ import numpy  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from scora import measure  # noqa: E402
+from scora.trim_bench import STEP_REFERENCE_CODE, code_steps  # noqa: E402
 from scora.wrdata import read_wrdata, require, scale_name  # noqa: E402
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -43,6 +44,19 @@ WAKE_SHOWN_S = 8e-6
 WINDOW_UA = (9.8, 10.2)
 NOISE_HZ = 1e5
 NOISE_LIMIT_PA = 5.0
+
+# rejection sweep of the psrr bench and the stretch goal
+REJECTION_SPAN_HZ = (1e3, 1e7)
+REJECTION_HZ = 1e6
+REJECTION_GOAL_DB = 30.0
+
+# EN0 edges of the enable bench, and a span that starts after the wake from PD release at 2 us
+ENABLE_FALL_S = 10e-6
+ENABLE_RISE_S = 16e-6
+ENABLE_SHOWN_S = (8e-6, 24e-6)
+
+# bounds on every step between neighbouring trim codes
+STEP_BOUNDS_PCT = (1.0, 3.0)
 DPI = 150
 
 plt.rcParams.update({
@@ -180,6 +194,14 @@ def load_transfer(runs):
     return data
 
 
+def load_trim_steps(runs):
+    data = {}
+    for corner, table in load_transfer(runs).items():
+        currents = {code: {name: table[name][code] * 1e6 for name in OUTPUTS} for code in range(16)}
+        data[corner] = code_steps(currents)
+    return data
+
+
 def load_noise(runs):
     data = {}
     for corner in CORNERS:
@@ -199,6 +221,31 @@ def load_wake(runs):
         if table["time"][-1] < WAKE_SHOWN_S:
             raise PlotError(f"release.dat at {corner} ends at {table['time'][-1]:.3g} s, before the plotted span")
         check_working(table, 8, runs.folder("wake", corner) / "release.dat")
+        data[corner] = table
+    return data
+
+
+def load_rejection(runs):
+    data = {}
+    for corner in CORNERS:
+        point = runs.table("psrr", corner, "point.dat", OUTPUTS, None, rows=1)
+        check_working(point, 8, runs.folder("psrr", corner) / "point.dat")
+        table = runs.table("psrr", corner, "psrr.dat", ["psrr_db"], "frequency")
+        low, high = REJECTION_SPAN_HZ
+        if table["frequency"][0] > low * (1 + 1e-9) or table["frequency"][-1] < high * (1 - 1e-9):
+            raise PlotError(f"psrr.dat at {corner} spans {table['frequency'][0]:.3g} to "
+                            f"{table['frequency'][-1]:.3g} Hz, short of the plotted span")
+        data[corner] = (table, measure.db_at(table["frequency"], table["psrr_db"], REJECTION_HZ))
+    return data
+
+
+def load_enable(runs):
+    data = {}
+    for corner in CORNERS:
+        table = runs.table("enable", corner, "toggle.dat", OUTPUTS, "time")
+        if table["time"][-1] < ENABLE_SHOWN_S[1] * (1 - 1e-9):
+            raise PlotError(f"toggle.dat at {corner} ends at {table['time'][-1]:.3g} s, before the plotted span")
+        check_working(table, 8, runs.folder("enable", corner) / "toggle.dat")
         data[corner] = table
     return data
 
@@ -284,6 +331,29 @@ def draw_transfer(data, path, commit):
     save(figure, path, commit)
 
 
+def draw_trim_steps(data, path, commit):
+    figure, axes = plt.subplots(figsize=(4.6, 3.2))
+    low, high = STEP_BOUNDS_PCT
+    axes.axhspan(low, high, color="#f2d59b", label=f"{low:g} to {high:g} %", zorder=0)
+    axes.axhline(2.0, color="0.6", linestyle="--", label="2 % nominal")
+    firsts = numpy.arange(15)
+    for corner in CORNERS:
+        for index, name in enumerate(OUTPUTS):
+            axes.plot(firsts + 0.5, data[corner][name], "o-", color=COLOURS[corner], markersize=2.5,
+                      label=SUPPLIES[corner] if index == 0 else None)
+
+    # Widen the axis past 0 to 4 % only when a step lies outside it
+    steps = numpy.concatenate([data[corner][name] for corner in CORNERS for name in OUTPUTS])
+    axes.set_ylim(min(0, steps.min() - 0.5), max(4, steps.max() + 0.5))
+    axes.set_xticks(numpy.arange(16))
+    axes.set_xlim(-0.5, 15.5)
+    axes.set_xlabel("trim code (each step is drawn between its two codes)")
+    axes.set_ylabel(f"step in % of the current at code {STEP_REFERENCE_CODE:04b}b")
+    axes.set_title("Trim steps of IOUT0 to IOUT3 at 27 C")
+    axes.legend(loc="lower left", ncol=2, frameon=False)
+    save(figure, path, commit)
+
+
 def draw_noise(data, path, commit):
     figure, axes = plt.subplots(figsize=(6.4, 2.8))
     for corner in CORNERS:
@@ -318,6 +388,46 @@ def draw_wake(data, path, commit):
     axes.set_title("Wake from power-down, code 1000b")
     axes.legend(loc="best", frameon=False)
     save(figure, path, commit)
+
+
+def draw_rejection(data, path, commit):
+    figure, axes = plt.subplots(figsize=(4.6, 3.0))
+    for corner in CORNERS:
+        table, level = data[corner]
+        axes.semilogx(table["frequency"], table["psrr_db"], color=COLOURS[corner],
+                      label=f"{LABELS[corner]}, {level:.1f} dB at 1 MHz")
+
+    # Mark the stretch goal
+    axes.axvline(REJECTION_HZ, color="0.5", linewidth=0.6)
+    axes.axhline(REJECTION_GOAL_DB, color="0.5", linewidth=0.6, linestyle=":")
+    axes.annotate(f"{REJECTION_GOAL_DB:g} dB at 1 MHz (stretch)", (REJECTION_HZ, REJECTION_GOAL_DB), xytext=(-4, 4),
+                  textcoords="offset points", ha="right", fontsize=6, color="0.35")
+    axes.set_xlim(*REJECTION_SPAN_HZ)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection (dB)")
+    axes.set_title("Supply rejection of IOUT0, code 1000b")
+    axes.legend(loc="lower left", frameon=False)
+    save(figure, path, commit)
+
+
+def draw_enable(data, path, commit):
+    figure, panels = plt.subplots(1, 2, figsize=(7.0, 2.8), sharex=True)
+    titles = ("IOUT0 with EN0 toggled, code 1000b", "IOUT1 with EN1 held high, code 1000b")
+    for axes, name, title in zip(panels, ("iout0", "iout1"), titles):
+        axes.axvspan(ENABLE_FALL_S * 1e6, ENABLE_RISE_S * 1e6, color="0.9", zorder=0, label="EN0 low")
+
+        # Draw the shown span alone, so that the power-down at the start of the run sets no axis limit
+        for corner in CORNERS:
+            table = data[corner]
+            shown = table["time"] >= ENABLE_SHOWN_S[0]
+            axes.plot(table["time"][shown] * 1e6, table[name][shown] * 1e6, color=COLOURS[corner], label=LABELS[corner])
+        axes.set_xlim(ENABLE_SHOWN_S[0] * 1e6, ENABLE_SHOWN_S[1] * 1e6)
+        axes.set_xlabel("time (us)")
+        axes.set_ylabel(f"{name.upper()} (uA)")
+        axes.set_title(title)
+    handles, labels = panels[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="upper center", ncol=4, frameon=False)
+    save(figure, path, commit, top=0.9)
 
 
 def mark_ramp(axes, start, length, scale):
@@ -383,6 +493,9 @@ PLOTS = [
     ("plot_ramp_slow_cold.png", load_ramp, draw_ramps),
     ("plot_ramp_100us.png", load_ramp, draw_ramp_corners),
     ("plot_loop.png", load_loop, draw_loop),
+    ("plot_rejection.png", load_rejection, draw_rejection),
+    ("plot_enable.png", load_enable, draw_enable),
+    ("plot_trim_steps.png", load_trim_steps, draw_trim_steps),
 ]
 
 
