@@ -1,6 +1,6 @@
 SCORA output enable, IOUT0 toggled and all four disabled
 .include spice/scora.spice
-.param code3=1 code2=0 code1=0 code0=0 tfall=10u trise=16u every=0
+.param code3=1 code2=0 code1=0 code0=0 tfall=220u trise=226u every=0
 
 * supply and pins through 1 kOhm with 1 ns edges, PD released at 2 us
 vdd vdd 0 {vdd}
@@ -37,8 +37,10 @@ set wr_vecnames
 save i(vo0) i(vo1) i(vo2) i(vo3) i(vdd)
 
 * toggle EN0 alone, the others enabled
-echo "enable: EN0 falls at 10 us and rises at 16 us"
-tran 5n 24u
+* EN0 moves only after the filter's timer (140 to 180 us after release) has opened the bypass of
+* the cascode lines, because until then every line sits on VCAS and the outputs share its kicks.
+echo "enable: EN0 falls at 220 us and rises at 226 us"
+tran 5n 234u
 let iout0 = i(vo0)
 let iout1 = i(vo1)
 let iout2 = i(vo2)
@@ -49,6 +51,7 @@ wrdata toggle.dat iout0 iout1 iout2 iout3 idd
 * disable every output at 10 us and keep them off
 echo "enable: every EN falls at 10 us"
 alterparam every=1
+alterparam tfall=10u
 alterparam trise=100u
 reset
 tran 5n 16u

@@ -4,10 +4,10 @@
 xcore va vb vss scora_core
 xopamp vdd vss vb va gate vbp pd_int pdb miller scora_opamp
 xstartup vdd vss gate pd pd_int pdb miller scora_startup
-xfilter vdd vss pd_int gate gatef scora_filter
+xfilter vdd vss pd_int gate gatef bypass bypassb scora_filter
 xtrim vdd vss trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
 xmirror vdd vss gate gatef sel0 sel1 sel2 sel3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
-xenable vdd vss vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_enable
+xenable vdd vss vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 bypass bypassb scora_enable
 
 * estimated wire loads, Metal2 at about 0.2 fF/um
 * GATE runs from the op-amp to the core sources, the filter and the start-up, about 600 um
@@ -22,6 +22,9 @@ xwsel3 sel3 vss cparasitic c=60f
 * PD and PDB reach every block, about 150 um each
 xwpd pd_int vss cparasitic c=30f
 xwpdb pdb vss cparasitic c=30f
+* the bypass flags run from the filter to the enable's line switches, about 150 um each
+xwbypass bypass vss cparasitic c=30f
+xwbypassb bypassb vss cparasitic c=30f
 * VBP runs from the mirror's bias diode to the op-amp's tail and M7, as far as GATE
 xwvbp vbp vss cparasitic c=120f
 * VA and VB run from the core to the op-amp inputs and the core cascodes, about 200 um

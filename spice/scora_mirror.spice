@@ -18,9 +18,10 @@ xrp2 lp2 ep2 vss rppd w=4u l=53.8u
 xmp2 sb gate ep2 vdd sg13_lv_pmos w=82.8u l=2u ng=16
 
 * core cascodes
-* 180u/0.5u: 20 uA at gm/ID 24 (pmos table, L 0.5), the output cascodes' density
-xmc1 va vcas sa vdd sg13_lv_pmos w=180u l=0.5u ng=36
-xmc2 vb vcas sb vdd sg13_lv_pmos w=180u l=0.5u ng=36
+* 180u/0.5u: 20 uA at gm/ID 24 (pmos table, L 0.5)
+* Their wells sit on their sources like the output cascodes', so the VCAS diode tracks both.
+xmc1 va vcas sa sa sg13_lv_pmos w=180u l=0.5u ng=36
+xmc2 vb vcas sb sb sg13_lv_pmos w=180u l=0.5u ng=36
 
 * output 0: base of 85 units and trim segments of 2, 4, 8 and 16 units, on GATEF
 * 35.2u/2u at 8.5 uA with 8.2 kOhm; segments at the same density with 350 to 44 kOhm
@@ -39,10 +40,11 @@ xms02 so0 gatef es02 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xws03 ls03 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
 xrs03 ls03 es03 vss rppd w=0.5u l=84.1u
 xms03 so0 gatef es03 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-* 90u/0.5u: 10 uA at gm/ID 24, for the least vdsat the cascode can have
-xmk0 iout0 cas0 so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
-* steering cascode, the same size, so the source keeps its operating point when disabled
-xmks0 vss steer0 so0 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+* 72u/0.5u with its well on so0. Its gate-drain overlap is the largest path from VDD to IOUT at
+* 1 MHz (36 fF at 90u), so the width is cut to 72u, which still leaves 50 mV of headroom.
+xmk0 iout0 cas0 so0 so0 sg13_lv_pmos w=72u l=0.5u ng=16
+* steering cascode, the same size and well, so the source keeps its operating point when disabled
+xmks0 vss steer0 so0 so0 sg13_lv_pmos w=72u l=0.5u ng=16
 
 * output 1
 xwo1 lo1 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
@@ -60,8 +62,8 @@ xms12 so1 gatef es12 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xws13 ls13 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
 xrs13 ls13 es13 vss rppd w=0.5u l=84.1u
 xms13 so1 gatef es13 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk1 iout1 cas1 so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
-xmks1 vss steer1 so1 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk1 iout1 cas1 so1 so1 sg13_lv_pmos w=72u l=0.5u ng=16
+xmks1 vss steer1 so1 so1 sg13_lv_pmos w=72u l=0.5u ng=16
 
 * output 2
 xwo2 lo2 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
@@ -79,8 +81,8 @@ xms22 so2 gatef es22 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xws23 ls23 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
 xrs23 ls23 es23 vss rppd w=0.5u l=84.1u
 xms23 so2 gatef es23 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk2 iout2 cas2 so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
-xmks2 vss steer2 so2 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk2 iout2 cas2 so2 so2 sg13_lv_pmos w=72u l=0.5u ng=16
+xmks2 vss steer2 so2 so2 sg13_lv_pmos w=72u l=0.5u ng=16
 
 * output 3
 xwo3 lo3 vss vdd vdd sg13_lv_pmos w=85u l=0.5u ng=85
@@ -98,8 +100,8 @@ xms32 so3 gatef es32 vdd sg13_lv_pmos w=3.31u l=2u ng=1
 xws33 ls33 sel3 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=16
 xrs33 ls33 es33 vss rppd w=0.5u l=84.1u
 xms33 so3 gatef es33 vdd sg13_lv_pmos w=6.62u l=2u ng=1
-xmk3 iout3 cas3 so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
-xmks3 vss steer3 so3 vdd sg13_lv_pmos w=90u l=0.5u ng=18
+xmk3 iout3 cas3 so3 so3 sg13_lv_pmos w=72u l=0.5u ng=16
+xmks3 vss steer3 so3 so3 sg13_lv_pmos w=72u l=0.5u ng=16
 
 * bias copy, 1 uA of GATE into an NMOS mirror
 * 4.14u/2u with 70 kOhm: 10 units of the core source
@@ -113,17 +115,17 @@ xnv2 vcas nv vss vss sg13_lv_nmos w=2.1u l=4u ng=1
 xnv3 vbp nv fb vss sg13_lv_nmos w=2.1u l=4u ng=1
 
 * VCAS diode on its own 280 kOhm, which tracks the sources' degeneration and adds their vdsat
-* 18u/0.5u at the cascodes' length and near their density, so its Vsg follows theirs
-* The resistor splits the headroom at 1.08 V between sources and cascodes, 45 mV or more each at 85 C.
+* 10u/0.5u with its well on ed, at the cascodes' length and near their density, so its Vsg follows theirs
+* The resistor splits the headroom at 1.08 V between sources and cascodes.
 xrd vdsw ed vss rppd w=0.5u l=536u
-xmd vcas vcas ed vdd sg13_lv_pmos w=18u l=0.5u ng=1
+xmd vcas vcas ed ed sg13_lv_pmos w=10u l=0.5u ng=1
 xmds vdsw pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * op-amp bias diode, a copy of the bias source, so VBP follows GATE at DC
 xrb vdd eb vss rppd w=0.5u l=230.8u
 xmb vbp vbp eb vdd sg13_lv_pmos w=2.07u l=1u ng=1
 
-* estimated wire load of VCAS, which runs along the four outputs and the core cascodes, about 600 um of Metal2
+* estimated wire load of VCAS, which runs to the core cascodes and the four output lines, about 600 um of Metal2
 xwvcas vcas vss cparasitic c=120f
 
 * power-down, VCAS and the NMOS bias to VSS, VBP to VDD

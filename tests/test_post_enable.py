@@ -32,19 +32,20 @@ def write(path, columns):
     return path.name
 
 
-def toggled_ua(time):
-    """10 uA that decays after FALL and returns after RISE, each with its own time constant."""
-    off = 10 * numpy.exp(-numpy.clip(time - FALL, 0, None) / TAU_OFF)
-    on = 10 * (1 - numpy.exp(-numpy.clip(time - RISE, 0, None) / TAU_ON))
-    return numpy.where(time < RISE, off, on)
+def toggled_ua(time, fall=FALL, rise=RISE):
+    """10 uA that decays after the fall and returns after the rise, each with its own time constant."""
+    off = 10 * numpy.exp(-numpy.clip(time - fall, 0, None) / TAU_OFF)
+    on = 10 * (1 - numpy.exp(-numpy.clip(time - rise, 0, None) / TAU_ON))
+    return numpy.where(time < rise, off, on)
 
 
-def toggle_trace(path, bumps=(0.05, 0.2, 0.0)):
-    """IOUT0 toggled, each other output bumped by its percentage for 1 us after FALL."""
-    time = numpy.arange(0, 24e-6 + STEP / 2, STEP)
-    columns = {"time": time, "iout0": toggled_ua(time) * 1e-6}
+def toggle_trace(path, bumps=(0.05, 0.2, 0.0), fall=FALL, rise=RISE):
+    """IOUT0 toggled, each other output bumped by its percentage from 1 to 2 us after the fall."""
+    time = numpy.arange(0, rise + 8e-6 + STEP / 2, STEP)
+    columns = {"time": time, "iout0": toggled_ua(time, fall, rise) * 1e-6}
     for name, bump in zip(OUTPUTS[1:], bumps):
-        columns[name] = 10e-6 * numpy.where((time > 11e-6) & (time < 12e-6), 1 + bump / 100, 1.0)
+        window = (time > fall + 1e-6) & (time < fall + 2e-6)
+        columns[name] = 10e-6 * numpy.where(window, 1 + bump / 100, 1.0)
     return write(path, columns)
 
 
@@ -151,8 +152,11 @@ def test_configuration_line_reads_the_deck_traces(tmp_path):
     assert "wrdata toggle.dat iout0 iout1 iout2 iout3 idd" in deck
     assert "wrdata disabled.dat iout0 iout1 iout2 iout3 idd" in deck
 
-    # Run the line as signoff does, on traces with known figures
-    toggle_trace(tmp_path / "toggle.dat")
+    # Run the line as signoff does, on traces with known figures at its own edge times
+    fall = float(words[words.index("--fall") + 1])
+    rise = float(words[words.index("--rise") + 1])
+    assert float(words[words.index("--disabled-at") + 1]) == FALL
+    toggle_trace(tmp_path / "toggle.dat", fall=fall, rise=rise)
     disabled_trace(tmp_path / "disabled.dat")
     done = subprocess.run(words, cwd=ROOT, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)},
                           capture_output=True, text=True, timeout=120)

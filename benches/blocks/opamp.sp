@@ -5,10 +5,10 @@ SCORA op-amp in the core loop: gains, margins and the bias loop
 xcore va vb 0 scora_core
 xopamp vdd 0 vb va go vba pd_int pdb miller scora_opamp
 xstartup vdd 0 gate pd pd_int pdb miller scora_startup
-xfilter vdd 0 pd_int gate gatef scora_filter
+xfilter vdd 0 pd_int gate gatef bypass bypassb scora_filter
 xtrim vdd 0 trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
 xmirror vdd 0 gate gatef sel0 sel1 sel2 sel3 va vb o0 o1 o2 o3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
-xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_enable
+xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 bypass bypassb scora_enable
 * estimated wire loads, Metal2 at about 0.2 fF/um
 * GATE runs from the op-amp to the core sources, the filter and the start-up, about 600 um
 xwgate gate 0 cparasitic c=120f
@@ -22,6 +22,9 @@ xwsel3 sel3 0 cparasitic c=60f
 * PD and PDB reach every block, about 150 um each
 xwpd pd_int 0 cparasitic c=30f
 xwpdb pdb 0 cparasitic c=30f
+* the bypass flags run from the filter to the enable's line switches, about 150 um each
+xwbypass bypass 0 cparasitic c=30f
+xwbypassb bypassb 0 cparasitic c=30f
 * VBP runs from the mirror's bias diode to the op-amp's tail and M7, as far as GATE
 xwvbp vbp 0 cparasitic c=120f
 * VA and VB run from the core to the op-amp inputs and the core cascodes, about 200 um
