@@ -43,6 +43,26 @@ The cascodes' gate current (about 1 nA at ff and 85 C) drops about 1 mV across t
 | xrvf, xcvf | none | rppd 0.5u x 3846u (1 MOhm), cap_cmim 64u x 64u (6.1 pF), bottom plate on VDD |
 | wire loads | 120 fF on VCAS | 120 fF on VCASF, 40 fF on VCAS |
 
+### One line per output
+
+The design takes over the cascode and well changes above, and gives each output a cascode line of its own, so that an EN edge kicks only its own line (doc/notes/enable-crosstalk.md). The lines sit in scora_enable. Each is fed from VCAS through 1.5 MOhm of rppd (0.5u x 2885u, its body on VDD) and held to VDD by 6.1 pF of cap_cmim (64u x 64u), which puts the pole near 17 kHz. The enable moves each output's cascode gate (casK) and steering gate (steerK) between that output's line and VDD. The steering cascode is 72u/0.5u with its well on soK, like the output cascode.
+
+A pair of 0.5u/0.13u switches bypasses each line's resistor while the filter's bypass is closed, in power-down and until the timer has run. scora_filter exports its bypass flag and its complement as two new ports (bypass and bypassb, the former lateb and late), and the top wires them to scora_enable. In power-down VCAS is pulled to VSS by the mirror, and the lines follow it through the bypass.
+
+| Item | Before | After |
+|---|---|---|
+| xmk0 to xmk3 | 90u/0.5u ng 18, well on VDD, gate on casK | 72u/0.5u ng 16, well on soK, gate on casK |
+| xmks0 to xmks3 | 90u/0.5u ng 18, well on VDD | 72u/0.5u ng 16, well on soK |
+| xmc1, xmc2 | well on VDD | well on sa, sb |
+| xmd | 18u/0.5u, well on VDD | 10u/0.5u, well on ed |
+| xrl0 to xrl3, xcl0 to xcl3 | none, cas and steer lines switched to VCAS | rppd 0.5u x 2885u (1.5 MOhm) and cap_cmim 64u x 64u (6.1 pF) per output |
+| xbn0 to xbn3, xbp0 to xbp3 | none | bypass of each line resistor on bypass and bypassb |
+| xscn, xscp in scora_filter | 2u and 4u | 8u and 16u |
+| scora_filter ports | vdd vss pd gate gatef | vdd vss pd gate gatef bypass bypassb |
+| scora_enable ports | ... steer0 steer1 steer2 steer3 | ... steer0 steer1 steer2 steer3 bypass bypassb |
+
+At 1 MOhm (0.5u x 1923u) the mirror bench's operating point at slow_cold, code 1111b, fell into the zero-current state through the transient fallback, while 0.5, 0.75 and 1.5 MOhm converged. Note that h1's 0.5u x 3846u, described as 1 MOhm, is 2 MOhm at 260 Ohm/sq.
+
 ## Results
 
 | Figure | typical | slow_cold | fast_hot | Limit |
@@ -55,6 +75,35 @@ The cascodes' gate current (about 1 nA at ff and 85 C) drops about 1 mV across t
 The headroom at 1.08 V misses the 45.1 mV of the design before this change at slow_cold, where it reads 43.0 mV (47.0 mV before). It is set by xmk0 at code 0000b and 85 C. The split between source and cascode that each corner needs differs by about 13 mV between slow_cold and fast_hot, and no size of the VCAS diode served both. 90u cascodes with the new wells read 43.7 mV at slow_cold too, so the wells cost the headroom and the width does not.
 
 The ramp bench fails at slow_cold after this change. On the 1 us supply ramp the capacitor lifts VCASF with VDD, which turns the cascodes off, and the line returns only through 1 MOhm at less than 1 uA. The outputs read 4.85 to 5.54 uA at the end of the 20 us transient. The 100 us and 2 ms ramps pass. The resistor must therefore be bypassed during power-up, for example by the filter's own bypass, before this change can be merged without the startup row failing.
+
+### With one line per output
+
+These figures are from the tree of commit 80917d2, each bench run alone with `signoff sim signoff/scora.toml BENCH --corner CORNER --schematic --out DIR`, at most two at once.
+
+| Figure | typical | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| psrr db_1mhz | 36.3 dB | 35.2 dB | 53.5 dB | at least 30 dB (stretch) |
+| enable enable_others | 0.060 % | 0.141 % | 0.027 % | at most 0.1 % |
+| enable enable_off | 0.306 us | 0.407 us | 0.274 us | at most 1 us |
+| enable enable_on | 0.356 us | 0.430 us | 0.328 us | at most 2 us |
+| enable enable_leakage | 0.136 nA | 0.087 nA | 0.415 nA | at most 1 nA at fast_hot |
+| mirror_block headroom_mv | no figure | 82.8 mV | 66.9 mV | at least 50 mV |
+| mirror_block headroom_1v08_mv | no figure | 41.1 mV | 46.4 mV | 45.1 mV before |
+| compliance compliance_high_v | 0.9 V | 0.862 V | 0.9 V | at least 0.8 V |
+| ramp settle_us (startup) | 12.2 us | guard fails | 4.77 us | at most 5 us |
+| powerdown idd_na | not run | not run | 449.9 nA | at most 200 nA |
+| supply idd_ua | 75.6 uA | not run | not run | at most 80 uA |
+| noise pa_rthz | 1.45 | 1.35 | 1.58 | at most 3.0 pA/rtHz aimed |
+| loop pm_deg | 80.1 deg | 82.8 deg | 77.4 deg | at least 60 deg aimed |
+| wake settle_us | not run | 2.08 us | not run | at most 5 us |
+
+The rejection, the enable's times and leakage, the compliance, the noise and the loop meet their targets at every corner. The following fail:
+
+- The supply ramp. Until the timer has run, the four line capacitors hang on VCAS through their bypasses, and on the 1 us ramp they rise with VDD. VCAS pulls 24 pF down with its 1 uA sink, so the outputs read only 7.7 uA at 20 us at slow_cold and settle in 12.2 us at typical. The 100 us and 2 ms ramps pass. The wake after PD release is not affected, because the lines then charge up from VSS through the VCAS diode. A power-on reset that holds PD during the ramp, or much smaller line capacitors, would remove the case. Neither was tried.
+- The enable crosstalk at slow_cold, 0.141 % against 0.1 %.
+- The power-down current at fast_hot, 449.9 nA. An operating point with PD asserted at fast_hot puts 236 nA in the mirror and 153 nA in the enable on this design, against 249 nA and 29 nA on the design before this change (commit 8d4d4be, which therefore misses the row too). The enable's share is spread over the hold inverters, the line switches and the pull-ups, several nA each.
+- The mirror bench at typical prints no figure. Its operating point at 1.08 V and -20 C, code 0000b, failed and fell back to a transient operating point that read 7.2 uA. The same bench converged at typical before the last enable changes (81.4 mV).
+- The headroom at 1.08 V falls to 41.1 mV at slow_cold, from 45.3 mV on commit 8d4d4be and 43.0 mV with the mirror change alone.
 
 ## Runs
 
