@@ -26,7 +26,7 @@ Note that the enable bench first toggled EN0 at 10 us, while the filter's bypass
 | line switches 0.3u/4u | the gates move to the line in tens of ns, not a few ns |
 | pull-ups as a 0.3u/0.5u switch over a 0.3u/20u PMOS with its gate on VSS | a slow pull-up with no long switched gate to feed edges through |
 | a firm steering pull-up (0.3u/0.5u) after a high-threshold inverter | through the limiter alone the steering gate lags a 1 MHz ripple, which cost 4.5 dB of rejection |
-| the filter's output switch at 8u and 16u | a kick on GATEF reaches the 119 pF faster, which halved the remaining crosstalk |
+| the filter's output switch at 8u and 16u | a kick on GATEF reaches the 119 pF faster, which halved the remaining crosstalk in a trial deck at typical (0.31 % against 0.16 %) |
 | steering cascode 72u/0.5u with its well on soK, like the output cascode | the source keeps its operating point when disabled |
 
 ## Results
@@ -40,4 +40,4 @@ Every figure is from `signoff sim signoff/scora.toml enable --corner CORNER --sc
 | own lines, old switches, edges after the timer | 3.51 % | 0.012 | 0.027 |
 | make-before-break, 4 um switches, limited pull-ups, 8u/16u filter switch, firm steering pull-up | 0.060 % | 0.306 | 0.356 |
 
-The last design reads 0.141 % at slow_cold, so the row is still missed there (see doc/notes/output-stage.md for the other corners). What remains is the first few ns of each edge, where the hold inverter's output switches the line switches and the pull-up switch. Slower edges on those switch gates, or more capacitance on GATEF against VDD, are the next steps that were not tried.
+The last design reads 0.027 % at fast_hot and 0.141 % at slow_cold, so the row is still missed there (see doc/notes/output-stage.md for the other corners). What remains is the first few ns of each edge, where the hold inverter's output switches the line switches and the pull-up switch. Slower edges on those switch gates, or more capacitance on GATEF against VDD, are the next steps that were not tried.

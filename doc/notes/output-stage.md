@@ -61,7 +61,7 @@ A pair of 0.5u/0.13u switches bypasses each line's resistor while the filter's b
 | scora_filter ports | vdd vss pd gate gatef | vdd vss pd gate gatef bypass bypassb |
 | scora_enable ports | ... steer0 steer1 steer2 steer3 | ... steer0 steer1 steer2 steer3 bypass bypassb |
 
-At 1 MOhm (0.5u x 1923u) the mirror bench's operating point at slow_cold, code 1111b, fell into the zero-current state through the transient fallback, while 0.5, 0.75 and 1.5 MOhm converged. Note that h1's 0.5u x 3846u, described as 1 MOhm, is 2 MOhm at 260 Ohm/sq.
+At 1 MOhm (0.5u x 1923u) the mirror bench's operating point at slow_cold, code 1111b, fell into the zero-current state through the transient fallback, while 0.5, 0.75 and 1.5 MOhm converged. Note that the 0.5u x 3846u of the first treatment, described above as 1 MOhm, is 2 MOhm at 260 Ohm/sq.
 
 ## Results
 
