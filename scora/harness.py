@@ -14,7 +14,7 @@ TOP_INSTANCE = "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o
 # Operating points start from the filter's timer run out, where the part ends up after release,
 # because the solver can stall with the timer latch half way.
 FILTER_NODESET = (".nodeset v(xdut.xfilter.tmr)={vdd} v(xdut.xfilter.runb)=0 v(xdut.xfilter.run)={vdd} "
-                  "v(xdut.xfilter.lateb)=0 v(xdut.xfilter.late)={vdd}")
+                  "v(xdut.bypass)=0 v(xdut.bypassb)={vdd}")
 SIMULATION_TIMEOUT_S = 900
 
 # ngspice often exits 0 after an error inside .control, so its log is read as well

@@ -82,7 +82,7 @@ def noise_decks(setup, core_v, drop_v, error_v):
     # Filter with GATE held, GATEF loaded by a mirror copy at code 15
     lines = deck_start("SCORA filter noise for the model", setup, top=False)
     lines += [*power_pins(), f"vcore core 0 {core_v:.6f}", f"vgate vdd gate {drop_v:.6f} ac 1",
-              "xfilter vdd 0 pd gate gatef scora_filter"]
+              "xfilter vdd 0 pd gate gatef byp bypb scora_filter"]
     lines += mirror_copy("f", NOISE_CODE, "gate", gatef="gatef")
     lines += control() + noise_run("gatef", "vgate", "gatef")
     decks["filter"] = (finish(lines), ["gatef"])

@@ -407,7 +407,7 @@ def test_noise_decks(setup):
     lines = {part: text.splitlines() for part, (text, _) in decks.items()}
     assert [names for _, names in decks.values()] == [["core_a", "core_b"], ["mirror_a", "mirror_b", "output"],
                                                        ["opamp"], ["gatef"], ["circuit"]]
-    assert {"vgate vdd gate 0.584000 ac 1", "xfilter vdd 0 pd gate gatef scora_filter",
+    assert {"vgate vdd gate 0.584000 ac 1", "xfilter vdd 0 pd gate gatef byp bypb scora_filter",
             "noise v(gatef) vgate lin 1 100000 100000"} <= set(lines["filter"])
     assert trim_levels(lines["filter"], "f") == 15
     assert "noise v(nca) vcorea lin 1 100000 100000" in lines["core"]
