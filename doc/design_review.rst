@@ -280,7 +280,7 @@ The plan's output stage was read by one fresh reviewer with the specification, t
    * - O1
      - With the outputs' gate line ideally on VDD the output stack alone caps the rejection at 22.4 to 23.0 dB, because VCAS, the cascode wells and the cascode's gate-drain overlap still carry the ripple to the output.
      - high
-     - The budget of every path from VDD to IOUT at 1 MHz, from ideal-bootstrap runs at the three corners, is in doc/notes/output-stage.md. OUTSTACK_FIX
+     - The budget of every path from VDD to IOUT at 1 MHz, from ideal-bootstrap runs at the three corners, is in doc/notes/output-stage.md. The output cascodes are 72u/0.5u with their wells on their sources, the core cascodes and the VCAS diode have their wells on their sources too, and each output's cascode gates sit on a line of its own, 1.5 MOhm from VCAS into 6.1 pF to VDD, whose resistor is bypassed until the filter's timer has run. The psrr bench reads 36.5 dB at typical, 35.4 dB at slow_cold and 53.3 dB at fast_hot at 1 MHz (commit ccd4eac).
      - The rejection stretch row at every corner, and the trial deck and runs of records/output-stage named in doc/notes/output-stage.md.
    * - O2
      - A filter pole near 10 kHz gives 13 dB, and 330 fF to VSS at the filtered end undoes the filter.
@@ -305,7 +305,7 @@ The plan's output stage was read by one fresh reviewer with the specification, t
    * - E1
      - A series PMOS switch drops 28 to 53 mV at 1.08 V, and a cascode off with its source at VDD leaks 22 nA at ff and 85 C.
      - low
-     - A steering cascode of the output cascode's size beside each output takes its current to VSS, the two gates switched between the cascode line and VDD, so no switch is in series and the off cascode's source stays near its working level. A disabled output leaks 0.55 nA into 0.6 V at fast_hot. ENABLE_FIX
+     - A steering cascode of the output cascode's size beside each output takes its current to VSS, the two gates switched between the cascode line and VDD, so no switch is in series and the off cascode's source stays near its working level. A disabled output leaks 0.55 nA into 0.6 V at fast_hot. Each output's two cascode gates switch between its own filtered cascode line and VDD (G4).
      - The enable_off, enable_on, enable_others and enable_leakage rows on the enable bench, and the compliance_edge row.
    * - G1
      - Supply ramps of 2 to 7 us: the power-on reset's 1 us differentiator lets go while VDD is still rising, GATE lags VDD, and the outputs peak 12 to 37 % above their final current (2 us at fast_hot 36.8 %, 3 us at typical 20.6 %, 7 us at fast_hot 12.1 %; 10 us and slower stay under 9 %). The 1 us, 100 us and 2 ms ramps of the ramp_overshoot row peak under 1 %.
@@ -315,7 +315,7 @@ The plan's output stage was read by one fresh reviewer with the specification, t
    * - G2
      - Power-down current at fast_hot 300 nA against 200 nA: the leg switches held on with VDD across their gates draw about 0.6 nA/um2 of gate current.
      - high
-     - The switches of the core sources and the output bases open in power-down (gate on PD), and the trim select lines are a NAND of each pin with PDB, so every segment switch is off in power-down. The powerdown bench reads 126.9 nA at fast_hot.
+     - The switches of the core sources and the output bases open in power-down (gate on PD), and the trim select lines are a NAND of each pin with PDB, so every segment switch is off in power-down (126.9 nA at fast_hot). The enable's per-output switching then added about 115 nA of gate current, so its limiters open in power-down and its long devices are 0.15 um wide; the powerdown bench reads 193.8 nA at fast_hot (commit ccd4eac, doc/notes/powerdown-gate-current.md).
      - The powerdown_current row at fast_hot.
    * - G3
      - A disabled output's current is steered to VSS, so the supply current without the delivered outputs reads 85.6 uA at typical with one output disabled and 115.8 uA with all four.
@@ -325,7 +325,7 @@ The plan's output stage was read by one fresh reviewer with the specification, t
    * - G4
      - Every EN edge kicked the shared VCAS by about 108 mV, and the other outputs dipped 11 to 19 % for tens of nanoseconds.
      - medium
-     - ENABLE_CROSSTALK_FIX
+     - Each output has its own cascode line, so an edge kicks only its own, and its two cascodes are swapped make-before-break with slow gate swings (doc/notes/enable-crosstalk.md). The other outputs move by 0.056 % at typical, 0.127 % at slow_cold and 0.028 % at fast_hot (enable bench, commit ccd4eac). slow_cold misses the 0.1 % and stays in signoff/pending.
      - The enable_others row at every corner.
    * - G5
      - A trim code changed while running moves GATEF by about 0.4 mV, and IOUT0 takes 42 to 49 us to come within 0.1 %, although the plan says that a trim change does not kick the filter.
