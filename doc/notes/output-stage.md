@@ -1,6 +1,6 @@
 # Output stage and its supply rejection
 
-The four outputs take their source gates from a line that follows VDD above a few kHz, so the rest of the rejection at 1 MHz is set by the output stack. In the stack, each output cascode now sits at 72u/0.5u with its well on its source node soK, and its gate is on its own line VCASF. VCASF is fed from the VCAS diode through 1 MOhm of rppd and held to VDD by 6.1 pF of cap_cmim, so it follows VDD above 26 kHz. The core cascodes stay on VCAS itself, because they are inside the loop. The VCAS diode is 10u/0.5u with its well on its source, so that its Vsg tracks the cascodes', which have no body effect any more.
+The four outputs take their source gates from GATEF, a line that follows VDD above a few kHz, so the rest of the rejection at 1 MHz is set by the output stack. In the stack each output cascode sits at 72u/0.5u with its well on its source node soK, and its gate (or its steering cascode's, when the output is disabled) is on a line of its own, VCASFk, fed from VCAS through 1.5 MOhm of rppd and held to VDD by 6.1 pF of cap_cmim, so it follows VDD above about 17 kHz. The core cascodes stay on VCAS itself, because they are inside the loop, and their wells and the VCAS diode's are on their sources so that the diode's Vsg tracks the cascodes'. The budget below was measured first, on a single shared line; the per-output lines came with the enable.
 
 With the gate lines held ideally to VDD, this stack reads 34.8 dB at typical, 35.0 dB at slow_cold and 34.5 dB at fast_hot (psrr bench, db_1mhz of IOUT0 at code 1000b).
 
@@ -105,6 +105,22 @@ The rejection, the enable's times and leakage, the compliance, the noise and the
 - The mirror bench at typical prints no figure. Its operating point at 1.08 V and -20 C, code 0000b, failed and fell back to a transient operating point that read 7.2 uA. The same bench converged at typical before the last enable changes (81.4 mV).
 - The headroom at 1.08 V falls to 41.1 mV at slow_cold, from 45.3 mV on commit 8d4d4be and 43.0 mV with the mirror change alone.
 
+### After the power-on reset and the power-down fixes
+
+The failures above were mended outside the output stack. The power-on reset in the start-up's PD buffer holds the macro, and so the lines' bypasses and VCAS, in power-down through a fast ramp (doc/notes/ramp-overshoot-power-on-reset.md). The power-down current came from gate current and is under 200 nA again (doc/notes/powerdown-gate-current.md). A 1 TOhm shunt on every node (the [spice] options of the configurations) lets the mirror bench's operating points converge.
+
+| Bench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| psrr db_1mhz | 36.5 dB | 35.4 dB | 53.3 dB |
+| ramp settle_us (1 us ramp) | 1.50 us | 2.34 us | 0.92 us |
+| ramp_overshoot overshoot_pct | 0.71 % | 0.57 % | 0.85 % |
+| mirror_block headroom_mv (at 1.08 V) | 81.4 (48.4) mV | 82.8 (41.1) mV | 66.9 (46.4) mV |
+| powerdown idd_na | 7.8 nA | 2.1 nA | 193.8 nA |
+| enable others_pct | 0.056 % | 0.127 % | 0.028 % |
+| wake settle_us | 1.41 us | 2.12 us | 1.00 us |
+
+`signoff sim signoff/scora.toml BENCH --corner CORNER --schematic` on the working tree of commit ccd4eac (psrr, ramp, ramp_overshoot and mirror_block on the tree just before it, with the enable's power-down changes still to come, which touch none of them). The crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at and the headroom at 1.08 V stay in signoff/pending.
+
 ## Runs
 
 Every run used `--schematic` at each of typical, slow_cold and fast_hot, one bench at one corner and at most two at once. The budget came from the trial deck on commit 159301d, where the trial copy is built from the mirror before this change:
@@ -122,4 +138,4 @@ The 72u/0.4u and 80u/0.5u cascodes and the 7.2u and 14.4u diodes were tried the 
 
 ## Noise at 100 kHz with the filter
 
-To be filled in from the circuit with the filter block in place.
+The noise bench reads 1.56 pA/rtHz at typical, 1.71 pA/rtHz at slow_cold and 1.64 pA/rtHz at fast_hot at code 1111b with the filter in and the cascodes still on VCAS (commit ca95b52), against 4.69 pA/rtHz at fast_hot before it. Above the pole the filter removes every share that reaches the outputs through GATE, so the output's own base and its resistor (1.32 pA/rtHz at fast_hot) and its segments (0.79) are most of what is left, followed by the filter's output switches (0.39) and the filter resistor (0.26). doc/noise_budget.rst gives every share. With the per-output cascode lines the bench read 1.45, 1.35 and 1.58 pA/rtHz (commit 80917d2 of the enable work).
