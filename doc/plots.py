@@ -160,9 +160,9 @@ def check_working(table, code, path):
         raise PlotError(f"{path}: " + "; ".join(failures))
 
 
-def check_points(runs, bench, corner, codes):
+def check_points(runs, bench, corner, codes, stem="point"):
     for code in codes:
-        name = f"point_{code}.dat"
+        name = f"{stem}_{code}.dat"
         table = runs.table(bench, corner, name, OUTPUTS, None, rows=1)
         check_working(table, code, runs.folder(bench, corner) / name)
 
@@ -263,7 +263,7 @@ def load_ramp(runs):
 def load_loop(runs):
     data = {}
     for corner in CORNERS:
-        check_points(runs, "loop", corner, (0, 15))
+        check_points(runs, "loop", corner, (0, 15), stem="loop_point")
         for code in (0, 15):
             name = f"loop_{code}.dat"
             table = runs.table("loop", corner, name, ["loop_re", "loop_im"], "frequency")
