@@ -6,21 +6,26 @@ SCORA is a bandgap current reference macro for IHP SG13G2. It sources four trimm
 How it works
 ------------
 
-The core is a Banba current-summing reference. Two dynamic-threshold PMOS devices (sg13_lv pmos with gate, drain and n-well tied together) stand in for the diodes, so the core nodes VA and VB sit at only 0.19 to 0.33 V over the corners (the core_block bench, design review finding F1). DT1 is one unit and DT2 is eight units in parallel. The difference of their voltages across R1 sets a PTAT current, and R2a and R2b from VA and VB to VSS add a CTAT current, so each branch carries about 19.9 uA that bows by about 0.8 % over the temperature range at typical (the core sweep of the model bench in the whole run below). A Miller two-stage op-amp with a PMOS input pair holds VB equal to VA by driving GATE, the common gate of the PMOS mirror. The mirror copies the branch current to the four outputs at half its value, each output through its own degenerated, cascoded PMOS stack with four trim segments. Every source of the mirror is at one length, so the ratio holds over temperature, and the cascode bias tracks the stack. A replica start-up pulls GATE down until the core carries current and then lets go, and while it acts it clamps the op-amp's Miller node at its working level, so the loop takes over without a plateau.
+The core is a Banba current-summing reference. Two dynamic-threshold PMOS devices (sg13_lv pmos with gate, drain and n-well tied together) stand in for the diodes, so the core nodes VA and VB sit at only 0.19 to 0.33 V over the corners (the core_block bench, design review finding F1). DT1 is one unit and DT2 is eight units in parallel. The difference of their voltages across R1 sets a PTAT current, and R2a and R2b from VA and VB to VSS add a CTAT current, so each branch carries about 19.9 uA that bows by about 0.8 % over the temperature range at typical. A Miller two-stage op-amp with a PMOS input pair holds VB equal to VA by driving GATE, the gate line of the core sources MP1 and MP2. A replica start-up pulls GATE down until the core carries current and then lets go, and while it acts it clamps the op-amp's Miller node at its working level, so the loop takes over without a plateau.
+
+The four outputs copy the branch current at half its value, each through its own degenerated, cascoded PMOS stack with four trim segments switched in their source legs. Their sources take their gates from GATEF, a low-pass from GATE through 410 kOhm into 119 pF to VDD, and their cascodes from a line of their own, filtered from the cascode bias into 6.1 pF to VDD. Above a few kHz both lines follow VDD, so a supply ripple and every noise source behind GATE are cut before they reach the outputs. In power-down and for 120 to 200 us after release or power-up a bypass holds the outputs on GATE while the filter capacitor charges, so the outputs wake as fast as the loop, and a transistor timer then moves them onto the capacitor with a step of at most 0.3 %. Each output has an enable that steers its current to VSS through a second cascode, and a power-on reset holds the macro in power-down through a supply ramp of about 1 us.
 
 ::
 
               VDD
                |
-     +---------+-----------------------------------------+
-     | scora_mirror: MP1 -> VA, MP2 -> VB, four outputs   |---> IOUT[3:0]
-     +----^--------------^---------------^---------------+
-          | GATE         | VBP           | G[3:0]
-     +----+--------+     |        +------+-------+
-     | scora_opamp |<----+        | scora_trim   |<--- TRIM[3:0]
-     +--^------^---+              +--------------+
-        |VB    |VA  x <-+   GATE <--- scora_startup <--- PD
-                        +------------------+ (Miller node clamp)
+     +---------+--------------------------------------------------+
+     | scora_mirror: MP1 -> VA, MP2 -> VB on GATE; four outputs    |---> IOUT[3:0]
+     | on GATEF, each with a cascode and a steering cascode        |
+     +----^-------------^--------------^------------^--------------+
+          | GATE        | GATEF        | SEL[3:0]   | CAS, STEER
+          |        +----+---------+ +--+--------+ +-+------------+
+          +------->| scora_filter | | scora_trim|<-- TRIM[3:0]   |
+          |        +--------------+ +-----------+ | scora_enable |<-- EN[3:0]
+     +----+--------+                              +--------------+
+     | scora_opamp |<---- x clamp, GATE pull-down <--- scora_startup <--- PD
+     +--^------^---+                                   (power-on reset)
+        |VB    |VA
      +--+------+---+
      | scora_core  |  DT1 and R2a on VA, R1 + 8 x DT2 and R2b on VB
      +-------------+
@@ -36,6 +41,7 @@ VDD        supply     1.08 to 1.32 V
 VSS        supply     ground, also the substrate and the DTMOST n-well
 PD         input      power-down, active high, full-swing CMOS
 TRIM[3:0]  input      output ratio 0.85 + 0.02 x code, static CMOS levels, TRIM3 the MSB
+EN[3:0]    input      output enable, active high, full-swing CMOS, one for each output
 IOUT[3:0]  output     10 uA each, sourced into a node held at 0.6 V
 =========  =========  ==================================================================
 
