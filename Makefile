@@ -41,12 +41,15 @@ pictures: layout
 	done
 
 # Simulate the datasheet's benches at every corner, then plot them into doc/
+# A bench that misses a row still gives its traces, so its status is reported and the plot script,
+# which refuses a missing or garbled trace, decides.
 PLOTS = drift transfer noise wake ramp loop psrr enable
 
 plots: setup
 	for bench in $(PLOTS); do \
 	  for corner in $(CORNERS); do \
-	    signoff sim signoff/scora.toml $$bench --corner $$corner --out build/plots/$$bench-$$corner || exit 1; \
+	    signoff sim signoff/scora.toml $$bench --corner $$corner --out build/plots/$$bench-$$corner \
+	      || echo "plots: $$bench at $$corner exited $$?, plotted from its traces"; \
 	  done; \
 	done
 	$(PYTHON) doc/plots.py --runs build/plots --out doc

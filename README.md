@@ -115,20 +115,23 @@ While designing, `signoff sim signoff/scora.toml BENCH --corner typical` runs on
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` except the trim search and the two model benches, which are Python command benches (`scora/trim_bench.py`, `scora/model_bench.py`, `scora/terms_bench.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. The trim search refuses only a run whose outputs carry no current, lie more than 50 % from the nominal of their code or have not settled, so that a part beyond the trim span is still measured and reported out of range. The trim bench takes its steps between codes from operating points, where the filter's timer has run and the outputs sit on the filter capacitor as in a settled part, and refuses them when an output at any code carries no current or lies more than 50 % from the nominal of that code. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
+Every bench is a plain ngspice deck under `benches/` except the trim search and the two model benches, which are Python command benches (`scora/trim_bench.py`, `scora/model_bench.py`, `scora/terms_bench.py`). Each deck writes its traces with `wrdata`, and `python3 -m scora.post` computes the figures. A figure is printed only if every output ends within 10 uA r(code) +-15 %, read over the last 1 us of a transient of at least 15 us or at an operating point, so a dead or stuck circuit fails its row instead of passing it. The function bench is the exception, because its figure is the deviation of every output from 10 uA. The trim search refuses only a run whose outputs carry no current, lie more than 50 % from the nominal of their code or have not settled, so that a part beyond the trim span is still measured and reported out of range. The trim bench takes its steps between codes from operating points, where the filter's timer has run and the outputs sit on the filter capacitor as in a settled part, and refuses them when an output at any code carries no current or lies more than 50 % from the nominal of that code. The psrr, noise and loop benches refuse an operating point in which the filter is in the wrong state, and every operating point is seeded with the filter's timer run out, because the solver could otherwise stall with the timer latch half way. A bench with several cases is judged in one call of `scora.post`, which prints the worst figure only if every case passed and otherwise exits 1 with the reason.
 
 | Bench | Analysis | Figure |
 |---|---|---|
 | function | transients from power-down release and from a 2 ms supply ramp, code 1000b | error_pct, the worse transient |
-| wake | transient from power-down release, PD falling through 1 kOhm with a 1 ns edge | settle_us, last exit from the 1 % band |
+| wake | transient from power-down release, PD falling through 1 kOhm with a 1 ns edge, run for 260 us so that it covers the filter timer's hand-over at 120 to 200 us | settle_us, last exit from the 1 % band |
 | overshoot | the same transient | overshoot_pct, the largest peak of the four outputs above their final current |
 | supply | the same transient | idd_ua, outputs excluded |
 | ramp | VDD ramping in 1 us, 100 us and 2 ms | settle_us after VDD reaches its final value, the worst ramp |
+| ramp_overshoot | the same ramps | overshoot_pct, the largest peak of the four outputs above their final current from the start of each ramp |
 | drift | .dc temp -20 to 85 C at codes 0000b, 1000b and 1111b | ppm_per_c, box method, the worst code |
 | trim | trim search at 27 C: power-down release at the first candidate of the nominal law and the neighbours of the nearest code until it stands, or at every code when a measured step leaves 0.5 to 2 nominal steps. Before the search, one run takes an operating point at each of the 16 codes | iout_ua at the picked code, code, out_of_range; step_largest_pct and step_smallest_pct, the largest and smallest change of an output's current from one code to the next, in percent of that output's current at code 1000b |
 | mismatch | transient at code 1000b, 30 seeded samples at typical | iout_ua |
 | noise | .noise of IOUT0 at codes 1000b and 1111b, device shares in the log | pa_rthz at 100 kHz |
-| loop | .ac, loop broken at GATE by Middlebrook's double injection, codes 0000b and 1111b | pm_deg |
+| loop | .ac, loop broken at GATE by Middlebrook's double injection, codes 0000b and 1111b, with the filter's timer run out | pm_deg |
+| loop_bypass | the same deck, with the filter held in its power-down state, so the bypass is closed and its capacitor charges from GATE | pm_deg |
+| enable | transient with the core running, EN0 falling at 220 us and rising at 226 us while EN1 to EN3 stay high, then an operating point with every output disabled at fast_hot | off_us and on_us of IOUT0, others_pct, the largest move of IOUT1 to IOUT3, leakage_na of a disabled output, and idd_disabled_ua, the supply current with all four outputs disabled, which no row reads |
 | powerdown | transient from a working circuit, then PD asserted, codes 0000b and 1111b | idd_na |
 | psrr | .ac on VDD | db_1mhz, 20 log10 of (dV/V) / (dI/I) |
 | model | the model fitted from the core, mirror and op-amp blocks, against the whole circuit from -20 to 85 C at codes 0000b, 1000b and 1111b | drift_error_ppm_per_c, the box drift of the difference of the two curves, and level_error_pct, their largest relative difference |
@@ -196,7 +199,7 @@ A circuit fault must move a row with a figure, because a refused guard leaves it
 
 | Path | Contents |
 |---|---|
-| spice/ | scora_core, scora_opamp, scora_startup, scora_trim, scora_mirror and the top cell scora |
+| spice/ | scora_core, scora_opamp, scora_startup, scora_filter, scora_trim, scora_mirror, scora_enable and the top cell scora |
 | layout/ | the gdstk scripts of the core and the op-amp, the PCell helper and the picture script |
 | gmid/ | the gm/ID sweep deck, its generator script and the generated tables |
 | benches/ | the testbenches, and benches/blocks/ for the block benches |
@@ -204,4 +207,4 @@ A circuit fault must move a row with a figure, because a refused guard leaves it
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the noise budget, the plots and their script, the layout pictures and a note for each design failure met |
-| records/ | configurations and patches of runs made by hand outside CI, with their figures |
+| records/ | configurations and patches of runs made by hand outside CI, with their figures, and the ideal-bootstrap trial of the output stack under records/output-stage |
