@@ -40,7 +40,7 @@ save i(vo0) i(vo1) i(vo2) i(vo3) i(vdd)
 * EN0 moves only after the filter's timer (140 to 180 us after release) has opened the bypass of
 * the cascode lines, because until then every line sits on VCAS and the outputs share its kicks.
 echo "enable: EN0 falls at 220 us and rises at 226 us"
-tran 5n 234u
+tran 20n 234u
 let iout0 = i(vo0)
 let iout1 = i(vo1)
 let iout2 = i(vo2)

@@ -57,8 +57,6 @@ xwsteer3 steer3 0 cparasitic c=60f
 vhold holdsrc 0 {hold*vdd}
 rhold holdsrc hold 1k
 
-* seed the operating point with the filter's timer run out; the hold input resets it in the bypass case
-.nodeset v(xfilter.tmr)={vdd} v(xfilter.runb)=0 v(xfilter.run)={vdd} v(bypass)=0 v(bypassb)={vdd}
 
 * voltage and current injection at the break
 vbreak gate go dc 0 ac 0
@@ -86,6 +84,9 @@ vo2 o2 0 0.6
 vo3 o3 0 0.6
 
 .control
+* fall back on a 400 us transient when the operating point does not converge, long enough for the
+* filter's timer to run out, so the fallback lands where the part ends up after release
+optran 1 1 1 100n 400u 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

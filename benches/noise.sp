@@ -26,11 +26,11 @@ vo2 o2 0 0.6
 vo3 o3 0 0.6
 xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora
 
-* seed the operating point with the filter's timer run out at VDD, where the part ends up after release;
-* without it the solver can stall with the timer latch half way
-.nodeset v(xdut.xfilter.tmr)={vdd} v(xdut.xfilter.runb)=0 v(xdut.xfilter.run)={vdd} v(xdut.bypass)=0 v(xdut.bypassb)={vdd}
 
 .control
+* fall back on a 400 us transient when the operating point does not converge, long enough for the
+* filter's timer to run out, so the fallback lands where the part ends up after release
+optran 1 1 1 100n 400u 0
 set wr_singlescale
 set wr_vecnames
 foreach c 8 15

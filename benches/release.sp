@@ -34,7 +34,7 @@ set wr_vecnames
 save i(vo0) i(vo1) i(vo2) i(vo3) i(vdd)
 * run past the filter's timer, 140 to 180 us after release, so that the settling and the
 * overshoot include the outputs moving from GATE onto the filter capacitor
-tran 10n 260u
+tran 20n 260u
 let iout0 = i(vo0)
 let iout1 = i(vo1)
 let iout2 = i(vo2)

@@ -11,10 +11,10 @@ from scora import measure
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 TOP_INSTANCE = "xdut vdd 0 pd trim0 trim1 trim2 trim3 en0 en1 en2 en3 o0 o1 o2 o3 scora"
 
-# Operating points start from the filter's timer run out, where the part ends up after release,
-# because the solver can stall with the timer latch half way.
-FILTER_NODESET = (".nodeset v(xdut.xfilter.tmr)={vdd} v(xdut.xfilter.runb)=0 v(xdut.xfilter.run)={vdd} "
-                  "v(xdut.bypass)=0 v(xdut.bypassb)={vdd}")
+# An operating point that does not converge falls back on a 400 us transient, long enough for the
+# filter's timer to run out, so it lands where the part ends up after release.
+OPTRAN = "optran 1 1 1 100n 400u 0"
+
 SIMULATION_TIMEOUT_S = 900
 
 # ngspice often exits 0 after an error inside .control, so its log is read as well
@@ -113,9 +113,9 @@ def pins_and_outputs(code):
                                               "* outputs held at 0.6 V",
                                               *[f"vo{index} o{index} 0 0.6" for index in range(4)],
                                               TOP_INSTANCE,
-                                              FILTER_NODESET,
                                               "",
                                               ".control",
                                               "set wr_singlescale",
                                               "set wr_vecnames",
+                                              OPTRAN,
                                               "save " + " ".join(f"i(vo{index})" for index in range(4))]

@@ -10,7 +10,7 @@ import sys
 import numpy
 
 from scora import measure, model
-from scora.harness import FILTER_NODESET, OUTPUTS, TOP_INSTANCE, deck_start, enable_pins, pins_and_outputs, simulate
+from scora.harness import OPTRAN, OUTPUTS, TOP_INSTANCE, deck_start, enable_pins, pins_and_outputs, simulate
 from scora.model_bench import (OPAMP_SWEEP_V, control, figure, finish, fit_model, mirror_copy, opamp_copy,
                                power_pins, read_point, read_sweep, say, start, steps, supply)
 from scora.wrdata import read_wrdata, require
@@ -91,8 +91,8 @@ def noise_decks(setup, core_v, drop_v, error_v):
     lines = deck_start("SCORA output noise for the model", setup)
     lines += ["vdd vdd 0 {vdd} ac 1", "rpd pd 0 1k", *[f"rt{bit} vdd trim{bit} 1k" for bit in range(4)], *enable_pins(),
               *[f"vo{index} o{index} 0 0.6" for index in range(4)], "hsense sense 0 vo0 1",
-              TOP_INSTANCE, FILTER_NODESET]
-    lines += control() + ["op", "let iout0 = i(vo0)", "wrdata noise_point.dat iout0"]
+              TOP_INSTANCE]
+    lines += control() + [OPTRAN, "op", "let iout0 = i(vo0)", "wrdata noise_point.dat iout0"]
     lines += noise_run("sense", "vdd", "circuit")
     decks["circuit"] = (finish(lines), ["circuit"])
     return decks

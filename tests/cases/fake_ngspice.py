@@ -684,6 +684,8 @@ class Simulator:
             words = line.split()
             if words[0] == "set":
                 self.settings.add(words[1])
+            elif words[0] == "optran":
+                continue
             elif words[0] == "save":
                 self.saved = words[1:]
             elif words[0] == "option" and words[1].startswith("temp="):
