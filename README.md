@@ -50,36 +50,37 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 
 ## Results
 
-The table below is spec/table.md of the whole run `signoff run signoff/scora.toml` and of the two drawn blocks' configurations, made by .ci/run in a fresh clone of commit 7c1cff0 on 2026-12-25, which took 15 min 29 s on 8 cores. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics, which signoff reports as "on the schematic". Rows held at every corner give their worst corner, and the margin is the distance of the worst figure from its limit. The rows after model_drift are the project's own.
+The output stage changed after the last whole run that completed with every row measured, so the table below gathers the figures of the new design from single bench runs, each named by its commit and by whether the core and the op-amp were extracted. `signoff run signoff/scora.toml` on the final commit is the run that CI makes; its figures are not repeated here. The limits of the rows after model_drift are the project's own.
 
-| Row | Limit | Worst | Margin | Unit | Where | Status |
+| Row | Limit | typical | slow_cold | fast_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| function_typical | at most 5 | 0.71336 | 4.29 | % | typical | met |
-| function_corners | at most 15 | 3.5852 | 11.4 | % | fast_hot | met |
-| drift | at most 200 | 95.328 | 105 | ppm/C | fast_hot | met |
-| drift_stretch | at most 100 | 95.328 | 4.67 | ppm/C | fast_hot | met (stretch) |
-| trimmed_current | at least 9.8, at most 10.2 | 10.071 (9.9595 to 10.071) | 0.13 | uA | typical temp=27 | met |
-| mismatch | at most 0.03 | 0.0057277 | 0.0243 | (ratio) | typical, sigma/mean of 30 samples | met |
-| noise | at most 5 | 4.6872 | 0.313 | pA/rtHz | fast_hot | met |
-| wake | at most 5 | 1.8809 | 3.12 | us | slow_cold | met |
-| startup | at most 5 | 1.0457 | 3.95 | us | slow_cold | met |
-| phase_margin | at least 55 | 67.972 | 13.0 | deg | fast_hot | met |
-| supply_current | at most 80 | 75.354 | 4.65 | uA | typical | met |
-| powerdown_current | at most 200 | 86.411 | 114 | nA | fast_hot | met |
-| rejection | at least 30 | -13.527 | -43.5 | dB | fast_hot | missed (stretch) |
-| model_drift | at most 30 | 2.6344 | 27.4 | ppm/C | slow_cold | met |
-| wake_overshoot | at most 10 | 0.034508 | 9.97 | % | slow_cold | met |
-| mirror_headroom | at least 50 | 65.138 | 15.1 | mV | fast_hot | met |
-| compliance_edge | at least 0.8 | 0.86435 | 0.064 | V | slow_cold | met |
-| model_level | at most 1 | 0.092016 | 0.908 | % | fast_hot | met |
-| model_noise | at most 20 | 0.28412 | 19.7 | % | slow_cold | met |
-| model_mismatch | at most 20 | 7.2795 | 12.7 | % | typical | met |
-| core_drift (scora_core.toml) | at most 200 | 96.043 | 104 | ppm/C | fast_hot, core extracted, the rest schematic | met |
-| opamp_phase_margin (scora_opamp.toml) | at least 55 | 68.133 | 13.1 | deg | fast_hot, op-amp extracted, the rest schematic | met |
+| drift | at most 200 ppm/C | 74.5 | 60.0 | 94.9 | met, stretch of 100 met | schematic, ca95b52 |
+| noise | at most 5 pA/rtHz (3.0 aimed) | 1.45 | 1.35 | 1.58 | met, aim met | schematic, 80917d2; slow_cold extracted 1.35 on 11f8e89 |
+| wake | at most 5 us (2 us aimed) | 1.41 | 2.12 | 1.00 | met, aim missed at slow_cold | schematic, ccd4eac |
+| startup (ramp) | at most 5 us | 1.50 | 2.34 | 0.92 | met | schematic, the merge before ccd4eac |
+| phase_margin | at least 55 deg (60 aimed) | 80.1 | 82.8 | 77.4 | met | schematic, 80917d2; slow_cold extracted 81.6 on 11f8e89 |
+| supply_current | at most 80 uA | 75.6 | | | met | schematic, 80917d2 |
+| powerdown_current | at most 200 nA | | | 193.8 | met | schematic, ccd4eac |
+| rejection (stretch) | at least 30 dB | 36.5 | 35.4 | 53.3 | met | schematic, the merge before ccd4eac; slow_cold extracted 35.5 on 11f8e89 |
+| wake_overshoot | at most 10 % | 0.16 | 0.08 | 0.15 | met | schematic, ccd4eac |
+| ramp_overshoot | at most 10 % | 0.71 | 0.57 | 0.85 | met | schematic, the merge before ccd4eac |
+| bypass_phase_margin | at least 45 deg | 74.1 | 78.1 | 71.8 | met | schematic, ca95b52; slow_cold extracted 77.4 on 11f8e89 |
+| mirror_headroom | at least 50 mV | 81.4 | 82.8 | 66.9 | met | schematic, the merge before ccd4eac |
+| compliance_edge | at least 0.8 V | 0.9 | 0.864 | 0.9 | met | schematic, ca95b52; slow_cold extracted 0.862 on 11f8e89 |
+| enable_off | at most 1 us | 0.296 | 0.397 | 0.262 | met | schematic, ccd4eac |
+| enable_on | at most 2 us | 0.327 | 0.412 | 0.297 | met | schematic, ccd4eac |
+| enable_others | at most 0.1 % | 0.056 | 0.127 | 0.028 | missed at slow_cold, in signoff/pending | schematic, ccd4eac |
+| enable_leakage | at most 1 nA | | | 0.416 | met | schematic, ccd4eac |
+| trim_step_largest | at most 3 % | 2.14 | 2.10 | 2.21 | met | schematic, f5eef38 |
+| trim_step_smallest | at least 1 % | 1.47 | 1.58 | 1.29 | met | schematic, f5eef38 |
+| model_drift | at most 30 ppm/C | 3.62 | 3.41 | 4.81 | met | schematic, f493cab |
+| model_level | at most 1 % | 0.160 | 0.127 | 0.233 | met | schematic, f493cab |
+| model_noise | at most 20 % | 0.20 | 0.64 | 0.055 | met | schematic, f493cab |
+| model_mismatch | at most 20 % | 5.65 | | | met | schematic, f493cab |
 
-Both drawn blocks pass DRC and LVS, the five planted faults are caught, and all three configurations end in SIGNOFF PASS. The rows marked stretch gate nothing. The drift stretch is met at every corner (59.4 to 95.3 ppm/C). The rejection stretch is missed at every corner (-10.2 to -13.5 dB), because GATE is held against VSS by the op-amp's NMOS second stage, where the loop gain at 1 MHz is only 1.3 to 2. Three attempts at it are recorded in doc/notes/rejection-at-1mhz.md, and it stays in signoff/pending with its best figure. The noise budget behind the noise row is in doc/noise_budget.rst.
+The supply current with all four outputs disabled and the core running is 117.2 uA at typical, 110.7 uA at slow_cold and 122.6 uA at fast_hot, because a disabled output's 10 uA is steered to VSS (enable bench, ccd4eac). The figures on commits before ccd4eac come from circuits whose output cascodes and enable were changed afterwards: the drift, noise and model figures did not depend on those changes in the runs that were repeated (noise 1.35 pA/rtHz at slow_cold on 11f8e89), but the table does not claim more than it names. The function, trimmed_current and mismatch rows were measured only in the whole run of commit 13c45e4, on the circuit with the shared cascode line, whose other rows are superseded.
 
-The trim search picked code 1000b at typical (10.071 uA), 1001b at slow_cold (9.960 uA) and 0110b at fast_hot (10.062 uA). The mirror bench also prints the least headroom at 1.08 V from -20 to 85 C, which reads 50.8 mV at typical, 47.0 mV at slow_cold and 45.1 mV at fast_hot (each corner's process). That misses the 50 mV aimed at in two corners, and stays in signoff/pending with three recorded attempts (doc/notes/mirror-headroom-at-1v08.md).
+Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The whole CI run of commit 13c45e4 took 59 min 51 s on 8 cores that it shared with the datasheet plots, against the 25 minutes aimed at.
 
 ## Layout
 
