@@ -61,7 +61,7 @@ The output node range is the compliance bench of the whole run, which sweeps the
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, each figure comes from the whole run of `.ci/run` in a fresh clone of commit 7c1cff0 (`signoff run signoff/scora.toml`, whole), in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, trim and mirror blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
+The output stage changed after the last whole run that measured every row, so each figure below names the single bench run that made it. "Schematic" means every block from its netlist, "extracted" the core and the op-amp from their layouts (capacitance only). The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), and the minimum and maximum are over those three corners.
 
 .. list-table::
    :header-rows: 1
@@ -74,141 +74,158 @@ Unless a row says otherwise, each figure comes from the whole run of `.ci/run` i
      - Max
      - Unit
      - Source
-   * - Output current, untrimmed
-     - code 1000b, 27 C, each output
-     - 9.754
-     - 10.071
-     - 10.427
+   * - Output current at the code picked
+     - 27 C, operating point after the filter's timer
+     - 9.93
+     - 10.05
+     - 10.05
      - uA
-     - trim bench
-   * - Deviation from 10 uA, untrimmed
-     - code 1000b, at the corner's temperature
-     - 0.71
-     - 0.71
-     - 3.59
-     - \%
-     - function row
-   * - Output current, trimmed
-     - 27 C, code picked by the trim search
-     - 9.960
-     - 10.071
-     - 10.071
-     - uA
-     - trimmed_current row
-   * - Code picked by the trim search
-     - 27 C
-     - 0110b
-     - 1000b
-     - 1001b
-     -
-     - trim bench
+     - trim bench, schematic, f5eef38
    * - Trim step
-     - one LSB, 27 C
-     -
-     - 0.2
-     -
-     - uA
-     - transfer bench
+     - one code to the next, in % of the current at 1000b, 27 C
+     - 1.29
+     - 2.0
+     - 2.21
+     - \%
+     - trim bench, schematic, f5eef38
    * - Temperature drift, box method
      - -20 to 85 C, codes 0000b, 1000b, 1111b
-     - 59.4
-     - 74.9
-     - 95.3
+     - 60.0
+     - 74.5
+     - 94.9
      - ppm/C
-     - drift row
-   * - Mismatch, sigma over mean
-     - typical, code 1000b, untrimmed, 30 samples
-     -
-     - 0.57
-     -
-     - \%
-     - mismatch row
-   * - Output current over mismatch
-     - typical, code 1000b, untrimmed, 30 samples
-     - 9.909
-     -
-     - 10.130
-     - uA
-     - mismatch row
+     - drift bench, schematic, ca95b52
    * - Output noise at 100 kHz
      - code 1111b, IOUT0
-     - 3.48
-     - 3.99
-     - 4.69
+     - 1.35
+     - 1.45
+     - 1.58
      - pA/rtHz
-     - noise row
+     - noise bench, schematic, 80917d2
+   * - Supply rejection at 1 MHz
+     - 20 log10 of (dV/V) / (dI/I), code 1000b
+     - 35.4
+     - 36.5
+     - 53.3
+     - dB
+     - psrr bench, schematic, before ccd4eac
+   * - Wake time
+     - PD released, to within 1 % of the final current, hand-over included
+     - 1.00
+     - 1.41
+     - 2.12
+     - us
+     - wake bench, schematic, ccd4eac
    * - Wake overshoot
      - PD released, peak above the final current
-     -
-     - 0.015
-     - 0.035
+     - 0.08
+     - 0.16
+     - 0.16
      - \%
-     - wake_overshoot row
-   * - Wake time
-     - PD released, to within 1 % of the final current
-     - 0.85
-     - 1.25
-     - 1.88
-     - us
-     - wake row
+     - overshoot bench, schematic, ccd4eac
    * - Start-up time
      - VDD ramps of 1 us, 100 us and 2 ms, from VDD final to within 1 %
-     - 0.38
-     - 0.64
-     - 1.05
+     - 0.92
+     - 1.50
+     - 2.34
      - us
-     - startup row
+     - ramp bench, schematic, before ccd4eac
+   * - Peak on a supply ramp
+     - ramps of 1 us, 100 us and 2 ms, above the final current
+     - 0.57
+     - 0.71
+     - 0.85
+     - \%
+     - ramp_overshoot bench, schematic, before ccd4eac
    * - Loop phase margin
-     - codes 0000b and 1111b
-     - 68.0
-     - 69.8
-     - 72.1
+     - codes 0000b and 1111b, filter's timer run out
+     - 77.4
+     - 80.1
+     - 82.8
      - deg
-     - phase_margin row
+     - loop bench, schematic, 80917d2
+   * - Loop phase margin, bypass closed
+     - as after release, until the timer has run
+     - 71.8
+     - 74.1
+     - 78.1
+     - deg
+     - loop_bypass bench, schematic, ca95b52
    * - Output headroom
-     - least vds - vdsat of every mirror source and cascode, outputs at 0.6 V, codes 0000b and 1111b
-     - 65
-     - 81
-     - 83
+     - least vds - vdsat of every mirror source and cascode, outputs at 0.6 V
+     - 66.9
+     - 81.4
+     - 82.8
      - mV
-     - mirror_headroom row
+     - mirror_block bench, schematic, before ccd4eac
    * - Output compliance, upper edge
-     - IOUT0 within 1 % of its value at 0.6 V, codes 0000b, 1000b, 1111b
+     - IOUT0 within 1 % of its value at 0.6 V
      - 0.864
      - 0.9 or more
      - 0.9 or more
      - V
-     - compliance_edge row
-   * - Supply current, outputs excluded
-     - typical only
+     - compliance bench, schematic, ca95b52
+   * - Enable, off
+     - EN falling to the output below 1 % of its current
+     - 0.26
+     - 0.30
+     - 0.40
+     - us
+     - enable bench, schematic, ccd4eac
+   * - Enable, on
+     - EN rising to the output within 1 % of its final current
+     - 0.30
+     - 0.33
+     - 0.41
+     - us
+     - enable bench, schematic, ccd4eac
+   * - Enable, other outputs
+     - largest move of the other three while one toggles
+     - 0.028
+     - 0.056
+     - 0.127
+     - \%
+     - enable bench, schematic, ccd4eac
+   * - Disabled output's current
+     - into 0.6 V, fast_hot
      -
-     - 75.4
+     -
+     - 0.42
+     - nA
+     - enable bench, schematic, ccd4eac
+   * - Supply current, outputs excluded
+     - typical, every output enabled
+     -
+     - 75.6
      -
      - uA
-     - supply_current row
+     - supply bench, schematic, 80917d2
+   * - Supply current, outputs disabled
+     - all four outputs disabled, core running
+     - 110.7
+     - 117.2
+     - 122.6
+     - uA
+     - enable bench, schematic, ccd4eac
    * - Supply current in power-down
-     - PD high, fast_hot only
+     - PD high, fast_hot
      -
      -
-     - 86
+     - 193.8
      - nA
-     - powerdown_current row
-   * - Supply rejection at 1 MHz
-     - 20 log10 of (dV/V) / (dI/I), code 1000b
-     - -13.5
-     - -11.6
-     - -10.2
-     - dB
-     - rejection row (stretch, missed)
-   * - Model against the circuit
-     - box drift of the difference of the curves, codes 0000b, 1000b, 1111b
-     - 1.6
-     - 2.2
-     - 2.6
-     - ppm/C
-     - model_drift row
+     - powerdown bench, schematic, ccd4eac
 
-The mismatch figures are the 30 seeded samples of the mismatch row. The 300-sample runs of records/README.md were made on earlier circuits, whose mirror had 0.12 V of degeneration and read 0.49 to 0.53 %, and have not been repeated on this one.
+A disabled output's current is steered to VSS at its cascode, so each disabled output adds its 10 uA to the supply current. Mismatch was not rerun on this output stage; the 30-sample row last read 0.57 % before it.
+
+Supply rejection
+----------------
+
+Above the filter's pole (2.6 to 4.0 kHz) the output sources' gates follow VDD, and above about 17 kHz so do the cascodes' gates, so a supply ripple reaches the outputs only through the cascodes' gate-drain overlap. The budget of every path is in doc/notes/output-stage.md.
+
+Enable
+------
+
+ENk low turns IOUTk off within 1 us and high turns it back on within 2 us, while the other outputs and the core keep running. The two cascodes of an output are swapped make-before-break with slow gate swings, so the other outputs move by at most 0.127 % (slow_cold), above the 0.1 % aimed at there. Keep EN static within 0.5 us of a measurement on another output if that matters to you.
 
 Trim
 ----
@@ -217,7 +234,7 @@ The trim sets the output ratio to 0.85 + 0.02 x code of the 10 uA nominal, so co
 
 .. image:: plot_transfer.png
 
-The MSB segment is light against the three lower bits, so the step from 0111b to 1000b is 1.5 % at typical and the step from 1000b to 1001b is 2.1 % (9.924, 10.071 and 10.287 uA, measured by the trim bench in the whole run). The search picks from measured currents, so this does not move the trimmed current.
+Each segment is switched in its source leg, between its degeneration resistor and VDD, by a switch scaled to its segment, and the core sources and the bases have equal switches held on, so the weights hold over temperature. The steps lie between 1.29 % (0111b to 1000b, fast_hot) and 2.21 % (0000b to 0001b, fast_hot) of the current at 1000b (trim bench, schematic, f5eef38). TRIM is a static input: a code changed while the part runs moves the filtered gate line by about 0.4 mV, and the outputs need up to 50 us to come within 0.1 % of their new current, so allow 250 us after a change before you measure.
 
 Untrimmed, the output at code 1000b stays inside the trim span at the three corners, at 9.75 uA (slow_cold) to 10.43 uA (fast_hot). At the crossings of transistors against passives it does not, because the rppd sheet moves by 10 % against the transistors. The trim bench was run at the four crossings at 27 C (records/README.md):
 
@@ -237,43 +254,39 @@ Output current against temperature
 
 .. image:: plot_drift.png
 
-The current bows by 0.6 to 1.0 % over -20 to 85 C with its top near the middle of the range, and the trim does not change its shape (the drift row of the whole run, 59.4 to 95.3 ppm/C). The ratio of output to core branch moves by less than 0.04 % over the range (the core bench of scora_core.toml), so the drift is the core's own.
+The current bows by 0.6 to 1.0 % over -20 to 85 C with its top near the middle of the range, and the trim does not change its shape (drift bench, schematic, ca95b52: 60.0 to 94.9 ppm/C). The plot shows the circuit before the output stage (its footnote names the commit); the filter's gate current moves the box drift by less than 2 ppm/C.
 
 Noise
 -----
 
 .. image:: plot_noise.png
 
-The noise at 100 kHz is set by the op-amp's input pair, the core resistors and DTMOSTs, and the degenerated mirror sources. The budget is in doc/noise_budget.rst.
+With the filter the noise at 100 kHz is set by the output's own base, its degeneration and its segments, which the filter does not cut, and reads 1.35 to 1.58 pA/rtHz. The plot shows the circuit before the filter, at 3.5 to 4.7 pA/rtHz, as its footnote says. The budget is in doc/noise_budget.rst.
 
 Wake and start-up
 -----------------
 
 .. image:: plot_wake.png
 
-After PD falls, the outputs rise to within 1 % of their final current after 1.25 us at typical, 1.88 us at slow_cold and 0.85 us at fast_hot, with no plateau and an overshoot of at most 0.035 % (slow_cold). The rise takes 0.4 to 1 us from the first current and carries dips of up to 2 uA where the start-up lets go and the loop takes over (the wake plot). While the start-up pulls GATE down it clamps the op-amp's Miller node at its working level, so the loop takes over where the start-up lets go.
+After PD falls, the outputs rise to within 1 % of their final current after 1.41 us at typical, 2.12 us at slow_cold and 1.00 us at fast_hot, with an overshoot of at most 0.16 % (wake and overshoot benches, schematic, ccd4eac). Until the filter's timer has run, 120 to 200 us after release, the outputs sit on GATE, and the hand-over onto the filter capacitor moves them by at most 0.3 %. The plot shows the circuit before the output stage.
 
-.. image:: plot_ramp_slow_cold.png
-
-.. image:: plot_ramp_100us.png
-
-With PD held low, the macro starts as VDD ramps up, for ramps of 1 us to 2 ms, and settles within 1.05 us of VDD reaching its final value (the startup row). While VDD is still near 0, an output held at 0.6 V forward-biases its output PMOS drain junction, and the outputs sink current back into the macro. Hold the outputs' nodes near VSS while VDD is off, or limit that current in the load. On a 1 us ramp GATE lags VDD, and the outputs peak at up to three times their final current for about 0.3 us after VDD arrives (188 % above it at typical, 202 % at slow_cold and 60 % at fast_hot, records/README.md). Hold the laser driver off until the supply has settled. The 100 us and 2 ms ramps stay within 1 % of the final current.
+With PD held low, the macro starts as VDD ramps up, and settles within 2.34 us of VDD reaching its final value on ramps of 1 us, 100 us and 2 ms, with peaks of at most 0.85 % above the final current (ramp and ramp_overshoot benches). A power-on reset holds the macro in power-down during a ramp of about 1 us, so GATE never lags VDD there. Ramps of 2 to 7 us are too slow for the reset and too fast for the loop, and the outputs then peak 12 to 37 % above their final current while VDD arrives (plain decks of the ramp bench on ca95b52). Hold the laser driver off until the supply has settled if your supply ramps in that range. While VDD is still near 0, an output held at 0.6 V forward-biases its output PMOS drain junction, so hold the outputs' nodes near VSS while VDD is off, or limit that current in the load. The ramp plots show the circuit before the output stage.
 
 Loop stability
 --------------
 
 .. image:: plot_loop.png
 
-The loop is broken at GATE by double injection at codes 0000b and 1111b, with estimated wire loads on every net between blocks. Its phase margin is 68.0 to 72.1 deg over the three corners (the phase_margin row). Its DC gain is 58 to 66 dB and it crosses unity at 1.7 to 2.6 MHz, with the op-amp from its schematic (the opamp_block bench, `signoff sim signoff/scora.toml opamp_block --schematic` at the three corners on commit 181867f).
+The loop is broken at GATE by double injection at codes 0000b and 1111b, with estimated wire loads on every net between blocks. Its phase margin is 77.4 to 82.8 deg with the filter's timer run out, and 71.8 to 78.1 deg with the bypass closed, as after release (loop and loop_bypass benches). The plot shows the circuit before the output stage.
 
-The plots were made by `make plots` (doc/plots.py) from the benches run on the tree of commit 836c9f7, with the core and the op-amp extracted, and each plot names its commit.
+The plots were made by `make plots` (doc/plots.py) from the benches run on the tree of commit 836c9f7, with the core and the op-amp extracted, and each plot names its commit. They were not made again for the output stage: `make plots` stopped on a missing noise trace at slow_cold before the operating-point fallback of commit 11f8e89, and was not rerun. doc/plots.py can now also draw the rejection curve, the enable transient and the trim steps.
 
 Model
 -----
 
-scora/model.py gives the output current against temperature, code, mismatch and noise from the circuit's equations, fitted at each corner from block simulations with the core and the op-amp extracted (README, section The model). In the whole run it agrees with the circuit to 2.2 ppm/C at typical, 2.6 ppm/C at slow_cold and 1.6 ppm/C at fast_hot, as the box drift of the difference of the model and circuit curves at codes 0000b, 1000b and 1111b, against the specification's 30 ppm/C, and its curves lie within 0.09 % of the circuit's. Its noise at 100 kHz and code 1111b lies within 0.3 % of .noise of the whole circuit at every corner. Its mismatch sigma of IOUT0 at typical, 0.531 % from 40 samples of the blocks, lies 7.3 % under the 0.573 % of the whole circuit's 30 samples.
+scora/model.py gives the output current against temperature, code, enables, mismatch and noise from the circuit's equations, fitted at each corner from block simulations (README, section The model). Its noise term carries the filter's pole and the filter's own resistor and switches. On the schematic of commit f493cab it agrees with the circuit to 3.4 to 4.8 ppm/C as the box drift of the difference of the model and circuit curves at codes 0000b, 1000b and 1111b, against the specification's 30 ppm/C, its curves lie within 0.23 % of the circuit's, its noise at 100 kHz lies within 0.64 % of .noise of the whole circuit, and its mismatch sigma of IOUT0 at typical lies 5.7 % from the circuit's 30 samples.
 
-You can use the fitted models for what the benches can't afford. records/model.txt (`make record-model` on commit 5c922f1) gives the current of every code from -20 to 85 C at each corner, and the trim search run on 1000 mismatch samples of each model at 27 C. At each of the three corners every sample trims to within 9.89 to 10.11 uA, no sample needs an end code, and the trimmed current keeps the drift of the untrimmed one (57.5 to 95.5 ppm/C).
+You can use the fitted models for what the benches can't afford. records/model.txt (`make record-model` on commit 5c922f1, before the output stage, not rerun) gives the current of every code from -20 to 85 C at each corner, and the trim search run on 1000 mismatch samples of each model at 27 C. At each of the three corners every sample trims to within 9.89 to 10.11 uA, no sample needs an end code, and the trimmed current keeps the drift of the untrimmed one (57.5 to 95.5 ppm/C).
 
 Layout
 ------
@@ -296,11 +309,9 @@ Layout
 
 .. image:: layout_scora_opamp.png
 
-The start-up, the trim gates and the mirror are simulated from their schematics and are not drawn, so the macro's area and pin placement are not given here.
+The start-up, the filter, the trim buffers, the enable and the mirror are simulated from their schematics and are not drawn, so the macro's area and pin placement are not given here. The filter capacitor alone is 119 pF, about 80,000 um2 of cap_cmim, which must be drawn over other blocks to fit a macro of 0.1 mm2.
 
 Not met
 -------
 
-The rejection of supply noise at 1 MHz is -10.2 to -13.5 dB over the corners, against the specification's stretch goal of 30 dB. The loop crosses over at 1.7 to 2.6 MHz, so at 1 MHz GATE no longer follows VDD and a supply ripple reaches the outputs amplified. Filter VDD above a few hundred kHz if your block is sensitive to it.
-
-The mirror keeps at least 50 mV above vdsat on every source and cascode at each corner's own supply, but at 1.08 V and 85 C it keeps 45.1 mV (ff) and 47.0 mV (ss). The outputs still stay within 1 % up to 0.835 V there.
+The enable moves the other outputs by 0.127 % at slow_cold against the 0.1 % aimed at. The wake takes 2.12 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.
