@@ -1,7 +1,7 @@
 SCORA 10 uA current reference
 =============================
 
-SCORA is a bandgap current reference macro for IHP SG13G2. It sources four trimmed 10 uA currents from one supply of 1.08 to 1.32 V over -20 to 85 C, into nodes held at 0.6 V, and is meant to bias the receiver TIA and the laser driver of an optical-link transceiver. A PD pin powers it down, and it settles within 1.9 us of release with no overshoot to speak of (the wake and wake_overshoot rows of the whole run below).
+SCORA is a bandgap current reference macro for IHP SG13G2. It sources four trimmed 10 uA currents from one supply of 1.08 to 1.32 V over -20 to 85 C, into nodes held at 0.6 V, and is meant to bias the receiver TIA and the laser driver of an optical-link transceiver. A PD pin powers it down, and it settles within 2.2 us of release with no overshoot to speak of, and EN pins turn each output off and on (the electrical characteristics below).
 
 How it works
 ------------
