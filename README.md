@@ -188,7 +188,7 @@ Each planted fault is a patch under tests/faults that `signoff run` applies to a
 | Patch | Slip | Caught by |
 |---|---|---|
 | startup_enable_phase.patch | the switch that enables the start-up's threshold inverter driven by pdb instead of pd | the function_corners row, 99.2 to 100 % at the three corners |
-| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | the function_typical row at 36.8 %, held at typical alone because the swapped loop's 2 ms ramp crawls at fast_hot |
+| opamp_inputs_swapped.patch | VA and VB swapped at the op-amp's inputs | meant for the function_typical row (36.8 % before the output stage); with the filter, the enable and the power-on reset the faulted 2 ms ramp at typical did not finish within signoff's time-out in the run of commit 13c45e4, so the fault is not caught and stands in signoff/pending |
 | cascode_bias_without_degeneration.patch | the VCAS resistor sized for the sources' vdsat alone, without their 0.07 V of degeneration | the mirror_headroom row, whose figure falls from 65 to 83 mV to between -13.1 and 11.5 mV |
 | segment_switch_wrong_bit.patch | the leg switch of output 0's 16-unit trim segment (xws03) on select line sel2 instead of sel3 | the trim_step_largest row, at 20.9 % (IOUT0 from code 0011b to 0100b) in a schematic run of the trim bench at typical, where the other corners were not run |
 | dt2_unit_unconnected.patch | one of the eight DT2 units drawn and netlisted as a dummy | the model_drift row at 102.8 to 114.7 ppm/C, because the model keeps the design's eight units |
