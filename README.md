@@ -50,37 +50,40 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 
 ## Results
 
-The output stage changed after the last whole run that completed with every row measured, so the table below gathers the figures of the new design from single bench runs, each named by its commit and by whether the core and the op-amp were extracted. `signoff run signoff/scora.toml` on the final commit is the run that CI makes; its figures are not repeated here. The limits of the rows after model_drift are the project's own.
+The table below gives the figures of the whole run `signoff run signoff/scora.toml`, made by .ci/run in a fresh clone of commit 11f8e89 on 2026-12-25, read from its run folders. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, filter, trim, mirror and enable blocks from their schematics, which signoff reports as "on the schematic". The rows after model_drift are the project's own. Its spec section ended OPEN, with enable_others the one row missed and listed in signoff/pending; the fault section and the CI wall time are in the closing lines of .ci/run's output.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status | Run |
-|---|---|---|---|---|---|---|
-| drift | at most 200 ppm/C | 74.5 | 60.0 | 94.9 | met, stretch of 100 met | schematic, ca95b52 |
-| noise | at most 5 pA/rtHz (3.0 aimed) | 1.45 | 1.35 | 1.58 | met, aim met | schematic, 80917d2; slow_cold extracted 1.35 on 11f8e89 |
-| wake | at most 5 us (2 us aimed) | 1.41 | 2.12 | 1.00 | met, aim missed at slow_cold | schematic, ccd4eac |
-| startup (ramp) | at most 5 us | 1.50 | 2.34 | 0.92 | met | schematic, the merge before ccd4eac |
-| phase_margin | at least 55 deg (60 aimed) | 80.1 | 82.8 | 77.4 | met | schematic, 80917d2; slow_cold extracted 81.6 on 11f8e89 |
-| supply_current | at most 80 uA | 75.6 | | | met | schematic, 80917d2 |
-| powerdown_current | at most 200 nA | | | 193.8 | met | schematic, ccd4eac |
-| rejection (stretch) | at least 30 dB | 36.5 | 35.4 | 53.3 | met | schematic, the merge before ccd4eac; slow_cold extracted 35.5 on 11f8e89 |
-| wake_overshoot | at most 10 % | 0.16 | 0.08 | 0.15 | met | schematic, ccd4eac |
-| ramp_overshoot | at most 10 % | 0.71 | 0.57 | 0.85 | met | schematic, the merge before ccd4eac |
-| bypass_phase_margin | at least 45 deg | 74.1 | 78.1 | 71.8 | met | schematic, ca95b52; slow_cold extracted 77.4 on 11f8e89 |
-| mirror_headroom | at least 50 mV | 81.4 | 82.8 | 66.9 | met | schematic, the merge before ccd4eac |
-| compliance_edge | at least 0.8 V | 0.9 | 0.864 | 0.9 | met | schematic, ca95b52; slow_cold extracted 0.862 on 11f8e89 |
-| enable_off | at most 1 us | 0.296 | 0.397 | 0.262 | met | schematic, ccd4eac |
-| enable_on | at most 2 us | 0.327 | 0.412 | 0.297 | met | schematic, ccd4eac |
-| enable_others | at most 0.1 % | 0.056 | 0.127 | 0.028 | missed at slow_cold, in signoff/pending | schematic, ccd4eac |
-| enable_leakage | at most 1 nA | | | 0.416 | met | schematic, ccd4eac |
-| trim_step_largest | at most 3 % | 2.14 | 2.10 | 2.21 | met | schematic, f5eef38 |
-| trim_step_smallest | at least 1 % | 1.47 | 1.58 | 1.29 | met | schematic, f5eef38 |
-| model_drift | at most 30 ppm/C | 3.62 | 3.41 | 4.81 | met | schematic, f493cab |
-| model_level | at most 1 % | 0.160 | 0.127 | 0.233 | met | schematic, f493cab |
-| model_noise | at most 20 % | 0.20 | 0.64 | 0.055 | met | schematic, f493cab |
-| model_mismatch | at most 20 % | 5.65 | | | met | schematic, f493cab |
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, function_corners | at most 5 and 15 % | 0.65 | 3.24 | 3.51 | met |
+| drift | at most 200 ppm/C | 74.3 | 63.0 | 95.9 | met, stretch of 100 met |
+| trimmed_current | 9.8 to 10.2 uA at 27 C | 10.040 (1000b) | 9.927 (1001b) | 10.031 (0110b) | met |
+| mismatch | sigma/mean at most 3 % | about 0.6 (30 samples) | | | met |
+| noise | at most 5 pA/rtHz (3.0 aimed) | 1.45 | 1.35 | 1.58 | met, aim met |
+| wake | at most 5 us (2 us aimed) | 1.40 | 2.11 | 0.99 | met, aim missed at slow_cold |
+| startup | at most 5 us | 1.49 | 2.34 | 0.91 | met |
+| phase_margin | at least 55 deg (60 aimed) | 79.3 | 81.6 | 76.8 | met |
+| supply_current | at most 80 uA | 75.5 | | | met |
+| powerdown_current | at most 200 nA | | | 193.5 | met |
+| rejection (stretch) | at least 30 dB | 36.6 | 35.5 | 50.1 | met |
+| model_drift | at most 30 ppm/C | 4.8 | 5.2 | 3.2 | met |
+| wake_overshoot | at most 10 % | 0.16 | 0.08 | 0.15 | met |
+| ramp_overshoot | at most 10 % | 0.71 | 0.58 | 0.85 | met |
+| bypass_phase_margin | at least 45 deg | 73.7 | 77.4 | 71.7 | met |
+| mirror_headroom | at least 50 mV | 81.5 | 82.8 | 66.9 | met |
+| compliance_edge | at least 0.8 V | 0.9 | 0.862 | 0.9 | met |
+| model_level | at most 1 % | 0.16 | 0.14 | 0.17 | met |
+| model_noise | at most 20 % | 0.17 | 0.23 | 0.14 | met |
+| model_mismatch | at most 20 % | 10.6 | | | met |
+| enable_off | at most 1 us | 0.30 | 0.40 | 0.26 | met |
+| enable_on | at most 2 us | 0.33 | 0.41 | 0.30 | met |
+| enable_others | at most 0.1 % | 0.057 | 0.122 | 0.027 | missed at slow_cold, in signoff/pending |
+| enable_leakage | at most 1 nA | | | 0.42 | met |
+| trim_step_largest | at most 3 % | 2.15 | 2.10 | 2.21 | met |
+| trim_step_smallest | at least 1 % | 1.47 | 1.58 | 1.29 | met |
 
-The supply current with all four outputs disabled and the core running is 117.2 uA at typical, 110.7 uA at slow_cold and 122.6 uA at fast_hot, because a disabled output's 10 uA is steered to VSS (enable bench, ccd4eac). The figures on commits before ccd4eac come from circuits whose output cascodes and enable were changed afterwards: the drift, noise and model figures did not depend on those changes in the runs that were repeated (noise 1.35 pA/rtHz at slow_cold on 11f8e89), but the table does not claim more than it names. The function, trimmed_current and mismatch rows were measured only in the whole run of commit 13c45e4, on the circuit with the shared cascode line, whose other rows are superseded.
+The supply current with all four outputs disabled and the core running is 117.2 uA at typical, 110.7 uA at slow_cold and 122.6 uA at fast_hot, because a disabled output's 10 uA is steered to VSS. The headroom at 1.08 V reads 41.1 mV at slow_cold. Several benches reach their operating point only through ngspice's transient fallback, which runs past the filter's timer (doc/notes/operating-point-timer-latch.md), and signoff notes each of them.
 
-Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The whole CI run of commit 13c45e4 took 59 min 51 s on 8 cores that it shared with the datasheet plots, against the 25 minutes aimed at.
+Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The CI run of commit 13c45e4 took 59 min 51 s on 8 cores shared with other runs, against the 25 minutes aimed at.
 
 ## Layout
 
