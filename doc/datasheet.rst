@@ -61,7 +61,7 @@ The output node range is the compliance bench of the whole run, which sweeps the
 Electrical characteristics
 --------------------------
 
-The output stage changed after the last whole run that measured every row, so each figure below names the single bench run that made it. "Schematic" means every block from its netlist, "extracted" the core and the op-amp from their layouts (capacitance only). The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), and the minimum and maximum are over those three corners.
+Unless a row says otherwise, each figure comes from the whole run of `.ci/run` in a fresh clone of commit 11f8e89 (`signoff run signoff/scora.toml`, whole), in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, filter, trim, mirror and enable blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
 
 .. list-table::
    :header-rows: 1
@@ -75,147 +75,161 @@ The output stage changed after the last whole run that measured every row, so ea
      - Unit
      - Source
    * - Output current at the code picked
-     - 27 C, operating point after the filter's timer
-     - 9.93
-     - 10.05
-     - 10.05
+     - 27 C, code picked by the trim search
+     - 9.927
+     - 10.040
+     - 10.040
      - uA
-     - trim bench, schematic, f5eef38
+     - trimmed_current row
+   * - Deviation from 10 uA, untrimmed
+     - code 1000b, at the corner's temperature
+     - 0.65
+     - 0.65
+     - 3.51
+     - \%
+     - function row
    * - Trim step
      - one code to the next, in % of the current at 1000b, 27 C
      - 1.29
      - 2.0
      - 2.21
      - \%
-     - trim bench, schematic, f5eef38
+     - trim_step rows
    * - Temperature drift, box method
      - -20 to 85 C, codes 0000b, 1000b, 1111b
-     - 60.0
-     - 74.5
-     - 94.9
+     - 63.0
+     - 74.3
+     - 95.9
      - ppm/C
-     - drift bench, schematic, ca95b52
+     - drift row
+   * - Mismatch, sigma over mean
+     - typical, code 1000b, untrimmed, 30 samples
+     -
+     - 0.6
+     -
+     - \%
+     - mismatch row
    * - Output noise at 100 kHz
      - code 1111b, IOUT0
      - 1.35
      - 1.45
      - 1.58
      - pA/rtHz
-     - noise bench, schematic, 80917d2
+     - noise row
    * - Supply rejection at 1 MHz
      - 20 log10 of (dV/V) / (dI/I), code 1000b
-     - 35.4
-     - 36.5
-     - 53.3
+     - 35.5
+     - 36.6
+     - 50.1
      - dB
-     - psrr bench, schematic, before ccd4eac
+     - rejection row
    * - Wake time
      - PD released, to within 1 % of the final current, hand-over included
-     - 1.00
-     - 1.41
-     - 2.12
+     - 0.99
+     - 1.40
+     - 2.11
      - us
-     - wake bench, schematic, ccd4eac
+     - wake row
    * - Wake overshoot
      - PD released, peak above the final current
      - 0.08
      - 0.16
      - 0.16
      - \%
-     - overshoot bench, schematic, ccd4eac
+     - wake_overshoot row
    * - Start-up time
      - VDD ramps of 1 us, 100 us and 2 ms, from VDD final to within 1 %
-     - 0.92
-     - 1.50
+     - 0.91
+     - 1.49
      - 2.34
      - us
-     - ramp bench, schematic, before ccd4eac
+     - startup row
    * - Peak on a supply ramp
      - ramps of 1 us, 100 us and 2 ms, above the final current
-     - 0.57
+     - 0.58
      - 0.71
      - 0.85
      - \%
-     - ramp_overshoot bench, schematic, before ccd4eac
+     - ramp_overshoot row
    * - Loop phase margin
      - codes 0000b and 1111b, filter's timer run out
-     - 77.4
-     - 80.1
-     - 82.8
+     - 76.8
+     - 79.3
+     - 81.6
      - deg
-     - loop bench, schematic, 80917d2
+     - phase_margin row
    * - Loop phase margin, bypass closed
      - as after release, until the timer has run
-     - 71.8
-     - 74.1
-     - 78.1
+     - 71.7
+     - 73.7
+     - 77.4
      - deg
-     - loop_bypass bench, schematic, ca95b52
+     - bypass_phase_margin row
    * - Output headroom
      - least vds - vdsat of every mirror source and cascode, outputs at 0.6 V
      - 66.9
-     - 81.4
+     - 81.5
      - 82.8
      - mV
-     - mirror_block bench, schematic, before ccd4eac
+     - mirror_headroom row
    * - Output compliance, upper edge
      - IOUT0 within 1 % of its value at 0.6 V
-     - 0.864
+     - 0.862
      - 0.9 or more
      - 0.9 or more
      - V
-     - compliance bench, schematic, ca95b52
+     - compliance_edge row
    * - Enable, off
      - EN falling to the output below 1 % of its current
      - 0.26
      - 0.30
      - 0.40
      - us
-     - enable bench, schematic, ccd4eac
+     - enable_off row
    * - Enable, on
      - EN rising to the output within 1 % of its final current
      - 0.30
      - 0.33
      - 0.41
      - us
-     - enable bench, schematic, ccd4eac
+     - enable_on row
    * - Enable, other outputs
      - largest move of the other three while one toggles
-     - 0.028
-     - 0.056
-     - 0.127
+     - 0.027
+     - 0.057
+     - 0.122
      - \%
-     - enable bench, schematic, ccd4eac
+     - enable_others row
    * - Disabled output's current
      - into 0.6 V, fast_hot
      -
      -
      - 0.42
      - nA
-     - enable bench, schematic, ccd4eac
+     - enable_leakage row
    * - Supply current, outputs excluded
      - typical, every output enabled
      -
-     - 75.6
+     - 75.5
      -
      - uA
-     - supply bench, schematic, 80917d2
+     - supply_current row
    * - Supply current, outputs disabled
      - all four outputs disabled, core running
      - 110.7
      - 117.2
      - 122.6
      - uA
-     - enable bench, schematic, ccd4eac
+     - enable bench
    * - Supply current in power-down
      - PD high, fast_hot
      -
      -
-     - 193.8
+     - 193.5
      - nA
-     - powerdown bench, schematic, ccd4eac
+     - powerdown_current row
 
-A disabled output's current is steered to VSS at its cascode, so each disabled output adds its 10 uA to the supply current. Mismatch was not rerun on this output stage; the 30-sample row last read 0.57 % before it.
+A disabled output's current is steered to VSS at its cascode, so each disabled output adds its 10 uA to the supply current.
 
 Supply rejection
 ----------------
@@ -225,7 +239,7 @@ Above the filter's pole (2.6 to 4.0 kHz) the output sources' gates follow VDD, a
 Enable
 ------
 
-ENk low turns IOUTk off within 1 us and high turns it back on within 2 us, while the other outputs and the core keep running. The two cascodes of an output are swapped make-before-break with slow gate swings, so the other outputs move by at most 0.127 % (slow_cold), above the 0.1 % aimed at there. Keep EN static within 0.5 us of a measurement on another output if that matters to you.
+ENk low turns IOUTk off within 1 us and high turns it back on within 2 us, while the other outputs and the core keep running. The two cascodes of an output are swapped make-before-break with slow gate swings, so the other outputs move by at most 0.122 % (slow_cold), above the 0.1 % aimed at there. Keep EN static within 0.5 us of a measurement on another output if that matters to you.
 
 Trim
 ----
@@ -234,7 +248,7 @@ The trim sets the output ratio to 0.85 + 0.02 x code of the 10 uA nominal, so co
 
 .. image:: plot_transfer.png
 
-Each segment is switched in its source leg, between its degeneration resistor and VDD, by a switch scaled to its segment, and the core sources and the bases have equal switches held on, so the weights hold over temperature. The steps lie between 1.29 % (0111b to 1000b, fast_hot) and 2.21 % (0000b to 0001b, fast_hot) of the current at 1000b (trim bench, schematic, f5eef38). TRIM is a static input: a code changed while the part runs moves the filtered gate line by about 0.4 mV, and the outputs need up to 50 us to come within 0.1 % of their new current, so allow 250 us after a change before you measure.
+Each segment is switched in its source leg, between its degeneration resistor and VDD, by a switch scaled to its segment, and the core sources and the bases have equal switches held on, so the weights hold over temperature. The steps lie between 1.29 % (0111b to 1000b, fast_hot) and 2.21 % (0000b to 0001b, fast_hot) of the current at 1000b (trim_step rows). TRIM is a static input: a code changed while the part runs moves the filtered gate line by about 0.4 mV, and the outputs need up to 50 us to come within 0.1 % of their new current, so allow 250 us after a change before you measure.
 
 Untrimmed, the output at code 1000b stays inside the trim span at the three corners, at 9.75 uA (slow_cold) to 10.43 uA (fast_hot). At the crossings of transistors against passives it does not, because the rppd sheet moves by 10 % against the transistors. The trim bench was run at the four crossings at 27 C (records/README.md):
 
@@ -254,37 +268,37 @@ Output current against temperature
 
 .. image:: plot_drift.png
 
-The current bows by 0.6 to 1.0 % over -20 to 85 C with its top near the middle of the range, and the trim does not change its shape (drift bench, schematic, ca95b52: 60.0 to 94.9 ppm/C). The plot shows the circuit before the output stage (its footnote names the commit); the filter's gate current moves the box drift by less than 2 ppm/C.
+The current bows by 0.6 to 1.0 % over -20 to 85 C with its top near the middle of the range, and the trim does not change its shape (drift row, 63.0 to 95.9 ppm/C). The plot shows the circuit before the output stage (its footnote names the commit); the filter's gate current moves the box drift by less than 2 ppm/C.
 
 Noise
 -----
 
 .. image:: plot_noise.png
 
-With the filter the noise at 100 kHz is set by the output's own base, its degeneration and its segments, which the filter does not cut, and reads 1.35 to 1.58 pA/rtHz. The plot shows the circuit before the filter, at 3.5 to 4.7 pA/rtHz, as its footnote says. The budget is in doc/noise_budget.rst.
+With the filter the noise at 100 kHz is set by the output's own base, its degeneration and its segments, which the filter does not cut, and reads 1.35 to 1.58 pA/rtHz (noise row). The plot shows the circuit before the filter, at 3.5 to 4.7 pA/rtHz, as its footnote says. The budget is in doc/noise_budget.rst.
 
 Wake and start-up
 -----------------
 
 .. image:: plot_wake.png
 
-After PD falls, the outputs rise to within 1 % of their final current after 1.41 us at typical, 2.12 us at slow_cold and 1.00 us at fast_hot, with an overshoot of at most 0.16 % (wake and overshoot benches, schematic, ccd4eac). Until the filter's timer has run, 120 to 200 us after release, the outputs sit on GATE, and the hand-over onto the filter capacitor moves them by at most 0.3 %. The plot shows the circuit before the output stage.
+After PD falls, the outputs rise to within 1 % of their final current after 1.40 us at typical, 2.11 us at slow_cold and 0.99 us at fast_hot, with an overshoot of at most 0.16 % (wake and wake_overshoot rows). Until the filter's timer has run, 120 to 200 us after release, the outputs sit on GATE, and the hand-over onto the filter capacitor moves them by at most 0.3 %. The plot shows the circuit before the output stage.
 
-With PD held low, the macro starts as VDD ramps up, and settles within 2.34 us of VDD reaching its final value on ramps of 1 us, 100 us and 2 ms, with peaks of at most 0.85 % above the final current (ramp and ramp_overshoot benches). A power-on reset holds the macro in power-down during a ramp of about 1 us, so GATE never lags VDD there. Ramps of 2 to 7 us are too slow for the reset and too fast for the loop, and the outputs then peak 12 to 37 % above their final current while VDD arrives (plain decks of the ramp bench on ca95b52). Hold the laser driver off until the supply has settled if your supply ramps in that range. While VDD is still near 0, an output held at 0.6 V forward-biases its output PMOS drain junction, so hold the outputs' nodes near VSS while VDD is off, or limit that current in the load. The ramp plots show the circuit before the output stage.
+With PD held low, the macro starts as VDD ramps up, and settles within 2.34 us of VDD reaching its final value on ramps of 1 us, 100 us and 2 ms, with peaks of at most 0.85 % above the final current (startup and ramp_overshoot rows). A power-on reset holds the macro in power-down during a ramp of about 1 us, so GATE never lags VDD there. Ramps of 2 to 7 us are too slow for the reset and too fast for the loop, and the outputs then peak 12 to 37 % above their final current while VDD arrives (plain decks of the ramp bench on ca95b52). Hold the laser driver off until the supply has settled if your supply ramps in that range. While VDD is still near 0, an output held at 0.6 V forward-biases its output PMOS drain junction, so hold the outputs' nodes near VSS while VDD is off, or limit that current in the load. The ramp plots show the circuit before the output stage.
 
 Loop stability
 --------------
 
 .. image:: plot_loop.png
 
-The loop is broken at GATE by double injection at codes 0000b and 1111b, with estimated wire loads on every net between blocks. Its phase margin is 77.4 to 82.8 deg with the filter's timer run out, and 71.8 to 78.1 deg with the bypass closed, as after release (loop and loop_bypass benches). The plot shows the circuit before the output stage.
+The loop is broken at GATE by double injection at codes 0000b and 1111b, with estimated wire loads on every net between blocks. Its phase margin is 76.8 to 81.6 deg with the filter's timer run out, and 71.7 to 77.4 deg with the bypass closed, as after release (phase_margin and bypass_phase_margin rows). The plot shows the circuit before the output stage.
 
 The plots were made by `make plots` (doc/plots.py) from the benches run on the tree of commit 836c9f7, with the core and the op-amp extracted, and each plot names its commit. They were not made again for the output stage: `make plots` stopped on a missing noise trace at slow_cold before the operating-point fallback of commit 11f8e89, and was not rerun. doc/plots.py can now also draw the rejection curve, the enable transient and the trim steps.
 
 Model
 -----
 
-scora/model.py gives the output current against temperature, code, enables, mismatch and noise from the circuit's equations, fitted at each corner from block simulations (README, section The model). Its noise term carries the filter's pole and the filter's own resistor and switches. On the schematic of commit f493cab it agrees with the circuit to 3.4 to 4.8 ppm/C as the box drift of the difference of the model and circuit curves at codes 0000b, 1000b and 1111b, against the specification's 30 ppm/C, its curves lie within 0.23 % of the circuit's, its noise at 100 kHz lies within 0.64 % of .noise of the whole circuit, and its mismatch sigma of IOUT0 at typical lies 5.7 % from the circuit's 30 samples.
+scora/model.py gives the output current against temperature, code, enables, mismatch and noise from the circuit's equations, fitted at each corner from block simulations (README, section The model). Its noise term carries the filter's pole and the filter's own resistor and switches. In the whole run it agrees with the circuit to 3.2 to 5.2 ppm/C as the box drift of the difference of the model and circuit curves at codes 0000b, 1000b and 1111b, against the specification's 30 ppm/C, its curves lie within 0.17 % of the circuit's, its noise at 100 kHz lies within 0.23 % of .noise of the whole circuit, and its mismatch sigma of IOUT0 at typical lies 10.6 % from the circuit's 30 samples.
 
 You can use the fitted models for what the benches can't afford. records/model.txt (`make record-model` on commit 5c922f1, before the output stage, not rerun) gives the current of every code from -20 to 85 C at each corner, and the trim search run on 1000 mismatch samples of each model at 27 C. At each of the three corners every sample trims to within 9.89 to 10.11 uA, no sample needs an end code, and the trimmed current keeps the drift of the untrimmed one (57.5 to 95.5 ppm/C).
 
@@ -314,4 +328,4 @@ The start-up, the filter, the trim buffers, the enable and the mirror are simula
 Not met
 -------
 
-The enable moves the other outputs by 0.127 % at slow_cold against the 0.1 % aimed at. The wake takes 2.12 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.
+The enable moves the other outputs by 0.122 % at slow_cold against the 0.1 % aimed at. The wake takes 2.11 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.
