@@ -83,7 +83,7 @@ The table below gives the figures of the whole run `signoff run signoff/scora.to
 
 The supply current with all four outputs disabled and the core running is 117.2 uA at typical, 110.7 uA at slow_cold and 122.6 uA at fast_hot, because a disabled output's 10 uA is steered to VSS. The headroom at 1.08 V reads 41.1 mV at slow_cold. Several benches reach their operating point only through ngspice's transient fallback, which runs past the filter's timer (doc/notes/operating-point-timer-latch.md), and signoff notes each of them.
 
-Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The CI run of commit 13c45e4 took 59 min 51 s on 8 cores shared with other runs, against the 25 minutes aimed at.
+Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The fresh-clone CI run of commit 11f8e89 ended SIGNOFF OPEN (exit 0), with every item that failed listed in signoff/pending, and took 56 min 15 s on 8 cores against the 25 minutes aimed at, 30 minutes of it the swapped op-amp fault running into its time-out.
 
 ## Layout
 
