@@ -37,7 +37,7 @@ set wr_vecnames
 save i(vo0) i(vo1) i(vo2) i(vo3) i(vdd)
 
 * toggle EN0 alone, the others enabled
-* EN0 moves only after the filter's timer (140 to 180 us after release) has opened the bypass of
+* EN0 moves only after the filter's timer (120 to 200 us after release) has opened the bypass of
 * the cascode lines, because until then every line sits on VCAS and the outputs share its kicks.
 echo "enable: EN0 falls at 220 us and rises at 226 us"
 tran 20n 234u
