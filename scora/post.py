@@ -229,12 +229,19 @@ def report_noise(args, values):
 # Window mean, the largest case
 
 def read_mean(args, case):
-    return load(case["file"], ["time", args.column.lower()])
+    return load(case["file"], [args.column.lower()])
 
 
 def measure_mean(args, case, table):
-    value = measure.final_value(table["time"], table[args.column.lower()], args.window) * args.scale
-    say(f"{case['file']} mean {value:.6g}")
+    column = table[args.column.lower()]
+    if is_transient(table):
+        value = measure.final_value(table["time"], column, args.window) * args.scale
+        say(f"{case['file']} mean {value:.6g}")
+    elif column.size == 1:
+        value = column[0] * args.scale
+        say(f"{case['file']} operating point {value:.6g}")
+    else:
+        raise ValueError(f"{case['file']} is neither a transient nor an operating point ({column.size} rows)")
     return value
 
 
@@ -423,7 +430,7 @@ def parser():
     sub.add_argument("--shares", nargs="+", help="for each trace, 'print all' file of a one-point noise run to log")
 
     sub = command("mean", read_mean, measure_mean, report_mean,
-                  "largest mean of a column over the end of transients")
+                  "largest mean of a column over the end of transients, or its value at operating points")
     sub.add_argument("--column", required=True)
     sub.add_argument("--scale", type=finite, required=True, help="factor applied to the mean")
     sub.add_argument("--name", type=figure_name, required=True, help="figure name")

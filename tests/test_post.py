@@ -385,6 +385,29 @@ def test_mean_missing_column_fails(tmp_path, monkeypatch, capsys):
     assert figures == {}
 
 
+def test_mean_takes_the_largest_of_transients_and_operating_points(tmp_path, monkeypatch, capsys):
+    guard = transient(tmp_path / "before.txt")
+    time = numpy.arange(0, 20e-6 + 5e-9, 10e-9)
+    ramp = write(tmp_path / "ramp.txt", {"time": time, "idd": numpy.full(time.size, 150e-9)})
+    high = write(tmp_path / "high.txt", {"v-sweep": [1.2], "idd": [180e-9]})
+    low = write(tmp_path / "low.txt", {"v-sweep": [1.2], "idd": [90e-9]})
+    for files in ([ramp, high, low], [low, high, ramp]):
+        argv = ["mean", *files, "--column", "idd", "--scale", "1e9", "--name", "idd_na", "--code", "8",
+                "--guard", guard, guard, guard]
+        code, figures, _ = run(argv, tmp_path, monkeypatch, capsys)
+        assert code == 0
+        assert figures["idd_na"] == pytest.approx(180.0, rel=1e-6)
+
+
+def test_mean_of_a_sweep_that_is_not_a_transient_fails(tmp_path, monkeypatch, capsys):
+    guard = transient(tmp_path / "before.txt")
+    sweep = write(tmp_path / "sweep.txt", {"temp-sweep": [-20.0, 85.0], "idd": [50e-9, 180e-9]})
+    argv = ["mean", sweep, "--column", "idd", "--scale", "1e9", "--name", "idd_na", "--code", "8", "--guard", guard]
+    code, figures, _ = run(argv, tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert figures == {}
+
+
 # Supply rejection
 
 def test_psrr_at_one_megahertz(tmp_path, monkeypatch, capsys):

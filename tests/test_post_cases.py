@@ -283,7 +283,7 @@ def test_unpaired_options_fail(argv):
 # The post lines of the configuration, run as signoff runs them
 
 CONFIGURATION = ROOT / "signoff" / "scora.toml"
-MULTI_CASE = {"function": 2, "ramp": 3, "ramp_overshoot": 3, "drift": 3, "powerdown": 2, "noise": 2, "loop": 2,
+MULTI_CASE = {"function": 2, "ramp": 3, "ramp_overshoot": 3, "drift": 3, "powerdown": 9, "noise": 2, "loop": 2,
               "loop_bypass": 2}
 
 
@@ -301,8 +301,10 @@ def stand_in_files(folder, argv, dead=None):
     args = post.parser().parse_args(argv)
     cases, problem = post.cases_of(args)
     assert problem is None, problem
+    # A guard that several cases share is stuck for all of them
+    stuck = None if dead is None else cases[dead].get("guard", cases[dead]["file"])
     for n, case in enumerate(cases):
-        outputs = DEAD_UA if n == dead else nominal(case["code"])
+        outputs = DEAD_UA if n == dead or case.get("guard") == stuck else nominal(case["code"])
         stop = case.get("start", 0) + 18e-6
         time = numpy.arange(0, stop + 25e-9, 50e-9)
         ramp = numpy.where(time < case.get("start", 0), 0.0, outputs * 1e-6)
@@ -311,7 +313,7 @@ def stand_in_files(folder, argv, dead=None):
         if args.command in ("function", "settle", "overshoot"):
             write(trace, {"time": time} | level)
         elif args.command == "mean":
-            write(trace, {args.column.lower(): numpy.full(time.size, 1 / args.scale)} | {"time": time} | level)
+            write(trace, {"time": time} | {args.column.lower(): numpy.full(time.size, 1 / args.scale)} | level)
         elif args.command == "drift":
             write(trace, {"temp-sweep": numpy.arange(-20, 86, 5.0)} | {name: numpy.full(22, 1e-5) for name in OUTPUTS})
         elif args.command == "loop":
