@@ -18,7 +18,7 @@ xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xfilter vdd 0 hold gate gatef bypass bypassb scora_filter
 xtrim vdd 0 pdb trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
 xmirror vdd 0 gate gatef sel0 sel1 sel2 sel3 va vb o0 o1 o2 o3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
-xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 bypass bypassb pd_int scora_enable
+xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 bypass bypassb pd_int pdb scora_enable
 * estimated wire loads, Metal2 at about 0.2 fF/um
 * GATE runs from the op-amp to the core sources, the filter and the start-up, about 600 um
 xwgate gate 0 cparasitic c=120f

@@ -222,14 +222,14 @@ Unless a row says otherwise, each figure comes from the whole run of `.ci/run` i
      - uA
      - enable bench
    * - Supply current in power-down
-     - PD high, fast_hot
+     - PD high, fast_hot, EN 1111 and EN 0000, drawn from VDD and from the four output nodes at 0.6 V
      -
      -
      - 193.5
      - nA
      - powerdown_current row
 
-A disabled output's current is steered to VSS at its cascode, so each disabled output adds its 10 uA to the supply current.
+A disabled output's current is steered to VSS at its cascode, so each disabled output adds its 10 uA to the supply current. In power-down both cascodes of a disabled output are off, so it draws no current from its node. The powerdown bench covers EN 1111 and EN 0000, and each output's devices follow its own EN alone.
 
 Supply rejection
 ----------------
@@ -328,4 +328,4 @@ The start-up, the filter, the trim buffers, the enable and the mirror are simula
 Not met
 -------
 
-The enable moves the other outputs by 0.122 % at slow_cold against the 0.1 % aimed at. The wake takes 2.11 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.
+The enable moves the other outputs by 0.122 % at slow_cold against the 0.1 % aimed at. The wake takes 2.11 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. A disabled output passes up to 2.1 uA for at most 47 ns after PD release, and up to 2.9 uA until at most 350 ns after a 1 us supply ramp has settled (enable_hold bench, schematic), where it should stay under 1 % of 10 uA. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.

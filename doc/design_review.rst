@@ -337,3 +337,8 @@ The plan's output stage was read by one fresh reviewer with the specification, t
      - low
      - None. The plan's 2 us is the wake after PD release, which reads 0.97 to 1.92 us; the startup row gives 5 us after a ramp, and reads 0.93 to 2.21 us.
      - The wake row and the startup row at every corner.
+   * - P1
+     - After the build: PD high with an output disabled, its cascode gates fell to VSS and it sank 287 uA from its 0.6 V node (fast_hot).
+     - high
+     - Both gates held at VDD in power-down.
+     - powerdown_current row, both EN states.

@@ -79,7 +79,7 @@ def mirror_copy(name, code, gate, first_apart=False, va="core", vb="core", gatef
               f"xtrim{name} vdd 0 pdb {trim} s{name}0 s{name}1 s{name}2 s{name}3 scora_trim",
               f"xmirror{name} vdd 0 {gate} {gatef or gate} s{name}0 s{name}1 s{name}2 s{name}3 a{name} b{name} "
               f"{first} o{name} o{name} o{name} vbp{name} pd pdb vcas{name} {cascodes} {steering} scora_mirror",
-              f"xenable{name} vdd 0 vcas{name} {enables} {cascodes} {steering} 0 vdd pd scora_enable",
+              f"xenable{name} vdd 0 vcas{name} {enables} {cascodes} {steering} 0 vdd pd pdb scora_enable",
               *[f"ren{name}{index} vdd en{name}{index} 1k" for index in range(4)]]
     if first_apart:
         lines.append(f"vso{name}0 o{name}0 0 0.6")

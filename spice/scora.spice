@@ -7,7 +7,7 @@ xstartup vdd vss gate pd pd_int pdb miller scora_startup
 xfilter vdd vss pd_int gate gatef bypass bypassb scora_filter
 xtrim vdd vss pdb trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
 xmirror vdd vss gate gatef sel0 sel1 sel2 sel3 va vb iout0 iout1 iout2 iout3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
-xenable vdd vss vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 bypass bypassb pd_int scora_enable
+xenable vdd vss vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 bypass bypassb pd_int pdb scora_enable
 
 * estimated wire loads, Metal2 at about 0.2 fF/um
 * GATE runs from the op-amp to the core sources, the filter and the start-up, about 600 um

@@ -486,7 +486,7 @@ def test_mirror_deck_holds_every_code_and_temperature(setup):
         assert (f"xmirrorm{code} vdd 0 gate gate sm{code}0 sm{code}1 sm{code}2 sm{code}3 am{code} bm{code} om{code} "
                 f"om{code} om{code} om{code} vbpm{code} pd pdb vcasm{code} {cascodes} {steering} scora_mirror") in deck
         assert (f"xenablem{code} vdd 0 vcasm{code} enm{code}0 enm{code}1 enm{code}2 enm{code}3 {cascodes} {steering} "
-                "0 vdd pd scora_enable") in deck
+                "0 vdd pd pdb scora_enable") in deck
         assert all(f"renm{code}{index} vdd enm{code}{index} 1k" in deck for index in range(4))
     columns = " ".join(f"ia{code} ib{code} io{code}" for code in model_bench.FIT_CODES)
     for index, (temp, core_v) in enumerate(zip(TEMPS_C, volts)):

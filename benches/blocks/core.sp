@@ -6,7 +6,7 @@ xstartup vdd 0 gate pd pd_int pdb miller scora_startup
 xtrim vdd 0 pdb trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 scora_trim
 xmirror vdd 0 gate gate sel0 sel1 sel2 sel3 va vb o0 o1 o2 o3 vbp pd_int pdb vcas cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 scora_mirror
 * enables with their lines' bypass open, as in operation
-xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 0 vdd pd_int scora_enable
+xenable vdd 0 vcas en0 en1 en2 en3 cas0 cas1 cas2 cas3 steer0 steer1 steer2 steer3 0 vdd pd_int pdb scora_enable
 vgate gate 0 {vdd-0.6}
 
 * supply, pins and outputs

@@ -61,7 +61,7 @@ PORTS = {"scora": ("vdd", "vss", "pd", "trim0", "trim1", "trim2", "trim3", "en0"
                           "vbp", "pd", "pdb", "vcas", "cas0", "cas1", "cas2", "cas3", "steer0", "steer1", "steer2",
                           "steer3"),
          "scora_enable": ("vdd", "vss", "vcas", "en0", "en1", "en2", "en3", "cas0", "cas1", "cas2", "cas3", "steer0",
-                          "steer1", "steer2", "steer3", "bypass", "bypassb", "pd"),
+                          "steer1", "steer2", "steer3", "bypass", "bypassb", "pd", "pdb"),
          "scora_opamp": ("vdd", "vss", "inp", "inn", "out", "bias", "pd", "pdb", "x"),
          "scora_filter": ("vdd", "vss", "pd", "gate", "gatef", "bypass", "bypassb"),
          "scora_trim": ("vdd", "vss", "pdb", "trim0", "trim1", "trim2", "trim3", "sel0", "sel1", "sel2", "sel3")}

@@ -83,7 +83,7 @@ The table below gives the figures of the whole run `signoff run signoff/scora.to
 
 The supply current with all four outputs disabled and the core running is 117.2 uA at typical, 110.7 uA at slow_cold and 122.6 uA at fast_hot, because a disabled output's 10 uA is steered to VSS. The headroom at 1.08 V reads 41.1 mV at slow_cold. Several benches reach their operating point only through ngspice's transient fallback, which runs past the filter's timer (doc/notes/operating-point-timer-latch.md), and signoff notes each of them.
 
-Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The fresh-clone CI run of commit 11f8e89 ended SIGNOFF OPEN (exit 0), with every item that failed listed in signoff/pending, and took 56 min 15 s on 8 cores against the 25 minutes aimed at, 30 minutes of it the swapped op-amp fault running into its time-out.
+Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, the spike of a disabled output at PD release and after a fast supply ramp, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The fresh-clone CI run of commit 11f8e89 ended SIGNOFF OPEN (exit 0), with every item that failed listed in signoff/pending, and took 56 min 15 s on 8 cores against the 25 minutes aimed at, 30 minutes of it the swapped op-amp fault running into its time-out.
 
 ## Layout
 
@@ -136,7 +136,7 @@ Every bench is a plain ngspice deck under `benches/` except the trim search and 
 | loop | .ac, loop broken at GATE by Middlebrook's double injection, codes 0000b and 1111b, with the filter's timer run out | pm_deg |
 | loop_bypass | the same deck, with the filter held in its power-down state, so the bypass is closed and its capacitor charges from GATE | pm_deg |
 | enable | transient with the core running, EN0 falling at 220 us and rising at 226 us while EN1 to EN3 stay high, then an operating point with every output disabled at fast_hot | off_us and on_us of IOUT0, others_pct, the largest move of IOUT1 to IOUT3, leakage_na of a disabled output, and idd_disabled_ua, the supply current with all four outputs disabled, which no row reads |
-| powerdown | transient from a working circuit, then PD asserted, codes 0000b and 1111b | idd_na |
+| powerdown | power-down with every output enabled and with every output disabled, entered from a working circuit at codes 0000b and 1111b and settled at operating points, and power-up with PD high and every output disabled on a 10 us supply ramp, outputs held at 0.6 V | idd_na, the current drawn from VDD and from the four output nodes, the worst case |
 | psrr | .ac on VDD | db_1mhz, 20 log10 of (dV/V) / (dI/I) |
 | model | the model fitted from the core, mirror and op-amp blocks, against the whole circuit from -20 to 85 C at codes 0000b, 1000b and 1111b | drift_error_ppm_per_c, the box drift of the difference of the two curves, and level_error_pct, their largest relative difference |
 | model_terms | the model refitted within 10 C of the corner's temperature, its noise at 100 kHz and code 1111b against .noise of the whole circuit, and at typical its sigma/mean of IOUT0 at code 1000b against 30 seeded operating points of the whole circuit | noise_error_pct, and sigma_error_pct at typical |
@@ -152,6 +152,7 @@ The block benches are listed in signoff/scora.toml, and no row reads them:
 | core_block | with GATE swept and the loop broken: the start-up release point, VA - VB there, and DT2's voltage in kT/q |
 | opamp_block (run with `--schematic`, since it reads devices by name) | at codes 0000b and 1111b: saturation margins of the pair, load, tail and second stage, the second stage's gain, the core loop's DC gain, unity-gain frequency and phase margin, and the gain of the bias loop through VBP |
 | transfer | the whole circuit at each of the 16 codes at 27 C, for the datasheet |
+| enable_hold | IOUT0 with EN0 low through a power-down release and supply ramps of 1 us and 100 us with PD low: its largest current and the time of its last exit from 1 % of 10 uA, from release or from VDD at half its final value, and IOUT1 at the end |
 
 ## Trimming a part
 
