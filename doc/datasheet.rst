@@ -194,7 +194,7 @@ Unless a row says otherwise, each figure comes from the whole run of `.ci/run` i
      - us
      - enable_on row
    * - Enable, other outputs
-     - largest move of the other three while one toggles
+     - largest move of the other three while one toggles, after the filter's timer has run
      - 0.027
      - 0.057
      - 0.122
@@ -239,7 +239,7 @@ Above the filter's pole (2.6 to 4.0 kHz) the output sources' gates follow VDD, a
 Enable
 ------
 
-ENk low turns IOUTk off within 1 us and high turns it back on within 2 us, while the other outputs and the core keep running. The two cascodes of an output are swapped make-before-break with slow gate swings, so the other outputs move by at most 0.122 % (slow_cold), above the 0.1 % aimed at there. Keep EN static within 0.5 us of a measurement on another output if that matters to you.
+ENk low turns IOUTk off within 1 us and high turns it back on within 2 us, while the other outputs and the core keep running. The two cascodes of an output are swapped make-before-break with slow gate swings, so the other outputs move by at most 0.122 % (slow_cold), above the 0.1 % aimed at there. This holds once the filter's timer has run. In the first 120 to 200 us after release or power-up the cascode lines sit on VCAS through their bypass, so an EN edge moves the other outputs by more, and the 0.1 % aimed at is missed at every corner. Keep EN static within 0.5 us of a measurement on another output if that matters to you.
 
 Trim
 ----
