@@ -58,7 +58,7 @@ foreach c 0 15
   foreach e 1 0
     alterparam en=$e
     reset
-    tran 10n 60u
+    tran 10n 40u
     let idd = drawn(i(vdd), i(vo0), i(vo1), i(vo2), i(vo3))
     wrdata powerdown_{$c}_en{$e}.dat idd
   end
@@ -71,7 +71,7 @@ alterparam ramp=1
 alterparam enstart=0
 alterparam en=0
 reset
-tran 10n 160u
+tran 10n 60u
 let idd = drawn(i(vdd), i(vo0), i(vo1), i(vo2), i(vo3))
 wrdata powerdown_ramp.dat idd
 

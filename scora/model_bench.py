@@ -16,6 +16,7 @@ TEMPS_C = numpy.arange(-20, 86, 5, dtype=float)
 CORE_SWEEP_V = (0.10, 0.40, 0.001)
 GATE_DROP_V = (0.30, 0.95, 0.002)
 OPAMP_SWEEP_V = (-2.5e-3, 2.5e-3, 2e-5)
+OPAMP_ITERATIONS = 500
 FILTER_CODE = 15
 FILTER_DECADE_HZ = (1e3, 1e5)
 MODEL_FILE = "model.json"
@@ -170,6 +171,10 @@ def opamp_deck(setup, core_v, temps_c=TEMPS_C):
               f"vd corea core {start:g}"]
     lines += opamp_copy("m8", "core", "corea", "gate")
     lines += control(["v(gate)"])
+
+    # Give each point more Newton iterations, because after a failed point gmin and source
+    # stepping can land the op-amp's output on a false solution
+    lines += [f"option itl2={OPAMP_ITERATIONS}"]
     for index, (temp, volts) in enumerate(zip(temps_c, core_v)):
         lines += [f"option temp={temp:g}", f"alter vcoreb dc={volts:.6f}",
                   f"dc vd {start:g} {stop:g} {step:g}",

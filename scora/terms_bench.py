@@ -11,7 +11,7 @@ import numpy
 
 from scora import measure, model
 from scora.harness import OPTRAN, OUTPUTS, TOP_INSTANCE, deck_start, enable_pins, pins_and_outputs, simulate
-from scora.model_bench import (OPAMP_SWEEP_V, control, figure, finish, fit_model, mirror_copy, opamp_copy,
+from scora.model_bench import (OPAMP_ITERATIONS, OPAMP_SWEEP_V, control, figure, finish, fit_model, mirror_copy, opamp_copy,
                                power_pins, read_point, read_sweep, say, start, steps, supply)
 from scora.wrdata import read_wrdata, require
 
@@ -141,6 +141,7 @@ def mismatch_decks(setup, header, core_v, drop_v):
     blocks += opamp_copy("pm", "corep", "corepa", "pgate")
     blocks += control() + ["op", "let ia = -i(vsam8)", "let ib = -i(vsbm8)", "let io = i(vsom80)",
                            "wrdata sample_mirror.dat ia ib io",
+                           f"option itl2={OPAMP_ITERATIONS}",
                            f"dc vd {opamp_start:g} {opamp_stop:g} {opamp_step:g}", "let vgate = v(pgate)",
                            "wrdata sample_opamp.dat vgate"]
     return finish(core), finish(blocks)

@@ -39,8 +39,7 @@ xin0 off0 en0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * hold the cascode on its line for some 100 ns after EN0 falls, and not in power-down
 xhpc0 holdcb0 en0 vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
-xhqc0 holdcb0 en0 qc0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xhrc0 qc0 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xhqc0 holdcb0 pdb off0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xhnc0 holdcb0 en0 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xhcc0 holdcb0 vss cap_cmim w=20u l=20u
 xhipc0 holdc0 holdcb0 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
@@ -89,8 +88,7 @@ xin1 off1 en1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * hold the cascode on its line for some 100 ns after EN1 falls, and not in power-down
 xhpc1 holdcb1 en1 vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
-xhqc1 holdcb1 en1 qc1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xhrc1 qc1 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xhqc1 holdcb1 pdb off1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xhnc1 holdcb1 en1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xhcc1 holdcb1 vss cap_cmim w=20u l=20u
 xhipc1 holdc1 holdcb1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
@@ -139,8 +137,7 @@ xin2 off2 en2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * hold the cascode on its line for some 100 ns after EN2 falls, and not in power-down
 xhpc2 holdcb2 en2 vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
-xhqc2 holdcb2 en2 qc2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xhrc2 qc2 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xhqc2 holdcb2 pdb off2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xhnc2 holdcb2 en2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xhcc2 holdcb2 vss cap_cmim w=20u l=20u
 xhipc2 holdc2 holdcb2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
@@ -189,8 +186,7 @@ xin3 off3 en3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * hold the cascode on its line for some 100 ns after EN3 falls, and not in power-down
 xhpc3 holdcb3 en3 vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
-xhqc3 holdcb3 en3 qc3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xhrc3 qc3 pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xhqc3 holdcb3 pdb off3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xhnc3 holdcb3 en3 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 xhcc3 holdcb3 vss cap_cmim w=20u l=20u
 xhipc3 holdc3 holdcb3 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1

@@ -684,7 +684,7 @@ class Simulator:
             words = line.split()
             if words[0] == "set":
                 self.settings.add(words[1])
-            elif words[0] == "optran":
+            elif words[0] == "optran" or (words[0] == "option" and words[1].startswith("itl2=")):
                 continue
             elif words[0] == "save":
                 self.saved = words[1:]
