@@ -4,7 +4,7 @@ The model_terms bench at slow_cold stopped with "op-amp at -30 C: output passes 
 
 ## Cause
 
-At five points near -0.4 mV, where the op-amp's output sits near the top of its range, the DC sweep did not converge from the previous point within ngspice's default 50 iterations. ngspice then fell back on gmin and source stepping, which failed, and its last attempt ended on a false solution with GATE near 0.50 V. The netlist had just gained a node between two off PMOS devices in the enable's cascode hold, which made the point harder to solve. The same sweep with the enable before that change crossed once, although its log also shows failed gmin stepping, so the sweep was already close to the edge.
+At five points near -0.4 mV, where the op-amp's output sits near the top of its range, the DC sweep did not converge from the previous point within ngspice's default 50 iterations. ngspice then fell back on gmin and source stepping, which failed, and its last attempt ended on a false solution with GATE near 0.50 V. The enable had just gained devices in its cascode holds, among them a node between two off PMOS devices. The same sweep with the enable before that change crossed once, although its log also shows failed gmin stepping, so the sweep was already close to the edge. With the pair replaced by one device and no other change, the sweep at -30 C still crossed three times.
 
 ## Fix
 

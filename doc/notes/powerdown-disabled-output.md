@@ -18,7 +18,7 @@ In power-down a disabled output has both cascode gates at VDD, and its source no
 | PMOS on PDB beside the cascode's limiter | the cascode gate goes to VDD while the limiter is off |
 | PMOS on PDB from the inverted EN to the cascode hold | the cascode hold is high as soon as the supply allows, so the line switch is off through a supply ramp |
 
-Every added device is 0.15 um wide at 0.13 um, except the 0.6 um footer, which is off in power-down, so their gate current is a few pA. The cascode hold's pull-up was first a PMOS on EN in series with a PMOS on PDB. While running, both were off and the node between them floated, and the model_terms bench's op-amp sweep at slow_cold then landed on a false solution (doc/notes/model-opamp-sweep-false-points.md), so the single device, which leaves no such node, replaced the pair. The enabled outputs keep their power-down state (cascode on its line, steering gate at VDD). The cascode's pull-up node now sits at VDD instead of floating, which takes about 20 nA of gate current off the limiters at fast_hot.
+Every added device is 0.15 um wide at 0.13 um, except the 0.6 um footer, which is off in power-down, so their gate current is a few pA. The cascode hold's pull-up was first a PMOS on EN in series with a PMOS on PDB. While running, both were off and the node between them floated, so the single device, which leaves no such node, replaced the pair. With the pair in, the model_terms bench's op-amp sweep at slow_cold landed on a false solution, which took more iterations a point to mend as well (doc/notes/model-opamp-sweep-false-points.md). The enabled outputs keep their power-down state (cascode on its line, steering gate at VDD). The cascode's pull-up node now sits at VDD instead of floating, which takes about 20 nA of gate current off the limiters at fast_hot.
 
 The last row was added after the enable_hold bench showed, in plain decks at slow_cold, a disabled output sourcing up to 1.5 uA for about 300 ns after a 1 us supply ramp: the slow cascode hold still held the line switch on when the power-on reset let go, and the cascode's gate followed its line.
 
