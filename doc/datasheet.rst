@@ -61,7 +61,7 @@ The output node range is the compliance bench of the whole run, which sweeps the
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, each figure comes from the whole run of `.ci/run` in a fresh clone of commit 11f8e89 (`signoff run signoff/scora.toml`, whole), in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, filter, trim, mirror and enable blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
+Unless a row says otherwise, each figure comes from the whole run of `.ci/run` in a fresh clone of commit 0995171 (`signoff run signoff/scora.toml`, whole), in which the core and the op-amp are simulated from their extracted layouts (capacitance only) and the start-up, filter, trim, mirror and enable blocks from their schematics. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The minimum and maximum are over those three corners, and the typical figure is the typical corner's.
 
 .. list-table::
    :header-rows: 1
@@ -195,9 +195,9 @@ Unless a row says otherwise, each figure comes from the whole run of `.ci/run` i
      - enable_on row
    * - Enable, other outputs
      - largest move of the other three while one toggles, after the filter's timer has run
-     - 0.027
-     - 0.057
-     - 0.122
+     - 0.028
+     - 0.059
+     - 0.126
      - \%
      - enable_others row
    * - Disabled output's current
@@ -225,7 +225,7 @@ Unless a row says otherwise, each figure comes from the whole run of `.ci/run` i
      - PD high, fast_hot, EN 1111 and EN 0000, drawn from VDD and from the four output nodes at 0.6 V
      -
      -
-     - 193.5
+     - 174.2
      - nA
      - powerdown_current row
 
@@ -239,7 +239,7 @@ Above the filter's pole (2.6 to 4.0 kHz) the output sources' gates follow VDD, a
 Enable
 ------
 
-ENk low turns IOUTk off within 1 us and high turns it back on within 2 us, while the other outputs and the core keep running. The two cascodes of an output are swapped make-before-break with slow gate swings, so the other outputs move by at most 0.122 % (slow_cold), above the 0.1 % aimed at there. This holds once the filter's timer has run. In the first 120 to 200 us after release or power-up the cascode lines sit on VCAS through their bypass, so an EN edge moves the other outputs by more, and the 0.1 % aimed at is missed at every corner. Keep EN static within 0.5 us of a measurement on another output if that matters to you.
+ENk low turns IOUTk off within 1 us and high turns it back on within 2 us, while the other outputs and the core keep running. The two cascodes of an output are swapped make-before-break with slow gate swings, so the other outputs move by at most 0.126 % (slow_cold), above the 0.1 % aimed at there. This holds once the filter's timer has run. In the first 120 to 200 us after release or power-up the cascode lines sit on VCAS through their bypass, so an EN edge moves the other outputs by more, and the 0.1 % aimed at is missed at every corner. Keep EN static within 0.5 us of a measurement on another output if that matters to you.
 
 Trim
 ----
@@ -298,7 +298,7 @@ The plots were made by `make plots` (doc/plots.py) from the benches run on the t
 Model
 -----
 
-scora/model.py gives the output current against temperature, code, enables, mismatch and noise from the circuit's equations, fitted at each corner from block simulations (README, section The model). Its noise term carries the filter's pole and the filter's own resistor and switches. In the whole run it agrees with the circuit to 3.2 to 5.2 ppm/C as the box drift of the difference of the model and circuit curves at codes 0000b, 1000b and 1111b, against the specification's 30 ppm/C, its curves lie within 0.17 % of the circuit's, its noise at 100 kHz lies within 0.23 % of .noise of the whole circuit, and its mismatch sigma of IOUT0 at typical lies 10.6 % from the circuit's 30 samples.
+scora/model.py gives the output current against temperature, code, enables, mismatch and noise from the circuit's equations, fitted at each corner from block simulations (README, section The model). Its noise term carries the filter's pole and the filter's own resistor and switches. In the whole run it agrees with the circuit to 3.2 to 5.2 ppm/C as the box drift of the difference of the model and circuit curves at codes 0000b, 1000b and 1111b, against the specification's 30 ppm/C, its curves lie within 0.17 % of the circuit's, its noise at 100 kHz lies within 0.23 % of .noise of the whole circuit, and its mismatch sigma of IOUT0 at typical lies 14.2 % from the circuit's 30 samples. That figure read 10.6 % and 11.9 % in the whole runs of commits 11f8e89 and adfa4af. Across the three runs the circuit changed only in the enable's power-down devices, which are off while the samples run, and the model benches' op-amp sweeps gained iterations, so the move is read as sampling spread, not checked further: 30 samples leave a sigma uncertain by about 13 %.
 
 You can use the fitted models for what the benches can't afford. records/model.txt (`make record-model` on commit 5c922f1, before the output stage, not rerun) gives the current of every code from -20 to 85 C at each corner, and the trim search run on 1000 mismatch samples of each model at 27 C. At each of the three corners every sample trims to within 9.89 to 10.11 uA, no sample needs an end code, and the trimmed current keeps the drift of the untrimmed one (57.5 to 95.5 ppm/C).
 
@@ -328,4 +328,4 @@ The start-up, the filter, the trim buffers, the enable and the mirror are simula
 Not met
 -------
 
-The enable moves the other outputs by 0.122 % at slow_cold against the 0.1 % aimed at. The wake takes 2.11 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. A disabled output passes up to 2.1 uA for at most 47 ns after PD release, and up to 2.9 uA until at most 350 ns after a 1 us supply ramp has settled (enable_hold bench, schematic), where it should stay under 1 % of 10 uA. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.
+The enable moves the other outputs by 0.126 % at slow_cold against the 0.1 % aimed at. The wake takes 2.11 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. A disabled output passes up to 2.1 uA for at most 47 ns after PD release, and up to 2.9 uA until at most 350 ns after a 1 us supply ramp has settled (enable_hold bench, schematic), where it should stay under 1 % of 10 uA. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.

@@ -50,7 +50,7 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 
 ## Results
 
-The table below gives the figures of the whole run `signoff run signoff/scora.toml`, made by .ci/run in a fresh clone of commit 11f8e89 on 2026-12-25, read from its run folders. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, filter, trim, mirror and enable blocks from their schematics, which signoff reports as "on the schematic". The rows after model_drift are the project's own. Its spec section ended OPEN, with enable_others the one row missed and listed in signoff/pending; the fault section and the CI wall time are in the closing lines of .ci/run's output.
+The table below gives the figures of the whole run `signoff run signoff/scora.toml`, made by .ci/run in a fresh clone of commit 0995171 on 2026-12-26, read from its run folders. Every whole-circuit row simulates the core and the op-amp from their extracted layouts (capacitance only) and the start-up, filter, trim, mirror and enable blocks from their schematics, which signoff reports as "on the schematic". The rows after model_drift are the project's own. Its spec section ended OPEN, with enable_others the one row missed and listed in signoff/pending; the fault section and the CI wall time are in the closing lines of .ci/run's output.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The table below gives the figures of the whole run `signoff run signoff/scora.to
 | startup | at most 5 us | 1.49 | 2.34 | 0.91 | met |
 | phase_margin | at least 55 deg (60 aimed) | 79.3 | 81.6 | 76.8 | met |
 | supply_current | at most 80 uA | 75.5 | | | met |
-| powerdown_current | at most 200 nA | | | 193.5 | met |
+| powerdown_current | at most 200 nA, EN 1111 and 0000, output nodes counted | | | 174.2 | met |
 | rejection (stretch) | at least 30 dB | 36.6 | 35.5 | 50.1 | met |
 | model_drift | at most 30 ppm/C | 4.8 | 5.2 | 3.2 | met |
 | wake_overshoot | at most 10 % | 0.16 | 0.08 | 0.15 | met |
@@ -73,17 +73,17 @@ The table below gives the figures of the whole run `signoff run signoff/scora.to
 | compliance_edge | at least 0.8 V | 0.9 | 0.862 | 0.9 | met |
 | model_level | at most 1 % | 0.16 | 0.14 | 0.17 | met |
 | model_noise | at most 20 % | 0.17 | 0.23 | 0.14 | met |
-| model_mismatch | at most 20 % | 10.6 | | | met |
+| model_mismatch | at most 20 % | 14.2 | | | met |
 | enable_off | at most 1 us | 0.30 | 0.40 | 0.26 | met |
 | enable_on | at most 2 us | 0.33 | 0.41 | 0.30 | met |
-| enable_others | at most 0.1 % | 0.057 | 0.122 | 0.027 | missed at slow_cold, in signoff/pending |
+| enable_others | at most 0.1 % | 0.059 | 0.126 | 0.028 | missed at slow_cold, in signoff/pending |
 | enable_leakage | at most 1 nA | | | 0.42 | met |
 | trim_step_largest | at most 3 % | 2.15 | 2.10 | 2.21 | met |
 | trim_step_smallest | at least 1 % | 1.47 | 1.58 | 1.29 | met |
 
 The supply current with all four outputs disabled and the core running is 117.2 uA at typical, 110.7 uA at slow_cold and 122.6 uA at fast_hot, because a disabled output's 10 uA is steered to VSS. The headroom at 1.08 V reads 41.1 mV at slow_cold. Several benches reach their operating point only through ngspice's transient fallback, which runs past the filter's timer (doc/notes/operating-point-timer-latch.md), and signoff notes each of them.
 
-Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, the spike of a disabled output at PD release and after a fast supply ramp, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The fresh-clone CI run of commit 11f8e89 ended SIGNOFF OPEN (exit 0), with every item that failed listed in signoff/pending, and took 56 min 15 s on 8 cores against the 25 minutes aimed at, 30 minutes of it the swapped op-amp fault running into its time-out.
+Open items are in signoff/pending: the enable's crosstalk at slow_cold, the wake at slow_cold against the 2 us aimed at, the headroom at 1.08 V, supply ramps of 2 to 7 us, a trim change while running, the spike of a disabled output at PD release and after a fast supply ramp, and the swapped op-amp fault, whose faulted run did not finish within signoff's time-out. The fresh-clone CI run of commit 0995171 ended SIGNOFF OPEN (exit 0), with every item that failed listed in signoff/pending, and took 109 min 5 s on 8 cores against the 25 minutes aimed at: 56 min for the spec section and 50 min for the planted faults, 30 minutes of them the swapped op-amp fault running into its time-out.
 
 ## Layout
 
