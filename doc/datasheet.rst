@@ -328,4 +328,4 @@ The start-up, the filter, the trim buffers, the enable and the mirror are simula
 Not met
 -------
 
-The enable moves the other outputs by 0.126 % at slow_cold against the 0.1 % aimed at. The wake takes 2.11 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. A disabled output passes up to 2.1 uA for at most 47 ns after PD release, and up to 2.9 uA until at most 350 ns after a 1 us supply ramp has settled (enable_hold bench, schematic), where it should stay under 1 % of 10 uA. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.
+The enable moves the other outputs by 0.126 % at slow_cold against the 0.1 % aimed at. The wake takes 2.11 us at slow_cold against the 2 us aimed at (the specification's 5 us is met). Supply ramps of 2 to 7 us make the outputs peak 12 to 37 % above their final current. A trim code changed while running needs up to 50 us to settle. A disabled output passes up to 2.1 uA for at most 47 ns after PD release, and up to 2.9 uA until at most 350 ns after a 1 us supply ramp has settled (enable_hold bench, schematic, circuit of commit 69c14aa; slow_cold again on commit 0deae57 with the same figures), where it should stay under 1 % of 10 uA. At 1.08 V and 85 C the mirror keeps only 41.1 mV above vdsat (slow_cold process) against the 50 mV aimed at, while the outputs stay within 1 % up to 0.86 V. Each item is listed with its reason in signoff/pending.

@@ -40,4 +40,4 @@ On the 1 us ramp VDD reaches half its final value 500 ns before its end, so the 
 
 The remaining spike is displacement current. In power-down the disabled output's source node floats up to about 1.2 V at fast_hot, and on release the steering cascode pulls it down by about 1 V within some 40 ns, so about 25 fC crosses the output cascode's drain junction into the output node. Holding the cascode gate at VDD for some 200 ns after release (a slow copy of PDB on the cascode's PD pull-up) held that gate above 1.1 V and left the peak at 1.6 uA at fast_hot, so it was not kept. A 0.15 um PMOS diode switched from the source node to VSS in power-down, to hold that node near its level after release, held it at 0.2 V, drew 24 nA from each disabled output's node at fast_hot through the cascode's drain junction and made the spike 10 uA for 129 ns, so it was not kept either. Slowing the steering gate's fall would slow the enable's make-before-break swap as well. The spike stands in signoff/pending.
 
-The bench figures are `signoff sim signoff/scora.toml powerdown --corner fast_hot --schematic` and `signoff sim signoff/scora.toml enable_hold --corner CORNER --schematic` on the working tree before the commit of the fix and with it. The two attempts were plain decks of the same netlists at the three corners. With the fix the enable bench at slow_cold reads 0.398 us off, 0.412 us on and 0.123 % on the other outputs (0.127 % before), and the wake bench 2.116 us at slow_cold and 1.001 us at fast_hot, as before (schematic).
+The bench figures are `signoff sim signoff/scora.toml powerdown --corner fast_hot --schematic` and `signoff sim signoff/scora.toml enable_hold --corner CORNER --schematic` on the circuit of commit 607cfab (before the fix) and of commit 69c14aa (with it); enable_hold at slow_cold read the same again on commit 0deae57. The two attempts were plain decks of the same netlists at the three corners. With the fix the enable bench at slow_cold reads 0.398 us off, 0.412 us on and 0.123 % on the other outputs (0.127 % before), and the wake bench 2.116 us at slow_cold and 1.001 us at fast_hot, as before (schematic).

@@ -13,4 +13,4 @@ The cause is gate current, not channel leakage. A device that is on with VDD acr
 | every long enable device at 0.15 um, same W/L | 194 nA |
 | a disabled output's cascode gates held at VDD in power-down, and the output nodes counted | 173.6 nA |
 
-The first row is the whole run on commit 8d4d4be, the second and third `signoff sim ... powerdown --corner fast_hot --schematic` on the working tree before commits ca95b52 and ccd4eac, the next two an operating point with PD high in a plain deck of the same netlists, then the powerdown bench again on commit ccd4eac, and the last the powerdown bench with every EN state (doc/notes/powerdown-disabled-output.md). The cascode pull-up nodes that floated in power-down now sit at VDD, which took about 20 nA of gate current off the enable's limiters. The margin left is 13 %, and any further device that is on in power-down must still have its gate area counted.
+The first row is the whole run on commit 8d4d4be, the second and third `signoff sim ... powerdown --corner fast_hot --schematic` on the working tree before commits ca95b52 and ccd4eac, the next two an operating point with PD high in a plain deck of the same netlists, then the powerdown bench again on commit ccd4eac, and the last the powerdown bench with every EN state, schematic, on the circuit of commit 69c14aa (doc/notes/powerdown-disabled-output.md). The cascode pull-up nodes that floated in power-down now sit at VDD, which took about 20 nA of gate current off the enable's limiters. The margin left is 13 %, and any further device that is on in power-down must still have its gate area counted.
